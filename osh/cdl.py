@@ -1,0 +1,101 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class CdlError(ValueError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    params: dict
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    nets: list
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+
+
+def _lines(text: str, source: str):
+    joined = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise CdlError(f"{source}:{number}: continuation with nothing before it")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
+            continue
+        joined.append((number, line))
+    return joined
+
+
+def parse(text: str, source: str = "<cdl>") -> dict:
+    cells = {}
+    current = None
+    for number, line in _lines(text, source):
+        words = line.split()
+        head = words[0].upper()
+        where = f"{source}:{number}"
+        if head == ".SUBCKT":
+            if current is not None:
+                raise CdlError(f"{where}: .SUBCKT {words[1] if len(words) > 1 else ''} inside {current.name}")
+            if len(words) < 2:
+                raise CdlError(f"{where}: .SUBCKT without a name")
+            current = Subckt(words[1], words[2:])
+        elif head == ".ENDS":
+            if current is None:
+                raise CdlError(f"{where}: .ENDS outside a subcircuit")
+            cells[current.name] = current
+            current = None
+        elif current is None:
+            if head in (".GLOBAL", ".PARAM", ".END"):
+                continue
+            raise CdlError(f"{where}: statement outside a subcircuit: {line}")
+        elif head.startswith("M"):
+            positional = [w for w in words[1:] if "=" not in w]
+            if len(positional) != 5:
+                raise CdlError(f"{where}: a MOS line needs drain, gate, source, bulk and model: {line}")
+            params = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=", 1)
+                    params[key.lower()] = value
+            drain, gate, source_net, bulk, model = positional
+            current.devices.append(Device(words[0], model, drain, gate, source_net, bulk, params))
+        elif head.startswith("X"):
+            nets = [w for w in words[1:] if "=" not in w and w != "/"]
+            if len(nets) < 1:
+                raise CdlError(f"{where}: an instance needs a cell: {line}")
+            current.instances.append(Instance(words[0], nets[-1], nets[:-1]))
+        else:
+            raise CdlError(f"{where}: unknown statement: {line}")
+    if current is not None:
+        raise CdlError(f"{source}: .SUBCKT {current.name} has no .ENDS")
+    if not cells:
+        raise CdlError(f"{source}: no subcircuit")
+    return cells
+
+
+def read(path: Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise CdlError(f"{path}: there is no such file")
+    return parse(path.read_text(), str(path))

@@ -1,0 +1,60 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from osh import cdl, leaf, lef
+
+GENERATOR = "python -m osh.layout from osh/leaf.py; edit the generator, not this file"
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def build(name: str, gds_dir: Path, lef_dir: Path, cells_dir: Path = Path("cells")) -> None:
+    subckt = cdl.read(cells_dir / f"{name}.cdl").get(name)
+    if subckt is None:
+        raise LayoutError(f"{cells_dir / name}.cdl has no subcircuit {name}")
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = leaf.CELLS[name](layout)
+    differ = sorted(set(subckt.ports) ^ set(cell.pins))
+    if differ:
+        raise LayoutError(f"the pins of {name} differ from its CDL ports: {' '.join(differ)}")
+
+    gds_dir.mkdir(parents=True, exist_ok=True)
+    lef_dir.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(gds_dir / f"{name}.gds"), options)
+    (lef_dir / f"{name}.lef").write_text(lef.write(cell, subckt.ports, GENERATOR))
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m osh.layout")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: every leaf cell)")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"))
+    parser.add_argument("--lef", type=Path, default=Path("build/lef"))
+    parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
+    args = parser.parse_args(argv)
+
+    names = args.cells or sorted(leaf.CELLS)
+    unknown = [name for name in names if name not in leaf.CELLS]
+    if unknown:
+        print(f"osh.layout: no generator for {' '.join(unknown)}", file=sys.stderr)
+        return 2
+    for name in names:
+        try:
+            build(name, args.gds, args.lef, args.cells_dir)
+        except (LayoutError, cdl.CdlError) as error:
+            print(f"osh.layout: {error}", file=sys.stderr)
+            return 1
+        print(f"osh.layout: {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+from pathlib import Path
+
+import pytest
+
+from osh import cdl
+
+CASES = Path(__file__).parent / "cases" / "cdl"
+
+
+def test_devices_and_instances():
+    cells = cdl.read(CASES / "inverter.cdl")
+    inverter = cells["inverter"]
+    assert inverter.ports == ["A", "Y", "VDD", "VSS"]
+    pmos, nmos = inverter.devices
+    assert (pmos.drain, pmos.gate, pmos.source, pmos.bulk, pmos.model) == ("Y", "A", "VDD", "VDD", "sg13_lv_pmos")
+    assert pmos.params["l"] == "130.00n"
+    assert nmos.model == "sg13_lv_nmos"
+    buffer = cells["buffer"]
+    assert [(x.cell, x.nets) for x in buffer.instances] == [
+        ("inverter", ["A", "mid", "VDD", "VSS"]),
+        ("inverter", ["mid", "Y", "VDD", "VSS"]),
+    ]
+
+
+def test_project_cells_read():
+    root = Path(__file__).parent.parent
+    for path in sorted((root / "cells").glob("*.cdl")):
+        cells = cdl.read(path)
+        assert path.stem in cells
+
+
+@pytest.mark.parametrize("case, message", [
+    ("short_mos.cdl", "drain, gate, source, bulk and model"),
+    ("no_ends.cdl", "has no .ENDS"),
+])
+def test_garbled_fails(case, message):
+    with pytest.raises(cdl.CdlError, match=message):
+        cdl.read(CASES / case)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(cdl.CdlError, match="no such file"):
+        cdl.read(tmp_path / "absent.cdl")
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.cdl"
+    path.write_text("* nothing but a comment\n")
+    with pytest.raises(cdl.CdlError, match="no subcircuit"):
+        cdl.read(path)

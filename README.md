@@ -1,0 +1,48 @@
+# oshardsync
+
+oshardsync is a library of radiation-hardened cells for the IHP SG13G2 process and an 8-bit clock-domain-crossing synchroniser bank built from them. Every storage node sits in a quadruple-node-upset self-recoverable latch, so that a particle strike on a synchroniser or reset stage is recovered instead of being passed on to the block. The cells are drawn on the kit's 3.78 um row (site CoreSite) and abut the kit's own cells.
+
+The library is being built. The cells that are drawn today are listed below, and every open item stands in `signoff/pending`.
+
+| Cell | Function | Pins | Size |
+|---|---|---|---|
+| osh_ce2 | 2-input C-element | A, B, Y, VDD, VSS | 1.92 um by 3.78 um |
+| osh_tg | transmission gate, on while CLK = 1 | A, Y, CLK, CLKB, VDD, VSS | 1.92 um by 3.78 um |
+
+## Tools
+
+The project needs these tools on the machine, with ihp-sg13g2 0.3.0 under `$PDK_ROOT`.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. |
+| OpenROAD | placement and routing of the row-cell block |
+| KLayout | GDS stream-out, and the kit's DRC through `signoff` |
+| Magic, netgen | extraction and LVS through `signoff` |
+| ngspice | characterisation and benches |
+| Python 3.11 with venv | the generators under `osh/` |
+
+The Python packages that the project imports are pinned in `pyproject.toml` and installed into `build/venv` by `make`.
+
+## Commands
+
+```
+make          # builds every view
+make check    # runs the tests and the sign-off
+```
+
+`make layout` rebuilds the GDS and LEF of every leaf cell whose sources changed. `make views` copies the rebuilt LEF into `lef/` for committing. `make block` places and routes the row-cell block.
+
+`make check` prints the wall time of each stage. Its sign-off ends with SIGNOFF OPEN while `signoff/pending` holds a row, and the release is cut only at SIGNOFF PASS with an empty list.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| cells/ | CDL schematics, written by hand, the source of connectivity |
+| osh/ | the generators and checks, in Python |
+| lef/ | committed LEF views, each naming its generator in its first line |
+| flow/rowblock/ | the OpenROAD flow of the row-cell block |
+| signoff/ | the locked limits, `osh.toml` and the list of open items |
+| doc/ | design review table and notes on the layout generator |
+| tests/ | pytest; `cases/` holds the project's own inputs |
