@@ -42,9 +42,11 @@ class LeafCell:
             self.contact(x, y)
 
     def metal(self, net, x0, y0, x1, y1):
+        # the lef has no obstructions yet, so all metal1 belongs to a pin
+        if net not in self.pins:
+            raise ValueError(f"{self.name}: metal1 on {net}, which is no pin")
         self.rect(kit.METAL1, x0, y0, x1, y1)
-        if net in self.pins:
-            self.pins[net].rects.append((x0, y0, x1, y1))
+        self.pins[net].rects.append((x0, y0, x1, y1))
 
     def pin(self, name, direction, label, use="SIGNAL"):
         self.pins[name] = Pin(name, use, direction, label=label)
