@@ -93,6 +93,13 @@ PMOS_CONTACTS = (2130, 2540, 2950)
 DEVICE_ROWS = ((NMOS_BOTTOM, NMOS_TOP, NMOS_CONTACTS), (PMOS_BOTTOM, PMOS_TOP, PMOS_CONTACTS))
 
 
+def diffusion(c: LeafCell, left: int, right: int, columns: tuple) -> None:
+    for bottom, top, contacts in DEVICE_ROWS:
+        c.rect(kit.ACTIV, left, bottom, right, top)
+        for x in columns:
+            c.contacts_column(x, contacts)
+
+
 def ce2(layout: db.Layout) -> LeafCell:
     c = LeafCell(layout, "osh_ce2", 4)
     c.pin("A", "INPUT", (475, 1700))
@@ -100,10 +107,7 @@ def ce2(layout: db.Layout) -> LeafCell:
     c.pin("Y", "OUTPUT", (1030, 1700))
 
     # series stacks, a then b from the rails to y
-    for bottom, top, contacts in DEVICE_ROWS:
-        c.rect(kit.ACTIV, 300, bottom, 1420, top)
-        c.contacts_column(370, contacts)
-        c.contacts_column(1190, contacts)
+    diffusion(c, 300, 1420, (370, 1190))
 
     # gates with pads in the gap
     c.polygon(kit.GATPOLY, [(640, GATE_BOTTOM), (770, GATE_BOTTOM), (770, GATE_TOP), (640, GATE_TOP),
@@ -133,14 +137,11 @@ def tg(layout: db.Layout) -> LeafCell:
     c.pin("CLK", "INPUT", (1640, 1300))
     c.pin("CLKB", "INPUT", (250, 2100))
 
-    for bottom, top, contacts in DEVICE_ROWS:
-        c.rect(kit.ACTIV, 540, bottom, 1350, top)
-        c.contacts_column(610, contacts)
-        c.contacts_column(1120, contacts)
+    diffusion(c, 540, 1350, (610, 1120))
 
     # one gate line cut in the gap, clk to the right and clkb to the left
-    c.polygon(kit.GATPOLY, [(880, GATE_BOTTOM), (1010, GATE_BOTTOM), (1010, 1410), (1790, 1410), (1790, 1710), (1490, 1710), (1490, 1570),
-                            (880, 1570)])
+    c.polygon(kit.GATPOLY, [(880, GATE_BOTTOM), (1010, GATE_BOTTOM), (1010, 1410), (1790, 1410),
+                            (1790, 1710), (1490, 1710), (1490, 1570), (880, 1570)])
     c.polygon(kit.GATPOLY, [(100, 1750), (1010, 1750), (1010, GATE_TOP), (880, GATE_TOP),
                             (880, 1910), (400, 1910), (400, 2050), (100, 2050)])
     c.contact(1560, 1480)
