@@ -65,7 +65,6 @@ def test_unknown_cell_refused(tmp_path):
     assert layout.main(["osh_nokit", "--gds", str(tmp_path)]) == 2
 
 
-
 def test_metal_off_the_pins_refused():
     cell = leaf.LeafCell(db.Layout(), "osh_probe", 2)
     with pytest.raises(ValueError, match="no pin"):

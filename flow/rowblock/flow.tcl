@@ -18,20 +18,6 @@ link_design rowblock
 
 set block [ord::get_db_block]
 
-# every row cell used
-set used {}
-foreach inst [$block getInsts] {
-  dict set used [[$inst getMaster] getName] 1
-}
-foreach lib [[ord::get_db] getLibs] {
-  foreach master [$lib getMasters] {
-    set name [$master getName]
-    if {[string match osh_* $name] && [$master isCore] && ![dict exists $used $name]} {
-      puts "warning: row cell $name has no instance in rowblock.v"
-    }
-  }
-}
-
 # supplies
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground

@@ -2,10 +2,7 @@ import glob
 import os
 import sys
 
-try:
-    import pya as db
-except ImportError:
-    import klayout.db as db
+import klayout.db as db
 
 platform = os.path.join(os.environ["FLOW_HOME"], "platforms", "ihp-sg13g2")
 kit_gds = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
