@@ -1,6 +1,8 @@
 PYTHON := build/venv/bin/python
 LEAF_CELLS := osh_ce2 osh_tg
 LAYOUT_SOURCES := osh/kit.py osh/cdl.py osh/leaf.py osh/lef.py osh/layout.py
+CHARACTERISER := osh/kit.py osh/spice.py osh/measure.py osh/characterise.py osh/liberty.py
+CORNERS := tt ss
 STAGE := .ci/stage
 NUM_CORES ?= $(shell nproc)
 
@@ -12,9 +14,9 @@ print("\n".join(project["dependencies"] + project["optional-dependencies"]["test
 endef
 export REQUIREMENTS
 
-.PHONY: all venv layout block views test signoff check clean
+.PHONY: all venv layout block extract lib verilog views test signoff check clean
 
-all: layout block
+all: layout block lib verilog
 
 venv: build/venv/.installed
 
@@ -30,9 +32,30 @@ layout: $(LEAF_CELLS:%=build/gds/%.gds)
 build/gds/%.gds build/lef/%.lef: cells/%.cdl $(LAYOUT_SOURCES) | venv
 	$(PYTHON) -m osh.layout $*
 
+# netlists with parasitics, as signoff simulates them
+extract: $(LEAF_CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+	signoff extract signoff/osh.toml $*
+
+# characterisation, one corner at a time on every core
+lib: $(CORNERS:%=build/lib/osh_%.lib)
+
+build/lib/osh_%.lib: $(LEAF_CELLS:%=build/extracted/%.spice) $(LEAF_CELLS:%=build/lef/%.lef) $(CHARACTERISER) signoff/osh.limits.toml | venv
+	$(PYTHON) -m osh.characterise $* --lef build/lef --workers $(NUM_CORES)
+
+# simulation models, with the delays of the tt corner
+verilog: $(LEAF_CELLS:%=build/verilog/%.v)
+
+build/verilog/%.v: build/lib/osh_tt.lib cells/%.cdl osh/verilog.py osh/liberty.py | venv
+	$(PYTHON) -m osh.verilog $*
+
 # committed copies of the views that are built
-views: layout
+views: layout lib verilog
 	cp $(LEAF_CELLS:%=build/lef/%.lef) lef/
+	mkdir -p lib verilog
+	cp $(CORNERS:%=build/lib/osh_%.lib) lib/
+	cp $(LEAF_CELLS:%=build/verilog/%.v) verilog/
 
 # row-cell block
 block: build/block/6_final.gds
@@ -40,16 +63,17 @@ block: build/block/6_final.gds
 build/block/6_final.gds: $(LEAF_CELLS:%=build/gds/%.gds) $(wildcard flow/rowblock/*)
 	$(MAKE) -C flow/rowblock NUM_CORES=$(NUM_CORES)
 
-test: venv
+test: venv extract
 	$(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/osh.toml
 
 check:
-	$(STAGE) "layout of every cell and the row-cell block" $(MAKE) all
+	$(STAGE) "layout of every cell and the row-cell block" $(MAKE) layout block
+	$(STAGE) "characterisation at tt and ss" $(MAKE) lib verilog
 	$(STAGE) "signoff osh" signoff run signoff/osh.toml
 	$(STAGE) "unit tests" $(MAKE) test
 
 clean:
-	rm -rf build/gds build/lef build/block build/signoff
+	rm -rf build/gds build/lef build/block build/extracted build/characterise build/lib build/verilog build/signoff

@@ -50,3 +50,15 @@ def stdcell_lef() -> Path:
 
 def stdcell_gds() -> Path:
     return pdk_root() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+
+
+def models_dir() -> Path:
+    return pdk_root() / "libs.tech" / "ngspice" / "models"
+
+
+def osdi_files() -> list:
+    found = sorted((pdk_root() / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    if not found:
+        raise RuntimeError("the kit has no compiled device models under libs.tech/ngspice/osdi")
+    return found
+

@@ -1,0 +1,414 @@
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from osh import liberty, measure, spice
+
+# the kit's own index, in ns and pF
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+QUICK = 0.05
+MOST_STEP = 0.05
+OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17 trtol=1 klu"
+
+# each step of a walk waits this long before the next, so that the heaviest load settles
+STEP_BASE = 2.0
+STEP_PER_PF = 60.0
+SETTLE_TRIES = 3
+
+# a conductance that holds the heaviest load to a rail within a few ns
+PULL_SIEMENS = 0.01
+
+# the disable delay ends where the pass current falls to this share, with the output held this far off its input
+DISABLE_SHARE = 0.1
+DISABLE_OFFSET = 0.02
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass
+class Arc:
+    pin: str
+    senses: dict
+    kind: str
+    rise: list
+    fall: list
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: list
+    outputs: list
+    function: dict
+    arcs: list
+    tour: list
+    states: dict
+    statetable: tuple = ()
+    three_state: dict = field(default_factory=dict)
+    off: list = field(default_factory=list)
+
+
+def vectors(*rows):
+    """Input vectors from strings such as 'A=0 B=1'."""
+    found = []
+    for row in rows:
+        found.append({pin: int(level) for pin, level in (word.split("=") for word in row.split())})
+    return found
+
+
+CE2 = Cell(
+    name="osh_ce2",
+    inputs=["A", "B"],
+    outputs=["Y"],
+    function={"Y": "IQ"},
+    statetable=("A B", "IQ", "L L : - : H, H H : - : L, L H : - : N, H L : - : N"),
+    arcs=[
+        Arc("Y", {"A": "negative_unate"}, "combinational",
+            rise=vectors("A=1 B=1", "A=1 B=0", "A=0 B=0"), fall=vectors("A=0 B=0", "A=0 B=1", "A=1 B=1")),
+        Arc("Y", {"B": "negative_unate"}, "combinational",
+            rise=vectors("A=1 B=1", "A=0 B=1", "A=0 B=0"), fall=vectors("A=0 B=0", "A=1 B=0", "A=1 B=1")),
+    ],
+    tour=vectors("A=0 B=0", "A=1 B=0", "A=0 B=0", "A=0 B=1", "A=1 B=1", "A=0 B=1", "A=1 B=1", "A=1 B=0",
+                 "A=0 B=0", "A=1 B=0", "A=1 B=1", "A=1 B=0", "A=1 B=1", "A=0 B=1", "A=0 B=0", "A=0 B=1", "A=0 B=0"),
+    states={"!A&!B": (vectors("A=0 B=0"), {}), "A&B": (vectors("A=1 B=1"), {}),
+            "!A&B&Y": (vectors("A=0 B=1"), {"Y": 1}), "!A&B&!Y": (vectors("A=0 B=1"), {"Y": 0}),
+            "A&!B&Y": (vectors("A=1 B=0"), {"Y": 1}), "A&!B&!Y": (vectors("A=1 B=0"), {"Y": 0})},
+)
+
+TG = Cell(
+    name="osh_tg",
+    inputs=["A", "CLK", "CLKB"],
+    outputs=["Y"],
+    function={"Y": "A"},
+    three_state={"Y": "!CLK"},
+    arcs=[
+        Arc("Y", {"A": "positive_unate"}, "combinational",
+            rise=vectors("A=0 CLK=1 CLKB=0", "A=1 CLK=1 CLKB=0"), fall=vectors("A=1 CLK=1 CLKB=0", "A=0 CLK=1 CLKB=0")),
+        Arc("Y", {"CLK": "positive_unate", "CLKB": "negative_unate"}, "three_state_enable",
+            rise=vectors("A=0 CLK=1 CLKB=0", "A=0 CLK=0 CLKB=1", "A=1 CLK=0 CLKB=1", "A=1 CLK=1 CLKB=0"),
+            fall=vectors("A=1 CLK=1 CLKB=0", "A=1 CLK=0 CLKB=1", "A=0 CLK=0 CLKB=1", "A=0 CLK=1 CLKB=0")),
+        Arc("Y", {"CLK": "negative_unate", "CLKB": "positive_unate"}, "three_state_disable",
+            rise=vectors("A=0 CLK=1 CLKB=0", "A=0 CLK=0 CLKB=1"), fall=vectors("A=1 CLK=1 CLKB=0", "A=1 CLK=0 CLKB=1")),
+    ],
+    tour=vectors("A=0 CLK=0 CLKB=1", "A=0 CLK=1 CLKB=0", "A=1 CLK=1 CLKB=0", "A=1 CLK=0 CLKB=1", "A=0 CLK=0 CLKB=1",
+                 "A=1 CLK=0 CLKB=1", "A=1 CLK=1 CLKB=0", "A=0 CLK=1 CLKB=0", "A=0 CLK=0 CLKB=1"),
+    states={"CLK&!A": (vectors("A=0 CLK=1 CLKB=0"), {}), "CLK&A": (vectors("A=1 CLK=1 CLKB=0"), {}),
+            "!CLK&!A": (vectors("A=0 CLK=0 CLKB=1"), {}), "!CLK&A": (vectors("A=1 CLK=0 CLKB=1"), {})},
+    off=vectors("A=0 CLK=0 CLKB=1", "A=1 CLK=0 CLKB=1"),
+)
+
+CELLS = {cell.name: cell for cell in (CE2, TG)}
+
+
+def ramp(slew):
+    """The length of a straight input ramp whose slew between the thresholds is slew."""
+    return slew / (measure.UPPER - measure.LOWER)
+
+
+def pwl(start, events, vdd):
+    """A PWL source from its level at 0 and (time of the middle crossing, slew, level) events, in ns."""
+    points, level = [(0.0, start)], start
+    for time, slew, new in sorted(events):
+        if new == level:
+            continue
+        half = ramp(slew) / 2
+        if time - half <= points[-1][0]:
+            raise CharacteriseError(f"an input edge at {time:g} ns overlaps the one before it")
+        points += [(time - half, level), (time + half, new)]
+        level = new
+    return " ".join(f"{t * 1e-9:.6e} {v * vdd:.6g}" for t, v in points)
+
+
+def walk_sources(cell, path, step, slew):
+    """{input: pwl} for a walk whose last step is made at slew and the others at QUICK, and the time of the last."""
+    events = {pin: [] for pin in cell.inputs}
+    for k in range(1, len(path)):
+        for pin in cell.inputs:
+            if path[k][pin] != path[k - 1][pin]:
+                events[pin].append((k * step, slew if k == len(path) - 1 else QUICK, path[k][pin]))
+    return events, (len(path) - 1) * step
+
+
+class Deck:
+    """One ngspice run of a cell: its sources, loads and the runs of its control block."""
+
+    def __init__(self, cell, corner, netlist, ports):
+        self.cell, self.corner, self.netlist, self.ports = cell, corner, netlist, ports
+        self.lines = [f'.include "{netlist.resolve()}"', f"xdut {' '.join(port.lower() for port in ports)} {cell.name}",
+                      f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+        self.control, self.saved = [], []
+
+    def sources(self, start, events):
+        for pin in self.cell.inputs:
+            self.lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pwl(start[pin], events.get(pin, []), self.corner.vdd)})")
+
+    def probes(self, nets, currents):
+        self.saved = [f"v({net.lower()})" for net in nets] + [f"i(v{source.lower()})" for source in currents]
+
+    def tran(self, stop, out, most=None):
+        most = most or stop / 2000
+        self.control += [f"tran {most * 1e-9 / 10:.4e} {stop * 1e-9:.6e} 0 {most * 1e-9:.4e}",
+                         f"wrdata {out} {' '.join(self.saved)}", "destroy all"]
+
+    def text(self):
+        return "\n".join(self.lines + [OPTIONS, ".control", "set wr_singlescale", f"save {' '.join(self.saved)}"]
+                         + self.control + ["quit", ".endc"])
+
+
+@dataclass
+class Job:
+    """One run folder's work: a cell at a corner, one kind of measurement."""
+    cell: str
+    corner: str
+    kind: str
+    arc: int = 0
+    edge: int = 0
+    slew: int = 0
+
+    @property
+    def folder(self):
+        return f"{self.cell}/{self.kind}-{self.arc}-{self.edge}-{self.slew}"
+
+
+class Characteriser:
+    def __init__(self, corner, netlists, work):
+        self.corner, self.netlists, self.work = corner, netlists, Path(work)
+
+    def ports(self, cell):
+        path = self.netlists / f"{cell.name}.spice"
+        if not path.is_file():
+            raise CharacteriseError(f"{path}: there is no such file (run signoff extract)")
+        text = path.read_text()
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell.name:
+                return path, words[2:]
+        raise CharacteriseError(f"{path} has no .subckt {cell.name}")
+
+    def deck(self, cell):
+        return Deck(cell, self.corner, *self.ports(cell))
+
+    def run(self, job, deck, count):
+        folder = self.work / job.folder
+        spice.run(folder, self.corner, deck.text(), job.kind)
+        return [spice.read_columns(folder / f"out{k}.txt", len(deck.saved)) for k in range(count)]
+
+    # delay, slew and energy of one arc edge at one input slew, over every load
+
+    def timing(self, job):
+        cell = CELLS[job.cell]
+        arc = cell.arcs[job.arc]
+        path = arc.rise if job.edge else arc.fall
+        slew, vdd = SLEWS[job.slew], self.corner.vdd
+        step = STEP_BASE + STEP_PER_PF * max(LOADS)
+        for _ in range(SETTLE_TRIES):
+            found = self._timing(cell, arc, path, job, slew, step)
+            if found is not None:
+                return found
+            step *= 2
+        raise CharacteriseError(f"{cell.name} {job.folder}: the output did not settle in {SETTLE_TRIES} tries")
+
+    def _timing(self, cell, arc, path, job, slew, step):
+        vdd, rising = self.corner.vdd, bool(job.edge)
+        deck = self.deck(cell)
+        events, at = walk_sources(cell, path, step, slew)
+        deck.sources(path[0], events)
+        if arc.kind == "three_state_disable":
+            return self._disable(cell, arc, deck, job, at, slew, step, path)
+        pin = arc.pin.lower()
+        deck.lines.append(f"cload {pin} 0 {LOADS[0]}p")
+        if arc.kind == "three_state_enable":
+            # the floating output is pulled to the other rail just before the edge, as coupling moves it
+            rail = 0 if rising else self.corner.vdd
+            deck.lines += [f"vpull pull 0 pwl({pwl(0, [(at - 0.8 * step, QUICK, 1), (at - 0.05 * step, QUICK, 0)], 1)})",
+                           f"bpull {pin} 0 i=v(pull)*{PULL_SIEMENS:g}*(v({pin})-{rail:g})"]
+        deck.probes([arc.pin] + cell.inputs, ["vdd", "vss"])
+        end = at + ramp(slew) / 2 + step
+        for k, load in enumerate(LOADS):
+            deck.control.append(f"alter cload = {load}p")
+            deck.tran(end, f"out{k}.txt", most=MOST_STEP)
+        rows = {"delay": [], "slew": [], "energy": []}
+        start = at - ramp(slew) / 2
+        for load, data in zip(LOADS, self.run(job, deck, len(LOADS))):
+            time, out = data[0] * 1e9, data[1]
+            before = out[time <= start]
+            if not (measure.settled(before, not rising, vdd) and measure.settled(out, rising, vdd)):
+                return None
+            middle, slope = measure.edge(time, out, vdd, rising, start)
+            rows["delay"].append(middle - at)
+            rows["slew"].append(slope)
+            supply = measure.charge(time, -data[-2], start - 0.05, end) * 1e-9
+            ground = measure.charge(time, data[-1], start - 0.05, end) * 1e-9
+            # an input charges the load of a pass gate, so only a driven output's load is taken off
+            rows["energy"].append(vdd * (supply + ground) / 2 - (not cell.three_state) * load * 1e-12 * vdd ** 2 / 2)
+        return {key: values for key, values in rows.items()}
+
+    def _disable(self, cell, arc, deck, job, at, slew, step, path):
+        """Time from the enable's middle crossing until the pass conductance falls below DISABLE_SHARE of its value.
+
+        The output is held DISABLE_OFFSET above and then below its input's level, and the difference of the two
+        currents is the conductance alone, free of what the gates couple into the output. The slew is the time
+        that the conductance takes to fall from the upper to the lower threshold's share.
+        """
+        level = path[0]["A"] * self.corner.vdd
+        pin = arc.pin.lower()
+        deck.lines.append(f"vhold {pin} 0 {level + DISABLE_OFFSET:.6g}")
+        deck.probes([arc.pin] + cell.inputs, ["hold"])
+        end = at + ramp(slew) / 2 + STEP_BASE
+        deck.tran(end, "out0.txt", most=MOST_STEP)
+        deck.control.append(f"alter vhold = {level - DISABLE_OFFSET:.6g}")
+        deck.tran(end, "out1.txt", most=MOST_STEP)
+        above, below = self.run(job, deck, 2)
+        time = np.union1d(above[0], below[0]) * 1e9
+        conductance = np.interp(time, above[0] * 1e9, above[-1]) - np.interp(time, below[0] * 1e9, below[-1])
+        start = at - ramp(slew) / 2
+        delay = measure.fall_below(time, conductance, start, DISABLE_SHARE) - at
+        slope = (measure.fall_below(time, conductance, start, measure.LOWER)
+                 - measure.fall_below(time, conductance, start, measure.UPPER))
+        return {"delay": [delay] * len(LOADS), "slew": [slope] * len(LOADS)}
+
+    # pin capacitance, from the charge of each input edge with the outputs unloaded
+
+    def capacitance(self, job):
+        cell = CELLS[job.cell]
+        step, vdd = STEP_BASE, self.corner.vdd
+        deck = self.deck(cell)
+        events, end = walk_sources(cell, cell.tour + [cell.tour[-1]], step, QUICK)
+        deck.sources(cell.tour[0], events)
+        deck.probes(cell.outputs, cell.inputs)
+        deck.tran(end + step, "out0.txt", most=MOST_STEP)
+        data, = self.run(job, deck, 1)
+        time = data[0] * 1e9
+        found = {pin: {0: [], 1: []} for pin in cell.inputs}
+        for k in range(1, len(cell.tour)):
+            for n, pin in enumerate(cell.inputs):
+                old, new = cell.tour[k - 1][pin], cell.tour[k][pin]
+                if old != new:
+                    moved = measure.charge(time, -data[1 + len(cell.outputs) + n], (k - 0.5) * step, (k + 0.5) * step) * 1e-9
+                    found[pin][new].append(abs(moved) / vdd * 1e12)
+        return {pin: {"fall": edges[0], "rise": edges[1]} for pin, edges in found.items()}
+
+    def output_capacitance(self, job):
+        """A three-state output that a source drives up and down in each state of cell.off."""
+        cell = CELLS[job.cell]
+        step, vdd = STEP_BASE, self.corner.vdd
+        found = {}
+        for pin in cell.three_state:
+            deck = self.deck(cell)
+            walk = [vector for vector in cell.off for _ in range(3)]
+            events, _ = walk_sources(cell, walk, step, QUICK)
+            deck.sources(walk[0], events)
+            edges = [((3 * group + rank) * step, QUICK, level) for group in range(len(cell.off)) for rank, level in ((1, 1), (2, 0))]
+            deck.lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pwl(0, edges, vdd)})")
+            deck.probes([pin], [pin])
+            deck.tran(len(walk) * step, "out0.txt", most=MOST_STEP)
+            data, = self.run(job, deck, 1)
+            time = data[0] * 1e9
+            levels = {0: [], 1: []}
+            for when, _, level in edges:
+                moved = measure.charge(time, -data[-1], when - step / 2, when + step / 2) * 1e-9
+                levels[level].append(abs(moved) / vdd * 1e12)
+            found[pin] = {"fall": levels[0], "rise": levels[1]}
+        return found
+
+    # leakage of each state, as the power of every source at the operating point
+
+    def leakage(self, job):
+        cell = CELLS[job.cell]
+        vdd, found = self.corner.vdd, {}
+        deck = self.deck(cell)
+        body = deck.lines[:1]
+        prints = []
+        for n, (when, (path, held)) in enumerate(cell.states.items()):
+            end = path[-1]
+            sources = {"vdd": vdd, "vss": 0.0} | {pin.lower(): end[pin] * vdd for pin in cell.inputs}
+            body += [f".subckt state{n}", f"xdut {' '.join(port.lower() for port in deck.ports)} {cell.name}"]
+            body += [f"v{net} {net} 0 {volts:g}" for net, volts in sources.items()]
+            # an output that only its charge holds would drift to where the leakages balance, so a source
+            # holds it at its level and stands for the charge that the leakage takes from it
+            held = {f"held_{pin.lower()}": level * vdd for pin, level in held.items()}
+            body += [f"v{net} {net[5:]} 0 {volts:g}" for net, volts in held.items()]
+            body += [".ends", f"x{n} state{n}"]
+            terms = " ".join(f"- ({volts:g}) * i(v.x{n}.v{net})" for net, volts in (sources | held).items())
+            prints += [f"let power{n} = {terms}", f"print power{n}"]
+        text = spice.run(self.work / job.folder, self.corner,
+                         "\n".join(body + [".option klu abstol=1e-15 vntol=1e-7", ".control", "op", *prints, "quit", ".endc"]), "leakage")
+        values = spice.values(text)
+        for n, when in enumerate(cell.states):
+            if f"power{n}" not in values:
+                raise CharacteriseError(f"{cell.name}: ngspice printed no power for the state {when}")
+            found[when] = values[f"power{n}"] * 1e12
+        return found
+
+
+def jobs(cell, corner):
+    found = [Job(cell.name, corner, "capacitance"), Job(cell.name, corner, "leakage")]
+    if cell.three_state:
+        found.append(Job(cell.name, corner, "output"))
+    for a, arc in enumerate(cell.arcs):
+        for edge in (0, 1):
+            found += [Job(cell.name, corner, "timing", a, edge, s) for s in range(len(SLEWS))]
+    return found
+
+
+def do(characteriser, job):
+    return {"timing": characteriser.timing, "capacitance": characteriser.capacitance,
+            "output": characteriser.output_capacitance, "leakage": characteriser.leakage}[job.kind](job)
+
+
+def characterise(names, corner, netlists, work, workers):
+    """{cell: its measured figures} at one corner."""
+    characteriser = Characteriser(corner, Path(netlists), work)
+    every = [job for name in names for job in jobs(CELLS[name], corner.name)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda job: do(characteriser, job), every))
+    found = {name: {"timing": {}} for name in names}
+    for job, result in zip(every, results):
+        figures = found[job.cell]
+        if job.kind == "timing":
+            figures["timing"].setdefault((job.arc, job.edge), [None] * len(SLEWS))[job.slew] = result
+        else:
+            figures[job.kind] = result
+    return found
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m osh.characterise")
+    parser.add_argument("corner")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--work", type=Path, default=Path("build/characterise"))
+    parser.add_argument("--lef", type=Path, default=Path("lef"))
+    parser.add_argument("--out", type=Path, default=Path("build/lib"))
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("NUM_CORES", os.cpu_count() or 1)))
+    args = parser.parse_args(argv)
+
+    names = args.cells or sorted(CELLS)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        print(f"osh.characterise: no description of {' '.join(unknown)}", file=sys.stderr)
+        return 2
+    try:
+        corner = spice.corner(args.corner)
+        found = characterise(names, corner, args.netlists, args.work / corner.name, max(1, args.workers))
+        areas = {name: liberty.lef_area(args.lef / f"{name}.lef") for name in names}
+    except (CharacteriseError, spice.SpiceError, measure.MeasureError, liberty.LibertyError) as error:
+        print(f"osh.characterise: {error}", file=sys.stderr)
+        return 1
+    args.out.mkdir(parents=True, exist_ok=True)
+    path = args.out / f"osh_{corner.name}.lib"
+    path.write_text(liberty.write(corner, [CELLS[name] for name in names], found, areas, SLEWS, LOADS))
+    print(f"osh.characterise: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+import numpy as np
+
+LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, volts, level, rising):
+    """Every time at which the wave crosses level in the given direction, interpolated."""
+    over = (np.asarray(volts) - level) * (1 if rising else -1)
+    at = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0))
+    return time[at] + (time[at + 1] - time[at]) * over[at] / (over[at] - over[at + 1])
+
+
+def last_crossing(time, volts, level, rising, after, what):
+    found = crossings(time, volts, level, rising)
+    found = found[found >= after]
+    if found.size == 0:
+        raise MeasureError(f"{what} never crosses {level:.4g} V {'upwards' if rising else 'downwards'}")
+    return float(found[-1])
+
+
+def edge(time, volts, vdd, rising, start, what="the output"):
+    """(time of the middle crossing, slew from the lower to the upper threshold) of the last edge after start."""
+    middle = last_crossing(time, volts, MIDDLE * vdd, rising, start, what)
+    lower = last_crossing(time, volts, LOWER * vdd, rising, start, what)
+    upper = last_crossing(time, volts, UPPER * vdd, rising, start, what)
+    return middle, abs(upper - lower)
+
+
+def settled(volts, high, vdd, share=0.02):
+    """Whether the last value lies within share of the swing of the high or low rail, or beyond that rail.
+
+    A held node that coupling has pushed past its rail counts as settled.
+    """
+    last = float(volts[-1])
+    return last >= vdd * (1 - share) if high else last <= vdd * share
+
+
+def charge(time, amperes, start, end):
+    """The charge that a current carries between start and end, less the current that stands at end."""
+    if end <= start:
+        raise MeasureError("the window of a charge ends before it starts")
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the window of a charge holds fewer than two points")
+    t, i = time[inside], amperes[inside]
+    i = i - i[-1]
+    return float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
+
+
+def fall_below(time, amperes, start, share):
+    """The first time after start at which the size of the current falls below share of its size at start."""
+    initial = abs(float(np.interp(start, time, amperes)))
+    if initial == 0:
+        raise MeasureError("no current flows at the start of the window")
+    later = time > start
+    below = np.flatnonzero(np.abs(amperes[later]) < share * initial)
+    if below.size == 0:
+        raise MeasureError(f"the current never falls below {share:g} of its first value")
+    k = np.flatnonzero(later)[below[0]]
+    high, low = abs(amperes[k - 1]), abs(amperes[k])
+    fraction = (high - share * initial) / (high - low) if high != low else 0.0
+    return float(time[k - 1] + fraction * (time[k] - time[k - 1]))

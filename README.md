@@ -2,12 +2,14 @@
 
 oshardsync is a library of radiation-hardened cells for the IHP SG13G2 process and an 8-bit clock-domain-crossing synchroniser bank built from them. Every storage node sits in a quadruple-node-upset self-recoverable latch, so that a particle strike on a synchroniser or reset stage is recovered instead of being passed on to the block. The cells are drawn on the kit's 3.78 um row (site CoreSite) and abut the kit's own cells.
 
-The library is being built. The cells that are drawn today are listed below, and every open item stands in `signoff/pending`.
+The library is being built. The cells that are drawn and characterised today are listed below, each with a datasheet in `doc/datasheets/`, and every open item stands in `signoff/pending`.
 
 | Cell | Function | Pins | Size |
 |---|---|---|---|
 | osh_ce2 | 2-input C-element | A, B, Y, VDD, VSS | 1.92 um by 3.78 um |
 | osh_tg | transmission gate, on while CLK = 1 | A, Y, CLK, CLKB, VDD, VSS | 1.92 um by 3.78 um |
+
+Each cell has a LEF view in `lef/`, Liberty at tt and ss in `lib/osh_tt.lib` and `lib/osh_ss.lib`, and a Verilog model with specify delays in `verilog/`. `doc/characterisation.rst` defines every figure of the Liberty.
 
 ## Tools
 
@@ -20,9 +22,10 @@ The project needs these tools on the machine, with ihp-sg13g2 0.3.0 under `$PDK_
 | KLayout | GDS stream-out, and the kit's DRC through `signoff` |
 | Magic, netgen | extraction and LVS through `signoff` |
 | ngspice | characterisation and benches |
+| Yosys, OpenSTA, Icarus Verilog | the Liberty and Verilog checks through `signoff` |
 | Python 3.11 with venv | the generators under `osh/` |
 
-The Python packages that the project imports are pinned in `pyproject.toml` and installed into `build/venv` by `make`.
+The Python packages that the project imports are pinned in `pyproject.toml` and installed into `build/venv` by `make`. Liberty is written through the data model of liberty-parser.
 
 ## Commands
 
@@ -31,7 +34,7 @@ make          # builds every view
 make check    # runs the tests and the sign-off
 ```
 
-`make layout` rebuilds the GDS and LEF of every leaf cell whose sources changed. `make views` copies the rebuilt LEF into `lef/` for committing. `make block` places and routes the row-cell block.
+`make layout` rebuilds the GDS and LEF of every leaf cell whose sources changed. `make extract` writes the netlists with parasitics through `signoff extract`, `make lib` characterises them at tt and ss, and `make verilog` writes the simulation models. `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` for committing. `make datasheets` writes the datasheets from the committed Liberty. `make block` places and routes the row-cell block.
 
 `make check` prints the wall time of each stage. Its sign-off ends with SIGNOFF OPEN while `signoff/pending` holds a row, and the release is cut only at SIGNOFF PASS with an empty list.
 
