@@ -14,7 +14,7 @@ print("\n".join(project["dependencies"] + project["optional-dependencies"]["test
 endef
 export REQUIREMENTS
 
-.PHONY: all venv layout block extract lib verilog views test signoff check clean
+.PHONY: all venv layout block extract lib verilog views datasheets test signoff check clean
 
 all: layout block lib verilog
 
@@ -49,6 +49,12 @@ verilog: $(LEAF_CELLS:%=build/verilog/%.v)
 
 build/verilog/%.v: build/lib/osh_tt.lib cells/%.cdl osh/verilog.py osh/liberty.py | venv
 	$(PYTHON) -m osh.verilog $*
+
+# datasheets, from the committed liberty
+datasheets: $(LEAF_CELLS:%=doc/datasheets/%.rst)
+
+doc/datasheets/%.rst doc/datasheets/%.svg: lib/osh_tt.lib lib/osh_ss.lib build/gds/%.gds cells/%.cdl osh/datasheet.py | venv
+	$(PYTHON) -m osh.datasheet $*
 
 # committed copies of the views that are built
 views: layout lib verilog

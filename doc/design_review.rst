@@ -19,7 +19,7 @@ Plan review
      - CI was planned at 100 minutes, with a flat logic run of the bank and the logic faults rerunning every cell, where the specification allows 60.
      - high
      - Each CI stage has a budget and is timed in every run. The bank is judged in the block configuration and is not simulated flat in CI. The logic faults name their cell, and the full strike sweep is a make target.
-     - The stage times that ``.ci/run`` prints. The budget table is not built yet.
+     - The stage times that ``.ci/run`` prints, and the budget table in the README.
    * - R2
      - The routed check needs a routed block with every row cell, and the plan routed only the demonstration block, outside CI.
      - high
@@ -74,7 +74,7 @@ Plan review
      - Characterisation of the blocks with 7 by 7 tables and full bisections costs tens of CPU-hours.
      - medium
      - Blocks use as few table points as keep signoff's limits, searches start from the inner cell's value and stop at 0.5 ps, and both edges share a transient.
-     - The characterisation stage of the CI budget. Not built yet.
+     - The characterisation stage of the CI budget, which ``.ci/run`` times. The leaf cells use the kit's 7 by 7 grid, and no block is characterised yet.
 
 Second review
 -------------

@@ -26,6 +26,11 @@ def rows(array):
 
 
 def table(kind, template, values, slews, loads):
+    values = np.asarray(values, float)
+    if values.shape != (len(slews), len(loads)):
+        raise LibertyError(f"a {kind} table holds {values.shape} entries for an index of {len(slews)} by {len(loads)}")
+    if not np.isfinite(values).all():
+        raise LibertyError(f"a {kind} table holds a value that is not finite")
     return Group(kind, [template], [Attribute("index_1", [index(slews)]), Attribute("index_2", [index(loads)]),
                                     Attribute("values", rows(values))])
 
@@ -142,21 +147,26 @@ def write(corner, cells, found, areas, slews, loads):
 
 
 def lef_area(path):
-    """The area of a macro's outline in a LEF file, in um2."""
+    """The area of the outline of the first macro in a LEF file, in um2."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: there is no such file")
+    inside = False
     for line in path.read_text().splitlines():
         words = line.split()
-        if words[:1] == ["SIZE"] and len(words) >= 4:
-            return float(words[1]) * float(words[3])
-    raise LibertyError(f"{path} has no SIZE")
+        inside = inside or words[:1] == ["MACRO"]
+        if inside and words[:1] == ["SIZE"] and len(words) >= 4:
+            try:
+                return float(words[1]) * float(words[3])
+            except ValueError:
+                raise LibertyError(f"{path}: the SIZE of the macro is {' '.join(words[1:4])}, which is no size") from None
+    raise LibertyError(f"{path} has no SIZE in a MACRO")
 
 
 def read(path):
     """The library group of a Liberty file."""
     try:
-        return parse_liberty(open(path).read())
+        return parse_liberty(Path(path).read_text())
     except FileNotFoundError:
         raise LibertyError(f"{path}: there is no such file") from None
     except Exception as error:

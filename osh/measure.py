@@ -9,6 +9,8 @@ class MeasureError(ValueError):
 
 def crossings(time, volts, level, rising):
     """Every time at which the wave crosses level in the given direction, interpolated."""
+    if len(time) != len(volts):
+        raise MeasureError(f"a wave has {len(volts)} values on {len(time)} times")
     over = (np.asarray(volts) - level) * (1 if rising else -1)
     at = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0))
     return time[at] + (time[at + 1] - time[at]) * over[at] / (over[at] - over[at + 1])
@@ -23,11 +25,19 @@ def last_crossing(time, volts, level, rising, after, what):
 
 
 def edge(time, volts, vdd, rising, start, what="the output"):
-    """(time of the middle crossing, slew from the lower to the upper threshold) of the last edge after start."""
+    """(time of the middle crossing, slew from the lower to the upper threshold) of the last edge after start.
+
+    Both slew thresholds are taken from the edge that makes the last middle crossing.
+    """
     middle = last_crossing(time, volts, MIDDLE * vdd, rising, start, what)
-    lower = last_crossing(time, volts, LOWER * vdd, rising, start, what)
-    upper = last_crossing(time, volts, UPPER * vdd, rising, start, what)
-    return middle, abs(upper - lower)
+    first, second = (LOWER, UPPER) if rising else (UPPER, LOWER)
+    before = crossings(time, volts, first * vdd, rising)
+    before = before[(before >= start) & (before <= middle)]
+    after = crossings(time, volts, second * vdd, rising)
+    after = after[after >= middle]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError(f"the last edge of {what} does not pass both slew thresholds")
+    return middle, float(after[0] - before[-1])
 
 
 def settled(volts, high, vdd, share=0.02):
@@ -35,6 +45,8 @@ def settled(volts, high, vdd, share=0.02):
 
     A held node that coupling has pushed past its rail counts as settled.
     """
+    if len(volts) == 0:
+        raise MeasureError("a wave to be judged settled holds no value")
     last = float(volts[-1])
     return last >= vdd * (1 - share) if high else last <= vdd * share
 

@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 import tomllib
@@ -44,11 +45,16 @@ def corners(path: Path = LIMITS) -> list:
         raise SpiceError(f"{path}: {error}") from None
     if not entries:
         raise SpiceError(f"{path} names no corner")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SpiceError(f"{path}: the corners are not an array of tables ([[corner]])")
     found = []
     for entry in entries:
         missing = {"name", "process", "vdd", "temp"} - entry.keys()
         if missing:
             raise SpiceError(f"{path}: a corner lacks {' '.join(sorted(missing))}")
+        numbers = [entry[key] for key in ("vdd", "temp")]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
+            raise SpiceError(f"{path}: corner {entry['name']} gives vdd and temp as {numbers}, which are not both numbers")
         found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                             entry.get("res", "typ"), entry.get("cap", "typ")))
     return found
@@ -92,18 +98,18 @@ def read_columns(path: Path, count: int) -> np.ndarray:
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"ngspice wrote no {path}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows:
+        raise SpiceError(f"{path} holds no values")
+    if any(len(row) != count + 1 for row in rows):
+        raise SpiceError(f"{path} does not hold {count} columns beside time on every line")
     try:
-        data = np.array(path.read_text().split(), float)
+        columns = np.array(rows, float).T
     except ValueError:
         raise SpiceError(f"{path} holds a value that is no number") from None
-    width = count + 1
-    if data.size == 0 or data.size % width:
-        raise SpiceError(f"{path} does not hold {count} columns beside time")
-    columns = data.reshape(-1, width).T
     if not np.isfinite(columns).all():
         raise SpiceError(f"{path} holds a value that is not finite")
     return columns
-
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 
@@ -116,4 +122,6 @@ def values(text: str) -> dict:
             found[name] = float(value)
         except ValueError:
             raise SpiceError(f"ngspice printed {name} = {value}, which is no number") from None
+        if not math.isfinite(found[name]):
+            raise SpiceError(f"ngspice printed {name} = {value}, which is not finite")
     return found

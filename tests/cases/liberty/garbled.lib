@@ -1,0 +1,7 @@
+library (osh_tt) {
+  time_unit : "1ns";
+  cell (osh_ce2) {
+    area : 7.2576;
+    pin (Y) {
+      direction : "output";
+  }

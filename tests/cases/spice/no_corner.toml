@@ -1,0 +1,4 @@
+kind = "cells"
+
+[library]
+cells = ["osh_ce2"]

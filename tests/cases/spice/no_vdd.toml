@@ -1,0 +1,10 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "ss"
+process = "ss"
+temp = 125
