@@ -20,6 +20,7 @@ OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17 trtol=1 klu
 STEP_BASE = 2.0
 STEP_PER_PF = 60.0
 SETTLE_TRIES = 3
+QUIET = 1e-3
 
 # a conductance that holds the heaviest load to a rail within a few ns
 PULL_SIEMENS = 0.01
@@ -240,7 +241,9 @@ class Characteriser:
         for load, data in zip(LOADS, self.run(job, deck, len(LOADS))):
             time, out = data[0] * 1e9, data[1]
             before = out[time <= start]
-            if not (measure.settled(before, not rising, vdd) and measure.settled(out, rising, vdd)):
+            # the energy takes the current at the end as standing, so the supplies must be quiet by then
+            quiet = all(measure.quiet(current[time >= start], QUIET) for current in data[-2:])
+            if not (measure.settled(before, not rising, vdd) and measure.settled(out, rising, vdd) and quiet):
                 return None
             middle, slope = measure.edge(time, out, vdd, rising, start)
             rows["delay"].append(middle - at)

@@ -51,6 +51,13 @@ def settled(volts, high, vdd, share=0.02):
     return last >= vdd * (1 - share) if high else last <= vdd * share
 
 
+def quiet(amperes, share):
+    """Whether the last value of a current is no more than share of its largest size."""
+    if len(amperes) == 0:
+        raise MeasureError("a current to be judged quiet holds no value")
+    return abs(float(amperes[-1])) <= share * float(np.max(np.abs(amperes)))
+
+
 def charge(time, amperes, start, end):
     """The charge that a current carries between start and end, less the current that stands at end."""
     if end <= start:

@@ -67,18 +67,21 @@ def tt(tmp_path):
     return characterise.Characteriser(spice.corner("tt", ROOT / "signoff" / "osh.limits.toml"), NETLISTS, tmp_path)
 
 
-@pytest.mark.parametrize("tries, settles", [(3, False), (4, True)])
+@pytest.mark.parametrize("tries, settles", [(4, False), (5, True)])
 def test_settling_search_stops_at_its_count(tt, monkeypatch, tries, settles):
-    # a 0.5 ns wait, doubled after each try, settles 0.3 pF only on the fourth try at 4 ns
+    # a 0.5 ns wait, doubled after each try, lets 0.3 pF settle and the supplies fall quiet only on the
+    # fifth try at 8 ns, and the energy then lies near the table's, which waits 20 ns
     monkeypatch.setattr(characterise, "LOADS", (0.3,))
     monkeypatch.setattr(characterise, "STEP_BASE", 0.5)
     monkeypatch.setattr(characterise, "STEP_PER_PF", 0.0)
     monkeypatch.setattr(characterise, "SETTLE_TRIES", tries)
     job = characterise.Job("osh_ce2", "tt", "timing", 0, 0, 0)
     if settles:
-        assert characterise.do(tt, job)["delay"][0] == pytest.approx(1.247, rel=0.01)
+        found = characterise.do(tt, job)
+        assert found["delay"][0] == pytest.approx(1.247, rel=0.01)
+        assert found["energy"][0] == pytest.approx(2.79e-15, rel=0.05)
     else:
-        with pytest.raises(characterise.CharacteriseError, match="did not settle in 3 tries"):
+        with pytest.raises(characterise.CharacteriseError, match="did not settle in 4 tries"):
             characterise.do(tt, job)
 
 

@@ -118,6 +118,18 @@ def test_settled_of_an_empty_wave_fails():
         measure.settled(np.array([]), True, VDD)
 
 
+# quiet
+
+@pytest.mark.parametrize("last, expected", [(0.999e-6, True), (1.001e-6, False), (-1.001e-6, False)])
+def test_quiet_just_inside_and_outside_its_share(last, expected):
+    assert measure.quiet(np.array([0.0, -1e-3, 5e-4, last]), 1e-3) is expected
+
+
+def test_quiet_of_an_empty_current_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.quiet(np.array([]), 1e-3)
+
+
 # charge
 
 def test_charge_of_a_pulse_over_a_standing_current():

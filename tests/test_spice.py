@@ -127,7 +127,7 @@ def test_count_one_short_fails():
 # printed values
 
 def test_values_of_a_log():
-    assert spice.values((CASES / "leakage.log").read_text()) == {"power0": 4.11213e-11, "power1": 6.21879e-11}
+    assert spice.values((CASES / "leakage.txt").read_text()) == {"power0": 4.11213e-11, "power1": 6.21879e-11}
 
 
 @pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
