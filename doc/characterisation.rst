@@ -47,7 +47,7 @@ Every table has the kit's index of 7 input slews by 7 loads, so that a cell's fi
 Delay and slew
 --------------
 
-Each arc is measured from the state in which it occurs. The inputs walk through a short list of vectors to that state with edges of 50 ps, and the last step of the walk is the measured edge at the table's slew. Each step waits 2 ns plus 60 ns for each pF of the largest load before the next, so that the heaviest load settles. A run is repeated with the wait doubled when the output has not come within 2% of its rail before the measured edge or by the end, or when a supply current at the end is more than a thousandth of its peak. It is tried at most three times in all, and the characterisation then fails. A held output that coupling has pushed past its rail counts as settled.
+Each arc is measured from the state in which it occurs. The inputs walk through a short list of vectors to that state with edges of 50 ps, and the last step of the walk is the measured edge at the table's slew. Each step waits 2 ns plus 60 ns for each pF of the largest load before the next, so that the heaviest load settles. A run is repeated with the wait doubled when the output has not come within 2% of its rail before the measured edge or by the end, or when a supply current still moves in the last quarter of the run by more than a thousandth of its swing. It is tried at most three times in all, and the characterisation then fails. A held output that coupling has pushed past its rail counts as settled.
 
 The output of a three-state enable arc floats before the edge. It is pulled to the other rail through 10 mS until just before the edge and then released, so that each entry starts at a rail.
 

@@ -242,7 +242,7 @@ class Characteriser:
             time, out = data[0] * 1e9, data[1]
             before = out[time <= start]
             # the energy takes the current at the end as standing, so the supplies must be quiet by then
-            quiet = all(measure.quiet(current[time >= start], QUIET) for current in data[-2:])
+            quiet = all(measure.quiet(time[time >= start], current[time >= start], QUIET) for current in data[-2:])
             if not (measure.settled(before, not rising, vdd) and measure.settled(out, rising, vdd) and quiet):
                 return None
             middle, slope = measure.edge(time, out, vdd, rising, start)

@@ -51,11 +51,17 @@ def settled(volts, high, vdd, share=0.02):
     return last >= vdd * (1 - share) if high else last <= vdd * share
 
 
-def quiet(amperes, share):
-    """Whether the last value of a current is no more than share of its largest size."""
-    if len(amperes) == 0:
-        raise MeasureError("a current to be judged quiet holds no value")
-    return abs(float(amperes[-1])) <= share * float(np.max(np.abs(amperes)))
+def quiet(time, amperes, share):
+    """Whether a current has come to rest.
+
+    Over the last quarter of the window it may stray from its last value by no more than share of the
+    largest distance from that value in the whole window. A standing leakage passes at any size.
+    """
+    if len(amperes) == 0 or len(time) != len(amperes):
+        raise MeasureError("a current to be judged quiet holds no value, or not one for each time")
+    distance = np.abs(np.asarray(amperes) - amperes[-1])
+    tail = time >= time[0] + 0.75 * (time[-1] - time[0])
+    return float(np.max(distance[tail])) <= share * float(np.max(distance))
 
 
 def charge(time, amperes, start, end):

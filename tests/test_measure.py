@@ -120,14 +120,28 @@ def test_settled_of_an_empty_wave_fails():
 
 # quiet
 
-@pytest.mark.parametrize("last, expected", [(0.999e-6, True), (1.001e-6, False), (-1.001e-6, False)])
-def test_quiet_just_inside_and_outside_its_share(last, expected):
-    assert measure.quiet(np.array([0.0, -1e-3, 5e-4, last]), 1e-3) is expected
+@pytest.mark.parametrize("stray, expected", [(0.999e-6, True), (1.001e-6, False), (-1.001e-6, False)])
+def test_quiet_just_inside_and_outside_its_share(stray, expected):
+    # the current swings 1 mA from its last value, and strays in the last quarter by stray
+    time, amperes = wave((0, 0), (1, 1e-3), (2, 0), (7, 0), (8, stray), (9, 0), (10, 0))
+    assert measure.quiet(time, amperes, 1e-3) is expected
+
+
+def test_standing_leakage_is_quiet_at_any_size():
+    # a small edge current over a large hot leakage, as on a falling edge at ss
+    time, amperes = wave((0, 2e-10), (1, 1.7e-7), (2, 2e-10), (10, 2e-10))
+    assert measure.quiet(time, amperes, 1e-3)
+
+
+def test_decay_still_running_is_not_quiet():
+    time = np.linspace(0, 4, 400)
+    assert not measure.quiet(time, 1e-4 * np.exp(-time), 1e-3)
+    assert measure.quiet(time, 1e-4 * np.exp(-10 * time), 1e-3)
 
 
 def test_quiet_of_an_empty_current_fails():
     with pytest.raises(measure.MeasureError):
-        measure.quiet(np.array([]), 1e-3)
+        measure.quiet(np.array([]), np.array([]), 1e-3)
 
 
 # charge
