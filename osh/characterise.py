@@ -154,8 +154,7 @@ class Deck:
     def probes(self, nets, currents):
         self.saved = [f"v({net.lower()})" for net in nets] + [f"i(v{source.lower()})" for source in currents]
 
-    def tran(self, stop, out, most=None):
-        most = most or stop / 2000
+    def tran(self, stop, out, most=MOST_STEP):
         self.control += [f"tran {most * 1e-9 / 10:.4e} {stop * 1e-9:.6e} 0 {most * 1e-9:.4e}",
                          f"wrdata {out} {' '.join(self.saved)}", "destroy all"]
 
@@ -223,7 +222,7 @@ class Characteriser:
         events, at = walk_sources(cell, path, step, slew)
         deck.sources(path[0], events)
         if arc.kind == "three_state_disable":
-            return self._disable(cell, arc, deck, job, at, slew, step, path)
+            return self._disable(cell, arc, deck, job, at, slew, path)
         pin = arc.pin.lower()
         deck.lines.append(f"cload {pin} 0 {LOADS[0]}p")
         if arc.kind == "three_state_enable":
@@ -235,7 +234,7 @@ class Characteriser:
         end = at + ramp(slew) / 2 + step
         for k, load in enumerate(LOADS):
             deck.control.append(f"alter cload = {load}p")
-            deck.tran(end, f"out{k}.txt", most=MOST_STEP)
+            deck.tran(end, f"out{k}.txt")
         rows = {"delay": [], "slew": [], "energy": []}
         start = at - ramp(slew) / 2
         for load, data in zip(LOADS, self.run(job, deck, len(LOADS))):
@@ -251,24 +250,25 @@ class Characteriser:
             supply = measure.charge(time, -data[-2], start - 0.05, end) * 1e-9
             ground = measure.charge(time, data[-1], start - 0.05, end) * 1e-9
             # an input charges the load of a pass gate, so only a driven output's load is taken off
-            rows["energy"].append(vdd * (supply + ground) / 2 - (not cell.three_state) * load * 1e-12 * vdd ** 2 / 2)
-        return {key: values for key, values in rows.items()}
+            driven = not cell.three_state
+            rows["energy"].append(vdd * (supply + ground) / 2 - driven * load * 1e-12 * vdd ** 2 / 2)
+        return rows
 
-    def _disable(self, cell, arc, deck, job, at, slew, step, path):
+    def _disable(self, cell, arc, deck, job, at, slew, path):
         """Time from the enable's middle crossing until the pass conductance falls below DISABLE_SHARE of its value.
 
         The output is held DISABLE_OFFSET above and then below its input's level, and the difference of the two
         currents is the conductance alone, free of what the gates couple into the output. The slew is the time
         that the conductance takes to fall from the upper to the lower threshold's share.
         """
-        level = path[0]["A"] * self.corner.vdd
+        level = path[0][cell.function[arc.pin]] * self.corner.vdd
         pin = arc.pin.lower()
         deck.lines.append(f"vhold {pin} 0 {level + DISABLE_OFFSET:.6g}")
         deck.probes([arc.pin] + cell.inputs, ["hold"])
         end = at + ramp(slew) / 2 + STEP_BASE
-        deck.tran(end, "out0.txt", most=MOST_STEP)
+        deck.tran(end, "out0.txt")
         deck.control.append(f"alter vhold = {level - DISABLE_OFFSET:.6g}")
-        deck.tran(end, "out1.txt", most=MOST_STEP)
+        deck.tran(end, "out1.txt")
         above, below = self.run(job, deck, 2)
         time = np.union1d(above[0], below[0]) * 1e9
         conductance = np.interp(time, above[0] * 1e9, above[-1]) - np.interp(time, below[0] * 1e9, below[-1])
@@ -287,7 +287,7 @@ class Characteriser:
         events, end = walk_sources(cell, cell.tour + [cell.tour[-1]], step, QUICK)
         deck.sources(cell.tour[0], events)
         deck.probes(cell.outputs, cell.inputs)
-        deck.tran(end + step, "out0.txt", most=MOST_STEP)
+        deck.tran(end + step, "out0.txt")
         data, = self.run(job, deck, 1)
         time = data[0] * 1e9
         found = {pin: {0: [], 1: []} for pin in cell.inputs}
@@ -312,7 +312,7 @@ class Characteriser:
             edges = [((3 * group + rank) * step, QUICK, level) for group in range(len(cell.off)) for rank, level in ((1, 1), (2, 0))]
             deck.lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pwl(0, edges, vdd)})")
             deck.probes([pin], [pin])
-            deck.tran(len(walk) * step, "out0.txt", most=MOST_STEP)
+            deck.tran(len(walk) * step, "out0.txt")
             data, = self.run(job, deck, 1)
             time = data[0] * 1e9
             levels = {0: [], 1: []}

@@ -70,7 +70,7 @@ def corner(name: str, path: Path = LIMITS) -> Corner:
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|unable to open", re.I | re.M)
 
 
-def run(folder: Path, corner: Corner, body: str, name: str = "run", limit: int = 600) -> str:
+def run(folder: Path, corner: Corner, body: str, name: str = "run") -> str:
     """Run one ngspice deck in folder on one thread and return its output. Any error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -79,11 +79,9 @@ def run(folder: Path, corner: Corner, body: str, name: str = "run", limit: int =
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} at corner {corner.name}\n{corner.header()}{body}\n.end\n")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=limit)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish {deck}") from None
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
     found = ERROR.search(text)
