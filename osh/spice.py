@@ -47,6 +47,9 @@ def corners(path: Path = LIMITS) -> list:
         raise SpiceError(f"{path} names no corner")
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise SpiceError(f"{path}: the corners are not an array of tables ([[corner]])")
+    names = [entry.get("name") for entry in entries]
+    if twice := sorted({name for name in names if names.count(name) > 1}):
+        raise SpiceError(f"{path} names the corner {' '.join(map(str, twice))} more than once")
     found = []
     for entry in entries:
         missing = {"name", "process", "vdd", "temp"} - entry.keys()
@@ -116,6 +119,8 @@ def values(text: str) -> dict:
     """{name: number} of every 'name = number' line that ngspice printed."""
     found = {}
     for name, value in VALUE.findall(text):
+        if name in found:
+            raise SpiceError(f"ngspice printed {name} more than once")
         try:
             found[name] = float(value)
         except ValueError:

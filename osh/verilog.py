@@ -74,7 +74,10 @@ def paths(cell):
             related = str(timing["related_pin"]).strip('"')
             kind = str(timing.get("timing_type", "combinational"))
             rise, fall = entry(timing, "cell_rise"), entry(timing, "cell_fall")
-            found.setdefault((related, output), {})[kind] = (rise, fall)
+            kinds = found.setdefault((related, output), {})
+            if kind in kinds:
+                raise VerilogError(f"{output} has two {kind} timing groups from {related}")
+            kinds[kind] = (rise, fall)
     lines = []
     for (related, output), kinds in found.items():
         if "combinational" in kinds:

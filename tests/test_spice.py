@@ -28,10 +28,11 @@ def test_unknown_corner_fails():
 
 
 @pytest.mark.parametrize("first, second", [(1.2, 1.0), (1.0, 1.2)])
-def test_corner_named_twice_gives_the_first(tmp_path, first, second):
+def test_corner_named_twice_fails(tmp_path, first, second):
     path = tmp_path / "limits.toml"
     path.write_text("".join(f'[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = {vdd}\ntemp = 25\n' for vdd in (first, second)))
-    assert spice.corner("tt", path).vdd == first
+    with pytest.raises(spice.SpiceError, match="more than once"):
+        spice.corner("tt", path)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -131,8 +132,9 @@ def test_values_of_a_log():
 
 
 @pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
-def test_value_printed_twice_gives_the_last(first, second):
-    assert spice.values(f"power0 = {first}\npower0 = {second}\n") == {"power0": second}
+def test_value_printed_twice_fails(first, second):
+    with pytest.raises(spice.SpiceError, match="more than once"):
+        spice.values(f"power0 = {first}\npower0 = {second}\n")
 
 
 def test_measurement_that_failed_fails():

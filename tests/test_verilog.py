@@ -89,9 +89,10 @@ def test_arc_without_a_specify_form_fails(kind):
 
 
 @pytest.mark.parametrize("first, second", [("0.5", "0.7"), ("0.7", "0.5")])
-def test_pin_given_twice_keeps_the_last(first, second):
+def test_arc_given_twice_fails(first, second):
     cell = ce2(timing(rise=("0, 0", f"0, {first}")), timing(rise=("0, 0", f"0, {second}")))
-    assert verilog.paths(cell) == [f"    (A => Y) = ({second}000, 0.6000);"]
+    with pytest.raises(verilog.VerilogError, match="two combinational timing groups"):
+        verilog.paths(cell)
 
 
 def test_timing_without_related_pin_fails():

@@ -38,14 +38,30 @@ make check    # runs the tests and the sign-off
 
 `make check` prints the wall time of each stage. Its sign-off ends with SIGNOFF OPEN while `signoff/pending` holds a row, and the release is cut only at SIGNOFF PASS with an empty list.
 
+## CI
+
+`.ci/run` installs what it uses, runs `make check` and prints the open items and the time of each stage. A whole run must end within 60 minutes on a machine with 2 cores, and each stage has its own budget within that. A stage that outgrows its budget is split, sped up or moved to a make target, and never dropped.
+
+| Stage | Budget on 2 cores | Time on 2 cores | Time on 8 cores |
+|---|---|---|---|
+| python environment | 2 min | 34 s | 28 s |
+| layout of every cell and the row-cell block | 8 min | 9 s | 9 s |
+| characterisation at tt and ss | 12 min | 93 s | 34 s |
+| signoff osh | 25 min | 61 s | 26 s |
+| signoff syncdemo | 10 min | not built yet | not built yet |
+| unit tests | 3 min | 12 s | 11 s |
+| whole run | 60 min | 209 s | 108 s |
+
+The times were measured by `bash .ci/run` with CI=true and an empty HOME, on a clean clone of commit c655bd3 on one machine with 8 cores, once on all of them and once under `taskset -c 0,1`.
+
 ## Layout
 
 | Path | Contents |
 |---|---|
 | cells/ | CDL schematics, written by hand, the source of connectivity |
-| osh/ | the generators and checks, in Python |
-| lef/ | committed LEF views, each naming its generator in its first line |
+| osh/ | the generators, the characteriser and the checks, in Python |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, each naming its generator in its first line |
 | flow/rowblock/ | the OpenROAD flow of the row-cell block |
 | signoff/ | the locked limits, `osh.toml` and the list of open items |
-| doc/ | design review table and notes on the layout generator |
+| doc/ | the design review table, notes on the layout generator, the definitions of the characterisation, and the datasheets |
 | tests/ | pytest; `cases/` holds the project's own inputs |
