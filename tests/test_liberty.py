@@ -167,6 +167,20 @@ def test_table_one_load_short_fails():
         liberty.write(CORNER, [BUFFER], {"osh_buffer": found}, {"osh_buffer": 2.5}, SLEWS, LOADS)
 
 
+@pytest.mark.parametrize("missing", ["leakage", "capacitance", "timing"])
+def test_figures_lacking_an_entry_fail(missing):
+    found = buffer_figures()
+    del found[missing]
+    with pytest.raises(liberty.LibertyError, match="lack an entry"):
+        liberty.write(CORNER, [BUFFER], {"osh_buffer": found}, {"osh_buffer": 2.5}, SLEWS, LOADS)
+
+
+@pytest.mark.parametrize("slews", [(0.1, 0.1), (0.2, 0.1), (0.1,)])
+def test_index_that_does_not_rise_fails(slews):
+    with pytest.raises(liberty.LibertyError, match="does not rise"):
+        liberty.write(CORNER, [BUFFER], {"osh_buffer": buffer_figures()}, {"osh_buffer": 2.5}, slews, LOADS)
+
+
 # read
 
 @pytest.mark.parametrize("case, message", [("absent.lib", "no such file"), ("garbled.lib", "garbled.lib: ")])
