@@ -53,7 +53,7 @@ build/verilog/%.v: build/lib/osh_tt.lib cells/%.cdl osh/verilog.py osh/liberty.p
 # datasheets, from the committed liberty
 datasheets: $(LEAF_CELLS:%=doc/datasheets/%.rst)
 
-doc/datasheets/%.rst doc/datasheets/%.svg: lib/osh_tt.lib lib/osh_ss.lib build/gds/%.gds cells/%.cdl osh/datasheet.py | venv
+doc/datasheets/%.rst doc/datasheets/%.svg: lib/osh_tt.lib lib/osh_ss.lib build/gds/%.gds cells/%.cdl osh/datasheet.py osh/liberty.py | venv
 	$(PYTHON) -m osh.datasheet $*
 
 # committed copies of the views that are built

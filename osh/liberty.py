@@ -5,6 +5,8 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 GENERATOR = "python -m osh.characterise from osh/characterise.py and osh/liberty.py; edit the generator, not this file"
+# the entry that models and datasheets quote, at the second input slew and the second load
+POINT = (1, 1)
 DELAY_TEMPLATE = "delay_7x7"
 POWER_TEMPLATE = "power_7x7"
 

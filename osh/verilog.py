@@ -3,11 +3,9 @@ import sys
 from pathlib import Path
 
 from osh import liberty
+from osh.liberty import POINT
 
 GENERATOR = "python -m osh.verilog from osh/verilog.py and the tt Liberty; edit the generator, not this file"
-
-# specify delays are the tt table entries at the second input slew and the second load
-POINT = (1, 1)
 
 BODIES = {
     "osh_ce2": """  osh_ce2_state state (Y, A, B);
