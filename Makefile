@@ -14,7 +14,7 @@ print("\n".join(project["dependencies"] + project["optional-dependencies"]["test
 endef
 export REQUIREMENTS
 
-.PHONY: all venv layout block extract lib verilog views datasheets test signoff check clean
+.PHONY: all venv layout block kitblock rowblock-report extract lib verilog views datasheets test signoff check clean
 
 all: layout block lib verilog
 
@@ -66,8 +66,17 @@ views: layout lib verilog
 # row-cell block
 block: build/block/6_final.gds
 
-build/block/6_final.gds: $(LEAF_CELLS:%=build/gds/%.gds) $(wildcard flow/rowblock/*)
-	$(MAKE) -C flow/rowblock NUM_CORES=$(NUM_CORES)
+build/block/6_final.gds: $(LEAF_CELLS:%=build/gds/%.gds) $(wildcard flow/rowblock/*) | venv
+	$(MAKE) -C flow/rowblock NUM_CORES=$(NUM_CORES) PYTHON=$(abspath $(PYTHON))
+
+# the same block on the nearest kit cells, and the comparison; CI runs neither
+kitblock: build/kitblock/6_final.odb
+
+build/kitblock/6_final.odb: $(wildcard flow/rowblock/*) | venv
+	$(MAKE) -C flow/rowblock KIT=1 route NUM_CORES=$(NUM_CORES) PYTHON=$(abspath $(PYTHON))
+
+rowblock-report: block kitblock
+	$(PYTHON) flow/rowblock/report.py --command "make rowblock-report NUM_CORES=$(NUM_CORES)"
 
 test: venv extract
 	$(PYTHON) -m pytest -q
@@ -82,4 +91,4 @@ check:
 	$(STAGE) "unit tests" $(MAKE) test
 
 clean:
-	rm -rf build/gds build/lef build/block build/extracted build/characterise build/lib build/verilog build/signoff
+	rm -rf build/gds build/lef build/block build/kitblock build/extracted build/characterise build/lib build/verilog build/signoff

@@ -23,7 +23,7 @@ Plan review
    * - R2
      - The routed check needs a routed block with every row cell, and the plan routed only the demonstration block, outside CI.
      - high
-     - The latch and every larger cell are blocks (``row = false``). CI places and routes the row-cell block in ``flow/rowblock`` in every run.
+     - The latch and every larger cell are blocks (``row = false``). CI places and routes the row-cell block in ``flow/rowblock`` in every run. The block holds 64 instances of each row cell at a utilisation of 0.62 on the platform's tracks, as ``doc/cell_template.rst`` describes.
      - ``signoff run signoff/osh.toml``, check routed.
    * - R3
      - One strike on the single reset wire of the spine or of the reset synchroniser clears every bit of the bank.

@@ -49,7 +49,7 @@ def main(argv=None) -> int:
     for name in names:
         try:
             build(name, args.gds, args.lef, args.cells_dir)
-        except (LayoutError, cdl.CdlError) as error:
+        except (LayoutError, cdl.CdlError, leaf.PinRuleError) as error:
             print(f"osh.layout: {error}", file=sys.stderr)
             return 1
         print(f"osh.layout: {name}")

@@ -6,6 +6,16 @@ from osh import kit
 
 CONTACT = 160
 
+# pin rules of the cell template
+# A Via1 cut of 0.19 um with its Metal1 enclosure of 0.01 um at the sides and 0.05 um at the ends.
+LANDING_WIDTH = 210
+LANDING_HEIGHT = 290
+METAL1_SPACING = 180
+
+
+class PinRuleError(ValueError):
+    pass
+
 
 @dataclass
 class Pin:
@@ -72,6 +82,7 @@ class LeafCell:
         self.metal("VDD", 0, h - kit.RAIL_HALF, w, h + kit.RAIL_HALF)
 
     def finish(self):
+        check_pins(self.name, self.width, {name: pin.rects for name, pin in self.pins.items() if pin.use == "SIGNAL"})
         pin_layer = self.layer(kit.METAL1_PIN)
         text_layer = self.layer(kit.METAL1_TEXT)
         for pin in self.pins.values():
@@ -80,6 +91,45 @@ class LeafCell:
             x, y = pin.label
             self.cell.shapes(text_layer).insert(db.Text(pin.name, db.Trans(x, y)))
         return self
+
+
+def landing_lines(rects: list, width: int) -> set:
+    """Interior site lines on which the pin holds a Via1 landing."""
+    region = db.Region([db.Box(*rect) for rect in rects]).merged()
+    edges = {y for x0, y0, x1, y1 in rects for y in (y0, y1)}
+    lines = set()
+    for line in range(1, width // kit.SITE_WIDTH):
+        x = line * kit.SITE_WIDTH
+        for y in sorted(edges | {edge - LANDING_HEIGHT for edge in edges}):
+            landing = db.Region(db.Box(x - LANDING_WIDTH // 2, y, x + LANDING_WIDTH // 2, y + LANDING_HEIGHT))
+            if (landing - region).is_empty():
+                lines.add(line)
+                break
+    return lines
+
+
+def own_lines(lines: dict, taken: frozenset = frozenset()) -> bool:
+    """Whether every pin can have a site line of its own."""
+    if not lines:
+        return True
+    name, *rest = sorted(lines, key=lambda pin: (len(lines[pin]), pin))
+    return any(own_lines({pin: lines[pin] for pin in rest}, taken | {line}) for line in lines[name] - taken)
+
+
+def check_pins(cell: str, width: int, pins: dict) -> None:
+    low, high = kit.RAIL_HALF + METAL1_SPACING, kit.ROW_HEIGHT - kit.RAIL_HALF - METAL1_SPACING
+    lines = {}
+    for name, rects in sorted(pins.items()):
+        if not rects:
+            raise PinRuleError(f"{cell}: pin {name} has no shape")
+        for x0, y0, x1, y1 in rects:
+            if x0 < 0 or x1 > width or y0 < low or y1 > high:
+                raise PinRuleError(f"{cell}: pin {name} leaves the band between the rails, {low} to {high} nm")
+        lines[name] = landing_lines(rects, width)
+        if not lines[name]:
+            raise PinRuleError(f"{cell}: pin {name} holds no Via1 landing on an interior site line")
+    if not own_lines(lines):
+        raise PinRuleError(f"{cell}: the pins cannot each have a site line of their own")
 
 
 # device rows shared by the leaf cells
@@ -117,41 +167,41 @@ def ce2(layout: db.Layout) -> LeafCell:
     c.contact(400, 1505)
     c.contact(1390, 1505)
     c.metal("A", 330, 1455, 620, 1900)
-    c.metal("B", 1340, 1455, 1600, 1900)
+    c.metal("B", 1330, 1455, 1600, 1900)
 
     # sources to the rails
     c.metal("VSS", 320, 0, 580, NMOS_METAL[1])
     c.metal("VDD", 320, PMOS_METAL[0], 580, kit.ROW_HEIGHT)
 
     # output over the gates
-    c.metal("Y", 900, NMOS_METAL[0], 1400, NMOS_METAL[1])
-    c.metal("Y", 900, NMOS_METAL[0], 1160, PMOS_METAL[1])
-    c.metal("Y", 900, PMOS_METAL[0], 1400, PMOS_METAL[1])
+    c.metal("Y", 850, NMOS_METAL[0], 1400, NMOS_METAL[1])
+    c.metal("Y", 850, NMOS_METAL[0], 1150, PMOS_METAL[1])
+    c.metal("Y", 850, PMOS_METAL[0], 1400, PMOS_METAL[1])
     return c.finish()
 
 
 def tg(layout: db.Layout) -> LeafCell:
-    c = LeafCell(layout, "osh_tg", 4)
-    c.pin("A", "INPUT", (690, 1700))
-    c.pin("Y", "OUTPUT", (1200, 1700))
-    c.pin("CLK", "INPUT", (1640, 1300))
-    c.pin("CLKB", "INPUT", (250, 2100))
+    c = LeafCell(layout, "osh_tg", 5)
+    c.pin("A", "INPUT", (960, 1700))
+    c.pin("Y", "OUTPUT", (1440, 1700))
+    c.pin("CLK", "INPUT", (1920, 1300))
+    c.pin("CLKB", "INPUT", (480, 2100))
 
-    diffusion(c, 540, 1350, (610, 1120))
+    diffusion(c, 730, 1540, (800, 1310))
 
     # one gate line cut in the gap, clk to the right and clkb to the left
-    c.polygon(kit.GATPOLY, [(880, GATE_BOTTOM), (1010, GATE_BOTTOM), (1010, 1410), (1790, 1410),
-                            (1790, 1710), (1490, 1710), (1490, 1570), (880, 1570)])
-    c.polygon(kit.GATPOLY, [(100, 1750), (1010, 1750), (1010, GATE_TOP), (880, GATE_TOP),
-                            (880, 1910), (400, 1910), (400, 2050), (100, 2050)])
-    c.contact(1560, 1480)
-    c.contact(170, 1820)
-    c.metal("CLK", 1510, 900, 1770, 2200)
-    c.metal("CLKB", 120, 1300, 380, 2600)
+    c.polygon(kit.GATPOLY, [(1070, GATE_BOTTOM), (1200, GATE_BOTTOM), (1200, 1410), (2070, 1410),
+                            (2070, 1710), (1770, 1710), (1770, 1570), (1070, 1570)])
+    c.polygon(kit.GATPOLY, [(330, 1750), (1200, 1750), (1200, GATE_TOP), (1070, GATE_TOP),
+                            (1070, 1910), (630, 1910), (630, 2050), (330, 2050)])
+    c.contact(1840, 1480)
+    c.contact(400, 1820)
+    c.metal("CLK", 1790, NMOS_METAL[0], 2050, PMOS_METAL[1])
+    c.metal("CLKB", 350, NMOS_METAL[0], 610, PMOS_METAL[1])
 
-    # source and drain columns across the gap
-    c.metal("A", 560, NMOS_METAL[0], 820, PMOS_METAL[1])
-    c.metal("Y", 1070, NMOS_METAL[0], 1330, PMOS_METAL[1])
+    # source and drain columns across the gap, each reaching its pin's site line
+    c.metal("A", 800, NMOS_METAL[0], 1065, PMOS_METAL[1])
+    c.metal("Y", 1310, NMOS_METAL[0], 1545, PMOS_METAL[1])
     return c.finish()
 
 

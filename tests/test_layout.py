@@ -69,3 +69,84 @@ def test_metal_off_the_pins_refused():
     cell = leaf.LeafCell(db.Layout(), "osh_probe", 2)
     with pytest.raises(ValueError, match="no pin"):
         cell.metal("inner", 0, 1000, 200, 1400)
+
+
+# pin rules
+LOW = kit.RAIL_HALF + leaf.METAL1_SPACING
+WIDTH = 4 * kit.SITE_WIDTH
+
+
+def landing(line, left=0, bottom=1000, height=leaf.LANDING_HEIGHT):
+    x = line * kit.SITE_WIDTH - leaf.LANDING_WIDTH // 2
+    return (x + left, bottom, x + leaf.LANDING_WIDTH, bottom + height)
+
+
+def test_landing_at_its_limits_passes():
+    leaf.check_pins("osh_probe", WIDTH, {"A": [landing(1)]})
+
+
+@pytest.mark.parametrize("rect", [landing(1, left=5), landing(1, height=leaf.LANDING_HEIGHT - 5)])
+def test_landing_just_short_refused(rect):
+    with pytest.raises(leaf.PinRuleError, match="no Via1 landing"):
+        leaf.check_pins("osh_probe", WIDTH, {"A": [rect]})
+
+
+def test_landing_across_two_rectangles_passes():
+    x0, y0, x1, y1 = landing(2)
+    leaf.check_pins("osh_probe", WIDTH, {"A": [(x0, y0, x1, y0 + 100), (x0 - 50, y0 + 100, x1, y1)]})
+
+
+@pytest.mark.parametrize("line", [0, 4])
+def test_landing_on_the_cell_edge_not_counted(line):
+    assert leaf.landing_lines([landing(line)], WIDTH) == set()
+    assert leaf.landing_lines([landing(line), landing(2)], WIDTH) == {2}
+
+
+@pytest.mark.parametrize("bottom, fails", [(LOW, False), (LOW - 5, True)])
+def test_rail_clearance(bottom, fails):
+    pins = {"A": [landing(1, bottom=bottom)]}
+    if fails:
+        with pytest.raises(leaf.PinRuleError, match="band between the rails"):
+            leaf.check_pins("osh_probe", WIDTH, pins)
+    else:
+        leaf.check_pins("osh_probe", WIDTH, pins)
+
+
+def test_top_clearance_just_past_refused():
+    high = kit.ROW_HEIGHT - LOW
+    leaf.check_pins("osh_probe", WIDTH, {"A": [landing(1, bottom=high - leaf.LANDING_HEIGHT)]})
+    with pytest.raises(leaf.PinRuleError, match="band between the rails"):
+        leaf.check_pins("osh_probe", WIDTH, {"A": [landing(1, bottom=high - leaf.LANDING_HEIGHT + 5)]})
+
+
+def test_pins_sharing_one_line_refused():
+    with pytest.raises(leaf.PinRuleError, match="site line of their own"):
+        leaf.check_pins("osh_probe", WIDTH, {"A": [landing(2)], "B": [landing(2, bottom=2000)]})
+
+
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_pins_matched_to_lines_in_either_order(first, second):
+    wide = (landing(1)[0], 1000, landing(2)[2], 1000 + leaf.LANDING_HEIGHT)
+    leaf.check_pins("osh_probe", WIDTH, {first: [wide], second: [landing(1, bottom=2000)]})
+    assert leaf.landing_lines([wide], WIDTH) == {1, 2}
+
+
+def test_pin_without_shape_refused():
+    with pytest.raises(leaf.PinRuleError, match="no shape"):
+        leaf.check_pins("osh_probe", WIDTH, {"A": []})
+
+
+def test_cell_with_an_off_rule_pin_refused():
+    cell = leaf.LeafCell(db.Layout(), "osh_probe", 4)
+    cell.pin("A", "INPUT", (480, 1200))
+    cell.metal("A", *landing(1, left=5))
+    with pytest.raises(leaf.PinRuleError, match="osh_probe: pin A"):
+        cell.finish()
+
+
+@pytest.mark.parametrize("name", sorted(leaf.CELLS))
+def test_cells_give_each_pin_a_line(name):
+    cell = leaf.CELLS[name](db.Layout())
+    pins = {pin.name: leaf.landing_lines(pin.rects, cell.width) for pin in cell.pins.values() if pin.use == "SIGNAL"}
+    assert all(pins.values())
+    assert leaf.own_lines(pins)

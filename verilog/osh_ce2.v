@@ -9,8 +9,8 @@ module osh_ce2 (A, B, Y);
   osh_ce2_state state (Y, A, B);
 
   specify
-    (A => Y) = (0.1943, 0.1525);
-    (B => Y) = (0.2001, 0.1561);
+    (A => Y) = (0.1949, 0.1530);
+    (B => Y) = (0.2008, 0.1566);
   endspecify
 endmodule
 `endcelldefine

@@ -1,23 +1,41 @@
 ROOT := $(abspath $(CURDIR)/../..)
-OUT := $(ROOT)/build/block
+PYTHON ?= python3
 NUM_CORES ?= 2
-export NUM_CORES
+ROUTE_ITERATIONS := 8
+BITS := 64
 
-sources := flow.tcl rowblock.v $(wildcard $(ROOT)/build/lef/osh_*.lef)
+# the project's block, or the same netlist on the nearest kit cells
+ifeq ($(KIT),1)
+OUT := $(ROOT)/build/kitblock
+NETLIST_FLAGS := --bits $(BITS) --kit
+else
+OUT := $(ROOT)/build/block
+NETLIST_FLAGS := --bits $(BITS)
+endif
+
+export NUM_CORES ROUTE_ITERATIONS
+export ROWBLOCK_NETLIST := $(OUT)/rowblock.v
+export ROWBLOCK_OUT := $(OUT)
+
 results := $(OUT)/6_final.odb $(OUT)/6_final.def $(OUT)/6_final.v
 
-.PHONY: all clean
+.PHONY: all route clean
 all: $(OUT)/6_final.gds
+route: $(OUT)/6_final.odb
+
+# netlist
+$(OUT)/rowblock.v: netlist.py Makefile
+	mkdir -p $(OUT)
+	$(PYTHON) netlist.py $(NETLIST_FLAGS) > $@
 
 # place and route
 # One run writes the database, the DEF and the netlist.
-$(results) &: $(sources)
-	mkdir -p $(OUT)
-	cd $(ROOT) && openroad -exit -no_init -log build/block/flow.log flow/rowblock/flow.tcl > /dev/null || { tail -n 40 build/block/flow.log; exit 1; }
+$(results) &: $(OUT)/rowblock.v flow.tcl $(wildcard $(ROOT)/build/lef/osh_*.lef)
+	cd $(ROOT) && openroad -exit -no_init -log $(OUT)/flow.log flow/rowblock/flow.tcl > /dev/null || { tail -n 40 $(OUT)/flow.log; exit 1; }
 
 # stream-out
 $(OUT)/6_final.gds: $(OUT)/6_final.def stream.py $(wildcard $(ROOT)/build/gds/osh_*.gds)
-	cd $(ROOT) && klayout -zz -r flow/rowblock/stream.py > build/block/stream.log 2>&1 || { cat build/block/stream.log; exit 1; }
+	cd $(ROOT) && klayout -zz -r flow/rowblock/stream.py > $(OUT)/stream.log 2>&1 || { cat $(OUT)/stream.log; exit 1; }
 
 clean:
-	rm -f $(results) $(OUT)/6_final.gds $(OUT)/flow.log $(OUT)/stream.log $(OUT)/route_drc.rpt $(OUT)/congestion.rpt
+	rm -rf $(OUT)

@@ -1,9 +1,12 @@
+set flow_start [clock milliseconds]
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
-set source [file dirname [info script]]
-set out build/block
-set threads 2
-if {[info exists ::env(NUM_CORES)] && $::env(NUM_CORES) ne ""} {
-  set threads $::env(NUM_CORES)
+set netlist $::env(ROWBLOCK_NETLIST)
+set out $::env(ROWBLOCK_OUT)
+set threads $::env(NUM_CORES)
+set iterations $::env(ROUTE_ITERATIONS)
+set utilisation 0.62
+if {[info exists ::env(ROWBLOCK_UTILISATION)]} {
+  set utilisation $::env(ROWBLOCK_UTILISATION)
 }
 file mkdir $out
 
@@ -13,7 +16,7 @@ read_lef $platform/lef/sg13g2_stdcell.lef
 foreach lef [lsort [glob -nocomplain build/lef/osh_*.lef]] {
   read_lef $lef
 }
-read_verilog $source/rowblock.v
+read_verilog $netlist
 link_design rowblock
 
 set block [ord::get_db_block]
@@ -24,9 +27,9 @@ add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 
 # floorplan
-# The core is sized from the cells at 35% utilisation, with at least four rows, and its corner
-# sits on the site grid, so that the rows keep the cells' pins on the tracks. No tapcells are
-# placed, since the kit's cells and the project's carry their own ties.
+# The core is a square of whole rows and sites, sized from the cells at the block's
+# utilisation. No tapcells are placed, since the kit's cells and the project's carry their
+# own ties.
 set area 0.0
 foreach inst [$block getInsts] {
   set master [$inst getMaster]
@@ -34,25 +37,18 @@ foreach inst [$block getInsts] {
 }
 set row_height 3.78
 set site_width 0.48
-set rows [expr {max(4, int(ceil(sqrt($area / 0.35) / $row_height)))}]
-set core_width [expr {$site_width * ceil($area / 0.35 / ($rows * $row_height) / $site_width)}]
+set rows [expr {max(4, int(round(sqrt($area / $utilisation) / $row_height)))}]
+set core_width [expr {$site_width * floor($area / $utilisation / ($rows * $row_height) / $site_width)}]
 set core_height [expr {$rows * $row_height}]
 set margin_x 2.88
 set margin_y 3.78
 initialize_floorplan -site CoreSite \
   -die_area [list 0 0 [expr {$core_width + 2 * $margin_x}] [expr {$core_height + 2 * $margin_y}]] \
   -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
-
-# tracks
-# The platform's make_tracks.tcl puts 0.48 um in y on Metal1, off the cells' 0.42 um grid.
-foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
-  make_tracks $layer -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-}
-make_tracks TopMetal1 -x_offset 1.64 -x_pitch 2.28 -y_offset 1.64 -y_pitch 2.28
-make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
+source $platform/make_tracks.tcl
 
 # power grid
-# The platform's ring on the top metals needs a large core, so a small block has
+# The platform's ring on the top metals needs a core of 100 um or more, so this block has
 # Metal1 rails and a Metal4 and Metal5 mesh, whose Metal5 straps are the supply pins.
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name grid -voltage_domains CORE -pins Metal5
@@ -64,13 +60,22 @@ add_pdn_connect -grid grid -layers {Metal4 Metal5}
 pdngen
 
 # placement and pins
-set_routing_layers -signal Metal2-Metal5
-global_placement -density 0.5 -skip_io
-place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 0.96
-global_placement -density 0.5
+set ::env(MIN_ROUTING_LAYER) Metal2
+set ::env(MAX_ROUTING_LAYER) Metal5
+source $platform/fastroute.tcl
+global_placement -density [expr {$utilisation + 0.08}] -skip_io
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement -density [expr {$utilisation + 0.08}]
 detailed_placement
 optimize_mirroring
 check_placement
+set used 0.0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  set used [expr {$used + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
+}
+puts [format "rowblock: utilisation %.3f of a core of %.2f by %.2f um" \
+  [expr {$used / ($core_width * $core_height)}] $core_width $core_height]
 
 # fill
 # Decap cells are left out, since they break rule M1.b.
@@ -78,13 +83,18 @@ filler_placement {sg13g2_fill_1 sg13g2_fill_2}
 check_placement
 
 # routing
+# Detailed routing stops after a fixed count of iterations, and any violation left fails the block.
 set_thread_count $threads
 global_route -congestion_report_file $out/congestion.rpt
-detailed_route -output_drc $out/route_drc.rpt -verbose 1
+set start [clock milliseconds]
+detailed_route -output_drc $out/route_drc.rpt -droute_end_iter $iterations -verbose 1
+puts [format "rowblock: detailed routing took %.1f s on %d threads" [expr {([clock milliseconds] - $start) / 1000.0}] $threads]
 set violations [detailed_route_num_drvs]
 if {$violations > 0} {
-  error "detailed_route left $violations violations; see $out/route_drc.rpt"
+  error "detailed_route left $violations violations after $iterations iterations; see $out/route_drc.rpt"
 }
+
+puts [format "rowblock: the flow took %.1f s" [expr {([clock milliseconds] - $flow_start) / 1000.0}]]
 
 # results
 write_db $out/6_final.odb

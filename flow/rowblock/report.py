@@ -1,0 +1,219 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+from osh import kit as process, leaf  # noqa: E402
+
+OFFSETS = range(7)
+ORIENTATIONS = ("R0", "MY")
+KIT_CELLS = ("sg13g2_nand2_1", "sg13g2_mux2_1", "sg13g2_dfrbp_1")
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def read_log(path: Path) -> dict:
+    """Figures of one run of flow.tcl."""
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
+    text = path.read_text()
+    found = {
+        "utilisation": re.search(r"^rowblock: utilisation (\S+) of a core of (\S+) by (\S+) um$", text, re.M),
+        "routing": re.search(r"^rowblock: detailed routing took (\S+) s on (\d+) threads$", text, re.M),
+        "flow": re.search(r"^rowblock: the flow took (\S+) s$", text, re.M),
+        "wire": re.findall(r"^Total wire length = (\d+) um\.$", text, re.M),
+        "vias": re.findall(r"^Total number of vias = (\d+)\.$", text, re.M),
+    }
+    missing = [name for name, value in found.items() if not value]
+    if missing:
+        raise ReportError(f"{path} has no {', '.join(missing)} line; did the flow finish?")
+
+    # violations after each iteration of detailed routing
+    route = text[text.index("Start 0th optimization iteration"):] if "Start 0th optimization iteration" in text else ""
+    violations = [int(count) for count in re.findall(r"Number of violations = (\d+)\.", route)]
+    if not violations or violations[-1] != 0:
+        raise ReportError(f"{path} does not end detailed routing at zero violations")
+    return {
+        "utilisation": float(found["utilisation"][1]),
+        "core": (float(found["utilisation"][2]), float(found["utilisation"][3])),
+        "iterations": violations.index(0) + 1,
+        "violations": violations,
+        "wire": int(found["wire"][-1]),
+        "vias": int(found["vias"][-1]),
+        "routing": float(found["routing"][1]),
+        "threads": int(found["routing"][2]),
+        "flow": float(found["flow"][1]),
+    }
+
+
+def read_lef(text: str) -> dict:
+    """Metal1 shapes of the signal pins of each macro, in nm."""
+    macros = {}
+    for macro in re.finditer(r"^MACRO (\S+)$(.*?)^END \1$", text, re.M | re.S):
+        size = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", macro[2], re.M)
+        if not size:
+            raise ReportError(f"macro {macro[1]} has no SIZE")
+        pins = {}
+        for pin in re.finditer(r"^  PIN (\S+)$(.*?)^  END \1$", macro[2], re.M | re.S):
+            if not re.search(r"USE (SIGNAL|CLOCK) ;", pin[2]):
+                continue
+            rects, layer = [], None
+            for line in pin[2].splitlines():
+                if found := re.match(r"\s*LAYER (\S+) ;", line):
+                    layer = found[1]
+                elif found := re.match(r"\s*RECT (\S+) (\S+) (\S+) (\S+) ;", line):
+                    if layer == "Metal1":
+                        rects.append(tuple(round(float(value) * 1000) for value in found.groups()))
+            pins[pin[1]] = rects
+        if pins:
+            macros[macro[1]] = (round(float(size[1]) * 1000), pins)
+    if not macros:
+        raise ReportError("the LEF has no macro with a signal pin")
+    return macros
+
+
+def kit_rules(macros: dict) -> dict:
+    """How many of the kit's signal pins and cells meet the pin rules of the row cells."""
+    pins = landing = cells = own = 0
+    for width, shapes in macros.values():
+        lines = {name: leaf.landing_lines(rects, width) if rects else set() for name, rects in shapes.items()}
+        pins += len(lines)
+        landing += sum(1 for found in lines.values() if found)
+        cells += 1
+        own += leaf.own_lines({name: found for name, found in lines.items() if found})
+    return {"pins": pins, "landing": landing, "cells": cells, "own": own}
+
+
+def read_access(text: str) -> dict:
+    counts = {}
+    for line in text.splitlines():
+        if line.startswith("access "):
+            parts = line.split()
+            if len(parts) != 4 or not parts[3].isdigit():
+                raise ReportError(f"unreadable line from access.py: {line}")
+            counts[(parts[1], parts[2])] = int(parts[3])
+    if not counts:
+        raise ReportError("access.py printed no access point")
+    return counts
+
+
+def access(cells: list, root: Path) -> dict:
+    """Least and most access points of each pin over every placement on the platform's tracks."""
+    seen = {}
+    for orientation in ORIENTATIONS:
+        for offset in OFFSETS:
+            with tempfile.TemporaryDirectory() as folder:
+                environment = dict(os.environ, ACCESS_CELLS=" ".join(cells), ACCESS_OFFSET=str(offset),
+                                   ACCESS_ORIENTATION=orientation, ACCESS_FOLDER=folder)
+                run = subprocess.run(["openroad", "-python", "-exit", "-no_init", "flow/rowblock/access.py"],
+                                     cwd=root, env=environment, capture_output=True, text=True)
+            if run.returncode != 0:
+                raise ReportError(f"access.py failed at offset {offset}, {orientation}: {run.stderr[-400:]}")
+            for pin, count in read_access(run.stdout).items():
+                seen.setdefault(pin, []).append(count)
+    runs = len(OFFSETS) * len(ORIENTATIONS)
+    short = [f"{cell} {pin}" for (cell, pin), counts in seen.items() if len(counts) != runs]
+    if short:
+        raise ReportError(f"access.py left out {', '.join(short)} in some runs")
+    return {pin: (min(counts), max(counts)) for pin, counts in seen.items()}
+
+
+def write(ours: dict, kit: dict, points: dict, rules: dict, command: str, commit: str) -> str:
+    lines = [
+        ".. generated by flow/rowblock/report.py; edit the generator, not this file",
+        "",
+        "Row-cell block against the kit's cells",
+        "======================================",
+        "",
+        f"Made by ``{command}`` at commit {commit}.",
+        "",
+        "Routing",
+        "-------",
+        "",
+        "Both blocks are the netlist of flow/rowblock/netlist.py, placed and routed by flow/rowblock/flow.tcl "
+        "on the platform's tracks. The kit-cell block has sg13g2_nand2_1 in place of osh_ce2 and "
+        "sg13g2_mux2_1 in place of osh_tg, with every net kept.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Figure",
+        "     - Row cells",
+        "     - Kit cells",
+    ]
+    rows = [
+        ("Core (um)", lambda run: f"{run['core'][0]:.2f} by {run['core'][1]:.2f}"),
+        ("Utilisation", lambda run: f"{run['utilisation']:.3f}"),
+        ("Iterations to zero violations", lambda run: str(run["iterations"])),
+        ("Violations after each iteration", lambda run: ", ".join(map(str, run["violations"]))),
+        ("Wire length (um)", lambda run: str(run["wire"])),
+        ("Vias", lambda run: str(run["vias"])),
+        ("Detailed routing (s)", lambda run: f"{run['routing']:.0f} on {run['threads']} threads"),
+        ("Whole flow (s)", lambda run: f"{run['flow']:.0f}"),
+    ]
+    for name, show in rows:
+        lines += [f"   * - {name}", f"     - {show(ours)}", f"     - {show(kit)}"]
+    lines += [
+        "",
+        "Pin access",
+        "----------",
+        "",
+        "Each cell was placed alone at the seven offsets of the site grid against the platform's "
+        "0.42 um Metal2 tracks, unmirrored and mirrored, and OpenROAD's pin_access counted the access "
+        "points of each signal pin. The table gives the least and the most count over the fourteen placements.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Cell",
+        "     - Pin",
+        "     - Least",
+        "     - Most",
+    ]
+    for (cell, pin), (least, most) in points.items():
+        lines += [f"   * - {cell}", f"     - {pin}", f"     - {least}", f"     - {most}"]
+    lines += [
+        "",
+        "Pin rules in the kit's cells",
+        "----------------------------",
+        "",
+        f"Of the {rules['pins']} signal pins in the kit's LEF, {rules['landing']} hold a Via1 landing on an "
+        f"interior site line. In {rules['own']} of the {rules['cells']} cells with signal pins, the pins that hold "
+        f"one can each have a line of their own. In the other {rules['cells'] - rules['own']}, two pins share their only line "
+        "at different heights.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="flow/rowblock/report.py")
+    parser.add_argument("--ours", type=Path, default=Path("build/block/flow.log"))
+    parser.add_argument("--kit", type=Path, default=Path("build/kitblock/flow.log"))
+    parser.add_argument("--cells", nargs="+", default=["osh_ce2", "osh_tg"])
+    parser.add_argument("--output", type=Path, default=Path("reports/rowblock.rst"))
+    parser.add_argument("--command", default="make rowblock-report NUM_CORES=2")
+    args = parser.parse_args(argv)
+    root = Path(__file__).resolve().parent.parent.parent
+    try:
+        ours, kit = read_log(args.ours), read_log(args.kit)
+        points = access(args.cells + list(KIT_CELLS), root)
+        rules = kit_rules(read_lef(process.stdcell_lef().read_text()))
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (ReportError, subprocess.CalledProcessError) as error:
+        print(f"report.py: {error}", file=sys.stderr)
+        return 1
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    args.output.write_text(write(ours, kit, points, rules, args.command, commit))
+    print(f"report.py: wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -7,7 +7,7 @@ The library is being built. The cells that are drawn and characterised today are
 | Cell | Function | Pins | Size |
 |---|---|---|---|
 | osh_ce2 | 2-input C-element | A, B, Y, VDD, VSS | 1.92 um by 3.78 um |
-| osh_tg | transmission gate, on while CLK = 1 | A, Y, CLK, CLKB, VDD, VSS | 1.92 um by 3.78 um |
+| osh_tg | transmission gate, on while CLK = 1 | A, Y, CLK, CLKB, VDD, VSS | 2.40 um by 3.78 um |
 
 Each cell has a LEF view in `lef/`, Liberty at tt and ss in `lib/osh_tt.lib` and `lib/osh_ss.lib`, and a Verilog model with specify delays in `verilog/`. `doc/characterisation.rst` defines every figure of the Liberty.
 
@@ -34,7 +34,7 @@ make          # builds every view
 make check    # runs the tests and the sign-off
 ```
 
-`make layout` rebuilds the GDS and LEF of every leaf cell whose sources changed. `make extract` writes the netlists with parasitics through `signoff extract`, `make lib` characterises them at tt and ss, and `make verilog` writes the simulation models. `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` for committing. `make datasheets` writes the datasheets from the committed Liberty. `make block` places and routes the row-cell block.
+`make layout` rebuilds the GDS and LEF of every leaf cell whose sources changed. `make extract` writes the netlists with parasitics through `signoff extract`, `make lib` characterises them at tt and ss, and `make verilog` writes the simulation models. `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` for committing. `make datasheets` writes the datasheets from the committed Liberty. `make block` places and routes the row-cell block, whose pin rules and netlist `doc/cell_template.rst` describes. `make rowblock-report` also routes the same netlist on the kit's nearest cells and writes the comparison to `reports/rowblock.rst`.
 
 `make check` prints the wall time of each stage. Its sign-off ends with SIGNOFF OPEN while `signoff/pending` holds a row, and the release is cut only at SIGNOFF PASS with an empty list.
 
@@ -63,5 +63,6 @@ The times were measured by `bash .ci/run` with CI=true and an empty HOME, on a c
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, each naming its generator in its first line |
 | flow/rowblock/ | the OpenROAD flow of the row-cell block |
 | signoff/ | the locked limits, `osh.toml` and the list of open items |
-| doc/ | the design review table, notes on the layout generator, the definitions of the characterisation, and the datasheets |
+| doc/ | the design review table, the cell template and its pin rules, notes on the layout generator, the definitions of the characterisation, and the datasheets |
+| reports/ | short reports of the studies, each naming the command and commit that made it |
 | tests/ | pytest; `cases/` holds the project's own inputs |
