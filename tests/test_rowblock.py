@@ -99,3 +99,45 @@ def test_lef_without_size_refused():
     text = (CASES / "pins.lef").read_text().replace("  SIZE 1.44 BY 3.78 ;\n", "", 1)
     with pytest.raises(report.ReportError, match="no SIZE"):
         report.read_lef(text)
+
+
+# counts from the DEF, worked by hand: wires of 1 + 1 um and 3 + 1 um, three vias, and an
+# inverter and a gate of 1.44 and 2.40 um in two rows of ten sites
+SIZES = {"sg13g2_inv_1": (1440, 3780), "osh_tg": (2400, 3780)}
+
+
+def test_def_counts():
+    text = (CASES / "wires.txt").read_text()
+    assert report.def_wiring(text) == (6.0, 3)
+    assert report.def_utilisation(text, SIZES) == pytest.approx(0.4)
+
+
+def test_def_with_an_unknown_cell_refused():
+    with pytest.raises(report.ReportError, match="no LEF size of osh_tg"):
+        report.def_utilisation((CASES / "wires.txt").read_text(), {"sg13g2_inv_1": (1440, 3780)})
+
+
+def test_def_without_nets_refused():
+    text = (CASES / "wires.txt").read_text()
+    with pytest.raises(report.ReportError, match="no NETS"):
+        report.def_wiring(text[:text.index("NETS 2 ;")])
+
+
+@pytest.mark.parametrize("change, passes", [
+    ({}, True),
+    ({"wire": 7}, True),
+    ({"wire": 8}, False),
+    ({"wire": 4}, False),
+    ({"vias": 4}, False),
+    ({"vias": 2}, False),
+    ({"utilisation": 0.4009}, True),
+    ({"utilisation": 0.4011}, False),
+    ({"utilisation": 0.3989}, False),
+])
+def test_log_against_the_def(change, passes):
+    run = {"wire": 6, "vias": 3, "utilisation": 0.4} | change
+    if passes:
+        report.cross_check(run, CASES / "wires.txt", SIZES)
+    else:
+        with pytest.raises(report.ReportError):
+            report.cross_check(run, CASES / "wires.txt", SIZES)

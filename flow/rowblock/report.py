@@ -52,6 +52,69 @@ def read_log(path: Path) -> dict:
     }
 
 
+def def_wiring(text: str) -> tuple:
+    """Wire length in um and the via count of the routed nets, counted from the DEF."""
+    body = re.search(r"^NETS \d+ ;(.*?)^END NETS", text, re.M | re.S)
+    units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    if not body or not units:
+        raise ReportError("the DEF has no NETS section or no units")
+    length = vias = 0
+    for path in re.split(r"\+ ROUTED|\bNEW\b", body[1])[1:]:
+        path = path.split(";")[0]
+        x = y = None
+        points = []
+        for point, word in re.findall(r"\(([^)]*)\)|\b(RECT|Via\w*|TopVia\w*|VIA\w*)\b", path):
+            if word == "RECT":
+                break
+            if word:
+                vias += 1
+                continue
+            parts = point.split()
+            if len(parts) < 2:
+                raise ReportError(f"unreadable DEF point ({point})")
+            x = x if parts[0] == "*" else int(parts[0])
+            y = y if parts[1] == "*" else int(parts[1])
+            points.append((x, y))
+        length += sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:]))
+    return length / int(units[1]), vias
+
+
+def def_utilisation(text: str, sizes: dict, fills: tuple = ("sg13g2_fill_1", "sg13g2_fill_2")) -> float:
+    """Cell area over the area of the rows, from the DEF and the LEF sizes in nm."""
+    rows = re.findall(r"^ROW \S+ \S+ \S+ \S+ \S+ DO (\d+) BY (\d+) STEP (\d+) (\d+) ;", text, re.M)
+    body = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S)
+    if not rows or not body:
+        raise ReportError("the DEF has no ROW or no COMPONENTS section")
+    height = process.ROW_HEIGHT
+    core = sum(int(across) * int(up) * int(step) * height for across, up, step, _ in rows)
+    used = 0
+    for master in re.findall(r"^\s*- \S+ (\S+)", body[1], re.M):
+        if master in fills:
+            continue
+        if master not in sizes:
+            raise ReportError(f"no LEF size of {master}")
+        used += sizes[master][0] * sizes[master][1]
+    return used / core
+
+
+def lef_sizes(text: str) -> dict:
+    return {name: (round(float(width) * 1000), round(float(height) * 1000))
+            for name, width, height in re.findall(r"^MACRO (\S+)$.*?^\s*SIZE (\S+) BY (\S+) ;", text, re.M | re.S)}
+
+
+def cross_check(run: dict, definition: Path, sizes: dict) -> None:
+    """The figures of the log against those counted from the DEF."""
+    if not definition.is_file():
+        raise ReportError(f"{definition} is missing")
+    text = definition.read_text()
+    length, vias = def_wiring(text)
+    utilisation = def_utilisation(text, sizes)
+    if abs(length - run["wire"]) > 1 or vias != run["vias"]:
+        raise ReportError(f"{definition}: {length:.0f} um and {vias} vias in the DEF, {run['wire']} um and {run['vias']} in the log")
+    if abs(utilisation - run["utilisation"]) > 0.001:
+        raise ReportError(f"{definition}: utilisation {utilisation:.4f} from the DEF, {run['utilisation']} in the log")
+
+
 def read_lef(text: str) -> dict:
     """Metal1 shapes of the signal pins of each macro, in nm."""
     macros = {}
@@ -138,7 +201,8 @@ def write(ours: dict, kit: dict, points: dict, rules: dict, command: str, commit
         "",
         "Both blocks are the netlist of flow/rowblock/netlist.py, placed and routed by flow/rowblock/flow.tcl "
         "on the platform's tracks. The kit-cell block has sg13g2_nand2_1 in place of osh_ce2 and "
-        "sg13g2_mux2_1 in place of osh_tg, with every net kept.",
+        "sg13g2_mux2_1 in place of osh_tg, with every net kept. The wire length, the via count and the utilisation "
+        "were counted again from each block's DEF and agree with the router's figures.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -202,6 +266,11 @@ def main(argv=None) -> int:
     root = Path(__file__).resolve().parent.parent.parent
     try:
         ours, kit = read_log(args.ours), read_log(args.kit)
+        sizes = lef_sizes(process.stdcell_lef().read_text())
+        for lef in sorted(Path("build/lef").glob("osh_*.lef")):
+            sizes |= lef_sizes(lef.read_text())
+        for run, log in ((ours, args.ours), (kit, args.kit)):
+            cross_check(run, log.parent / "6_final.def", sizes)
         points = access(args.cells + list(KIT_CELLS), root)
         rules = kit_rules(read_lef(process.stdcell_lef().read_text()))
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
