@@ -89,6 +89,24 @@ def test_access_lines():
         report.read_access("")
 
 
+def test_access_printed_twice_refused():
+    with pytest.raises(report.ReportError, match="twice"):
+        report.read_access("access osh_tg A 5\naccess osh_tg A 3\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_access_spread_in_either_order(order):
+    runs = [{("osh_tg", "A"): 5, ("osh_tg", "Y"): 3}, {("osh_tg", "A"): 7, ("osh_tg", "Y"): 2}][::order]
+    assert report.spread(runs) == {("osh_tg", "A"): (5, 7), ("osh_tg", "Y"): (2, 3)}
+
+
+def test_access_run_missing_a_pin_refused():
+    with pytest.raises(report.ReportError, match="osh_tg Y"):
+        report.spread([{("osh_tg", "A"): 5, ("osh_tg", "Y"): 3}, {("osh_tg", "A"): 7}])
+    with pytest.raises(report.ReportError):
+        report.spread([])
+
+
 def test_kit_rules_counted():
     macros = report.read_lef((CASES / "pins.lef").read_text())
     assert sorted(macros) == ["probe_good", "probe_shared"]
@@ -110,6 +128,12 @@ def test_def_counts():
     text = (CASES / "wires.txt").read_text()
     assert report.def_wiring(text) == (6.0, 3)
     assert report.def_utilisation(text, SIZES) == pytest.approx(0.4)
+
+
+def test_def_path_starting_at_a_star_refused():
+    text = (CASES / "wires.txt").read_text().replace("ROUTED Metal2 ( 1000 4000 )", "ROUTED Metal2 ( * 4000 )")
+    with pytest.raises(report.ReportError, match="starts at"):
+        report.def_wiring(text)
 
 
 def test_def_with_an_unknown_cell_refused():

@@ -11,7 +11,7 @@ tech = Tech()
 tech.readLef(os.path.join(platform, "lef", "sg13g2_tech.lef"))
 tech.readLef(os.path.join(platform, "lef", "sg13g2_stdcell.lef"))
 folder = os.environ.get("ACCESS_LEF", "build/lef")
-for lef in sorted(os.listdir(folder)):
+for lef in sorted(name for name in os.listdir(folder) if name.endswith(".lef")):
     tech.readLef(os.path.join(folder, lef))
 design = Design(tech)
 

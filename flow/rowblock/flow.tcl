@@ -5,9 +5,6 @@ set out $::env(ROWBLOCK_OUT)
 set threads $::env(NUM_CORES)
 set iterations $::env(ROUTE_ITERATIONS)
 set utilisation 0.62
-if {[info exists ::env(ROWBLOCK_UTILISATION)]} {
-  set utilisation $::env(ROWBLOCK_UTILISATION)
-}
 file mkdir $out
 
 # libraries and netlist
@@ -69,13 +66,8 @@ global_placement -density [expr {$utilisation + 0.08}]
 detailed_placement
 optimize_mirroring
 check_placement
-set used 0.0
-foreach inst [$block getInsts] {
-  set master [$inst getMaster]
-  set used [expr {$used + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
-}
 puts [format "rowblock: utilisation %.3f of a core of %.2f by %.2f um" \
-  [expr {$used / ($core_width * $core_height)}] $core_width $core_height]
+  [expr {$area / ($core_width * $core_height)}] $core_width $core_height]
 
 # fill
 # Decap cells are left out, since they break rule M1.b.

@@ -66,7 +66,7 @@ def write(bits: int, kit: bool) -> str:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="flow/rowblock/netlist.py")
-    parser.add_argument("--bits", type=int, default=32, help="ring stages, each with one of every row cell")
+    parser.add_argument("--bits", type=int, default=64, help="ring stages, each with one of every row cell")
     parser.add_argument("--kit", action="store_true", help="the nearest kit cells in place of the row cells")
     args = parser.parse_args(argv)
     if args.bits < 8 or args.bits % 8:

@@ -74,6 +74,8 @@ def def_wiring(text: str) -> tuple:
                 raise ReportError(f"unreadable DEF point ({point})")
             x = x if parts[0] == "*" else int(parts[0])
             y = y if parts[1] == "*" else int(parts[1])
+            if x is None or y is None:
+                raise ReportError(f"DEF path starts at ({point})")
             points.append((x, y))
         length += sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:]))
     return length / int(units[1]), vias
@@ -160,15 +162,26 @@ def read_access(text: str) -> dict:
             parts = line.split()
             if len(parts) != 4 or not parts[3].isdigit():
                 raise ReportError(f"unreadable line from access.py: {line}")
+            if (parts[1], parts[2]) in counts:
+                raise ReportError(f"access.py printed {parts[1]} {parts[2]} twice")
             counts[(parts[1], parts[2])] = int(parts[3])
     if not counts:
         raise ReportError("access.py printed no access point")
     return counts
 
 
+def spread(runs: list) -> dict:
+    """Least and most count of each pin over the runs, each of which must name every pin."""
+    pins = set().union(*runs) if runs else set()
+    short = sorted(f"{cell} {pin}" for cell, pin in pins if any((cell, pin) not in run for run in runs))
+    if not runs or short:
+        raise ReportError(f"access.py left out {', '.join(short) or 'every pin'} in some runs")
+    return {pin: (min(run[pin] for run in runs), max(run[pin] for run in runs)) for pin in sorted(pins, key=lambda pin: list(runs[0]).index(pin))}
+
+
 def access(cells: list, root: Path) -> dict:
     """Least and most access points of each pin over every placement on the platform's tracks."""
-    seen = {}
+    runs = []
     for orientation in ORIENTATIONS:
         for offset in OFFSETS:
             with tempfile.TemporaryDirectory() as folder:
@@ -178,13 +191,8 @@ def access(cells: list, root: Path) -> dict:
                                      cwd=root, env=environment, capture_output=True, text=True)
             if run.returncode != 0:
                 raise ReportError(f"access.py failed at offset {offset}, {orientation}: {run.stderr[-400:]}")
-            for pin, count in read_access(run.stdout).items():
-                seen.setdefault(pin, []).append(count)
-    runs = len(OFFSETS) * len(ORIENTATIONS)
-    short = [f"{cell} {pin}" for (cell, pin), counts in seen.items() if len(counts) != runs]
-    if short:
-        raise ReportError(f"access.py left out {', '.join(short)} in some runs")
-    return {pin: (min(counts), max(counts)) for pin, counts in seen.items()}
+            runs.append(read_access(run.stdout))
+    return spread(runs)
 
 
 def write(ours: dict, kit: dict, points: dict, rules: dict, command: str, commit: str) -> str:
