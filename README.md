@@ -44,15 +44,15 @@ make check    # runs the tests and the sign-off
 
 | Stage | Budget on 2 cores | Time on 2 cores | Time on 8 cores |
 |---|---|---|---|
-| python environment | 2 min | 34 s | 28 s |
-| layout of every cell and the row-cell block | 8 min | 9 s | 9 s |
-| characterisation at tt and ss | 12 min | 93 s | 34 s |
-| signoff osh | 25 min | 61 s | 26 s |
+| python environment | 2 min | 27 s | 29 s |
+| layout of every cell and the row-cell block | 8 min | 136 s | 73 s |
+| characterisation at tt and ss | 12 min | 92 s | 33 s |
+| signoff osh | 25 min | 61 s | 39 s |
 | signoff syncdemo | 10 min | not built yet | not built yet |
-| unit tests | 3 min | 12 s | 11 s |
-| whole run | 60 min | 209 s | 108 s |
+| unit tests | 3 min | 10 s | 9 s |
+| whole run | 60 min | 326 s | 183 s |
 
-The times were measured by `bash .ci/run` with CI=true and an empty HOME, on a clean clone of commit c655bd3 on one machine with 8 cores, once on all of them and once under `taskset -c 0,1`.
+The times were measured by `bash .ci/run` with CI=true and an empty HOME, on a clean clone of commit af4f121 on one machine with 8 cores, once on all of them and once under `taskset -c 0,1`.
 
 ## Layout
 
