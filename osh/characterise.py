@@ -207,7 +207,7 @@ class Characteriser:
         cell = CELLS[job.cell]
         arc = cell.arcs[job.arc]
         path = arc.rise if job.edge else arc.fall
-        slew, vdd = SLEWS[job.slew], self.corner.vdd
+        slew = SLEWS[job.slew]
         step = STEP_BASE + STEP_PER_PF * max(LOADS)
         for _ in range(SETTLE_TRIES):
             found = self._timing(cell, arc, path, job, slew, step)

@@ -112,6 +112,7 @@ def read_columns(path: Path, count: int) -> np.ndarray:
         raise SpiceError(f"{path} holds a value that is not finite")
     return columns
 
+
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 
 
