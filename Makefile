@@ -14,7 +14,7 @@ print("\n".join(project["dependencies"] + project["optional-dependencies"]["test
 endef
 export REQUIREMENTS
 
-.PHONY: all venv layout block kitblock rowblock-report extract lib verilog views datasheets test signoff check clean
+.PHONY: all venv layout block kitblock rowblock-report extract lib verilog views datasheets switch switch-ci test signoff check clean
 
 all: layout block lib verilog
 
@@ -78,6 +78,13 @@ build/kitblock/6_final.odb: $(wildcard flow/rowblock/*) | venv
 rowblock-report: block kitblock
 	$(PYTHON) flow/rowblock/report.py --command "make rowblock-report NUM_CORES=$(NUM_CORES)"
 
+# switch-level study of osh_qlat, about an hour of one core; CI runs only the sweep of up to four nodes
+switch: | venv
+	$(PYTHON) -m osh.switch_study --command "make switch"
+
+switch-ci: | venv
+	$(PYTHON) -m osh.switch_study --ci
+
 test: venv extract
 	$(PYTHON) -m pytest -q
 
@@ -88,7 +95,7 @@ check:
 	$(STAGE) "layout of every cell and the row-cell block" $(MAKE) layout block
 	$(STAGE) "characterisation at tt and ss" $(MAKE) lib verilog
 	$(STAGE) "signoff osh" signoff run signoff/osh.toml
-	$(STAGE) "unit tests" $(MAKE) test
+	$(STAGE) "unit tests and switch-level sweep" $(MAKE) test switch-ci
 
 clean:
 	rm -rf build/gds build/lef build/block build/kitblock build/extracted build/characterise build/lib build/verilog build/signoff

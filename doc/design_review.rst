@@ -34,7 +34,7 @@ Plan review
      - With the cut TLCE input left floating, the fault tlce_input_cut could go uncaught.
      - high
      - The patch ties the cut input to VSS, and a test holds the fault run to the misses that the switch-level model predicts.
-     - The faults check on tlce_input_cut. Not built yet.
+     - The faults check on tlce_input_cut, which plants ``tests/faults/tlce_input_cut.patch`` and stays open until the strike bench is built. The switch-level model predicts the misses that the bench must find (strikes on N4, T1.X1 and T5.X6 with 0 stored), in the section "Planted fault tlce_input_cut" of ``reports/switch_model.rst`` (``make switch``), and ``tests/test_switch.py`` holds the model to them.
    * - R5
      - Under a layout fault a bench can probe only labelled top-cell nets, and no storage node is a port.
      - high
@@ -44,7 +44,7 @@ Plan review
      - A marginal sample can leave the first stage in a state that is neither stored value, with an X6 node undriven.
      - high
      - The late-write study writes partially at every level with clock-group skew. The tau bench judges all 42 nodes and the second stage's sample.
-     - The late-write study and the tau bench. Not built yet.
+     - The late-write study, in the section "Late write" of ``reports/switch_model.rst`` (``make switch``). It closes the latch on every partial write that a write can reach, with the groups' clocks and data skewed, and with the data wires held apart. The tau bench is not built yet.
    * - R7
      - The setup and hold of osh_sync2 and the recovery and removal of osh_rstsync are hidden from signoff by their second stage.
      - medium
@@ -64,7 +64,7 @@ Plan review
      - The switch-level sweep of five and six nodes in every interleaving does not fit in time.
      - medium
      - Exact symmetries, shared state records, six-node sets only where no five-node set fails, and undecided cases at the cap.
-     - The model's run time in its report and a test of the cap. Not built yet.
+     - The run time of each sweep, in the section "Run time" of ``reports/switch_model.rst`` (``make switch``), and the tests of the step and state caps in ``tests/test_switch.py``.
    * - R11
      - Steps of the order of work were too large for one piece of work.
      - medium
@@ -108,7 +108,7 @@ A second reading of the plan and the specification gave six cases, none of them 
    * - S5
      - A first stage changed to cure metastability, such as one with a strong regenerative pair, may no longer recover from a single strike, and every locked strike row judges only osh_qlat.
      - Every latch variant used in osh_sync2 and osh_rstsync goes through the switch-level model and the single and quadruple strikes with the limits of osh_qlat before the design answer is accepted.
-     - study:switch_model, study:seu_quadruple, study:tau
+     - study:seu_quadruple, study:tau
    * - S6
      - RST_N rising just before a CLK edge leaves the first stage of osh_rstsync partway between its values, and neither the tau bench nor the late-write study applies this event.
      - The tau bench sweeps the release of RST_N against CLK and judges all three reset outputs and RST_N_SYNC. osh_rstsync waits for and uses the same design answer as osh_sync2.

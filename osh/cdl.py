@@ -47,7 +47,7 @@ def _lines(text: str, source: str):
     return joined
 
 
-def parse(text: str, source: str = "<cdl>") -> dict:
+def parse(text: str, source: str = "<cdl>", folder: Path = None, above: tuple = ()) -> dict:
     cells = {}
     current = None
     for number, line in _lines(text, source):
@@ -63,8 +63,19 @@ def parse(text: str, source: str = "<cdl>") -> dict:
         elif head == ".ENDS":
             if current is None:
                 raise CdlError(f"{where}: .ENDS outside a subcircuit")
+            if current.name in cells:
+                raise CdlError(f"{where}: {current.name} is defined twice")
             cells[current.name] = current
             current = None
+        elif head == ".INCLUDE":
+            if current is not None or len(words) != 2:
+                raise CdlError(f"{where}: .INCLUDE needs one file and must stand outside a subcircuit")
+            if folder is None:
+                raise CdlError(f"{where}: .INCLUDE in a text that was not read from a file")
+            for name, subckt in read(folder / words[1].strip("'\""), above).items():
+                if name in cells:
+                    raise CdlError(f"{where}: {name} is defined twice")
+                cells[name] = subckt
         elif current is None:
             if head in (".GLOBAL", ".PARAM", ".END"):
                 continue
@@ -94,8 +105,10 @@ def parse(text: str, source: str = "<cdl>") -> dict:
     return cells
 
 
-def read(path: Path) -> dict:
+def read(path: Path, above: tuple = ()) -> dict:
     path = Path(path)
     if not path.is_file():
         raise CdlError(f"{path}: there is no such file")
-    return parse(path.read_text(), str(path))
+    if path.resolve() in above:
+        raise CdlError(f"{path}: includes itself")
+    return parse(path.read_text(), str(path), path.parent, above + (path.resolve(),))

@@ -48,3 +48,27 @@ def test_empty_file_fails(tmp_path):
     path.write_text("* nothing but a comment\n")
     with pytest.raises(cdl.CdlError, match="no subcircuit"):
         cdl.read(path)
+
+
+def test_include_reads_the_other_file(tmp_path):
+    (tmp_path / "inner.cdl").write_text(".SUBCKT inner A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=130n\n.ENDS\n")
+    (tmp_path / "outer.cdl").write_text(".INCLUDE inner.cdl\n.SUBCKT outer A Y VDD VSS\nX1 A Y VDD VSS inner\n.ENDS\n")
+    assert sorted(cdl.read(tmp_path / "outer.cdl")) == ["inner", "outer"]
+
+
+@pytest.mark.parametrize("texts, message", [
+    ({"outer.cdl": ".INCLUDE outer.cdl\n"}, "includes itself"),
+    ({"outer.cdl": ".INCLUDE absent.cdl\n"}, "no such file"),
+    ({"outer.cdl": ".INCLUDE inner.cdl\n.SUBCKT inner A\n.ENDS\n", "inner.cdl": ".SUBCKT inner A\n.ENDS\n"}, "inner is defined twice"),
+    ({"outer.cdl": ".SUBCKT outer A\n.INCLUDE inner.cdl\n.ENDS\n", "inner.cdl": ".SUBCKT inner A\n.ENDS\n"}, "outside a subcircuit"),
+])
+def test_bad_include_fails(tmp_path, texts, message):
+    for name, text in texts.items():
+        (tmp_path / name).write_text(text)
+    with pytest.raises(cdl.CdlError, match=message):
+        cdl.read(tmp_path / "outer.cdl")
+
+
+def test_include_in_text_without_a_file_fails():
+    with pytest.raises(cdl.CdlError, match="not read from a file"):
+        cdl.parse(".INCLUDE inner.cdl\n")

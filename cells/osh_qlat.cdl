@@ -1,0 +1,120 @@
+* hardened d latch, transparent while CLK = 1, with asynchronous active-low reset
+* the latch of "Design of a Novel Latch with Quadruple-Node-Upset Recovery for Harsh Radiation
+* Hardness" (ITC-Asia 2023), section III.A, rebuilt from its five QNU cases and split into three
+* groups with their own clock, reset and data. starting sizes are the kit's single-device widths
+* (nmos 0.74 um, pmos 1.12 um); the sizing study chooses the final ones.
+.INCLUDE osh_ce2.cdl
+.INCLUDE osh_tg.cdl
+
+* inverter at the widths of sg13g2_inv_1
+.SUBCKT osh_inv A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS
+
+* input inverter of a buffer, at the first-stage widths of sg13g2_buf_1, so that it loads a
+* storage node less than a full inverter
+.SUBCKT osh_inv_small A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
+.ENDS
+
+* nand gate at the widths of sg13g2_nand2_1
+.SUBCKT osh_nand2 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN0 Y A net1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 net1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS
+
+* clock-gated two-input c-element, drives Y only while CLK = 0
+.SUBCKT osh_cgce2 A B CLK CLKB Y VDD VSS
+*.PININFO A:I B:I CLK:I CLKB:I Y:O VDD:B VSS:B
+MP0 net1 CLK VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 net2 A net1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP2 Y B net2 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN0 net3 CLKB VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 net4 A net3 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2 Y B net4 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS
+
+* three-level c-element
+.SUBCKT osh_tlce A B C D E CLK CLKB X6 Y VDD VSS
+*.PININFO A:I B:I C:I D:I E:I CLK:I CLKB:I X6:B Y:O VDD:B VSS:B
+XC1 A B X1 VDD VSS osh_ce2
+XC2 B C X2 VDD VSS osh_ce2
+XC3 D E X3 VDD VSS osh_ce2
+XC4 X1 X2 X4 VDD VSS osh_ce2
+XC5 X2 X3 X5 VDD VSS osh_ce2
+XC6 X4 X5 CLK CLKB X6 VDD VSS osh_cgce2
+XI1 X6 Y VDD VSS osh_inv
+.ENDS
+
+* buffer set of one group
+* while RESET_B = 0 the local clock is held transparent and the local data at 0, so the
+* transmission gates write 0 into the group's X6 nodes while their clock-gated c-elements are off.
+* no reset device sits on a storage node, so none fights a hold driver (finding R16).
+.SUBCKT osh_qgroup D CLK RESET_B X6 LCLK LCLKB LD Q VDD VSS
+*.PININFO D:I CLK:I RESET_B:I X6:I LCLK:O LCLKB:O LD:O Q:O VDD:B VSS:B
+XI1 CLK CLKN VDD VSS osh_inv
+XN1 CLKN RESET_B LCLK VDD VSS osh_nand2
+XI2 LCLK LCLKB VDD VSS osh_inv
+XN2 D RESET_B DN VDD VSS osh_nand2
+XI3 DN LD VDD VSS osh_inv
+XI4 X6 QN VDD VSS osh_inv_small
+XI5 QN Q VDD VSS osh_inv
+.ENDS
+
+* grouped latch core, the storage of every latch of the library
+* tlce k reads N(k-4), N(k-3), N(k-2), N(k) and N(k+1), and drives N(k-1), indices modulo 6.
+* group g holds T(2g-1) and T(2g) and takes Qg from X6 of T(2g-1). the three taps then lie a
+* rotation by two tlces apart, so no group taps another's node and the core keeps its threefold
+* symmetry.
+.SUBCKT osh_qcore D1 D2 D3 CLK1 CLK2 CLK3 RESET_B1 RESET_B2 RESET_B3 Q1 Q2 Q3 VDD VSS
+*.PININFO D1:I D2:I D3:I CLK1:I CLK2:I CLK3:I RESET_B1:I RESET_B2:I RESET_B3:I
+*.PININFO Q1:O Q2:O Q3:O VDD:B VSS:B
+XB1 D1 CLK1 RESET_B1 X6_1 LCLK1 LCLKB1 LD1 Q1 VDD VSS osh_qgroup
+XB2 D2 CLK2 RESET_B2 X6_3 LCLK2 LCLKB2 LD2 Q2 VDD VSS osh_qgroup
+XB3 D3 CLK3 RESET_B3 X6_5 LCLK3 LCLKB3 LD3 Q3 VDD VSS osh_qgroup
+XG1 LD1 X6_1 LCLK1 LCLKB1 VDD VSS osh_tg
+XG2 LD1 X6_2 LCLK1 LCLKB1 VDD VSS osh_tg
+XG3 LD2 X6_3 LCLK2 LCLKB2 VDD VSS osh_tg
+XG4 LD2 X6_4 LCLK2 LCLKB2 VDD VSS osh_tg
+XG5 LD3 X6_5 LCLK3 LCLKB3 VDD VSS osh_tg
+XG6 LD3 X6_6 LCLK3 LCLKB3 VDD VSS osh_tg
+XT1 N3 N4 N5 N1 N2 LCLK1 LCLKB1 X6_1 N6 VDD VSS osh_tlce
+XT2 N4 N5 N6 N2 N3 LCLK1 LCLKB1 X6_2 N1 VDD VSS osh_tlce
+XT3 N5 N6 N1 N3 N4 LCLK2 LCLKB2 X6_3 N2 VDD VSS osh_tlce
+XT4 N6 N1 N2 N4 N5 LCLK2 LCLKB2 X6_4 N3 VDD VSS osh_tlce
+XT5 N1 N2 N3 N5 N6 LCLK3 LCLKB3 X6_5 N4 VDD VSS osh_tlce
+XT6 N2 N3 N4 N6 N1 LCLK3 LCLKB3 X6_6 N5 VDD VSS osh_tlce
+.ENDS
+
+* output stage, Y = majority of A, B and C
+* one inverter for each wire and an inverting majority gate, so that no node is shared between
+* the wires (finding R13)
+.SUBCKT osh_qvote A B C Y VDD VSS
+*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
+XI1 A AN VDD VSS osh_inv
+XI2 B BN VDD VSS osh_inv
+XI3 C CN VDD VSS osh_inv
+MP0 net1 AN VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 Y BN net1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP2 net2 AN VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP3 net2 BN VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP4 Y CN net2 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN0 net3 AN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 Y BN net3 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2 net4 AN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN3 net4 BN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN4 Y CN net4 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS
+
+.SUBCKT osh_qlat D CLK RESET_B Q VDD VSS
+*.PININFO D:I CLK:I RESET_B:I Q:O VDD:B VSS:B
+XCORE D D D CLK CLK CLK RESET_B RESET_B RESET_B Q1 Q2 Q3 VDD VSS osh_qcore
+XVOTE Q1 Q2 Q3 Q VDD VSS osh_qvote
+.ENDS

@@ -1,0 +1,705 @@
+import argparse
+import itertools
+import random
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from osh import switch
+from osh.switch import EVERY_ORDER, HIGH, LOW, OSCILLATES, RECOVERS, STABLE, UNDECIDED, UNIT_DELAY, UNKNOWN, WRONG, SwitchError
+
+TLCES = range(1, 7)
+STEPS = 200
+STATE_CAP = 200_000
+SEED = 20231
+RANDOM_WRITES = 20_000
+PAPER_CASES = [
+    ("case 1, four primary nodes", ["N1", "N2", "N3", "N4"]),
+    ("case 2, one internal and three primary", ["N1", "N2", "N3", "T5.X3"]),
+    ("case 3, two internal and two primary", ["T5.X2", "T5.X3", "N1", "N2"]),
+    ("case 4, three internal and one primary", ["T5.X1", "T5.X2", "T5.X3", "N1"]),
+]
+FAULT = Path("tests/faults/tlce_input_cut.patch")
+
+
+def storage_names() -> list:
+    names = [f"N{k}" for k in TLCES]
+    for k in TLCES:
+        names += [f"T{k}.X{level}" for level in range(1, 7)]
+    return names
+
+
+def flat_name(short: str, prefix: str) -> str:
+    if short.startswith("N"):
+        return f"{prefix}{short}"
+    tlce, level = short[1], short.split(".")[1]
+    return f"{prefix}X6_{tlce}" if level == "X6" else f"{prefix}XT{tlce}/{level}"
+
+
+def rotate(short: str, turns: int = 1) -> str:
+    if short.startswith("N"):
+        return f"N{(int(short[1]) - 1 + turns) % 6 + 1}"
+    return f"T{(int(short[1]) - 1 + turns) % 6 + 1}.{short.split('.')[1]}"
+
+
+def inverse(value: int) -> int:
+    return 1 - value
+
+
+class Latch:
+    """osh_qlat (or its core) read from the CDL, written through its pins, and held."""
+
+    def __init__(self, path, top: str = "osh_qlat"):
+        self.top = top
+        ports, self.switches = switch.load(path, top)
+        self.prefix = "XCORE/" if top == "osh_qlat" else ""
+        if top == "osh_qlat":
+            self.groups = {"D": ["D"], "CLK": ["CLK"], "RESET_B": ["RESET_B"]}
+            self.outputs = ["Q"]
+        else:
+            self.groups = {pin: [f"{pin}{g}" for g in (1, 2, 3)] for pin in ("D", "CLK", "RESET_B")}
+            self.outputs = ["Q1", "Q2", "Q3"]
+        inputs = [pin for pins in self.groups.values() for pin in pins]
+        for pin in inputs + self.outputs:
+            if pin not in ports:
+                raise SwitchError(f"{top} has no pin {pin}")
+        self.inputs = inputs
+        self.short = storage_names()
+        self.storage = [flat_name(name, self.prefix) for name in self.short]
+        nets = {net for s in self.switches for net in (s.gate, s.drain, s.source)}
+        for net in self.storage:
+            if net not in nets:
+                raise SwitchError(f"there is no storage node {net} in the netlist")
+        # the output buffers only follow the storage nodes, so the studies leave them out
+        inner = switch.feeding(self.switches, self.storage, inputs)
+        self.full = switch.Network(inner, {pin: None for pin in inputs}, named=self.storage)
+
+    def pins(self, **levels) -> dict:
+        return {net: value for pin, value in levels.items() for net in self.groups[pin]}
+
+    def settle(self, vector, inputs: dict) -> bytearray:
+        vector = bytearray(vector)
+        for net, value in inputs.items():
+            vector[self.full.index[net]] = value
+        outcome, vector, _ = self.full.unit_delay(vector, STEPS)
+        if outcome != STABLE:
+            raise SwitchError(f"{self.top} does not settle with {inputs} ({outcome})")
+        return vector
+
+    def write(self, value: int, vector=None) -> bytearray:
+        """Write value through D with a clock pulse, from the vector given or from every net unknown."""
+        vector = self.full.vector({}) if vector is None else vector
+        vector = self.settle(vector, self.pins(D=value, CLK=HIGH, RESET_B=HIGH))
+        return self.settle(vector, self.pins(D=value, CLK=LOW, RESET_B=HIGH))
+
+    def levels(self, vector) -> dict:
+        return dict(zip(self.short, (vector[self.full.index[net]] for net in self.storage)))
+
+    def hold(self, vector) -> tuple:
+        """The hold network about a written vector, and the stored state in it."""
+        values = self.full.read(vector, self.full.names)
+        network = switch.hold_network(self.full.switches, values, self.inputs, self.storage)
+        return network, network.vector({net: values[net] for net in network.state_names})
+
+
+def expected(value: int) -> dict:
+    """The levels of the 42 nodes that hold a stored value."""
+    levels = {}
+    for name in storage_names():
+        level = name.split(".")[-1]
+        levels[name] = inverse(value) if name.startswith("N") or level in ("X4", "X5") else value
+    return levels
+
+
+class Study:
+    """The hold network of osh_qlat at both stored values, with its rotations and the complement."""
+
+    def __init__(self, latch: Latch):
+        self.latch = latch
+        stored, networks = {}, {}
+        for value in (LOW, HIGH):
+            written = latch.write(value, latch.write(inverse(value)))
+            levels = latch.levels(written)
+            if levels != expected(value):
+                wrong = [name for name in latch.short if levels[name] != expected(value)[name]]
+                raise SwitchError(f"writing {value} leaves {', '.join(wrong)} at other levels than the stored value's")
+            networks[value], stored[value] = latch.hold(written)
+        zero, one = networks[LOW], networks[HIGH]
+        if zero.sources != one.sources or [s.name for s in zero.switches] != [s.name for s in one.switches]:
+            raise SwitchError("the hold networks of the two stored values differ, so the complement is no symmetry")
+        self.network = zero
+        self.stored = stored
+        self.index = [zero.index[net] for net in latch.storage]
+        turn = [latch.short.index(rotate(short)) for short in latch.short]
+        self.flips = switch.Flips(zero, stored, latch.storage, STEPS, STATE_CAP, turn, complement=True)
+        self.fights = switch.fights(zero)
+
+    def name(self, net: str) -> str:
+        return self.latch.short[self.latch.storage.index(net)]
+
+    def sweep(self, size: int, semantics: str) -> switch.Sweep:
+        return self.flips.sweep(size, semantics)
+
+    def trace(self, value: int, names: list) -> tuple:
+        """Unit-delay outcome of a flip, and every node that is wrong at some step."""
+        nodes = [self.latch.short.index(name) for name in names]
+        vector = self.flips.start(value, nodes)
+        stored = self.stored[value]
+        wrong, touched = set(names), self.network.touched(self.index[i] for i in nodes)
+        for _ in range(STEPS):
+            touched = self.network.step(vector, touched)
+            wrong |= {self.latch.short[i] for i, place in enumerate(self.index) if vector[place] != stored[place]}
+            if not touched:
+                break
+        return self.flips.judge(UNIT_DELAY, value, nodes)[0], wrong
+
+    def rotations(self, nodes: tuple) -> list:
+        return self.flips.images(nodes)
+
+    def start(self, value: int, nodes) -> bytearray:
+        return self.flips.start(value, nodes)
+
+
+def write_order(study: Study) -> tuple:
+    """The storage nodes in an order in which a write reaches them, and the nodes that each waits for."""
+    network, latch = study.network, study.latch
+    waits = {}
+    for short, net in zip(latch.short, latch.storage):
+        if short.endswith(".X6"):
+            waits[short] = []
+            continue
+        component = network.component_of[net]
+        waits[short] = [latch.short[latch.storage.index(n)] for n in component.inputs if n in latch.storage]
+    order, placed = [], set()
+    while len(order) < len(waits):
+        ready = [name for name in latch.short if name not in placed and all(w in placed for w in waits[name])]
+        if not ready:
+            raise SwitchError("the write has no order: its waits form a loop")
+        order += ready
+        placed.update(ready)
+    return order, waits
+
+
+def partial_writes(study: Study):
+    """Every set of nodes that a write of the other value can have reached when the latch closes, with the
+    nodes given in the write's order. Each set is given once for its orbit of rotations."""
+    order, waits = write_order(study)
+    position = {name: place for place, name in enumerate(study.latch.short)}
+
+    def grow(place, chosen):
+        if place == len(order):
+            nodes = tuple(sorted(position[name] for name in chosen))
+            images = study.rotations(nodes)
+            if min(images) == nodes:
+                yield nodes, len(set(images))
+            return
+        name = order[place]
+        yield from grow(place + 1, chosen)
+        if all(w in chosen for w in waits[name]):
+            yield from grow(place + 1, chosen | {name})
+
+    yield from grow(0, frozenset())
+
+
+@dataclass
+class LateWrite:
+    cases: int = 0
+    canonical: int = 0
+    ends: Counter = field(default_factory=Counter)
+    others: Counter = field(default_factory=Counter)
+    undriven: Counter = field(default_factory=Counter)
+    seconds: float = 0.0
+
+
+def describe(study: Study, value: int, vector) -> str:
+    """The nodes that are not at the stored value, with u for an unknown one."""
+    found = []
+    for short, place in zip(study.latch.short, study.index):
+        if vector[place] == UNKNOWN:
+            found.append(f"{short}=u")
+        elif vector[place] != study.stored[value][place]:
+            found.append(short)
+    return " ".join(found)
+
+
+def classify(study: Study, value: int, outcome: str, vector) -> str:
+    if outcome != STABLE:
+        return outcome
+    state = vector[:study.network.size]
+    if state == study.stored[value][:study.network.size]:
+        return "old value"
+    if state == study.stored[inverse(value)][:study.network.size]:
+        return "new value"
+    return "neither"
+
+
+def late_writes(study: Study) -> LateWrite:
+    """Close the latch on every partial write of the other value, in unit delay."""
+    result, began, value = LateWrite(), time.process_time(), LOW
+    for nodes, orbit in partial_writes(study):
+        vector = study.start(value, nodes)
+        touched = study.network.touched(study.index[i] for i in nodes) if nodes else []
+        outcome, vector, _ = study.network.unit_delay(vector, STEPS, touched)
+        end = classify(study, value, outcome, vector)
+        result.canonical += 1
+        result.cases += 2 * orbit
+        result.ends[end] += 2 * orbit
+        if end == "neither":
+            result.others[describe(study, value, vector)] += 2 * orbit
+        for net in study.network.undriven(vector):
+            result.undriven[study.latch.short[study.latch.storage.index(net)]] += 2 * orbit
+    result.seconds = time.process_time() - began
+    return result
+
+
+def random_writes(study: Study, count: int, seed: int) -> Counter:
+    """Close the latch on sets of nodes drawn at random, each node at the other value with even odds. A score
+    to set beside the design review's figure, not a gate."""
+    draw, ends = random.Random(seed), Counter()
+    for _ in range(count):
+        nodes = [i for i in range(len(study.index)) if draw.random() < 0.5]
+        vector = study.start(LOW, nodes)
+        outcome, vector, _ = study.network.unit_delay(vector, STEPS)
+        ends[classify(study, LOW, outcome, vector)] += 1
+    return ends
+
+
+@dataclass
+class Skew:
+    cases: int = 0
+    ends: Counter = field(default_factory=Counter)
+    others: Counter = field(default_factory=Counter)
+    undriven: Counter = field(default_factory=Counter)
+    seconds: float = 0.0
+
+
+def core_levels(core: Latch, vector) -> tuple:
+    return tuple(vector[core.full.index[net]] for net in core.storage)
+
+
+def skewed_writes(core: Latch, arrivals=range(2), closes=range(13)) -> Skew:
+    """A marginal sample with skew between the three groups, in unit delay. The open core holds one value,
+    data wire g changes to the other at step arrivals[g], and clock g falls at step closes[g]."""
+    result, began, full = Skew(), time.process_time(), core.full
+    clocks, wires = core.groups["CLK"], core.groups["D"]
+    for value in (LOW, HIGH):
+        opened = core.settle(core.write(value), core.pins(D=value, CLK=HIGH, RESET_B=HIGH))
+        for arrive in itertools.product(arrivals, repeat=3):
+            for close in itertools.product(closes, repeat=3):
+                events = {}
+                for wire, step in zip(wires, arrive):
+                    events.setdefault(step, []).append((wire, inverse(value)))
+                for clock, step in zip(clocks, close):
+                    events.setdefault(step, []).append((clock, LOW))
+                vector, touched = bytearray(opened), []
+                for step in range(max(events) + 1):
+                    for net, level in events.get(step, []):
+                        vector[full.index[net]] = level
+                        touched = touched + full.touched([full.index[net]])
+                    touched = full.step(vector, touched)
+                outcome, vector, _ = full.unit_delay(vector, STEPS, touched)
+                end = name_end(core, value, outcome, vector)
+                if end.startswith("neither"):
+                    result.others[end.split(": ", 1)[1]] += 1
+                    end = "neither"
+                result.cases += 1
+                result.ends[end] += 1
+                held = set(full.undriven(vector))
+                for short, net in zip(core.short, core.storage):
+                    if net in held:
+                        result.undriven[short] += 1
+    result.seconds = time.process_time() - began
+    return result
+
+
+def planted(root: Path, patch: Path, folder: Path) -> Path:
+    """A copy of the project's cells with a planted fault applied, in folder."""
+    shutil.copytree(root / "cells", folder / "cells")
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "--quiet", "-i", str(patch.resolve())],
+                          cwd=folder, capture_output=True, text=True)
+    if done.returncode:
+        raise SwitchError(f"{patch} does not apply to {root / 'cells'}: {done.stdout}{done.stderr}".strip())
+    return folder / "cells" / "osh_qlat.cdl"
+
+
+@dataclass
+class Fault:
+    after_write: dict = field(default_factory=dict)
+    misses: dict = field(default_factory=dict)
+
+
+def fault_cases(path: Path) -> Fault:
+    """Single flips of a latch with a planted fault, started from the stored pattern of the sound latch,
+    in both semantics. Also gives the nodes that a write from the other value leaves off that pattern."""
+    latch, result = Latch(path), Fault()
+    stored, networks = {}, {}
+    for value in (LOW, HIGH):
+        written = latch.write(value, latch.write(inverse(value)))
+        levels = latch.levels(written)
+        result.after_write[value] = [name for name in latch.short if levels[name] != expected(value)[name]]
+        for name, net in zip(latch.short, latch.storage):
+            written[latch.full.index[net]] = expected(value)[name]
+        outcome, written, _ = latch.full.unit_delay(written, STEPS)
+        if outcome != STABLE or latch.levels(written) != expected(value):
+            raise SwitchError(f"the stored pattern of {value} does not hold in {path}")
+        networks[value], stored[value] = latch.hold(written)
+    if networks[LOW].sources != networks[HIGH].sources:
+        raise SwitchError(f"the hold networks of {path} differ between the stored values")
+    flips = switch.Flips(networks[LOW], stored, latch.storage, STEPS, STATE_CAP)
+    for semantics in (UNIT_DELAY, EVERY_ORDER):
+        found = flips.sweep(1, semantics).findings
+        result.misses[semantics] = [(latch.short[latch.storage.index(nodes[0])], value, outcome)
+                                    for nodes, value, _, outcome in found]
+    return result
+
+
+OUTCOMES = (RECOVERS, WRONG, OSCILLATES, UNDECIDED)
+COUNT_HEADER = ["flipped", "stored", "semantics", "cases", "recover", "end wrong", "oscillate", "undecided"]
+COUNT_WIDTHS = [7, 6, 11, 7, 7, 9, 9, 9]
+
+
+def table(header: list, rows: list, widths: list) -> list:
+    """A simple table of reStructuredText."""
+    widths = [max([width, len(str(head))] + [len(str(row[place])) for row in rows])
+              for place, (width, head) in enumerate(zip(widths, header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [rule, line(header), rule] + [line(row) for row in rows] + [rule, ""]
+
+
+def count_rows(sweeps: list) -> list:
+    rows = []
+    for sweep in sweeps:
+        for value in (LOW, HIGH):
+            counts = [sweep.outcomes[value, outcome] for outcome in OUTCOMES]
+            rows.append([sweep.size, value, sweep.semantics, sum(counts)] + counts)
+    return rows
+
+
+def count_lines(sweeps: list) -> list:
+    return table(COUNT_HEADER, count_rows(sweeps), COUNT_WIDTHS)[3:-2]
+
+
+def commit() -> str:
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if done.returncode:
+        raise SwitchError("the commit can't be read: " + done.stderr.strip())
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def wire_case(core: Latch, value: int, wires: list, orders: bool) -> tuple:
+    """Hold the data wires of the open core at the levels given for a whole phase, then close it. Gives the
+    unit-delay end, and with orders the ends of every order of firing from the close (None at the cap) and
+    whether some order loops."""
+    stored = core.write(value, core.write(inverse(value)))
+    data = dict(zip(core.groups["D"], wires))
+    opened = core.settle(stored, data | core.pins(CLK=HIGH, RESET_B=HIGH))
+    vector = bytearray(opened)
+    for net, level in (data | core.pins(CLK=LOW, RESET_B=HIGH)).items():
+        vector[core.full.index[net]] = level
+    outcome, settled, _ = core.full.unit_delay(vector, STEPS)
+    first = name_end(core, value, outcome, settled)
+    if not orders:
+        return first, None, False
+    ends, loops = switch.EveryOrder(core.full, settled, STATE_CAP).ends(vector)
+    if ends is None:
+        return first, None, loops
+    return first, sorted({name_end(core, value, STABLE, end) for end in ends.values()}), loops
+
+
+def wire_cases(core: Latch) -> list:
+    """(old, new, new) and (unknown, new, new) on the three data wires in every order, at both stored values."""
+    found = []
+    for value in (LOW, HIGH):
+        for odd in (value, UNKNOWN):
+            for place in range(3):
+                wires = [inverse(value)] * 3
+                wires[place] = odd
+                found.append((value, wires) + wire_case(core, value, wires, orders=True))
+    return found
+
+
+def name_end(core: Latch, value: int, outcome: str, vector) -> str:
+    if outcome != STABLE:
+        return outcome
+    levels = dict(zip(core.short, core_levels(core, vector)))
+    if all(levels[name] == expected(value)[name] for name in core.short):
+        return "old value"
+    if all(levels[name] == inverse(expected(value)[name]) for name in core.short):
+        return "new value"
+    if all(level == UNKNOWN for level in levels.values()):
+        return "every node unknown"
+    off = [f"{name}=u" if level == UNKNOWN else name for name, level in levels.items() if level != expected(value)[name]]
+    return "neither: " + " ".join(off)
+
+
+def seconds(value: float) -> str:
+    return f"{value:.1f} s" if value < 600 else f"{value / 60:.0f} min"
+
+
+def names(nodes) -> str:
+    return ", ".join(nodes)
+
+
+def level_name(value) -> str:
+    return "u" if value == UNKNOWN else str(value)
+
+
+def check_report(lines: list, path: Path) -> list:
+    """The lines of the table of flips that the committed report lacks."""
+    if not path.is_file():
+        raise SwitchError(f"{path}: there is no such report")
+    text = path.read_text().splitlines()
+    if "Flips in hold" not in text:
+        raise SwitchError(f"{path}: the report has no section Flips in hold")
+    return [line for line in lines if line not in text]
+
+
+def run_ci(path: Path) -> int:
+    began = time.process_time()
+    study = Study(Latch(Path("cells/osh_qlat.cdl")))
+    sweeps = [study.sweep(size, UNIT_DELAY) for size in range(1, 5)]
+    lines = count_lines(sweeps)
+    print("\n".join(table(COUNT_HEADER, count_rows(sweeps), COUNT_WIDTHS)))
+    for sweep in sweeps:
+        print(f"{sweep.size} flipped nodes in unit delay: {sweep.canonical} sets run for {sweep.cases} cases, {seconds(sweep.seconds)}")
+    missing = check_report(lines, path)
+    failing = [finding for sweep in sweeps for finding in sweep.findings]
+    text = path.read_text()
+    unlisted = [finding for finding in failing if names(study.name(net) for net in finding[0]) not in text]
+    print(f"switch-level sweep: {seconds(time.process_time() - began)} of one core")
+    for line in missing:
+        print(f"{path} does not give this line of the sweep: {line}", file=sys.stderr)
+    for nodes, value, orbit, outcome in unlisted:
+        print(f"a case that does not recover is not listed in {path}: {names(study.name(n) for n in nodes)} "
+              f"at stored {value} ({outcome})", file=sys.stderr)
+    return 1 if missing or unlisted else 0
+
+
+def report(path: Path, command: str):
+    root = Path.cwd()
+    clock = {}
+
+    def timed(name, work):
+        began = time.process_time()
+        result = work()
+        clock[name] = time.process_time() - began
+        print(f"{name}: {seconds(clock[name])}", flush=True)
+        return result
+
+    latch = Latch(root / "cells" / "osh_qlat.cdl")
+    study = timed("hold network and symmetries", lambda: Study(latch))
+    sweeps = [timed(f"{size} flipped nodes, {semantics}", lambda size=size, semantics=semantics: study.sweep(size, semantics))
+              for semantics in (UNIT_DELAY, EVERY_ORDER) for size in range(1, 5)]
+    paper = []
+    for title, nodes in PAPER_CASES:
+        outcome, wrong = study.trace(LOW, nodes)
+        orders = study.flips.judge(EVERY_ORDER, LOW, [latch.short.index(name) for name in nodes])[0]
+        paper.append((title, nodes, outcome, orders, sorted(wrong - set(nodes), key=latch.short.index)))
+    inside = [f"T1.X{level}" for level in range(1, 7)]
+    case5 = Counter()
+    for nodes in itertools.combinations(inside, 4):
+        places = [latch.short.index(name) for name in nodes]
+        case5[study.flips.judge(UNIT_DELAY, LOW, places)[0], study.flips.judge(EVERY_ORDER, LOW, places)[0]] += 1
+
+    smallest = {}
+    for semantics in (UNIT_DELAY, EVERY_ORDER):
+        five = timed(f"5 flipped nodes, {semantics}", lambda semantics=semantics: study.sweep(5, semantics))
+        smallest[semantics] = [five]
+        if not five.findings and semantics == UNIT_DELAY:
+            smallest[semantics].append(timed(f"6 flipped nodes, {semantics}", lambda: study.sweep(6, semantics)))
+
+    late = timed("partial writes", lambda: late_writes(study))
+    drawn = timed("random writes", lambda: random_writes(study, RANDOM_WRITES, SEED))
+    core = Latch(root / "cells" / "osh_qlat.cdl", "osh_qcore")
+    skew = timed("skewed writes", lambda: skewed_writes(core))
+    wires = timed("data wires", lambda: wire_cases(core))
+    with tempfile.TemporaryDirectory(prefix="osh-switch-") as folder:
+        fault = timed("planted fault", lambda: fault_cases(planted(root, root / FAULT, Path(folder))))
+
+    text = write_report(latch, study, sweeps, paper, case5, smallest, late, drawn, skew, wires, fault, clock, command)
+    path.write_text(text)
+    print(f"wrote {path}")
+
+
+def write_report(latch, study, sweeps, paper, case5, smallest, late, drawn, skew, wires, fault, clock, command) -> str:
+    out = [f".. generated by {command} (python -m osh.switch_study); edit the generator, not this file", "",
+           "Switch-level model of osh_qlat", "==============================", ""]
+    out += [f"This report was made by ``{command}`` at commit {commit()}. The model reads ``cells/osh_qlat.cdl`` at "
+            f"transistor level ({len(latch.switches)} transistors) and treats each transistor as a switch. A net with a path "
+            "to VDD or VSS through conducting switches is driven to that rail, a net with paths to both is unknown, and a net "
+            "with neither keeps its value. A gate at an unknown level may or may not conduct. Charge sharing and the "
+            "strengths of devices are not modelled, so two devices that drive a net to opposite rails make it unknown. "
+            "For this reason the model cannot show a DICE cell recovering from a single flip, and ``tests/test_switch.py`` "
+            "lists that case as a miss. In hold, "
+            + ("no storage node of osh_qlat can be driven both ways, for any binary values of its inputs, which the study "
+               "checks on every node." if not study.fights else
+               f"these storage nodes of osh_qlat can be driven both ways: {names(study.name(n) for n in study.fights)}."), ""]
+    out += ["The latch is written through its pins, first with the other value and then with the stored one, and held with "
+            "CLK = 0 and RESET_B = 1. Each write leaves all 42 storage nodes at the levels of the stored value. In hold, the "
+            f"nets that no storage node can change keep their values, which leaves {study.network.size} state nets, the "
+            "42 storage nodes. Two semantics are run. In unit delay every net steps together, and a case that returns to an "
+            f"earlier state oscillates. In every order one excited net fires at a time, and a case recovers only if no order "
+            "loops and every order ends in the stored state. Outcomes of explored states are shared between the cases. A "
+            f"case that exceeds {STEPS} steps or {STATE_CAP:,} new states is undecided, never recovered.", ""]
+    out += ["Rotations of the six TLCEs and the complement of the stored value are symmetries of the hold network. Each is "
+            "checked before a sweep on every ternary value of the inputs of every storage node, and the sweeps then run "
+            "one set of each orbit with stored value 0 and count it for all sets of the orbit at both stored values. A unit "
+            "test holds the counts of one and two flipped nodes equal to a sweep that uses no symmetry.", ""]
+
+    out += ["Flips in hold", "-------------", "",
+            "Every set of 1, 2, 3 and 4 of the 42 storage nodes is flipped at both stored values.", ""]
+    out += table(COUNT_HEADER, count_rows(sweeps), COUNT_WIDTHS)
+    failing = [(sweep, finding) for sweep in sweeps for finding in sweep.findings]
+    if failing:
+        out += ["These cases do not recover and are listed findings.", ""]
+        out += table(["flipped nodes", "semantics", "sets", "outcome"],
+                     [[names(study.name(n) for n in nodes), sweep.semantics, 2 * orbit, outcome]
+                      for sweep, (nodes, value, orbit, outcome) in failing], [20, 11, 5, 10])
+    else:
+        out += ["Every case recovers in both semantics, so the sweep gives no finding.", ""]
+
+    out += ["Claim of the paper", "------------------", "",
+            "Section III.A of \"Design of a Novel Latch with Quadruple-Node-Upset Recovery for Harsh Radiation Hardness\" "
+            "(ITC-Asia 2023) claims that the latch recovers from any upset of up to four nodes. The sweep above agrees for "
+            "this wiring in both semantics. The paper argues from five cases, and the table gives each with stored value 0. "
+            "The last column lists the nodes, other than those flipped, that are wrong at some step in unit delay.", ""]
+    rows = [[title, names(nodes), outcome, orders, names(wrong) or "none"] for title, nodes, outcome, orders, wrong in paper]
+    out += table(["case", "flipped nodes", "unit delay", "every order", "also wrong on the way"], rows, [10, 10, 10, 11, 20])
+    five = ", ".join(f"{count} {'recover' if pair == (RECOVERS, RECOVERS) else 'end ' + pair[0] + ' / ' + pair[1]}"
+                     for pair, count in sorted(case5.items()))
+    out += [f"The paper's case 5 flips four internal nodes of one TLCE without naming them. All 15 sets of four of "
+            f"X1 to X6 of T1 were run in both semantics ({five}).", ""]
+    out += ["In case 1 the paper says that errors reach X4 and X5 of TLCE3. In this wiring neither X4 nor X5 of T3 is wrong "
+            "at any step, as the last column shows, and the case still recovers.", ""]
+
+    out += ["Smallest failing sets", "---------------------", ""]
+    rows, listed = [], []
+    for semantics, runs in smallest.items():
+        for sweep in runs:
+            failed = sum(count for (value, outcome), count in sweep.outcomes.items() if outcome != RECOVERS)
+            rows.append([sweep.size, semantics, sweep.cases, failed, sweep.canonical, seconds(sweep.seconds)])
+            listed += [(sweep, finding) for finding in sweep.findings]
+    out += table(["flipped", "semantics", "cases", "fail", "sets run", "CPU time"], rows, [7, 11, 8, 6, 8, 8])
+    out += smallest_text(study, smallest, listed)
+
+    out += ["Late write", "----------", ""]
+    out += late_text(study, late, drawn, skew, wires)
+
+    out += ["Planted fault tlce_input_cut", "----------------------------", ""]
+    out += fault_text(fault)
+
+    out += ["Run time", "--------", "",
+            "CPU time of one core for each part of the study. ``make switch-ci`` runs the first row of each size "
+            "in unit delay, and CI runs it.", ""]
+    out += table(["part", "CPU time"], [[name, seconds(value)] for name, value in clock.items()], [30, 8])
+    return "\n".join(out).rstrip() + "\n"
+
+
+def smallest_text(study, smallest, listed) -> list:
+    out = []
+    unit = smallest[UNIT_DELAY]
+    if not unit[0].findings:
+        out += ["No set of five nodes fails in unit delay, so the search goes on to six nodes in unit delay.", ""]
+    every = smallest[EVERY_ORDER][0]
+    if every.findings:
+        out += [f"{len(every.findings)} sets of five nodes, up to the symmetries, fail in every order, so no set of six is "
+                "searched in that semantics. They are listed findings.", ""]
+    elif every.outcomes:
+        out += ["No set of five nodes fails in every order either. Six nodes were not searched in every order, which "
+                "is beyond the budget of the study.", ""]
+    if listed:
+        out += table(["flipped nodes", "semantics", "sets", "outcome"],
+                     [[names(study.name(n) for n in nodes), sweep.semantics, 2 * orbit, outcome]
+                      for sweep, (nodes, value, orbit, outcome) in listed], [30, 11, 4, 10])
+    return out
+
+
+def late_text(study, late, drawn, skew, wires) -> list:
+    out = ["A marginal sample leaves part of the latch at the new value when CLK falls. Three cases are run.", ""]
+    out += [f"**Partial writes.** While the latch is open, a node can take the new value only after the nodes that drive "
+            f"it have. Every set of nodes that a write can have reached when the latch closes is run, at every level and "
+            f"for every order in which the three groups' gates write their X6 nodes ({late.cases:,} sets at both stored "
+            f"values, {late.canonical:,} run). The latch is then closed on all groups at once and settled in unit delay.", ""]
+    out += table(["end", "sets", "share"], [[end, count, f"{100 * count / late.cases:.2f}%"] for end, count in late.ends.most_common()],
+                 [12, 10, 6])
+    if late.others:
+        out += ["The end states that are neither stored value are these, each given by the nodes that are not at the old "
+                "value (u for unknown).", ""]
+        out += table(["nodes off the old value", "sets"], [[state, count] for state, count in late.others.most_common()], [40, 6])
+    if late.undriven:
+        out += ["Nodes left undriven in those end states, with the number of sets that leave each so: "
+                + ", ".join(f"{name} ({count})" for name, count in sorted(late.undriven.items(), key=lambda item: study.latch.short.index(item[0])))
+                + ".", ""]
+    out += [f"**Random states.** As a score beside the design review's figure, {sum(drawn.values()):,} sets with each node "
+            f"at the new value with even odds (seed {SEED}) were closed in unit delay: "
+            + ", ".join(f"{count} {end}" for end, count in drawn.most_common()) + ". Most of these states cannot arise from "
+            "a write.", ""]
+    out += [f"**Skew between the groups.** The open core (``osh_qcore``, with its three groups' clock and data pins apart) "
+            "holds one value. Data wire g takes the other value at step 4 or 5, and clock g falls at any step from 0 to 12, "
+            f"with the buffers of each group in the run. This gives {skew.cases:,} cases at both stored values, run in unit "
+            "delay.", ""]
+    out += table(["end", "cases"], [[end, count] for end, count in skew.ends.most_common()], [20, 6])
+    if skew.others:
+        out += ["The end states that are neither stored value, other than every node unknown, are these, each given by "
+                "the nodes that are not at the old value (u for unknown).", ""]
+        out += table(["nodes off the old value", "cases"], [[state, count] for state, count in skew.others.most_common()], [40, 5])
+    if skew.undriven:
+        out += ["Nodes left undriven at the end, with the number of cases: "
+                + ", ".join(f"{name} ({count})" for name, count in sorted(skew.undriven.items(), key=lambda item: study.latch.short.index(item[0])))
+                + ".", ""]
+    out += ["**Data wires held apart.** The open core holds its three data wires at (old, new, new) or (unknown, new, new) "
+            "for a whole phase, with the odd wire in each place, and is then closed. The close is run in unit delay and in "
+            f"every order, the clock buffers included (more than {STATE_CAP:,} states is given as the cap).", ""]
+    rows = []
+    for value, levels, first, ends, loops in wires:
+        every = "cap reached" if ends is None else "; ".join(ends)
+        rows.append([value, " ".join(level_name(x) for x in levels), first, every + (", and may loop" if loops else "")])
+    out += table(["stored", "wires", "unit delay", "every order"], rows, [6, 5, 10, 11])
+    return out
+
+
+def fault_text(fault) -> list:
+    out = ["The patch ``tests/faults/tlce_input_cut.patch`` ties input A of T1 to VSS in place of N3. The study applies "
+           "it to a copy of ``cells/`` and flips each of the 42 nodes at both stored values, starting from the stored "
+           "pattern of the sound latch. The strike bench is to find the same misses.", ""]
+    rows = []
+    for semantics, misses in fault.misses.items():
+        rows.append([semantics, len(misses), names(f"{name} at {value}" for name, value, _ in misses) or "none"])
+    out += table(["semantics", "misses of 84", "nodes and stored value"], rows, [11, 12, 30])
+    for value, wrong in fault.after_write.items():
+        if wrong:
+            out += [f"A write of {value} over {inverse(value)} in the faulty latch leaves {names(wrong)} off the stored "
+                    f"pattern before any strike. A strike bench that writes {inverse(value)} and then {value} therefore "
+                    "finds every case of that stored value wrong, and one that starts from the stored pattern finds the "
+                    "misses above.", ""]
+    return out
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="switch-level study of osh_qlat")
+    parser.add_argument("--ci", action="store_true", help="run the 1- to 4-node sweep in unit delay and compare it with the report")
+    parser.add_argument("--report", type=Path, default=Path("reports/switch_model.rst"))
+    parser.add_argument("--command", default="make switch")
+    args = parser.parse_args(argv)
+    try:
+        if args.ci:
+            return run_ci(args.report)
+        report(args.report, args.command)
+    except SwitchError as error:
+        print(f"switch_study: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,291 @@
+from pathlib import Path
+
+import pytest
+
+from osh import switch, switch_study
+from osh.switch import EVERY_ORDER, HIGH, LOW, OSCILLATES, RECOVERS, UNDECIDED, UNIT_DELAY, UNKNOWN, WRONG
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "switch"
+QLAT = ROOT / "cells" / "osh_qlat.cdl"
+
+
+def circuit(name, storage, levels, inputs=None, steps=50, cap=1000, turn=None, complement=False):
+    """Flips of a test circuit, held at each stored value's levels."""
+    ports, switches = switch.load(CASES / f"{name}.cdl", name)
+    inputs = inputs or {}
+    networks, stored = {}, {}
+    for value, state in levels.items():
+        values = dict(zip(storage, state)) | inputs
+        networks[value] = switch.hold_network(switches, values, list(inputs), storage)
+        stored[value] = networks[value].vector({net: values[net] for net in networks[value].state_names})
+    network = networks[min(levels)]
+    return switch.Flips(network, stored, storage, steps, cap, turn, complement)
+
+
+def outcomes(flips, size, semantics):
+    return {(tuple(nodes), value): outcome for nodes, value, _, outcome in flips.sweep(size, semantics).findings}
+
+
+def recovered(flips, size, semantics):
+    sweep = flips.sweep(size, semantics)
+    return sum(count for (value, outcome), count in sweep.outcomes.items() if outcome == RECOVERS), sweep.cases
+
+
+def latch():
+    return circuit("latch", ["Q", "QB"], {HIGH: (1, 0), LOW: (0, 1)})
+
+
+def dice(**options):
+    return circuit("dice", list("ABCD"), {HIGH: (1, 0, 1, 0), LOW: (0, 1, 0, 1)}, **options)
+
+
+def ring(**options):
+    return circuit("ring", list("ABCD"), {HIGH: (1, 0, 1, 0), LOW: (0, 1, 0, 1)}, **options)
+
+
+# each single flip of a loop node of a plain latch is an upset: the flipped node and its partner race
+@pytest.mark.parametrize("semantics, outcome", [(UNIT_DELAY, OSCILLATES), (EVERY_ORDER, WRONG)])
+def test_latch_single_flips_are_upsets(semantics, outcome):
+    flips = latch()
+    assert recovered(flips, 1, semantics) == (0, 4)
+    assert set(outcomes(flips, 1, semantics).values()) == {outcome}
+
+
+# flipping A turns on the pmos of B while the nmos of B stays on, so B is driven both ways
+def test_dice_flip_makes_the_next_node_unknown():
+    flips = dice()
+    vector = flips.start(HIGH, [0])
+    flips.network.step(vector)
+    levels = flips.network.read(vector, "ABCD")
+    assert levels == {"A": 1, "B": UNKNOWN, "C": 1, "D": 0}
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a dice cell recovers because one of the two fighting devices "
+                                       "is stronger, and the switch-level model has no strengths, so the fight is unknown")
+@pytest.mark.parametrize("semantics", [UNIT_DELAY, EVERY_ORDER])
+def test_dice_single_flips_recover(semantics):
+    assert recovered(dice(), 1, semantics) == (8, 8)
+
+
+@pytest.mark.parametrize("semantics", [UNIT_DELAY, EVERY_ORDER])
+def test_dice_pairs_do_not_all_recover(semantics):
+    found, cases = recovered(dice(), 2, semantics)
+    assert cases == 12 and found < cases
+
+
+# in a ring of c-elements a single flip is outvoted, and two flips leave no node with agreeing inputs
+# (a neighbouring pair) or give every node agreeing inputs at once (an opposite pair)
+@pytest.mark.parametrize("semantics", [UNIT_DELAY, EVERY_ORDER])
+def test_ring_recovers_single_flips_and_no_pair(semantics):
+    flips = ring()
+    assert recovered(flips, 1, semantics) == (8, 8)
+    assert recovered(flips, 2, semantics) == (0, 12)
+
+
+def test_ring_pairs_in_unit_delay():
+    found = outcomes(ring(), 2, UNIT_DELAY)
+    assert found[(("A", "B"), HIGH)] == WRONG
+    assert found[(("A", "C"), HIGH)] == OSCILLATES
+
+
+@pytest.mark.parametrize("make", [latch, dice, ring])
+def test_semantics_agree_on_single_flips(make):
+    flips = make()
+    kept = {semantics: {key for key, outcome in outcomes(flips, 1, semantics).items()} for semantics in (UNIT_DELAY, EVERY_ORDER)}
+    assert kept[UNIT_DELAY] == kept[EVERY_ORDER]
+
+
+def test_celement_restores_a_driven_output():
+    flips = circuit("celement", ["Y"], {HIGH: (1,)}, inputs={"A": 0, "B": 0})
+    for semantics in (UNIT_DELAY, EVERY_ORDER):
+        assert recovered(flips, 1, semantics) == (1, 1)
+
+
+def test_celement_keeps_a_flip_while_its_inputs_differ():
+    flips = circuit("celement", ["Y"], {HIGH: (1,)}, inputs={"A": 0, "B": 1})
+    assert flips.network.undriven(flips.stored[HIGH]) == ["Y"]
+    for semantics in (UNIT_DELAY, EVERY_ORDER):
+        assert outcomes(flips, 1, semantics) == {(("Y",), HIGH): WRONG}
+
+
+def test_garbled_cdl_fails():
+    with pytest.raises(switch.SwitchError, match="drain, gate, source, bulk and model"):
+        switch.load(CASES / "garbled.cdl", "garbled")
+
+
+def test_device_of_no_kit_fails():
+    with pytest.raises(switch.SwitchError, match="nokit_pmos is not a transistor of the kit"):
+        switch.load(CASES / "nokit.cdl", "nokit")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(switch.SwitchError, match="no such file"):
+        switch.load(tmp_path / "absent.cdl", "absent")
+
+
+def test_missing_top_fails():
+    with pytest.raises(switch.SwitchError, match="no subcircuit osh_qlat"):
+        switch.load(CASES / "ring.cdl", "osh_qlat")
+
+
+def test_missing_storage_node_fails():
+    with pytest.raises(switch.SwitchError, match="D changes with the storage nodes and drives one of them back"):
+        circuit("ring", list("ABC"), {HIGH: (1, 0, 1)})
+
+
+def test_unknown_storage_node_fails():
+    with pytest.raises(switch.SwitchError, match="there is no storage node E"):
+        circuit("ring", list("ABCE"), {HIGH: (1, 0, 1, 0)})
+
+
+def test_unknown_semantics_fails():
+    with pytest.raises(switch.SwitchError, match="no semantics"):
+        ring().judge("random", HIGH, [0])
+
+
+# flipping A in the ring settles in one step, and one more state is the stored one
+@pytest.mark.parametrize("steps, outcome", [(0, UNDECIDED), (1, RECOVERS)])
+def test_unit_delay_step_cap(steps, outcome):
+    assert ring(steps=steps).judge(UNIT_DELAY, HIGH, [0])[0] == outcome
+
+
+@pytest.mark.parametrize("cap, outcome", [(1, UNDECIDED), (2, RECOVERS)])
+def test_every_order_state_cap(cap, outcome):
+    assert ring(cap=cap).judge(EVERY_ORDER, HIGH, [0])[0] == outcome
+
+
+def test_symmetry_cuts_the_cases_and_keeps_the_counts():
+    half = [2, 3, 0, 1]
+    for size in (1, 2):
+        for semantics in (UNIT_DELAY, EVERY_ORDER):
+            whole, cut = ring().sweep(size, semantics), ring(turn=half, complement=True).sweep(size, semantics)
+            assert whole.outcomes == cut.outcomes
+            assert cut.canonical < whole.canonical
+
+
+def test_rotation_that_moves_the_stored_state_fails():
+    with pytest.raises(switch.SwitchError, match="moves a stored state"):
+        ring(turn=[1, 2, 3, 0])
+
+
+def test_mapping_that_is_no_symmetry_fails():
+    flips = ring()
+    with pytest.raises(switch.SwitchError, match="inputs of A onto other nets"):
+        switch.check_symmetry(flips.network, {"A": "B", "B": "A", "C": "C", "D": "D"})
+
+
+def test_complement_of_a_circuit_that_is_not_self_dual_fails(tmp_path):
+    path = tmp_path / "nand.cdl"
+    path.write_text(".SUBCKT nand VDD VSS\n"
+                    "MP0 A B VDD VDD sg13_lv_pmos w=1u l=130n\nMP1 A C VDD VDD sg13_lv_pmos w=1u l=130n\n"
+                    "MN0 A B n1 VSS sg13_lv_nmos w=1u l=130n\nMN1 n1 C VSS VSS sg13_lv_nmos w=1u l=130n\n"
+                    "MP2 B A VDD VDD sg13_lv_pmos w=1u l=130n\nMN2 B A VSS VSS sg13_lv_nmos w=1u l=130n\n"
+                    "MP3 C A VDD VDD sg13_lv_pmos w=1u l=130n\nMN3 C A VSS VSS sg13_lv_nmos w=1u l=130n\n.ENDS\n")
+    ports, switches = switch.load(path, "nand")
+    network = switch.hold_network(switches, {"A": 1, "B": 0, "C": 0}, [], ["A", "B", "C"])
+    with pytest.raises(switch.SwitchError, match="symmetry fails at A"):
+        switch.check_symmetry(network, {net: net for net in "ABC"}, invert=True)
+
+
+@pytest.fixture(scope="module")
+def study():
+    return switch_study.Study(switch_study.Latch(QLAT))
+
+
+def test_qlat_writes_the_stored_pattern(study):
+    assert study.network.size == 42
+    for value in (LOW, HIGH):
+        levels = dict(zip(study.latch.short, (study.stored[value][i] for i in study.index)))
+        assert levels == switch_study.expected(value)
+
+
+def test_qlat_symmetries_keep_the_counts(study):
+    plain = switch.Flips(study.network, study.stored, study.latch.storage, switch_study.STEPS, switch_study.STATE_CAP)
+    for size in (1, 2):
+        for semantics in (UNIT_DELAY, EVERY_ORDER):
+            assert study.sweep(size, semantics).outcomes == plain.sweep(size, semantics).outcomes
+
+
+def test_qlat_semantics_agree_on_single_flips(study):
+    assert study.sweep(1, UNIT_DELAY).outcomes == study.sweep(1, EVERY_ORDER).outcomes
+
+
+@pytest.mark.parametrize("title, nodes", switch_study.PAPER_CASES)
+def test_paper_cases_recover(study, title, nodes):
+    places = [study.latch.short.index(name) for name in nodes]
+    for semantics in (UNIT_DELAY, EVERY_ORDER):
+        assert study.flips.judge(semantics, LOW, places)[0] == RECOVERS
+
+
+def test_write_reaches_x6_first(study):
+    order, waits = switch_study.write_order(study)
+    assert sorted(order[:6]) == [f"T{k}.X6" for k in range(1, 7)]
+    assert sorted(waits["T1.X1"]) == ["N3", "N4"]
+    assert waits["N6"] == ["T1.X6"]
+
+
+def test_partial_writes_wait_for_their_inputs(study):
+    order, waits = switch_study.write_order(study)
+    for count, (nodes, orbit) in enumerate(switch_study.partial_writes(study)):
+        chosen = {study.latch.short[i] for i in nodes}
+        assert all(all(w in chosen for w in waits[name]) for name in chosen)
+        assert 1 <= orbit <= 6
+        if count == 2000:
+            break
+
+
+@pytest.fixture(scope="module")
+def core():
+    return switch_study.Latch(QLAT, "osh_qcore")
+
+
+# finding R14: an open grouped latch takes a new value only when all three data wires carry it
+@pytest.mark.parametrize("value", [LOW, HIGH])
+def test_core_keeps_its_value_while_one_wire_is_old(core, value):
+    new = 1 - value
+    for place in range(3):
+        wires = [new] * 3
+        wires[place] = value
+        assert switch_study.wire_case(core, value, wires, orders=False)[0] == "old value"
+    assert switch_study.wire_case(core, value, [new] * 3, orders=False)[0] == "new value"
+
+
+# with input A of T1 tied to VSS, X1 of T1 has differing inputs while 0 is stored. a write of 0 over 1
+# leaves it at 1, and X4 = CE(X1, X2) then keeps its old 0 as well. from the stored pattern, a flip
+# of X1, of N4 (its other input) or of X6 of T5 (which drives N4) leaves X1 at 1.
+def test_planted_fault_misses(tmp_path):
+    path = switch_study.planted(ROOT, ROOT / switch_study.FAULT, tmp_path)
+    fault = switch_study.fault_cases(path)
+    assert fault.after_write == {LOW: ["T1.X1", "T1.X4"], HIGH: []}
+    for semantics in (UNIT_DELAY, EVERY_ORDER):
+        assert sorted((name, value) for name, value, _ in fault.misses[semantics]) == [("N4", 0), ("T1.X1", 0), ("T5.X6", 0)]
+
+
+def test_fault_that_does_not_apply_fails(tmp_path):
+    patch = tmp_path / "other.patch"
+    patch.write_text("deliberate test bug\n--- a/cells/osh_qlat.cdl\n+++ b/cells/osh_qlat.cdl\n@@ -1,1 +1,1 @@\n-no such line\n+other line\n")
+    with pytest.raises(switch.SwitchError, match="does not apply"):
+        switch_study.planted(ROOT, patch, tmp_path / "copy")
+
+
+def test_report_check(tmp_path):
+    lines = ["1      0       unit delay   42       42"]
+    with pytest.raises(switch.SwitchError, match="no such report"):
+        switch_study.check_report(lines, tmp_path / "absent.rst")
+    path = tmp_path / "report.rst"
+    path.write_text("Switch-level model\n\n" + lines[0] + "\n")
+    with pytest.raises(switch.SwitchError, match="no section Flips in hold"):
+        switch_study.check_report(lines, path)
+    path.write_text("Flips in hold\n\n" + lines[0] + "\n")
+    assert switch_study.check_report(lines, path) == []
+    assert switch_study.check_report(lines + ["2      0       unit delay   861"], path) == ["2      0       unit delay   861"]
+
+
+def test_fights_are_found():
+    assert switch.fights(dice().network) == list("ABCD")
+    assert switch.fights(ring().network) == []
+
+
+def test_qlat_has_no_fight_in_hold(study):
+    assert study.fights == []

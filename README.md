@@ -11,6 +11,8 @@ The library is being built. The cells that are drawn and characterised today are
 
 Each cell has a LEF view in `lef/`, Liberty at tt and ss in `lib/osh_tt.lib` and `lib/osh_ss.lib`, and a Verilog model with specify delays in `verilog/`. `doc/characterisation.rst` defines every figure of the Liberty.
 
+The hardened latch osh_qlat exists as a schematic, `cells/osh_qlat.cdl`, which holds the grouped latch core and every subcircuit under it. It is not drawn yet. `reports/switch_model.rst` gives its switch-level study, with the flips of up to four storage nodes, the smallest failing sets, the late-write study and the misses that the planted fault tlce_input_cut should cause.
+
 ## Tools
 
 The project needs these tools on the machine, with ihp-sg13g2 0.3.0 under `$PDK_ROOT`.
@@ -36,6 +38,8 @@ make check    # runs the tests and the sign-off
 
 `make layout` rebuilds the GDS and LEF of every leaf cell whose sources changed. `make extract` writes the netlists with parasitics through `signoff extract`, `make lib` characterises them at tt and ss, and `make verilog` writes the simulation models. `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` for committing. `make datasheets` writes the datasheets from the committed Liberty. `make block` places and routes the row-cell block, whose pin rules and netlist `doc/cell_template.rst` describes. `make rowblock-report` also routes the same netlist on the kit's nearest cells and writes the comparison to `reports/rowblock.rst`.
 
+`make switch` runs the switch-level study of osh_qlat, which takes about an hour of one core, and writes `reports/switch_model.rst`. `make switch-ci` runs its sweep of up to four flipped nodes in unit delay and fails if the committed report does not give the same counts, or does not list a case that fails to recover.
+
 `make check` prints the wall time of each stage. Its sign-off ends with SIGNOFF OPEN while `signoff/pending` holds a row, and the release is cut only at SIGNOFF PASS with an empty list.
 
 ## CI
@@ -59,10 +63,10 @@ The times were measured by `bash .ci/run` with CI=true and an empty HOME, on a c
 | Path | Contents |
 |---|---|
 | cells/ | CDL schematics, written by hand, the source of connectivity |
-| osh/ | the generators, the characteriser and the checks, in Python |
+| osh/ | the generators, the characteriser, the switch-level model and the checks, in Python |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, each naming its generator in its first line |
 | flow/rowblock/ | the OpenROAD flow of the row-cell block |
 | signoff/ | the locked limits, `osh.toml` and the list of open items |
 | doc/ | the design review table, the cell template and its pin rules, notes on the layout generator, the definitions of the characterisation, and the datasheets |
 | reports/ | short reports of the studies, each naming the command and commit that made it |
-| tests/ | pytest; `cases/` holds the project's own inputs |
+| tests/ | pytest; `cases/` holds the project's own inputs and `faults/` the planted faults |
