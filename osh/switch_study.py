@@ -15,7 +15,7 @@ from osh.switch import EVERY_ORDER, HIGH, LOW, OSCILLATES, RECOVERS, STABLE, UND
 
 TLCES = range(1, 7)
 STEPS = 200
-STATE_CAP = 200_000
+STATE_CAP = 1_000_000
 SEED = 20231
 RANDOM_WRITES = 20_000
 PAPER_CASES = [
@@ -282,7 +282,7 @@ def core_levels(core: Latch, vector) -> tuple:
     return tuple(vector[core.full.index[net]] for net in core.storage)
 
 
-def skewed_writes(core: Latch, arrivals=range(2), closes=range(13)) -> Skew:
+def skewed_writes(core: Latch, arrivals=range(4, 6), closes=range(13)) -> Skew:
     """A marginal sample with skew between the three groups, in unit delay. The open core holds one value,
     data wire g changes to the other at step arrivals[g], and clock g falls at step closes[g]."""
     result, began, full = Skew(), time.process_time(), core.full
@@ -612,8 +612,11 @@ def smallest_text(study, smallest, listed) -> list:
         out += ["No set of five nodes fails in unit delay, so the search goes on to six nodes in unit delay.", ""]
     every = smallest[EVERY_ORDER][0]
     if every.findings:
-        out += [f"{len(every.findings)} sets of five nodes, up to the symmetries, fail in every order, so no set of six is "
-                "searched in that semantics. They are listed findings.", ""]
+        kinds = Counter(outcome for _, _, _, outcome in every.findings)
+        out += [f"{len(every.findings)} sets of five nodes, each standing for its orbit of rotations and the complement, "
+                "do not recover in every order ("
+                + ", ".join(f"{count} {outcome}" for outcome, count in kinds.most_common())
+                + "), so no set of six is searched in that semantics. They are listed findings.", ""]
     elif every.outcomes:
         out += ["No set of five nodes fails in every order either. Six nodes were not searched in every order, which "
                 "is beyond the budget of the study.", ""]
@@ -622,6 +625,10 @@ def smallest_text(study, smallest, listed) -> list:
                      [[names(study.name(n) for n in nodes), sweep.semantics, 2 * orbit, outcome]
                       for sweep, (nodes, value, orbit, outcome) in listed], [30, 11, 4, 10])
     return out
+
+
+def by_node(study, counts: Counter) -> str:
+    return ", ".join(f"{name} ({counts[name]})" for name in study.latch.short if name in counts)
 
 
 def late_text(study, late, drawn, skew, wires) -> list:
@@ -638,8 +645,7 @@ def late_text(study, late, drawn, skew, wires) -> list:
         out += table(["nodes off the old value", "sets"], [[state, count] for state, count in late.others.most_common()], [40, 6])
     if late.undriven:
         out += ["Nodes left undriven in those end states, with the number of sets that leave each so: "
-                + ", ".join(f"{name} ({count})" for name, count in sorted(late.undriven.items(), key=lambda item: study.latch.short.index(item[0])))
-                + ".", ""]
+                + by_node(study, late.undriven) + ".", ""]
     out += [f"**Random states.** As a score beside the design review's figure, {sum(drawn.values()):,} sets with each node "
             f"at the new value with even odds (seed {SEED}) were closed in unit delay: "
             + ", ".join(f"{count} {end}" for end, count in drawn.most_common()) + ". Most of these states cannot arise from "
@@ -654,9 +660,7 @@ def late_text(study, late, drawn, skew, wires) -> list:
                 "the nodes that are not at the old value (u for unknown).", ""]
         out += table(["nodes off the old value", "cases"], [[state, count] for state, count in skew.others.most_common()], [40, 5])
     if skew.undriven:
-        out += ["Nodes left undriven at the end, with the number of cases: "
-                + ", ".join(f"{name} ({count})" for name, count in sorted(skew.undriven.items(), key=lambda item: study.latch.short.index(item[0])))
-                + ".", ""]
+        out += ["Nodes left undriven at the end, with the number of cases: " + by_node(study, skew.undriven) + ".", ""]
     out += ["**Data wires held apart.** The open core holds its three data wires at (old, new, new) or (unknown, new, new) "
             "for a whole phase, with the odd wire in each place, and is then closed. The close is run in unit delay and in "
             f"every order, the clock buffers included (more than {STATE_CAP:,} states is given as the cap).", ""]
