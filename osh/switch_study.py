@@ -599,8 +599,8 @@ def write_report(latch, study, sweeps, paper, case5, smallest, late, drawn, skew
     out += fault_text(fault)
 
     out += ["Run time", "--------", "",
-            "CPU time of one core for each part of the study. ``make switch-ci`` runs the first row of each size "
-            "in unit delay, and CI runs it.", ""]
+            "CPU time of one core for each part of the study. CI runs the sweeps of one to four flipped nodes in unit "
+            "delay again through ``make switch-ci``, and fails if their counts differ from this report's.", ""]
     out += table(["part", "CPU time"], [[name, seconds(value)] for name, value in clock.items()], [30, 8])
     return "\n".join(out).rstrip() + "\n"
 
@@ -632,7 +632,8 @@ def by_node(study, counts: Counter) -> str:
 
 
 def late_text(study, late, drawn, skew, wires) -> list:
-    out = ["A marginal sample leaves part of the latch at the new value when CLK falls. Three cases are run.", ""]
+    out = ["A marginal sample leaves part of the latch at the new value when CLK falls. The study closes the latch on "
+           "such states in four ways.", ""]
     out += [f"**Partial writes.** While the latch is open, a node can take the new value only after the nodes that drive "
             f"it have. Every set of nodes that a write can have reached when the latch closes is run, at every level and "
             f"for every order in which the three groups' gates write their X6 nodes ({late.cases:,} sets at both stored "
