@@ -78,7 +78,7 @@ build/kitblock/6_final.odb: $(wildcard flow/rowblock/*) | venv
 rowblock-report: block kitblock
 	$(PYTHON) flow/rowblock/report.py --command "make rowblock-report NUM_CORES=$(NUM_CORES)"
 
-# switch-level study of osh_qlat, about an hour of one core; CI runs only the sweep of up to four nodes
+# switch-level study of osh_qlat, about half an hour of one core; CI runs only the sweep of up to four nodes
 switch: | venv
 	$(PYTHON) -m osh.switch_study --command "make switch"
 

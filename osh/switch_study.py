@@ -77,7 +77,7 @@ class Latch:
                 raise SwitchError(f"there is no storage node {net} in the netlist")
         # the output buffers only follow the storage nodes, so the studies leave them out
         inner = switch.feeding(self.switches, self.storage, inputs)
-        self.full = switch.Network(inner, {pin: None for pin in inputs}, named=self.storage)
+        self.network = switch.Network(inner, {pin: None for pin in inputs}, named=self.storage)
 
     def pins(self, **levels) -> dict:
         return {net: value for pin, value in levels.items() for net in self.groups[pin]}
@@ -85,25 +85,25 @@ class Latch:
     def settle(self, vector, inputs: dict) -> bytearray:
         vector = bytearray(vector)
         for net, value in inputs.items():
-            vector[self.full.index[net]] = value
-        outcome, vector, _ = self.full.unit_delay(vector, STEPS)
+            vector[self.network.index[net]] = value
+        outcome, vector, _ = self.network.unit_delay(vector, STEPS)
         if outcome != STABLE:
             raise SwitchError(f"{self.top} does not settle with {inputs} ({outcome})")
         return vector
 
     def write(self, value: int, vector=None) -> bytearray:
         """Write value through D with a clock pulse, from the vector given or from every net unknown."""
-        vector = self.full.vector({}) if vector is None else vector
+        vector = self.network.vector({}) if vector is None else vector
         vector = self.settle(vector, self.pins(D=value, CLK=HIGH, RESET_B=HIGH))
         return self.settle(vector, self.pins(D=value, CLK=LOW, RESET_B=HIGH))
 
     def levels(self, vector) -> dict:
-        return dict(zip(self.short, (vector[self.full.index[net]] for net in self.storage)))
+        return dict(zip(self.short, (vector[self.network.index[net]] for net in self.storage)))
 
     def hold(self, vector) -> tuple:
         """The hold network about a written vector, and the stored state in it."""
-        values = self.full.read(vector, self.full.names)
-        network = switch.hold_network(self.full.switches, values, self.inputs, self.storage)
+        values = self.network.read(vector, self.network.names)
+        network = switch.hold_network(self.network.switches, values, self.inputs, self.storage)
         return network, network.vector({net: values[net] for net in network.state_names})
 
 
@@ -279,13 +279,13 @@ class Skew:
 
 
 def core_levels(core: Latch, vector) -> tuple:
-    return tuple(vector[core.full.index[net]] for net in core.storage)
+    return tuple(vector[core.network.index[net]] for net in core.storage)
 
 
 def skewed_writes(core: Latch, arrivals=range(4, 6), closes=range(13)) -> Skew:
     """A marginal sample with skew between the three groups, in unit delay. The open core holds one value,
     data wire g changes to the other at step arrivals[g], and clock g falls at step closes[g]."""
-    result, began, full = Skew(), time.process_time(), core.full
+    result, began, network = Skew(), time.process_time(), core.network
     clocks, wires = core.groups["CLK"], core.groups["D"]
     for value in (LOW, HIGH):
         opened = core.settle(core.write(value), core.pins(D=value, CLK=HIGH, RESET_B=HIGH))
@@ -299,17 +299,17 @@ def skewed_writes(core: Latch, arrivals=range(4, 6), closes=range(13)) -> Skew:
                 vector, touched = bytearray(opened), []
                 for step in range(max(events) + 1):
                     for net, level in events.get(step, []):
-                        vector[full.index[net]] = level
-                        touched = touched + full.touched([full.index[net]])
-                    touched = full.step(vector, touched)
-                outcome, vector, _ = full.unit_delay(vector, STEPS, touched)
+                        vector[network.index[net]] = level
+                        touched = touched + network.touched([network.index[net]])
+                    touched = network.step(vector, touched)
+                outcome, vector, _ = network.unit_delay(vector, STEPS, touched)
                 end = name_end(core, value, outcome, vector)
                 if end.startswith("neither"):
                     result.others[end.split(": ", 1)[1]] += 1
                     end = "neither"
                 result.cases += 1
                 result.ends[end] += 1
-                held = set(full.undriven(vector))
+                held = set(network.undriven(vector))
                 for short, net in zip(core.short, core.storage):
                     if net in held:
                         result.undriven[short] += 1
@@ -343,8 +343,8 @@ def fault_cases(path: Path) -> Fault:
         levels = latch.levels(written)
         result.after_write[value] = [name for name in latch.short if levels[name] != expected(value)[name]]
         for name, net in zip(latch.short, latch.storage):
-            written[latch.full.index[net]] = expected(value)[name]
-        outcome, written, _ = latch.full.unit_delay(written, STEPS)
+            written[latch.network.index[net]] = expected(value)[name]
+        outcome, written, _ = latch.network.unit_delay(written, STEPS)
         if outcome != STABLE or latch.levels(written) != expected(value):
             raise SwitchError(f"the stored pattern of {value} does not hold in {path}")
         networks[value], stored[value] = latch.hold(written)
@@ -405,12 +405,12 @@ def wire_case(core: Latch, value: int, wires: list, orders: bool) -> tuple:
     opened = core.settle(stored, data | core.pins(CLK=HIGH, RESET_B=HIGH))
     vector = bytearray(opened)
     for net, level in (data | core.pins(CLK=LOW, RESET_B=HIGH)).items():
-        vector[core.full.index[net]] = level
-    outcome, settled, _ = core.full.unit_delay(vector, STEPS)
+        vector[core.network.index[net]] = level
+    outcome, settled, _ = core.network.unit_delay(vector, STEPS)
     first = name_end(core, value, outcome, settled)
     if not orders:
         return first, None, False
-    ends, loops = switch.EveryOrder(core.full, settled, STATE_CAP).ends(vector)
+    ends, loops = switch.EveryOrder(core.network, settled, STATE_CAP).ends(vector)
     if ends is None:
         return first, None, loops
     return first, sorted({name_end(core, value, STABLE, end) for end in ends.values()}), loops
