@@ -273,6 +273,7 @@ def random_writes(study: Study, count: int, seed: int) -> Counter:
 class Skew:
     cases: int = 0
     ends: Counter = field(default_factory=Counter)
+    causes: Counter = field(default_factory=Counter)
     others: Counter = field(default_factory=Counter)
     undriven: Counter = field(default_factory=Counter)
     seconds: float = 0.0
@@ -280,6 +281,23 @@ class Skew:
 
 def core_levels(core: Latch, vector) -> tuple:
     return tuple(vector[core.network.index[net]] for net in core.storage)
+
+
+def first_unknown(core: Latch, before, after) -> str:
+    """Where a step first makes a storage node unknown, and whether that is an X6 node whose group's local clock
+    and its inverse were both low, so that the group's gates still passed data while its clock-gated
+    c-elements drove."""
+    network = core.network
+    for name, net in zip(core.short, core.storage):
+        place = network.index[net]
+        if after[place] == UNKNOWN and before[place] != UNKNOWN:
+            if name.endswith(".X6"):
+                group = (int(name[1]) + 1) // 2
+                clocks = [before[network.index[f"{core.prefix}{pin}{group}"]] for pin in ("LCLK", "LCLKB")]
+                if clocks == [LOW, LOW]:
+                    return "an X6 node while its group's LCLK and LCLKB were both low"
+            return f"{name}, with its group's clocks apart" if name.endswith(".X6") else name
+    return None
 
 
 def skewed_writes(core: Latch, arrivals=range(4, 6), closes=range(13)) -> Skew:
@@ -296,13 +314,26 @@ def skewed_writes(core: Latch, arrivals=range(4, 6), closes=range(13)) -> Skew:
                     events.setdefault(step, []).append((wire, inverse(value)))
                 for clock, step in zip(clocks, close):
                     events.setdefault(step, []).append((clock, LOW))
-                vector, touched = bytearray(opened), []
-                for step in range(max(events) + 1):
+                vector, touched, seen, outcome, cause = bytearray(opened), [], set(), UNDECIDED, None
+                last = max(events)
+                for step in range(last + STEPS):
                     for net, level in events.get(step, []):
                         vector[network.index[net]] = level
                         touched = touched + network.touched([network.index[net]])
+                    before = bytes(vector)
                     touched = network.step(vector, touched)
-                outcome, vector, _ = network.unit_delay(vector, STEPS, touched)
+                    cause = cause or first_unknown(core, before, vector)
+                    if step >= last:
+                        if not touched:
+                            outcome = STABLE
+                            break
+                        key = bytes(vector[:network.size])
+                        if key in seen:
+                            outcome = OSCILLATES
+                            break
+                        seen.add(key)
+                if cause:
+                    result.causes[value, cause] += 1
                 end = name_end(core, value, outcome, vector)
                 if end.startswith("neither"):
                     result.others[end.split(": ", 1)[1]] += 1
@@ -663,6 +694,14 @@ def late_text(study, late, drawn, skew, wires) -> list:
         out += table(["nodes off the old value", "cases"], [[state, count] for state, count in skew.others.most_common()], [40, 5])
     if skew.undriven:
         out += ["Nodes left undriven at the end, with the number of cases: " + by_node(study, skew.undriven) + ".", ""]
+    if skew.causes:
+        out += ["The step in which a storage node first becomes unknown is found in every case. The table gives where, "
+                "with the cases counted by stored value. Where the local clock LCLK of a group has fallen and its inverse "
+                "LCLKB has not yet risen, the pmos of the group's transmission gates still passes the data while the "
+                "clock pmos of its clock-gated c-elements is already on, and the two drive X6 at once. The model has no "
+                "strengths and makes X6 unknown, and the unknown can spread through the loop.", ""]
+        out += table(["stored", "first unknown", "cases"],
+                     [[value, cause, count] for (value, cause), count in sorted(skew.causes.items())], [6, 30, 5])
     out += ["**Data wires held apart.** The open core holds its three data wires at (old, new, new) or (unknown, new, new) "
             "for a whole phase, with the odd wire in each place, and is then closed. The close is run in unit delay and in "
             f"every order, the clock buffers included (more than {STATE_CAP:,} states is given as the cap).", ""]
