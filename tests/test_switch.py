@@ -289,3 +289,16 @@ def test_fights_are_found():
 
 def test_qlat_has_no_fight_in_hold(study):
     assert study.fights == []
+
+
+def test_first_unknown_names_the_clock_overlap(core):
+    network = core.network
+    before = core.write(HIGH)
+    after = bytearray(before)
+    after[network.index["X6_5"]] = UNKNOWN
+    for pin, level in (("LCLK3", LOW), ("LCLKB3", LOW)):
+        before[network.index[pin]] = level
+    assert switch_study.first_unknown(core, before, after) == "an X6 node while its group's LCLK and LCLKB were both low"
+    before[network.index["LCLKB3"]] = HIGH
+    assert switch_study.first_unknown(core, before, after) == "T5.X6, with its group's clocks apart"
+    assert switch_study.first_unknown(core, after, after) is None
