@@ -536,7 +536,7 @@ class Flips:
         while True:
             current = tuple(self.turn[i] for i in current)
             image = tuple(sorted(current))
-            if current == tuple(nodes) or len(found) > len(self.storage):
+            if current == tuple(nodes):
                 return found
             found.append(image)
 

@@ -1,6 +1,7 @@
 import argparse
 import itertools
 import random
+import re
 import shutil
 import subprocess
 import sys
@@ -495,6 +496,11 @@ def check_report(lines: list, path: Path) -> list:
     return [line for line in lines if line not in text]
 
 
+def listed(text: str, nodes: str, semantics: str) -> bool:
+    """Whether a table row of the report lists this set of nodes under this semantics."""
+    return any(re.match(rf"{re.escape(nodes)}\s{{2,}}{semantics}\s", line) for line in text.splitlines())
+
+
 def run_ci(path: Path) -> int:
     began = time.process_time()
     study = Study(Latch(Path("cells/osh_qlat.cdl")))
@@ -506,7 +512,7 @@ def run_ci(path: Path) -> int:
     missing = check_report(lines, path)
     failing = [finding for sweep in sweeps for finding in sweep.findings]
     text = path.read_text()
-    unlisted = [finding for finding in failing if names(study.name(net) for net in finding[0]) not in text]
+    unlisted = [finding for finding in failing if not listed(text, names(study.name(net) for net in finding[0]), UNIT_DELAY)]
     print(f"switch-level sweep: {seconds(time.process_time() - began)} of one core")
     for line in missing:
         print(f"{path} does not give this line of the sweep: {line}", file=sys.stderr)

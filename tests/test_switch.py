@@ -302,3 +302,11 @@ def test_first_unknown_names_the_clock_overlap(core):
     before[network.index["LCLKB3"]] = HIGH
     assert switch_study.first_unknown(core, before, after) == "T5.X6, with its group's clocks apart"
     assert switch_study.first_unknown(core, after, after) is None
+
+
+def test_listed_finding_matches_a_whole_row():
+    text = "N1, N2, N3  unit delay   2     oscillates\nT1.X1, T1.X2  every order  12  ends wrong\n"
+    assert switch_study.listed(text, "N1, N2, N3", UNIT_DELAY)
+    assert not switch_study.listed(text, "N1, N2", UNIT_DELAY)
+    assert not switch_study.listed(text, "T1.X1, T1.X2", UNIT_DELAY)
+    assert switch_study.listed(text, "T1.X1, T1.X2", EVERY_ORDER)
