@@ -242,12 +242,16 @@ class Network:
             vector[i] = value
         return self.touched(i for i, _ in moves)
 
-    def unit_delay(self, vector, steps: int, components=None) -> tuple:
-        """Every state net steps together. Gives (stable, oscillates or undecided, the last vector, the steps)."""
+    def unit_delay(self, vector, steps: int, components=None, watch=None) -> tuple:
+        """Every state net steps together. Gives (stable, oscillates or undecided, the last vector, the steps).
+        watch, if given, is called with the vector before and after each step."""
         vector = bytearray(vector)
         seen = {bytes(vector[:self.size])}
         for step in range(steps):
+            before = bytes(vector) if watch else None
             components = self.step(vector, components)
+            if watch:
+                watch(before, vector)
             if not components:
                 return STABLE, vector, step
             key = bytes(vector[:self.size])

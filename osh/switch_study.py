@@ -159,12 +159,6 @@ class Study:
                 break
         return self.flips.judge(UNIT_DELAY, value, nodes)[0], wrong
 
-    def rotations(self, nodes: tuple) -> list:
-        return self.flips.images(nodes)
-
-    def start(self, value: int, nodes) -> bytearray:
-        return self.flips.start(value, nodes)
-
 
 def write_order(study: Study) -> tuple:
     """The storage nodes in an order in which a write reaches them, and the nodes that each waits for."""
@@ -195,7 +189,7 @@ def partial_writes(study: Study):
     def grow(place, chosen):
         if place == len(order):
             nodes = tuple(sorted(position[name] for name in chosen))
-            images = study.rotations(nodes)
+            images = study.flips.images(nodes)
             if min(images) == nodes:
                 yield nodes, len(set(images))
             return
@@ -217,41 +211,39 @@ class LateWrite:
     seconds: float = 0.0
 
 
-def describe(study: Study, value: int, vector) -> str:
-    """The nodes that are not at the stored value, with u for an unknown one."""
-    found = []
-    for short, place in zip(study.latch.short, study.index):
-        if vector[place] == UNKNOWN:
-            found.append(f"{short}=u")
-        elif vector[place] != study.stored[value][place]:
-            found.append(short)
-    return " ".join(found)
-
-
-def classify(study: Study, value: int, outcome: str, vector) -> str:
+def ending(value: int, outcome: str, levels: dict) -> tuple:
+    """How a run ends from a stored value, given the levels of the storage nodes: old value, new value, every
+    node unknown, neither (with the nodes off the old value, u for unknown), or the outcome if it did not settle."""
     if outcome != STABLE:
-        return outcome
-    state = vector[:study.network.size]
-    if state == study.stored[value][:study.network.size]:
-        return "old value"
-    if state == study.stored[inverse(value)][:study.network.size]:
-        return "new value"
-    return "neither"
+        return outcome, ""
+    old = expected(value)
+    if all(levels[name] == old[name] for name in old):
+        return "old value", ""
+    if all(levels[name] == inverse(old[name]) for name in old):
+        return "new value", ""
+    if all(level == UNKNOWN for level in levels.values()):
+        return "every node unknown", ""
+    off = [f"{name}=u" if level == UNKNOWN else name for name, level in levels.items() if level != old[name]]
+    return "neither", " ".join(off)
+
+
+def held_levels(study: Study, vector) -> dict:
+    return dict(zip(study.latch.short, (vector[place] for place in study.index)))
 
 
 def late_writes(study: Study) -> LateWrite:
     """Close the latch on every partial write of the other value, in unit delay."""
     result, began, value = LateWrite(), time.process_time(), LOW
     for nodes, orbit in partial_writes(study):
-        vector = study.start(value, nodes)
+        vector = study.flips.start(value, nodes)
         touched = study.network.touched(study.index[i] for i in nodes) if nodes else []
         outcome, vector, _ = study.network.unit_delay(vector, STEPS, touched)
-        end = classify(study, value, outcome, vector)
+        end, off = ending(value, outcome, held_levels(study, vector))
         result.canonical += 1
         result.cases += 2 * orbit
         result.ends[end] += 2 * orbit
-        if end == "neither":
-            result.others[describe(study, value, vector)] += 2 * orbit
+        if off:
+            result.others[off] += 2 * orbit
         for net in study.network.undriven(vector):
             result.undriven[study.latch.short[study.latch.storage.index(net)]] += 2 * orbit
     result.seconds = time.process_time() - began
@@ -264,9 +256,9 @@ def random_writes(study: Study, count: int, seed: int) -> Counter:
     draw, ends = random.Random(seed), Counter()
     for _ in range(count):
         nodes = [i for i in range(len(study.index)) if draw.random() < 0.5]
-        vector = study.start(LOW, nodes)
+        vector = study.flips.start(LOW, nodes)
         outcome, vector, _ = study.network.unit_delay(vector, STEPS)
-        ends[classify(study, LOW, outcome, vector)] += 1
+        ends[ending(LOW, outcome, held_levels(study, vector))[0]] += 1
     return ends
 
 
@@ -278,10 +270,6 @@ class Skew:
     others: Counter = field(default_factory=Counter)
     undriven: Counter = field(default_factory=Counter)
     seconds: float = 0.0
-
-
-def core_levels(core: Latch, vector) -> tuple:
-    return tuple(vector[core.network.index[net]] for net in core.storage)
 
 
 def first_unknown(core: Latch, before, after) -> str:
@@ -315,30 +303,25 @@ def skewed_writes(core: Latch, arrivals=range(4, 6), closes=range(13)) -> Skew:
                     events.setdefault(step, []).append((wire, inverse(value)))
                 for clock, step in zip(clocks, close):
                     events.setdefault(step, []).append((clock, LOW))
-                vector, touched, seen, outcome, cause = bytearray(opened), [], set(), UNDECIDED, None
-                last = max(events)
-                for step in range(last + STEPS):
+                vector, touched, causes = bytearray(opened), [], []
+
+                def watch(before, after):
+                    causes.append(first_unknown(core, before, after))
+
+                for step in range(max(events) + 1):
                     for net, level in events.get(step, []):
                         vector[network.index[net]] = level
                         touched = touched + network.touched([network.index[net]])
                     before = bytes(vector)
                     touched = network.step(vector, touched)
-                    cause = cause or first_unknown(core, before, vector)
-                    if step >= last:
-                        if not touched:
-                            outcome = STABLE
-                            break
-                        key = bytes(vector[:network.size])
-                        if key in seen:
-                            outcome = OSCILLATES
-                            break
-                        seen.add(key)
+                    watch(before, vector)
+                outcome, vector, _ = network.unit_delay(vector, STEPS, touched, watch)
+                cause = next(filter(None, causes), None)
                 if cause:
                     result.causes[value, cause] += 1
-                end = name_end(core, value, outcome, vector)
-                if end.startswith("neither"):
-                    result.others[end.split(": ", 1)[1]] += 1
-                    end = "neither"
+                end, off = ending(value, outcome, core.levels(vector))
+                if off:
+                    result.others[off] += 1
                 result.cases += 1
                 result.ends[end] += 1
                 held = set(network.undriven(vector))
@@ -439,13 +422,13 @@ def wire_case(core: Latch, value: int, wires: list, orders: bool) -> tuple:
     for net, level in (data | core.pins(CLK=LOW, RESET_B=HIGH)).items():
         vector[core.network.index[net]] = level
     outcome, settled, _ = core.network.unit_delay(vector, STEPS)
-    first = name_end(core, value, outcome, settled)
+    first = ending(value, outcome, core.levels(settled))[0]
     if not orders:
         return first, None, False
     ends, loops = switch.EveryOrder(core.network, settled, STATE_CAP).ends(vector)
     if ends is None:
         return first, None, loops
-    return first, sorted({name_end(core, value, STABLE, end) for end in ends.values()}), loops
+    return first, sorted({ending(value, STABLE, core.levels(end))[0] for end in ends.values()}), loops
 
 
 def wire_cases(core: Latch) -> list:
@@ -458,20 +441,6 @@ def wire_cases(core: Latch) -> list:
                 wires[place] = odd
                 found.append((value, wires) + wire_case(core, value, wires, orders=True))
     return found
-
-
-def name_end(core: Latch, value: int, outcome: str, vector) -> str:
-    if outcome != STABLE:
-        return outcome
-    levels = dict(zip(core.short, core_levels(core, vector)))
-    if all(levels[name] == expected(value)[name] for name in core.short):
-        return "old value"
-    if all(levels[name] == inverse(expected(value)[name]) for name in core.short):
-        return "new value"
-    if all(level == UNKNOWN for level in levels.values()):
-        return "every node unknown"
-    off = [f"{name}=u" if level == UNKNOWN else name for name, level in levels.items() if level != expected(value)[name]]
-    return "neither: " + " ".join(off)
 
 
 def seconds(value: float) -> str:

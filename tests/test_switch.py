@@ -310,3 +310,14 @@ def test_listed_finding_matches_a_whole_row():
     assert not switch_study.listed(text, "N1, N2", UNIT_DELAY)
     assert not switch_study.listed(text, "T1.X1, T1.X2", UNIT_DELAY)
     assert switch_study.listed(text, "T1.X1, T1.X2", EVERY_ORDER)
+
+
+def test_ending_names_each_kind_of_end():
+    old, new = switch_study.expected(LOW), switch_study.expected(HIGH)
+    assert switch_study.ending(LOW, switch.STABLE, old) == ("old value", "")
+    assert switch_study.ending(LOW, switch.STABLE, new) == ("new value", "")
+    assert switch_study.ending(HIGH, switch.STABLE, old) == ("new value", "")
+    assert switch_study.ending(LOW, switch.STABLE, dict.fromkeys(old, UNKNOWN)) == ("every node unknown", "")
+    mixed = dict(old, N2=UNKNOWN, **{"T1.X1": 1})
+    assert switch_study.ending(LOW, switch.STABLE, mixed) == ("neither", "N2=u T1.X1")
+    assert switch_study.ending(LOW, OSCILLATES, old) == (OSCILLATES, "")
