@@ -14,7 +14,7 @@ print("\n".join(project["dependencies"] + project["optional-dependencies"]["test
 endef
 export REQUIREMENTS
 
-.PHONY: all venv layout block kitblock rowblock-report extract lib verilog views datasheets switch switch-ci test signoff check clean
+.PHONY: all venv layout block kitblock rowblock-report extract lib verilog views datasheets switch switch-ci resolution test signoff check clean
 
 all: layout block lib verilog
 
@@ -84,6 +84,10 @@ switch: | venv
 
 switch-ci: | venv
 	$(PYTHON) -m osh.switch_study --ci
+
+# resolution of the resolver, sg13g2_dfrbp_1 and osh_qdff on the schematic, about an hour on 8 cores
+resolution: | venv
+	$(PYTHON) -m osh.resolution --workers $(NUM_CORES) --command "make resolution NUM_CORES=$(NUM_CORES)"
 
 test: venv extract
 	$(PYTHON) -m pytest -q

@@ -93,6 +93,22 @@ XT5 N1 N2 N3 N5 N6 LCLK3 LCLKB3 X6_5 N4 VDD VSS osh_tlce
 XT6 N2 N3 N4 N6 N1 LCLK3 LCLKB3 X6_6 N5 VDD VSS osh_tlce
 .ENDS
 
+* inverting majority gate, Y = 0 when two or more of A, B and C are 1, in the mirror form of a
+* full adder's carry so that no stack is deeper than two
+.SUBCKT osh_minority A B C Y VDD VSS
+*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
+MP0 net1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 Y B net1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP2 net2 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP3 net2 B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP4 Y C net2 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN0 net3 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 Y B net3 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2 net4 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN3 net4 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN4 Y C net4 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS
+
 * output stage, Y = majority of A, B and C
 * one inverter for each wire and an inverting majority gate, so that no node is shared between
 * the wires (finding R13)
@@ -101,16 +117,7 @@ XT6 N2 N3 N4 N6 N1 LCLK3 LCLKB3 X6_6 N5 VDD VSS osh_tlce
 XI1 A AN VDD VSS osh_inv
 XI2 B BN VDD VSS osh_inv
 XI3 C CN VDD VSS osh_inv
-MP0 net1 AN VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP1 Y BN net1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP2 net2 AN VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP3 net2 BN VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP4 Y CN net2 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN0 net3 AN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN1 Y BN net3 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN2 net4 AN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN3 net4 BN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN4 Y CN net4 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+XM1 AN BN CN Y VDD VSS osh_minority
 .ENDS
 
 .SUBCKT osh_qlat D CLK RESET_B Q VDD VSS

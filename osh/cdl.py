@@ -47,8 +47,13 @@ def _lines(text: str, source: str):
     return joined
 
 
-def parse(text: str, source: str = "<cdl>", folder: Path = None, above: tuple = ()) -> dict:
+def parse(text: str, source: str = "<cdl>", folder: Path = None, above: tuple = (), done: set = None) -> dict:
+    """The subcircuits of text and of the files it includes.
+
+    A file that two includes name is read at the first, so that two cells may share a file of parts.
+    """
     cells = {}
+    done = set() if done is None else done
     current = None
     for number, line in _lines(text, source):
         words = line.split()
@@ -72,7 +77,7 @@ def parse(text: str, source: str = "<cdl>", folder: Path = None, above: tuple = 
                 raise CdlError(f"{where}: .INCLUDE needs one file and must stand outside a subcircuit")
             if folder is None:
                 raise CdlError(f"{where}: .INCLUDE in a text that was not read from a file")
-            for name, subckt in read(folder / words[1].strip("'\""), above).items():
+            for name, subckt in read(folder / words[1].strip("'\""), above, done).items():
                 if name in cells:
                     raise CdlError(f"{where}: {name} is defined twice")
                 cells[name] = subckt
@@ -105,10 +110,75 @@ def parse(text: str, source: str = "<cdl>", folder: Path = None, above: tuple = 
     return cells
 
 
-def read(path: Path, above: tuple = ()) -> dict:
+def read(path: Path, above: tuple = (), done: set = None) -> dict:
     path = Path(path)
+    done = set() if done is None else done
     if not path.is_file():
         raise CdlError(f"{path}: there is no such file")
     if path.resolve() in above:
         raise CdlError(f"{path}: includes itself")
-    return parse(path.read_text(), str(path), path.parent, above + (path.resolve(),))
+    if path.resolve() in done:
+        return {}
+    done.add(path.resolve())
+    return parse(path.read_text(), str(path), path.parent, above + (path.resolve(),), done)
+
+
+RAILS = ("VDD", "VSS")
+
+
+def used(cells: dict, tops) -> list:
+    """The names of each top and every subcircuit below them, each after the ones it uses."""
+    order, seen = [], set()
+
+    def visit(name, path):
+        if name in path:
+            raise CdlError(f"{name} contains itself")
+        if name in seen:
+            return
+        if name not in cells:
+            raise CdlError(f"{path[-1] if path else 'the netlist'} uses {name}, which is not defined")
+        for instance in cells[name].instances:
+            visit(instance.cell, path + (name,))
+            ports = cells[instance.cell].ports
+            if len(instance.nets) != len(ports):
+                raise CdlError(f"{name}: {instance.name} gives {len(instance.nets)} nets to {instance.cell}, "
+                               f"which has {len(ports)} ports")
+        seen.add(name)
+        order.append(name)
+
+    for top in [tops] if isinstance(tops, str) else tops:
+        visit(top, ())
+    return order
+
+
+def spice(cells: dict, tops, wire=None) -> str:
+    """The subcircuits below each top as an ngspice netlist, each transistor an instance of the kit's device subcircuit.
+
+    wire(cell, net) gives the capacitance in farads from each inner net of a subcircuit to VSS.
+    """
+    lines = []
+    for name in used(cells, tops):
+        cell = cells[name]
+        lines.append(f".subckt {name} {' '.join(cell.ports)}")
+        for device in cell.devices:
+            params = " ".join(f"{key}={value}" for key, value in device.params.items())
+            lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} {params}")
+        for instance in cell.instances:
+            lines.append(f"{instance.name} {' '.join(instance.nets)} {instance.cell}")
+        if wire is not None:
+            for net in inner_nets(cell):
+                farads = wire(name, net)
+                if farads:
+                    lines.append(f"Cwire_{net} {net} VSS {farads:.4g}")
+        lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def inner_nets(cell: Subckt) -> list:
+    nets = []
+    for device in cell.devices:
+        nets += [device.drain, device.gate, device.source]
+    for instance in cell.instances:
+        nets += instance.nets
+    ports = set(cell.ports) | set(RAILS)
+    return sorted({net for net in nets if net not in ports})

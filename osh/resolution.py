@@ -1,0 +1,596 @@
+import argparse
+import math
+import os
+import pickle
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from osh import cdl, kit, spice
+from osh.switch_study import flat_name, storage_names
+
+BENCHES = Path("benches")
+CELLS = Path("cells")
+WORK = Path("build/resolution")
+REPORT = Path("reports/resolution.rst")
+
+# stimulus, in seconds; ramps run from rail to rail
+RAMP = 50e-12
+BRACKET = (-150e-12, 250e-12)
+STEPS = 45
+DECADES = tuple(range(0, -10, -1))
+MOST_STEP = 2e-12
+
+# the hardened flop runs for about a minute, so its search stops near 1e-6 ps
+QDFF_STEPS = 29
+QDFF_DECADES = tuple(range(0, -6, -1))
+OPTIONS = ".option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17 klu"
+
+# a node has settled once it stays within this share of the supply from a rail
+SETTLED = 0.1
+
+# a run that has not settled at its end is repeated this many times, each twice as long
+LONGER = 2
+
+# tau is fitted only on a run of at least FIT_LEAST decades whose steps each lie within
+# FIT_SPREAD of the run's median step
+FIT_SPREAD = 0.15
+FIT_LEAST = 4
+
+# the second way: the master pair started from its balanced state, held off it by these voltages
+GROWTH_OFFSETS = (1e-3, 1e-6)
+GROWTH_STEPS = 40
+SECOND_WAY = 0.2
+
+# setup is the data-to-clock offset at which clock-to-q is this much above its value at the reference offset
+PUSHOUT = 0.1
+SETUP_STEPS = 12
+SETUP_BRACKET = (0.0, 600e-12)
+
+# wire loads, in farads
+INNER = 0.5e-15
+LOCAL_CLOCK = 10e-15
+STORAGE_WIRE = 2e-15
+LINK = 5e-15
+
+SECONDS_PER_YEAR = 365.25 * 24 * 3600
+
+# clock and data rates of the mean time between failures, in hertz; data rates count transitions
+RATES = ((400e6, 100e6), (200e6, 50e6), (100e6, 10e6))
+BITS = 8
+RESOLVERS_PER_BIT = 3
+
+
+class ResolutionError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Bench:
+    """One device under test: its deck, the nets it is judged on and its clocking."""
+    name: str
+    deck: str
+    outputs: tuple
+    storage: tuple
+    first: float
+    edge: float
+    stop: float
+    netlist: str = ""
+    pair: tuple = ()
+    steps: int = STEPS
+    decades: tuple = DECADES
+    reference: float = 400e-12
+
+
+@dataclass
+class Run:
+    offset: float
+    outcome: str
+    resolved: float = math.nan
+    crossings: dict = field(default_factory=dict)
+    unsettled: tuple = ()
+
+
+def wire(cell: str, net: str) -> float:
+    if cell == "osh_qcore" and net.startswith("LCLK"):
+        return LOCAL_CLOCK
+    if cell == "osh_qcore" and (net.startswith("X6_") or re.fullmatch(r"N\d", net)):
+        return STORAGE_WIRE
+    if cell == "osh_qdffcore" and re.fullmatch(r"L\d", net):
+        return LINK
+    return INNER
+
+
+def kit_subckt(name: str, path: Path = None) -> str:
+    """The kit's SPICE subcircuit of name, with the wire load on each of its inner nets."""
+    path = Path(path or kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
+    if not path.is_file():
+        raise ResolutionError(f"{path}: there is no such file")
+    found = re.search(rf"^\.subckt {re.escape(name)} (.*?)$(.*?)^\.ends", path.read_text(), re.M | re.S | re.I)
+    if not found:
+        raise ResolutionError(f"{path} has no subcircuit {name}")
+    ports = found.group(1).split()
+    nets = set()
+    for line in found.group(2).splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            nets.update(words[1:4])
+    inner = sorted(nets - set(ports))
+    loads = "".join(f"Cwire_{net} {net} VSS {INNER:.4g}\n" for net in inner)
+    return f".subckt {name} {' '.join(ports)}{found.group(2)}{loads}.ends\n"
+
+
+def resolver_netlist(widths: dict = None, cells_dir: Path = CELLS) -> str:
+    """osh_resolver and osh_majority from the CDL, with the named devices of osh_resolver at other widths."""
+    cells = cdl.read(Path(cells_dir) / "osh_resolver.cdl")
+    resolver = cells["osh_resolver"]
+    names = {device.name for device in resolver.devices}
+    for device, width in (widths or {}).items():
+        if device not in names:
+            raise ResolutionError(f"osh_resolver has no device {device}")
+    resolver = replace(resolver, devices=[replace(device, params={**device.params, "w": (widths or {}).get(device.name, device.params["w"])})
+                                          for device in resolver.devices])
+    cells = {**cells, "osh_resolver": resolver}
+    return cdl.spice(cells, ["osh_resolver", "osh_majority"], wire)
+
+
+def qdff_storage(prefix: str) -> tuple:
+    names = []
+    for latch in ("XMASTER", "XSLAVE"):
+        names += [flat_name(short, f"{prefix}.XCORE.{latch}.").replace("/", ".") for short in storage_names()]
+    return tuple(names)
+
+
+def benches(cells_dir: Path = CELLS, widths: dict = None) -> dict:
+    qdff = cdl.spice(cdl.read(Path(cells_dir) / "osh_qdff.cdl"), "osh_qdff", wire)
+    return {
+        "resolver": Bench("resolver", "resolver.sp", ("Q", "Y"), ("XDUT.M", "XDUT.MB", "XDUT.S", "XDUT.SB"),
+                          0.5e-9, 1.5e-9, 3.5e-9, resolver_netlist(widths, cells_dir), ("XDUT.M", "XDUT.MB")),
+        "dfrbp": Bench("dfrbp", "dfrbp.sp", ("Q",), ("XDUT.net6", "XDUT.net4", "XDUT.net5", "XDUT.net2"),
+                       0.5e-9, 1.5e-9, 3.5e-9, kit_subckt("sg13g2_dfrbp_1"), ("XDUT.net6", "XDUT.net4")),
+        "qdff": Bench("qdff", "qdff.sp", ("Q", "XDUT.Q1", "XDUT.Q2", "XDUT.Q3"), qdff_storage("XDUT"),
+                      1.0e-9, 3.5e-9, 8.5e-9, qdff, steps=QDFF_STEPS, decades=QDFF_DECADES, reference=1e-9),
+    }
+
+
+def stimulus(bench: Bench, vdd: float, old: int, offset: float, stop: float, nets: tuple) -> str:
+    """Sources, analysis and output of one run. CLK takes the old value at the first edge and samples at bench.edge."""
+    half = (bench.edge - bench.first) / 2
+    clock = [(0, 0), (bench.first, 0), (bench.first + RAMP, vdd), (bench.first + half, vdd),
+             (bench.first + half + RAMP, 0), (bench.edge, 0), (bench.edge + RAMP, vdd)]
+    start = bench.edge - offset
+    if start <= bench.first + half + RAMP:
+        raise ResolutionError(f"a data edge {offset * 1e12:.4g} ps before the sampling edge falls outside the open phase")
+    low, high = (vdd, 0.0) if old else (0.0, vdd)
+    data = [(0, low), (start, low), (start + RAMP, high)]
+
+    def pwl(points):
+        return " ".join(f"{t!r} {v!r}" for t, v in points)
+
+    saved = " ".join(f"v({net})" for net in nets)
+    return (f"VCLK CLK VSS PWL({pwl(clock)})\nVD D VSS PWL({pwl(data)})\n{OPTIONS}\n"
+            f".tran {MOST_STEP!r} {stop!r} 0 {MOST_STEP!r}\n"
+            f".control\nrun\nset wr_singlescale\nwrdata out.txt {saved}\n.endc\n")
+
+
+def settle_time(time, volts, vdd, share=SETTLED):
+    """(the rail the wave ends at, the last time it entered that rail's band), or (None, nan) if it ends outside both."""
+    if len(time) != len(volts) or len(volts) < 2:
+        raise ResolutionError("a wave to be judged holds fewer than two values, or not one for each time")
+    last = float(volts[-1])
+    if last <= share * vdd:
+        outside = np.asarray(volts) > share * vdd
+        rail = 0
+    elif last >= (1 - share) * vdd:
+        outside = np.asarray(volts) < (1 - share) * vdd
+        rail = 1
+    else:
+        return None, math.nan
+    before = np.flatnonzero(outside)
+    return rail, float(time[before[-1] + 1]) if before.size else float(time[0])
+
+
+def last_crossing(time, volts, level):
+    over = np.asarray(volts) - level
+    at = np.flatnonzero(np.sign(over[:-1]) * np.sign(over[1:]) < 0)
+    if at.size == 0:
+        return math.nan
+    k = at[-1]
+    return float(time[k] + (time[k + 1] - time[k]) * over[k] / (over[k] - over[k + 1]))
+
+
+def judge(columns, nets: tuple, outputs: tuple, vdd: float, edge: float, patterns: dict) -> Run:
+    """Judge one run: its end state against the old and new patterns, and the time every net has settled."""
+    time = columns[0]
+    if len(columns) != len(nets) + 1:
+        raise ResolutionError(f"a run holds {len(columns) - 1} waves for {len(nets)} nets")
+    state, times, unsettled = {}, [], []
+    for net, volts in zip(nets, columns[1:]):
+        rail, when = settle_time(time, volts, vdd)
+        if rail is None:
+            unsettled.append(net)
+        state[net] = rail
+        times.append(when)
+    crossings = {net: last_crossing(time, columns[1 + nets.index(net)], vdd / 2) - edge for net in outputs}
+    if unsettled:
+        return Run(math.nan, "unresolved", math.nan, crossings, tuple(unsettled))
+    outcome = next((name for name, pattern in patterns.items() if pattern == state), "neither")
+    return Run(math.nan, outcome, max(times) - edge, crossings)
+
+
+class Resolution:
+    """The resolution bench of one device under test at one corner, for one data edge."""
+
+    def __init__(self, bench: Bench, corner, old: int, folder: Path, benches_dir: Path = BENCHES):
+        self.bench, self.corner, self.old, self.folder = bench, corner, old, Path(folder)
+        deck = Path(benches_dir) / bench.deck
+        if not deck.is_file():
+            raise ResolutionError(f"{deck}: there is no such file")
+        self.deck = deck.read_text()
+        self.nets = bench.outputs + bench.storage
+        self.patterns = {}
+        self.runs = []
+
+    def simulate(self, offset: float, stop: float) -> np.ndarray:
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "netlist.sp").write_text(self.bench.netlist)
+        (self.folder / "stimulus.sp").write_text(stimulus(self.bench, self.corner.vdd, self.old, offset, stop, self.nets))
+        out = self.folder / "out.txt"
+        out.unlink(missing_ok=True)
+        spice.run(self.folder, self.corner, f".param vdd={self.corner.vdd!r}\n{self.deck}", "resolution")
+        return spice.read_columns(out, len(self.nets))
+
+    def sample(self, offset: float) -> Run:
+        stop = self.bench.stop
+        for _ in range(LONGER + 1):
+            run = judge(self.simulate(offset, stop), self.nets, self.bench.outputs, self.corner.vdd,
+                        self.bench.edge + RAMP / 2, self.patterns)
+            if run.outcome != "unresolved":
+                break
+            stop = self.bench.edge + 2 * (stop - self.bench.edge)
+        run.offset = offset
+        self.runs.append(run)
+        return run
+
+    def learn(self):
+        """The end states of a data edge well before and well after the sampling edge."""
+        for name, offset in (("old", BRACKET[0]), ("new", BRACKET[1])):
+            columns = self.simulate(offset, self.bench.stop)
+            state = {}
+            for net, volts in zip(self.nets, columns[1:]):
+                rail, _ = settle_time(columns[0], volts, self.corner.vdd)
+                if rail is None:
+                    raise ResolutionError(f"{self.bench.name}: {net} has not settled {self.bench.stop * 1e9:.3g} ns into a run "
+                                          f"whose data edge lies {offset * 1e12:.4g} ps before the clock")
+                state[net] = rail
+            self.patterns[name] = state
+        if self.patterns["old"] == self.patterns["new"]:
+            raise ResolutionError(f"{self.bench.name}: a data edge well before and well after the clock end in one state")
+
+
+def bisect(sample, low: float, high: float, steps: int):
+    """(balance point, the width left, an unresolved run or None) after at most steps halvings.
+
+    sample(offset) gives 'old' at low and 'new' at high. The search stops early at an unresolved run.
+    """
+    for _ in range(steps):
+        middle = (low + high) / 2
+        run = sample(middle)
+        if run.outcome == "new":
+            high = middle
+        elif run.outcome == "old":
+            low = middle
+        else:
+            return middle, high - low, run
+    return (low + high) / 2, high - low, None
+
+
+def fit(offsets, times):
+    """(tau, intercept, first index, last index) of the longest exponential run, or None.
+
+    times[k] is the resolution time at distance offsets[k] from the balance point, offsets falling by
+    decades. Each step of the run must exceed zero and lie within FIT_SPREAD of the run's median step.
+    """
+    offsets, times = np.asarray(offsets, float), np.asarray(times, float)
+    if len(offsets) != len(times):
+        raise ResolutionError("a fit needs one time for each offset")
+    if np.any(offsets <= 0):
+        raise ResolutionError("a fit needs offsets above zero")
+    steps = np.diff(times)
+    best = None
+    for first in range(len(steps)):
+        for last in range(first + FIT_LEAST, len(steps) + 1):
+            run = steps[first:last]
+            if not np.all(np.isfinite(run)) or np.any(run <= 0):
+                break
+            middle = float(np.median(run))
+            if np.all(np.abs(run - middle) <= FIT_SPREAD * middle) and (best is None or last - first > best[1] - best[0]):
+                best = (first, last)
+    if best is None:
+        return None
+    first, last = best
+    x = np.log(offsets[first:last + 1])
+    slope, intercept = np.polyfit(x, times[first:last + 1], 1)
+    return -float(slope), float(intercept), first, last
+
+
+def window(tau: float, intercept: float) -> float:
+    """The window of one side: a data edge that close to the balance point is unresolved t after the clock for
+    window * exp(-t / tau)."""
+    return math.exp(intercept / tau)
+
+
+def failures_per_second(sides, clock: float, data: float, resolution: float) -> float:
+    """The rate of unresolved samples, each side a (tau, window) pair, data edges split evenly between the sides' edges."""
+    edges = {edge for edge, _, _ in sides}
+    if not sides:
+        raise ResolutionError("a failure rate needs at least one fitted side")
+    return sum(clock * data / len(edges) * window_ * math.exp(-resolution / tau) for _, tau, window_ in sides)
+
+
+def mtbf_years(sides, clock: float, data: float, resolution: float, sites: int) -> float:
+    rate = sites * failures_per_second(sides, clock, data, resolution)
+    return 1 / rate / SECONDS_PER_YEAR
+
+
+def hold_stimulus(vdd: float, nets: tuple, held: dict, stop: float) -> str:
+    """The clock held high, so the master holds, with the pair started where held gives it."""
+    saved = " ".join(f"v({net})" for net in nets)
+    return "\n".join([f"VCLK CLK VSS {vdd!r}", "VD D VSS 0", OPTIONS,
+                      ".ic " + " ".join(f"v({net})={value!r}" for net, value in held.items()),
+                      f".tran {MOST_STEP!r} {stop!r} 0 {MOST_STEP!r}",
+                      ".control", "run", "set wr_singlescale", f"wrdata out.txt {saved}", ".endc"]) + "\n"
+
+
+class Growth:
+    """tau the second way, on the master pair in hold with no clock or data edge.
+
+    The first node of the pair is held at a level while the operating point is found, and then let go.
+    The level that divides the two ends is found by bisection, and tau follows from the time the
+    pair takes to resolve from two small offsets above it.
+    """
+
+    def __init__(self, bench: Bench, corner, folder: Path, benches_dir: Path = BENCHES):
+        self.bench, self.corner, self.folder = bench, corner, Path(folder)
+        deck = Path(benches_dir) / bench.deck
+        if not deck.is_file():
+            raise ResolutionError(f"{deck}: there is no such file")
+        self.deck = deck.read_text()
+        self.nets = bench.outputs + bench.storage
+        self.patterns = {}
+        self.stop = bench.stop - bench.edge
+
+    def simulate(self, level: float, stop: float) -> np.ndarray:
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "netlist.sp").write_text(self.bench.netlist)
+        held = {self.bench.pair[0]: level}
+        (self.folder / "stimulus.sp").write_text(hold_stimulus(self.corner.vdd, self.nets, held, stop))
+        out = self.folder / "out.txt"
+        out.unlink(missing_ok=True)
+        spice.run(self.folder, self.corner, f".param vdd={self.corner.vdd!r}\n{self.deck}", "growth")
+        return spice.read_columns(out, len(self.nets))
+
+    def sample(self, level: float) -> Run:
+        stop = self.stop
+        for _ in range(LONGER + 1):
+            run = judge(self.simulate(level, stop), self.nets, self.bench.outputs, self.corner.vdd, 0.0, self.patterns)
+            if run.outcome != "unresolved":
+                break
+            stop *= 2
+        run.offset = level
+        return run
+
+    def tau(self) -> dict:
+        vdd = self.corner.vdd
+        ends = (0.2 * vdd, 0.8 * vdd)
+        for name, level in zip(("old", "new"), ends):
+            columns = self.simulate(level, self.stop)
+            self.patterns[name] = {net: settle_time(columns[0], volts, vdd)[0] for net, volts in zip(self.nets, columns[1:])}
+            if None in self.patterns[name].values():
+                raise ResolutionError(f"{self.bench.name}: started with {self.bench.pair[0]} at {level:.3g} V, the pair had not settled")
+        if self.patterns["old"] == self.patterns["new"]:
+            raise ResolutionError(f"{self.bench.name}: the pair ends in one state from either side")
+        level, width, stuck = bisect(self.sample, *ends, GROWTH_STEPS)
+        if stuck is not None:
+            raise ResolutionError(f"{self.bench.name}: started at {level!r} V the pair ended {stuck.outcome}")
+        times = []
+        for offset in GROWTH_OFFSETS:
+            run = self.sample(level + offset)
+            if run.outcome != "new":
+                raise ResolutionError(f"{self.bench.name}: started {offset:g} V above balance the pair ended {run.outcome}")
+            times.append(run.resolved)
+        tau = (times[1] - times[0]) / math.log(GROWTH_OFFSETS[0] / GROWTH_OFFSETS[1])
+        return {"level": level, "width": width, "times": times, "tau": tau}
+
+
+def setup_search(sample, reference: float, steps: int = SETUP_STEPS):
+    """(setup, clock-to-q at the reference offset): the least offset whose clock-to-q stays within PUSHOUT of the
+    reference's. sample(offset) gives clock-to-q, or nan where the flop did not take the new value."""
+    nominal = sample(reference)
+    if not math.isfinite(nominal):
+        raise ResolutionError(f"the flop did not take the new value with data {reference * 1e12:.4g} ps before the clock")
+    low, high = SETUP_BRACKET[0], reference
+    if math.isfinite(late := sample(low)) and late <= (1 + PUSHOUT) * nominal:
+        return low, nominal
+    for _ in range(steps):
+        middle = (low + high) / 2
+        delay = sample(middle)
+        if math.isfinite(delay) and delay <= (1 + PUSHOUT) * nominal:
+            high = middle
+        else:
+            low = middle
+    return high, nominal
+
+
+class Setup(Resolution):
+    """The setup time of a flop for one data edge, from the push-out of its clock-to-q."""
+
+    def clock_to_q(self, offset: float) -> float:
+        columns = self.simulate(offset, self.bench.stop)
+        run = judge(columns, self.nets, self.bench.outputs, self.corner.vdd, self.bench.edge + RAMP / 2, self.patterns)
+        if run.outcome != "new":
+            return math.nan
+        return run.crossings[self.bench.outputs[0]]
+
+    def search(self) -> dict:
+        self.learn()
+        setup, nominal = setup_search(self.clock_to_q, self.bench.reference)
+        return {"setup": setup, "clock_to_q": nominal}
+
+
+# loop widths tried for the resolver: the master pair and its feedback's clock devices at a multiple of the
+# kit's single-device widths
+LOOP = ("MP1", "MN1", "MP2", "MN2", "MP3", "MN3")
+SCALES = (1, 2, 3, 4)
+CLOSE_TO_BEST = 0.05
+
+
+def candidate(scale: int) -> dict:
+    return {name: f"{(1120 if name.startswith('MP') else 740) * scale}n" for name in LOOP}
+
+
+def cdl_scale(cells_dir: Path = CELLS):
+    """The loop scale that the CDL holds, or None where its loop is not one of the candidates."""
+    devices = {device.name: device.params["w"] for device in cdl.read(Path(cells_dir) / "osh_resolver.cdl")["osh_resolver"].devices}
+    for scale in SCALES:
+        if all(_metres(devices[name]) == _metres(width) for name, width in candidate(scale).items()):
+            return scale
+    return None
+
+
+def _metres(text: str) -> float:
+    units = {"u": 1e-6, "n": 1e-9}
+    return round(float(text[:-1]) * units[text[-1]] if text[-1] in units else float(text), 12)
+
+
+def choose(worst: dict) -> int:
+    """The smallest scale whose worst tau lies within CLOSE_TO_BEST of the least worst tau. worst maps scale to tau."""
+    if not worst:
+        raise ResolutionError("no candidate has a fitted tau")
+    least = min(worst.values())
+    return min(scale for scale, tau in worst.items() if tau <= (1 + CLOSE_TO_BEST) * least)
+
+
+EDGES = {"rising": 0, "falling": 1}
+
+
+def study_edge(bench: Bench, corner, old: int, folder: Path) -> dict:
+    """Balance point, sweep and fits of one device for one data edge."""
+    bench_run = Resolution(bench, corner, old, folder)
+    bench_run.learn()
+    nominal = bench_run.sample(BRACKET[1])
+    balance, width, stuck = bisect(bench_run.sample, *BRACKET, bench.steps)
+    sides = {}
+    for side, sign in (("new", 1), ("old", -1)):
+        offsets = [10.0 ** k * 1e-12 for k in bench.decades]
+        runs = [bench_run.sample(balance + sign * offset) for offset in offsets]
+        resolved = [run.resolved if run.outcome == side else math.nan for run in runs]
+        sides[side] = {"runs": runs, "fit": fit(offsets, resolved),
+                       "crossing": fit(offsets, [run.crossings.get(bench.outputs[0], math.nan) for run in runs]) if side == "new" else None}
+    return {"balance": balance, "width": width, "stuck": stuck, "sides": sides, "nominal": nominal.resolved,
+            "count": len(bench_run.runs)}
+
+
+def jobs(corners, scales=SCALES) -> list:
+    """(key, function) pairs; the hardened flop's runs come first, because each takes the longest."""
+    found = []
+    for corner in corners:
+        for edge, old in EDGES.items():
+            found.append((("setup", "qdff", corner.name, edge), lambda c=corner, o=old: _setup("qdff", c, o)))
+    for corner in corners:
+        found.append((("edge", "qdff", corner.name, "rising"), lambda c=corner: _edge("qdff", c, 0)))
+    for corner in corners:
+        for edge, old in EDGES.items():
+            found.append((("setup", "dfrbp", corner.name, edge), lambda c=corner, o=old: _setup("dfrbp", c, o)))
+            found.append((("edge", "dfrbp", corner.name, edge), lambda c=corner, o=old: _edge("dfrbp", c, o)))
+            for scale in scales:
+                found.append((("edge", f"resolver{scale}", corner.name, edge), lambda c=corner, o=old, s=scale: _edge("resolver", c, o, s)))
+        found.append((("growth", "dfrbp", corner.name), lambda c=corner: _growth("dfrbp", c)))
+        for scale in scales:
+            found.append((("growth", f"resolver{scale}", corner.name), lambda c=corner, s=scale: _growth("resolver", c, s)))
+    return found
+
+
+def _folder(*parts) -> Path:
+    return WORK.joinpath(*map(str, parts))
+
+
+def _bench(name: str, scale: int = None) -> Bench:
+    return benches(widths=candidate(scale) if scale else None)[name]
+
+
+def _edge(name, corner, old, scale=None):
+    label = f"{name}{scale or ''}"
+    return study_edge(_bench(name, scale), corner, old, _folder("edge", label, corner.name, old))
+
+
+def _setup(name, corner, old):
+    return Setup(_bench(name), corner, old, _folder("setup", name, corner.name, old)).search()
+
+
+def _growth(name, corner, scale=None):
+    label = f"{name}{scale or ''}"
+    return Growth(_bench(name, scale), corner, _folder("growth", label, corner.name)).tau()
+
+
+def run_all(corners, workers: int, scales=SCALES) -> dict:
+    """Every job's result, or the error that stopped it, keyed as jobs() names it."""
+    results = {}
+
+    def one(key, function):
+        try:
+            results[key] = function()
+        except (ResolutionError, spice.SpiceError, cdl.CdlError) as error:
+            results[key] = ResolutionError(str(error))
+        print(" ".join(key), "failed" if isinstance(results[key], Exception) else "done", flush=True)
+
+    with ThreadPoolExecutor(workers) as pool:
+        for future in [pool.submit(one, key, function) for key, function in jobs(corners, scales)]:
+            future.result()
+    return results
+
+
+def commit() -> str:
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        raise ResolutionError("the commit of the run cannot be read from git") from None
+    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="resolution of the resolver, sg13g2_dfrbp_1 and osh_qdff on the schematic")
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--command", default="make resolution")
+    parser.add_argument("--results", type=Path, default=WORK / "results.pickle")
+    parser.add_argument("--report-only", action="store_true", help="write the report from the results of an earlier run")
+    args = parser.parse_args(argv)
+    try:
+        if args.report_only:
+            saved = pickle.loads(args.results.read_bytes()) if args.results.is_file() else None
+            if saved is None:
+                raise ResolutionError(f"{args.results}: there is no such file")
+        else:
+            saved = {"commit": commit(), "command": args.command, "results": run_all(spice.corners(), args.workers)}
+            args.results.parent.mkdir(parents=True, exist_ok=True)
+            args.results.write_bytes(pickle.dumps(saved))
+        REPORT.write_text(report(saved))
+    except (ResolutionError, spice.SpiceError, cdl.CdlError) as error:
+        print(f"resolution: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {REPORT}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+def report(saved: dict) -> str:
+    raise ResolutionError("the report is not written yet")
