@@ -29,7 +29,7 @@ MOST_STEP = 2e-12
 # the hardened flop runs for about a minute, so its search stops near 1e-6 ps
 QDFF_STEPS = 29
 QDFF_DECADES = tuple(range(0, -6, -1))
-OPTIONS = ".option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17 klu"
+OPTIONS = ".option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
 # a node has settled once it stays within this share of the supply from a rail
 SETTLED = 0.1
