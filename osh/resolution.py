@@ -42,6 +42,9 @@ LONGER = 2
 FIT_SPREAD = 0.15
 FIT_LEAST = 4
 
+# a step of less than this a decade is below the resolution of the runs, so it ends a run
+FIT_LEAST_STEP = 1e-12
+
 # the second way: the master pair started from its balanced state, held off it by these voltages
 GROWTH_OFFSETS = (1e-3, 1e-6)
 GROWTH_STEPS = 40
@@ -294,7 +297,7 @@ def fit(offsets, times):
     """(tau, intercept, first index, last index) of the longest exponential run, or None.
 
     times[k] is the resolution time at distance offsets[k] from the balance point, offsets falling by
-    decades. Each step of the run must exceed zero and lie within FIT_SPREAD of the run's median step.
+    decades. Each step of the run must reach FIT_LEAST_STEP and lie within FIT_SPREAD of the run's median step.
     """
     offsets, times = np.asarray(offsets, float), np.asarray(times, float)
     if len(offsets) != len(times):
@@ -306,7 +309,7 @@ def fit(offsets, times):
     for first in range(len(steps)):
         for last in range(first + FIT_LEAST, len(steps) + 1):
             run = steps[first:last]
-            if not np.all(np.isfinite(run)) or np.any(run <= 0):
+            if not np.all(np.isfinite(run)) or np.any(run < FIT_LEAST_STEP):
                 break
             middle = float(np.median(run))
             if np.all(np.abs(run - middle) <= FIT_SPREAD * middle) and (best is None or last - first > best[1] - best[0]):
@@ -317,25 +320,6 @@ def fit(offsets, times):
     x = np.log(offsets[first:last + 1])
     slope, intercept = np.polyfit(x, times[first:last + 1], 1)
     return -float(slope), float(intercept), first, last
-
-
-def window(tau: float, intercept: float) -> float:
-    """The window of one side: a data edge that close to the balance point is unresolved t after the clock for
-    window * exp(-t / tau)."""
-    return math.exp(intercept / tau)
-
-
-def failures_per_second(sides, clock: float, data: float, resolution: float) -> float:
-    """The rate of unresolved samples, each side a (tau, window) pair, data edges split evenly between the sides' edges."""
-    edges = {edge for edge, _, _ in sides}
-    if not sides:
-        raise ResolutionError("a failure rate needs at least one fitted side")
-    return sum(clock * data / len(edges) * window_ * math.exp(-resolution / tau) for _, tau, window_ in sides)
-
-
-def mtbf_years(sides, clock: float, data: float, resolution: float, sites: int) -> float:
-    rate = sites * failures_per_second(sides, clock, data, resolution)
-    return 1 / rate / SECONDS_PER_YEAR
 
 
 def hold_stimulus(vdd: float, nets: tuple, held: dict, stop: float) -> str:
@@ -443,23 +427,29 @@ class Setup(Resolution):
         return {"setup": setup, "clock_to_q": nominal}
 
 
-# loop widths tried for the resolver: the master pair and its feedback's clock devices at a multiple of the
-# kit's single-device widths
-LOOP = ("MP1", "MN1", "MP2", "MN2", "MP3", "MN3")
-SCALES = (1, 2, 3, 4)
+# widths tried for the resolver, as multiples of the kit's single-device widths: the master pair (MP1, MN1 forward,
+# MP3, MN3 feedback) and the feedback's clock devices (MP2, MN2)
+PAIR = ("MP1", "MN1", "MP3", "MN3")
+CLOCK = ("MP2", "MN2")
+CANDIDATES = ((1, 1), (2, 2), (3, 3), (4, 4), (2, 4), (3, 6), (4, 8))
 CLOSE_TO_BEST = 0.05
 
 
-def candidate(scale: int) -> dict:
-    return {name: f"{(1120 if name.startswith('MP') else 740) * scale}n" for name in LOOP}
+def candidate(pair: int, clock: int) -> dict:
+    scales = {**{name: pair for name in PAIR}, **{name: clock for name in CLOCK}}
+    return {name: f"{(1120 if name.startswith('MP') else 740) * scale}n" for name, scale in scales.items()}
 
 
-def cdl_scale(cells_dir: Path = CELLS):
-    """The loop scale that the CDL holds, or None where its loop is not one of the candidates."""
+def label(pair: int, clock: int) -> str:
+    return f"resolver{pair}-{clock}"
+
+
+def cdl_candidate(cells_dir: Path = CELLS):
+    """The candidate that the CDL holds, or None where its loop is not one of them."""
     devices = {device.name: device.params["w"] for device in cdl.read(Path(cells_dir) / "osh_resolver.cdl")["osh_resolver"].devices}
-    for scale in SCALES:
-        if all(_metres(devices[name]) == _metres(width) for name, width in candidate(scale).items()):
-            return scale
+    for pair, clock in CANDIDATES:
+        if all(_metres(devices[name]) == _metres(width) for name, width in candidate(pair, clock).items()):
+            return pair, clock
     return None
 
 
@@ -468,12 +458,17 @@ def _metres(text: str) -> float:
     return round(float(text[:-1]) * units[text[-1]] if text[-1] in units else float(text), 12)
 
 
-def choose(worst: dict) -> int:
-    """The smallest scale whose worst tau lies within CLOSE_TO_BEST of the least worst tau. worst maps scale to tau."""
+def choose(worst: dict) -> tuple:
+    """The candidate of least width whose worst tau lies within CLOSE_TO_BEST of the least worst tau.
+
+    worst maps (pair, clock) to tau. The width counts the forward and feedback devices at the pair's scale and
+    the clock devices at theirs.
+    """
     if not worst:
         raise ResolutionError("no candidate has a fitted tau")
     least = min(worst.values())
-    return min(scale for scale, tau in worst.items() if tau <= (1 + CLOSE_TO_BEST) * least)
+    close = [widths for widths, tau in worst.items() if tau <= (1 + CLOSE_TO_BEST) * least]
+    return min(close, key=lambda widths: (2 * widths[0] + widths[1], widths))
 
 
 EDGES = {"rising": 0, "falling": 1}
@@ -487,16 +482,20 @@ def study_edge(bench: Bench, corner, old: int, folder: Path) -> dict:
     balance, width, stuck = bisect(bench_run.sample, *BRACKET, bench.steps)
     sides = {}
     for side, sign in (("new", 1), ("old", -1)):
-        offsets = [10.0 ** k * 1e-12 for k in bench.decades]
-        runs = [bench_run.sample(balance + sign * offset) for offset in offsets]
-        resolved = [run.resolved if run.outcome == side else math.nan for run in runs]
-        sides[side] = {"runs": runs, "fit": fit(offsets, resolved),
-                       "crossing": fit(offsets, [run.crossings.get(bench.outputs[0], math.nan) for run in runs]) if side == "new" else None}
+        runs = [bench_run.sample(balance + sign * 10.0 ** k * 1e-12) for k in bench.decades]
+        sides[side] = {"runs": runs}
     return {"balance": balance, "width": width, "stuck": stuck, "sides": sides, "nominal": nominal.resolved,
             "count": len(bench_run.runs)}
 
 
-def jobs(corners, scales=SCALES) -> list:
+def side_fit(result: dict, side: str):
+    """The fit of one side of study_edge's result, on the runs that ended at that side's value."""
+    runs = result["sides"][side]["runs"]
+    offsets = [10.0 ** k * 1e-12 for k in DECADES[:len(runs)]]
+    return fit(offsets, [run.resolved if run.outcome == side else math.nan for run in runs])
+
+
+def jobs(corners, candidates=CANDIDATES) -> list:
     """(key, function) pairs; the hardened flop's runs come first, because each takes the longest."""
     found = []
     for corner in corners:
@@ -508,11 +507,12 @@ def jobs(corners, scales=SCALES) -> list:
         for edge, old in EDGES.items():
             found.append((("setup", "dfrbp", corner.name, edge), lambda c=corner, o=old: _setup("dfrbp", c, o)))
             found.append((("edge", "dfrbp", corner.name, edge), lambda c=corner, o=old: _edge("dfrbp", c, o)))
-            for scale in scales:
-                found.append((("edge", f"resolver{scale}", corner.name, edge), lambda c=corner, o=old, s=scale: _edge("resolver", c, o, s)))
+            for pair, clock in candidates:
+                found.append((("edge", label(pair, clock), corner.name, edge),
+                              lambda c=corner, o=old, w=(pair, clock): _edge("resolver", c, o, w)))
         found.append((("growth", "dfrbp", corner.name), lambda c=corner: _growth("dfrbp", c)))
-        for scale in scales:
-            found.append((("growth", f"resolver{scale}", corner.name), lambda c=corner, s=scale: _growth("resolver", c, s)))
+        for pair, clock in candidates:
+            found.append((("growth", label(pair, clock), corner.name), lambda c=corner, w=(pair, clock): _growth("resolver", c, w)))
     return found
 
 
@@ -520,25 +520,23 @@ def _folder(*parts) -> Path:
     return WORK.joinpath(*map(str, parts))
 
 
-def _bench(name: str, scale: int = None) -> Bench:
-    return benches(widths=candidate(scale) if scale else None)[name]
+def _bench(name: str, widths: tuple = None) -> Bench:
+    return benches(widths=candidate(*widths) if widths else None)[name]
 
 
-def _edge(name, corner, old, scale=None):
-    label = f"{name}{scale or ''}"
-    return study_edge(_bench(name, scale), corner, old, _folder("edge", label, corner.name, old))
+def _edge(name, corner, old, widths=None):
+    return study_edge(_bench(name, widths), corner, old, _folder("edge", label(*widths) if widths else name, corner.name, old))
 
 
 def _setup(name, corner, old):
     return Setup(_bench(name), corner, old, _folder("setup", name, corner.name, old)).search()
 
 
-def _growth(name, corner, scale=None):
-    label = f"{name}{scale or ''}"
-    return Growth(_bench(name, scale), corner, _folder("growth", label, corner.name)).tau()
+def _growth(name, corner, widths=None):
+    return Growth(_bench(name, widths), corner, _folder("growth", label(*widths) if widths else name, corner.name)).tau()
 
 
-def run_all(corners, workers: int, scales=SCALES) -> dict:
+def run_all(corners, workers: int, candidates=CANDIDATES) -> dict:
     """Every job's result, or the error that stopped it, keyed as jobs() names it."""
     results = {}
 
@@ -550,7 +548,7 @@ def run_all(corners, workers: int, scales=SCALES) -> dict:
         print(" ".join(key), "failed" if isinstance(results[key], Exception) else "done", flush=True)
 
     with ThreadPoolExecutor(workers) as pool:
-        for future in [pool.submit(one, key, function) for key, function in jobs(corners, scales)]:
+        for future in [pool.submit(one, key, function) for key, function in jobs(corners, candidates)]:
             future.result()
     return results
 
@@ -576,6 +574,7 @@ def main(argv=None) -> int:
             saved = pickle.loads(args.results.read_bytes()) if args.results.is_file() else None
             if saved is None:
                 raise ResolutionError(f"{args.results}: there is no such file")
+            saved["report"] = (commit(), "python -m osh.resolution --report-only")
         else:
             saved = {"commit": commit(), "command": args.command, "results": run_all(spice.corners(), args.workers)}
             args.results.parent.mkdir(parents=True, exist_ok=True)
@@ -592,5 +591,297 @@ if __name__ == "__main__":
     sys.exit(main())
 
 
+
+def sides_of(results: dict, device: str, corner: str) -> list:
+    """(edge, tau, intercept) of every fitted side of a device at a corner; a side without a fit fails."""
+    found = []
+    for edge in EDGES:
+        result = results.get(("edge", device, corner, edge))
+        if result is None:
+            raise ResolutionError(f"the results hold no run of {device} at {corner} for a {edge} data edge")
+        if isinstance(result, Exception):
+            raise ResolutionError(f"{device} at {corner}, {edge} data edge: {result}")
+        for side in result["sides"]:
+            fitted = side_fit(result, side)
+            if fitted is None:
+                raise ResolutionError(f"{device} at {corner}, {edge} data edge, {side} side: the resolution time is not exponential")
+            tau, intercept, _, _ = fitted
+            found.append((edge, tau, intercept))
+    return found
+
+
+def worst_tau(sides) -> float:
+    return max(tau for _, tau, _ in sides)
+
+
+def rate(sides, clock: float, data: float, resolution: float) -> float:
+    """Unresolved samples a second for one site: each side's window at the resolution time, data edges split evenly
+    between the edges."""
+    if not sides:
+        raise ResolutionError("a failure rate needs at least one fitted side")
+    edges = {edge for edge, _, _ in sides}
+    return sum(clock * data / len(edges) * math.exp((intercept - resolution) / tau) for _, tau, intercept in sides)
+
+
+def mtbf_years(sides, clock: float, data: float, resolution: float, sites: int) -> float:
+    return 1 / (sites * rate(sides, clock, data, resolution)) / SECONDS_PER_YEAR
+
+
+def ps(value: float, digits: int = 1) -> str:
+    return "n/a" if value is None or not math.isfinite(value) else f"{value * 1e12:.{digits}f}"
+
+
+def years(value: float) -> str:
+    if value >= 1e6:
+        return f"{value:.2e}"
+    if value >= 1:
+        return f"{value:,.0f}"
+    return f"{value:.3g}"
+
+
+def table(header, rows) -> list:
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, line(header), rule, *map(line, rows), rule, ""]
+
+
 def report(saved: dict) -> str:
-    raise ResolutionError("the report is not written yet")
+    results, corners = saved["results"], [corner.name for corner in spice.corners()]
+    failed = {key: value for key, value in results.items() if isinstance(value, Exception)}
+    lines = ["Resolution on the schematic", "===========================", "",
+             f"The runs below were made by ``{saved['command']}`` at commit {saved['commit']}, "
+             "on the CDL of that commit and sg13g2_dfrbp_1 from the kit's SPICE netlist, with the kit's device models at "
+             f"{' and '.join(corners)}. Each ngspice run used one thread."
+             + (f" The fits and this report were made from those runs by ``{saved['report'][1]}`` at commit {saved['report'][0]}."
+                if saved.get("report") else ""), ""]
+    if failed:
+        lines += ["Runs that failed", "----------------", "",
+                  *(f"- {' '.join(key)}: {error}" for key, error in sorted(failed.items())), ""]
+    lines += _design_text()
+    lines += _tau_text(results, corners)
+    lines += _choice_text(results, corners)
+    lines += _second_way_text(results, corners)
+    lines += _qdff_text(results, corners)
+    lines += _setup_text(results, corners)
+    lines += _mtbf_text(results, corners)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def _design_text() -> list:
+    return ["Benches", "-------", "",
+            "Each device is clocked once to take the old value, and the sampling edge comes 1 ns later (2.5 ns for "
+            "osh_qdff). The clock stays high after that edge. Clock and data ramp from rail to rail in {RAMP * 1e12:.0f} ps, and the offset of a data edge is "
+            "the time by which its ramp starts before the clock's. A run is judged on every storage node and every output. "
+            f"A node has settled once it stays within {SETTLED:.0%} of the supply from a rail, and the resolution time of a "
+            "run is the time from the middle of the clock ramp to the last node's settling. A run that has not settled at its "
+            f"end is repeated up to {LONGER} times, each twice as long, and is then reported as unresolved. A run ends at the "
+            "old value, at the new value, or in a settled state that is neither.", "",
+            f"The balance point is found by bisection of the offset, at most {STEPS} steps from a bracket of "
+            f"{BRACKET[0] * 1e12:.0f} to {BRACKET[1] * 1e12:.0f} ps ({QDFF_STEPS} steps for osh_qdff). Runs are then made at "
+            "offsets a decade apart on both sides of it, from 1 ps down to "
+            f"1e{DECADES[-1]} ps (1e{QDFF_DECADES[-1]} ps for osh_qdff). On each side tau is fitted to the resolution time "
+            "against the logarithm of the offset, by least squares, over the longest run of at least "
+            f"{FIT_LEAST} decade steps that each lie within {FIT_SPREAD:.0%} of the run's median step. A side without "
+            "such a run is not exponential and is not fitted.", "",
+            "Every net inside a leaf part carries 0.5 fF of wire, including the inner nets of sg13g2_dfrbp_1. In osh_qdff "
+            "each local clock net carries 10 fF, each X6 and N node 2 fF, and each link wire between master and slave 5 fF. "
+            "The resolver drives one input of each of the three majority gates of its bit and 5 fF of wire. "
+            "sg13g2_dfrbp_1 drives the D input of a second sg13g2_dfrbp_1 and 2 fF.", "",
+            "The window T_w of one data edge is the sum of the windows of its two sides. A data edge that is nearer "
+            "the balance point than T_w exp(-S/tau) is still unresolved S after the flop's resolution time at an "
+            f"offset of {BRACKET[1] * 1e12:.0f} ps, which is given as t_n.", ""]
+
+
+def _tau_rows(results, device, corner):
+    rows = []
+    for edge in EDGES:
+        result = results.get(("edge", device, corner, edge))
+        if result is None or isinstance(result, Exception):
+            rows.append((device, corner, edge, "failed", "", "", "", ""))
+            continue
+        for side in result["sides"]:
+            fitted = side_fit(result, side)
+            if fitted is None:
+                rows.append((device, corner, edge, side, "not exponential", "", ps(result["nominal"], 0), ""))
+                continue
+            tau, intercept, first, last = fitted
+            span = f"1e{DECADES[first]} to 1e{DECADES[last]}"
+            rows.append((device, corner, edge, side, ps(tau), span, ps(result["nominal"], 0),
+                         ps(math.exp((intercept - result["nominal"]) / tau), 2)))
+    return rows
+
+
+def _tau_text(results, corners) -> list:
+    rows = []
+    for device in ["dfrbp", *(label(*widths) for widths in CANDIDATES)]:
+        for corner in corners:
+            rows += _tau_rows(results, device, corner)
+    return ["Resolution time constant", "------------------------", "",
+            "resolverP-C is osh_resolver with its master pair at P times the kit's single-device widths (nmos 0.74 um, "
+            "pmos 1.12 um) and the feedback's clock devices at C times. The side is the value that the runs of that side end at. The fitted span "
+            "is in ps from the balance point.", "",
+            *table(("device", "corner", "data edge", "side", "tau (ps)", "fitted span (ps)", "t_n (ps)", "window (ps)"), rows)]
+
+
+def _worst(results, device, corner):
+    try:
+        return worst_tau(sides_of(results, device, corner))
+    except ResolutionError:
+        return math.nan
+
+
+def _choice_text(results, corners) -> list:
+    dfrbp = {corner: _worst(results, "dfrbp", corner) for corner in corners}
+    worst = {widths: max(_worst(results, label(*widths), corner) for corner in corners) for widths in CANDIDATES}
+    chosen = choose({widths: tau for widths, tau in worst.items() if math.isfinite(tau)})
+    rows = []
+    for widths in CANDIDATES:
+        taus = [_worst(results, label(*widths), corner) for corner in corners]
+        rows.append((label(*widths), *(f"{1.12 * k:.2f} / {0.74 * k:.2f}" for k in widths), *map(ps, taus),
+                     *(f"{tau / dfrbp[corner]:.2f}" if math.isfinite(tau) and math.isfinite(dfrbp[corner]) else "n/a"
+                       for tau, corner in zip(taus, corners))))
+    held = cdl_candidate()
+    lines = ["Choice of the resolver's loop", "-----------------------------", "",
+             "Each candidate's tau is the largest of its fitted sides at that corner. The ratio is to sg13g2_dfrbp_1's "
+             f"tau at the same corner ({', '.join(f'{ps(dfrbp[c])} ps at {c}' for c in corners)}). The specification's "
+             "target for the resolver is a ratio of at most 0.4 at each corner.", "",
+             *table(("candidate", "pair pmos / nmos (um)", "clock pmos / nmos (um)", *(f"tau at {c} (ps)" for c in corners),
+                     *(f"ratio at {c}" for c in corners)), rows),
+             f"The candidate of least width whose worst tau lies within {CLOSE_TO_BEST:.0%} of the least is {label(*chosen)}. "]
+    if held == chosen:
+        lines[-1] += "cells/osh_resolver.cdl holds it."
+    else:
+        lines[-1] += f"cells/osh_resolver.cdl holds {'another loop' if held is None else label(*held)}, which is a finding of this run."
+    met = [c for c in corners if math.isfinite(dfrbp[c]) and _worst(results, label(*chosen), c) <= 0.4 * dfrbp[c]]
+    missed = [c for c in corners if c not in met]
+    lines += ["", "The target is met at " + " and ".join(met) + "." if not missed else
+              "The target is not met at " + " and ".join(missed) + (", and is met at " + " and ".join(met) if met else "") + ".", ""]
+    return lines
+
+
+def _second_way_text(results, corners) -> list:
+    rows, misses = [], []
+    for device in ["dfrbp", *(label(*widths) for widths in CANDIDATES)]:
+        for corner in corners:
+            growth = results.get(("growth", device, corner))
+            first = _worst(results, device, corner)
+            if growth is None or isinstance(growth, Exception):
+                rows.append((device, corner, ps(first), "failed", ""))
+                continue
+            difference = growth["tau"] / first - 1 if math.isfinite(first) else math.nan
+            rows.append((device, corner, ps(first), ps(growth["tau"]), f"{difference:+.0%}" if math.isfinite(difference) else "n/a"))
+            if not abs(difference) <= SECOND_WAY:
+                misses.append(f"{device} at {corner}")
+    lines = ["Second way", "----------", "",
+             "tau is measured a second way on the master pair alone, with the clock held high and no data edge. One node of "
+             "the pair is held at a level while the operating point is found and then let go. The level that divides the two "
+             f"ends is found by bisection in {GROWTH_STEPS} steps, and runs started {GROWTH_OFFSETS[0]:g} V and "
+             f"{GROWTH_OFFSETS[1]:g} V above it give tau as the difference of their resolution times over "
+             f"ln({GROWTH_OFFSETS[0] / GROWTH_OFFSETS[1]:g}). The bound is {SECOND_WAY:.0%}.", "",
+             *table(("device", "corner", "first way (ps)", "second way (ps)", "difference"), rows)]
+    lines += [("Every device agrees within the bound." if not misses else
+               "Outside the bound: " + ", ".join(misses) + ". These are findings of this run."), ""]
+    return lines
+
+
+def _qdff_text(results, corners) -> list:
+    lines = ["osh_qdff at its starting sizes", "------------------------------", "",
+             "osh_qdff is benched for a rising data edge. Its resolution is judged on all 84 storage nodes of its two "
+             "latches and on Q1 to Q3 and Q.", ""]
+    for corner in corners:
+        result = results.get(("edge", "qdff", corner, "rising"))
+        if result is None or isinstance(result, Exception):
+            lines += [f"At {corner} the bench failed: {result}.", ""]
+            continue
+        stuck = result["stuck"]
+        text = (f"At {corner} the bisection stopped after {result['count']} runs in all, at an offset of "
+                f"{result['balance'] * 1e12:.9f} ps with {result['width'] * 1e12:.3g} ps left. ")
+        if stuck is not None:
+            text += (f"It stopped early, because the run at that offset ended {stuck.outcome}"
+                     + (f" with {len(stuck.unsettled)} nets not settled" if stuck.unsettled else "") + ". ")
+        lines += [text, ""]
+        rows = []
+        for side, values in result["sides"].items():
+            for k, run in zip(DECADES, values["runs"]):
+                crossing = run.crossings.get("Q", math.nan)
+                rows.append((side, f"1e{k}", run.outcome, ps(run.resolved, 0), ps(crossing, 0), len(run.unsettled)))
+            fitted = side_fit(result, side)
+            rows.append((side, "fit", "not exponential" if fitted is None else f"tau {ps(fitted[0])} ps", "", "", ""))
+        lines += table(("side", "offset (ps)", "end", "resolved (ps)", "last crossing of Q (ps)", "nets not settled"), rows)
+    return lines
+
+
+def _setup_of(results, device, corner):
+    found = [results.get(("setup", device, corner, edge)) for edge in EDGES]
+    if any(value is None or isinstance(value, Exception) for value in found):
+        return math.nan
+    return max(value["setup"] for value in found)
+
+
+def _setup_text(results, corners) -> list:
+    rows = []
+    for device in ("qdff", "dfrbp"):
+        for corner in corners:
+            for edge in EDGES:
+                value = results.get(("setup", device, corner, edge))
+                if value is None or isinstance(value, Exception):
+                    rows.append((device, corner, edge, "failed", ""))
+                else:
+                    rows.append((device, corner, edge, ps(value["setup"]), ps(value["clock_to_q"], 0)))
+    return ["Setup time", "----------", "",
+            f"Setup is the least data-to-clock offset at which clock-to-q stays within {PUSHOUT:.0%} of its value at an "
+            "offset of 400 ps (1 ns for osh_qdff), found by bisection in "
+            f"{SETUP_STEPS} steps. Clock-to-q is measured to Q's middle crossing. osh_qdff stands for the hardened stage of "
+            "osh_sync2, whose three data wires switch together.", "",
+            *table(("device", "corner", "data edge", "setup (ps)", "clock-to-q (ps)"), rows)]
+
+
+def _mtbf_text(results, corners) -> list:
+    rows, worked = [], None
+    for corner in corners:
+        try:
+            resolver = sides_of(results, label(*choose_from(results, corners)), corner)
+            dfrbp = sides_of(results, "dfrbp", corner)
+        except ResolutionError as error:
+            rows.append((corner, "", "", f"failed: {error}", "", "", ""))
+            continue
+        hard, plain = _setup_of(results, "qdff", corner), _setup_of(results, "dfrbp", corner)
+        for clock, data in RATES:
+            period = 1 / clock
+            values = [mtbf_years(resolver, clock, data, period - hard, RESOLVERS_PER_BIT),
+                      mtbf_years(resolver, clock, data, period - hard, RESOLVERS_PER_BIT * BITS),
+                      mtbf_years(dfrbp, clock, data, period - plain, 1),
+                      mtbf_years(dfrbp, clock, data, period - plain, BITS)]
+            rows.append((corner, f"{clock / 1e6:.0f}", f"{data / 1e6:.0f}", *map(years, values)))
+            if corner == corners[-1] and clock == RATES[0][0]:
+                worked = (corner, clock, data, period, hard, resolver, values[1])
+    lines = ["Mean time between failures", "--------------------------", "",
+             "The resolution time S of osh_sync2 is the clock period less the setup time of the hardened stage, and that "
+             "of two sg13g2_dfrbp_1 in series is the period less the second flop's setup time. Each is counted from the "
+             "middle of the clock ramp, the larger setup of the two data edges is used, and the resolver's own resolution "
+             "time includes its majority gate's output. Every resolver is a failure site, so one bit of osh_sync2 has 3 and "
+             "the bank 24, against 1 and 8 for the plain flops. The data rate counts transitions, split evenly between "
+             "rising and falling edges. The figures are in years.", "",
+             *table(("corner", "clock (MHz)", "data (MHz)", "osh_sync2 bit", "bank of 8", "dfrbp_1 pair, bit", "dfrbp_1 pairs, 8 bits"), rows)]
+    if worked:
+        corner, clock, data, period, hard, sides, tabled = worked
+        tau = worst_tau(sides)
+        first = [s for s in sides if s[1] == tau][0]
+        intercept = first[2]
+        hand = 1 / (RESOLVERS_PER_BIT * BITS * clock * data / 2 * math.exp((intercept - (period - hard)) / tau)) / SECONDS_PER_YEAR
+        lines += [f"Worked by hand for the bank at {corner}, {clock / 1e6:.0f} MHz and {data / 1e6:.0f} MHz: S is "
+                  f"{period * 1e12:.0f} ps less {ps(hard)} ps, or {ps(period - hard)} ps. The worst side has tau = {ps(tau)} ps, "
+                  f"and its line passes through a resolution time of {ps(intercept + tau * math.log(1e-12))} ps at an offset "
+                  f"of 1 ps. So an edge within 1 ps x exp(-({ps(period - hard)} - {ps(intercept + tau * math.log(1e-12))}) / "
+                  f"{ps(tau)}) of the balance point is unresolved, a window of "
+                  f"{math.exp((intercept - (period - hard)) / tau):.3g} s. With 24 sites, the clock rate and half the data rate "
+                  f"on that edge, the failures come at 24 x {clock:.3g} x {data / 2:.3g} x that window a second, one in "
+                  f"{hand:.3g} years. The table's {years(tabled)} years sums all four sides, and the one side alone gives "
+                  f"{hand / tabled:.2f} of it.", ""]
+    return lines
+
+
+def choose_from(results, corners) -> int:
+    worst = {widths: max(_worst(results, label(*widths), corner) for corner in corners) for widths in CANDIDATES}
+    return choose({widths: tau for widths, tau in worst.items() if math.isfinite(tau)})
