@@ -229,6 +229,8 @@ def judge(columns, nets: tuple, outputs: tuple, vdd: float, edge: float, pattern
 class Resolution:
     """The resolution bench of one device under test at one corner, for one data edge."""
 
+    name = "resolution"
+
     def __init__(self, bench: Bench, corner, old: int, folder: Path, benches_dir: Path = BENCHES):
         self.bench, self.corner, self.old, self.folder = bench, corner, old, Path(folder)
         deck = Path(benches_dir) / bench.deck
@@ -238,42 +240,46 @@ class Resolution:
         self.nets = bench.outputs + bench.storage
         self.patterns = {}
         self.runs = []
+        # times of a run: its resolution is counted from reference, and a longer run doubles its time from origin
+        self.reference, self.origin, self.first_stop = bench.edge + RAMP / 2, bench.edge, bench.stop
+
+    def stimulus(self, offset: float, stop: float) -> str:
+        return stimulus(self.bench, self.corner.vdd, self.old, offset, stop, self.nets)
 
     def simulate(self, offset: float, stop: float) -> np.ndarray:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "netlist.sp").write_text(self.bench.netlist)
-        (self.folder / "stimulus.sp").write_text(stimulus(self.bench, self.corner.vdd, self.old, offset, stop, self.nets))
+        (self.folder / "stimulus.sp").write_text(self.stimulus(offset, stop))
         out = self.folder / "out.txt"
         out.unlink(missing_ok=True)
-        spice.run(self.folder, self.corner, f".param vdd={self.corner.vdd!r}\n{self.deck}", "resolution")
+        spice.run(self.folder, self.corner, f".param vdd={self.corner.vdd!r}\n{self.deck}", self.name)
         return spice.read_columns(out, len(self.nets))
 
     def sample(self, offset: float) -> Run:
-        stop = self.bench.stop
+        stop = self.first_stop
         for _ in range(LONGER + 1):
-            run = judge(self.simulate(offset, stop), self.nets, self.bench.outputs, self.corner.vdd,
-                        self.bench.edge + RAMP / 2, self.patterns)
+            run = judge(self.simulate(offset, stop), self.nets, self.bench.outputs, self.corner.vdd, self.reference, self.patterns)
             if run.outcome != "unresolved":
                 break
-            stop = self.bench.edge + 2 * (stop - self.bench.edge)
+            stop = self.origin + 2 * (stop - self.origin)
         run.offset = offset
         self.runs.append(run)
         return run
 
-    def learn(self):
-        """The end states of a data edge well before and well after the sampling edge."""
-        for name, offset in (("old", BRACKET[0]), ("new", BRACKET[1])):
-            columns = self.simulate(offset, self.bench.stop)
+    def learn(self, ends: tuple = BRACKET):
+        """The end states of runs at the two ends of the search, the old value's first."""
+        for name, offset in zip(("old", "new"), ends):
+            columns = self.simulate(offset, self.first_stop)
             state = {}
             for net, volts in zip(self.nets, columns[1:]):
                 rail, _ = settle_time(columns[0], volts, self.corner.vdd)
                 if rail is None:
-                    raise ResolutionError(f"{self.bench.name}: {net} has not settled {self.bench.stop * 1e9:.3g} ns into a run "
-                                          f"whose data edge lies {offset * 1e12:.4g} ps before the clock")
+                    raise ResolutionError(f"{self.bench.name}: {net} has not settled at the end of the run at {offset:.4g}, "
+                                          "an end of the search")
                 state[net] = rail
             self.patterns[name] = state
         if self.patterns["old"] == self.patterns["new"]:
-            raise ResolutionError(f"{self.bench.name}: a data edge well before and well after the clock end in one state")
+            raise ResolutionError(f"{self.bench.name}: the runs at both ends of the search end in one state")
 
 
 def bisect(sample, low: float, high: float, steps: int):
@@ -331,7 +337,7 @@ def hold_stimulus(vdd: float, nets: tuple, held: dict, stop: float) -> str:
                       ".control", "run", "set wr_singlescale", f"wrdata out.txt {saved}", ".endc"]) + "\n"
 
 
-class Growth:
+class Growth(Resolution):
     """tau the second way, on the master pair in hold with no clock or data edge.
 
     The first node of the pair is held at a level while the operating point is found, and then let go.
@@ -339,46 +345,18 @@ class Growth:
     pair takes to resolve from two small offsets above it.
     """
 
+    name = "growth"
+
     def __init__(self, bench: Bench, corner, folder: Path, benches_dir: Path = BENCHES):
-        self.bench, self.corner, self.folder = bench, corner, Path(folder)
-        deck = Path(benches_dir) / bench.deck
-        if not deck.is_file():
-            raise ResolutionError(f"{deck}: there is no such file")
-        self.deck = deck.read_text()
-        self.nets = bench.outputs + bench.storage
-        self.patterns = {}
-        self.stop = bench.stop - bench.edge
+        super().__init__(bench, corner, 0, folder, benches_dir)
+        self.reference, self.origin, self.first_stop = 0.0, 0.0, bench.stop - bench.edge
 
-    def simulate(self, level: float, stop: float) -> np.ndarray:
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "netlist.sp").write_text(self.bench.netlist)
-        held = {self.bench.pair[0]: level}
-        (self.folder / "stimulus.sp").write_text(hold_stimulus(self.corner.vdd, self.nets, held, stop))
-        out = self.folder / "out.txt"
-        out.unlink(missing_ok=True)
-        spice.run(self.folder, self.corner, f".param vdd={self.corner.vdd!r}\n{self.deck}", "growth")
-        return spice.read_columns(out, len(self.nets))
-
-    def sample(self, level: float) -> Run:
-        stop = self.stop
-        for _ in range(LONGER + 1):
-            run = judge(self.simulate(level, stop), self.nets, self.bench.outputs, self.corner.vdd, 0.0, self.patterns)
-            if run.outcome != "unresolved":
-                break
-            stop *= 2
-        run.offset = level
-        return run
+    def stimulus(self, level: float, stop: float) -> str:
+        return hold_stimulus(self.corner.vdd, self.nets, {self.bench.pair[0]: level}, stop)
 
     def tau(self) -> dict:
-        vdd = self.corner.vdd
-        ends = (0.2 * vdd, 0.8 * vdd)
-        for name, level in zip(("old", "new"), ends):
-            columns = self.simulate(level, self.stop)
-            self.patterns[name] = {net: settle_time(columns[0], volts, vdd)[0] for net, volts in zip(self.nets, columns[1:])}
-            if None in self.patterns[name].values():
-                raise ResolutionError(f"{self.bench.name}: started with {self.bench.pair[0]} at {level:.3g} V, the pair had not settled")
-        if self.patterns["old"] == self.patterns["new"]:
-            raise ResolutionError(f"{self.bench.name}: the pair ends in one state from either side")
+        ends = (0.2 * self.corner.vdd, 0.8 * self.corner.vdd)
+        self.learn(ends)
         level, width, stuck = bisect(self.sample, *ends, GROWTH_STEPS)
         if stuck is not None:
             raise ResolutionError(f"{self.bench.name}: started at {level!r} V the pair ended {stuck.outcome}")
@@ -415,8 +393,8 @@ class Setup(Resolution):
     """The setup time of a flop for one data edge, from the push-out of its clock-to-q."""
 
     def clock_to_q(self, offset: float) -> float:
-        columns = self.simulate(offset, self.bench.stop)
-        run = judge(columns, self.nets, self.bench.outputs, self.corner.vdd, self.bench.edge + RAMP / 2, self.patterns)
+        columns = self.simulate(offset, self.first_stop)
+        run = judge(columns, self.nets, self.bench.outputs, self.corner.vdd, self.reference, self.patterns)
         if run.outcome != "new":
             return math.nan
         return run.crossings[self.bench.outputs[0]]
@@ -658,6 +636,12 @@ def report(saved: dict) -> str:
     if failed:
         lines += ["Runs that failed", "----------------", "",
                   *(f"- {' '.join(key)}: {error}" for key, error in sorted(failed.items())), ""]
+    lines += ["Departure from the specification", "--------------------------------", "",
+              "The specification names the quadruple-node-upset latch as the storage element of both stages of osh_sync2. "
+              "The first stage is hardened by triplication and voting instead: three resolver flops on separate clock wires, "
+              "each data wire of the hardened stage driven by its own majority gate of the three. The grouped latch does not "
+              "settle exponentially near its balance point, as the section on osh_qdff below shows, so it cannot serve as a "
+              "synchroniser's first stage.", ""]
     lines += _design_text()
     lines += _tau_text(results, corners)
     lines += _choice_text(results, corners)

@@ -72,3 +72,60 @@ def test_bad_include_fails(tmp_path, texts, message):
 def test_include_in_text_without_a_file_fails():
     with pytest.raises(cdl.CdlError, match="not read from a file"):
         cdl.parse(".INCLUDE inner.cdl\n")
+
+
+def test_a_file_that_two_includes_name_is_read_once(tmp_path):
+    (tmp_path / "parts.cdl").write_text(".SUBCKT part A VDD VSS\nMN0 A A VSS VSS sg13_lv_nmos w=1u l=130n\n.ENDS\n")
+    (tmp_path / "left.cdl").write_text(".INCLUDE parts.cdl\n.SUBCKT left A VDD VSS\nX1 A VDD VSS part\n.ENDS\n")
+    (tmp_path / "right.cdl").write_text(".INCLUDE parts.cdl\n.SUBCKT right A VDD VSS\nX1 A VDD VSS part\n.ENDS\n")
+    (tmp_path / "top.cdl").write_text(".INCLUDE left.cdl\n.INCLUDE right.cdl\n.SUBCKT top A VDD VSS\n"
+                                      "X1 A VDD VSS left\nX2 A VDD VSS right\n.ENDS\n")
+    assert sorted(cdl.read(tmp_path / "top.cdl")) == ["left", "part", "right", "top"]
+
+
+SPICE_CASE = """.SUBCKT inverter A Y VDD VSS
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n
+MN0 Y A VSS VSS sg13_lv_nmos w=740n l=130n
+.ENDS
+.SUBCKT buffer A Y VDD VSS
+X1 A mid VDD VSS inverter
+X2 mid Y VDD VSS inverter
+.ENDS
+.SUBCKT unused A VDD VSS
+.ENDS
+"""
+
+
+def test_spice_writes_each_transistor_as_the_kit_device():
+    text = cdl.spice(cdl.parse(SPICE_CASE), "buffer")
+    assert text.splitlines() == [
+        ".subckt inverter A Y VDD VSS",
+        "XMP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n",
+        "XMN0 Y A VSS VSS sg13_lv_nmos w=740n l=130n",
+        ".ends",
+        ".subckt buffer A Y VDD VSS",
+        "X1 A mid VDD VSS inverter",
+        "X2 mid Y VDD VSS inverter",
+        ".ends",
+    ]
+
+
+def test_spice_loads_inner_nets_only():
+    text = cdl.spice(cdl.parse(SPICE_CASE), "buffer", lambda cell, net: 1e-15)
+    assert "Cwire_mid mid VSS 1e-15" in text
+    assert "Cwire_A" not in text and "Cwire_VDD" not in text
+
+
+def test_spice_writes_a_shared_part_once():
+    text = cdl.spice(cdl.parse(SPICE_CASE), ["buffer", "inverter"])
+    assert text.count(".subckt inverter ") == 1
+
+
+@pytest.mark.parametrize("text, message", [
+    (".SUBCKT top A\nX1 A absent\n.ENDS\n", "uses absent, which is not defined"),
+    (".SUBCKT top A\nX1 A A top\n.ENDS\n", "top contains itself"),
+    (".SUBCKT part A B\n.ENDS\n.SUBCKT top A\nX1 A part\n.ENDS\n", "gives 1 nets to part, which has 2 ports"),
+])
+def test_spice_refuses_a_broken_hierarchy(text, message):
+    with pytest.raises(cdl.CdlError, match=message):
+        cdl.spice(cdl.parse(text), "top")

@@ -1,6 +1,6 @@
 # oshardsync
 
-oshardsync is a library of radiation-hardened cells for the IHP SG13G2 process and an 8-bit clock-domain-crossing synchroniser bank built from them. Every storage node sits in a quadruple-node-upset self-recoverable latch, so that a particle strike on a synchroniser or reset stage is recovered instead of being passed on to the block. The cells are drawn on the kit's 3.78 um row (site CoreSite) and abut the kit's own cells.
+oshardsync is a library of radiation-hardened cells for the IHP SG13G2 process and an 8-bit clock-domain-crossing synchroniser bank built from them. Every storage node that holds a synchronised value sits in a quadruple-node-upset self-recoverable latch, and the stage that resolves metastability is triplicated and voted, so that a particle strike on a synchroniser or reset stage is recovered or outvoted instead of being passed on to the block. The cells are drawn on the kit's 3.78 um row (site CoreSite) and abut the kit's own cells.
 
 The library is being built. The cells that are drawn and characterised today are listed below, each with a datasheet in `doc/datasheets/`, and every open item stands in `signoff/pending`.
 
@@ -12,6 +12,10 @@ The library is being built. The cells that are drawn and characterised today are
 Each cell has a LEF view in `lef/`, Liberty at tt and ss in `lib/osh_tt.lib` and `lib/osh_ss.lib`, and a Verilog model with specify delays in `verilog/`. `doc/characterisation.rst` defines every figure of the Liberty.
 
 The hardened latch osh_qlat exists as a schematic, `cells/osh_qlat.cdl`, which holds the grouped latch core and every subcircuit under it. It is not drawn yet. `reports/switch_model.rst` gives its switch-level study, with the flips of up to four storage nodes, the smallest failing sets, the late-write study and the misses that the planted fault tlce_input_cut should cause.
+
+The hardened flop osh_qdff (`cells/osh_qdff.cdl`) and the two-stage synchroniser osh_sync2 (`cells/osh_sync2.cdl`) exist as schematics too. osh_qdff is a master and a slave grouped latch linked on three wires, with the voting output stage. osh_sync2 puts three resolver flops (`cells/osh_resolver.cdl`) on CLK1 to CLK3 in front of the hardened flop core, and a majority gate of the three resolvers drives each of its three data wires.
+
+This departs from the specification's words in one respect. The specification names the quadruple-node-upset latch as the storage element of both stages of osh_sync2. Its first stage is hardened by triplication and voting instead, because the grouped latch resolves too slowly near its balance point to serve as a synchroniser's first stage. `reports/resolution.rst` gives the measurements behind this, the resolvers' time constant against sg13g2_dfrbp_1's, and the mean time between failures of osh_sync2 and of the bank.
 
 ## Tools
 
@@ -40,6 +44,8 @@ make check    # runs the tests and the sign-off
 
 `make switch` runs the switch-level study of osh_qlat, which takes about half an hour of one core, and writes `reports/switch_model.rst`. `make switch-ci` runs its sweep of up to four flipped nodes in unit delay and fails if the committed report does not give the same counts, or does not list a case that fails to recover.
 
+`make resolution` runs the resolution bench on the schematics at tt and ss, which takes about an hour on 8 cores, and writes `reports/resolution.rst`. The decks are in `benches/`, and CI runs only the bench's unit tests.
+
 `make check` prints the wall time of each stage. Its sign-off ends with SIGNOFF OPEN while `signoff/pending` holds a row, and the release is cut only at SIGNOFF PASS with an empty list.
 
 ## CI
@@ -63,6 +69,7 @@ The times were measured by `bash .ci/run` with CI=true and an empty HOME, on a c
 | Path | Contents |
 |---|---|
 | cells/ | CDL schematics, written by hand, the source of connectivity |
+| benches/ | ngspice decks of the studies, which the osh package completes with netlist and stimulus |
 | osh/ | the generators, the characteriser, the switch-level model and the checks, in Python |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, each naming its generator in its first line |
 | flow/rowblock/ | the OpenROAD flow of the row-cell block |
