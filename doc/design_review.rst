@@ -44,7 +44,7 @@ Plan review
      - A marginal sample can leave the first stage in a state that is neither stored value, with an X6 node undriven.
      - high
      - The late-write study writes partially at every level with clock-group skew. The tau bench judges all 42 nodes and the second stage's sample.
-     - The late-write study, in the section "Late write" of ``reports/switch_model.rst`` (``make switch``). It closes the latch on every partial write that a write can reach, with the groups' clocks and data skewed, and with the data wires held apart. The tau bench is not built yet.
+     - The late-write study, in the section "Late write" of ``reports/switch_model.rst`` (``make switch``). It closes the latch on every partial write that a write can reach, with the groups' clocks and data skewed, and with the data wires held apart. The resolution bench on the schematic (``make resolution``, ``reports/resolution.rst``) judges every storage node of osh_qdff and reports each run that ends unresolved or in a state that is neither value. The bench on the extracted cells is not built yet.
    * - R7
      - The setup and hold of osh_sync2 and the recovery and removal of osh_rstsync are hidden from signoff by their second stage.
      - medium

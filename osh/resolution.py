@@ -29,7 +29,10 @@ MOST_STEP = 2e-12
 # the hardened flop runs for about a minute, so its search stops near 1e-6 ps
 QDFF_STEPS = 29
 QDFF_DECADES = tuple(range(0, -6, -1))
-OPTIONS = ".option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
+# the plain flops are fitted down to 1e-9 ps from the balance point, which needs reltol 1e-6: at 1e-5 the
+# runs lost their order near 1e-3 ps. osh_qdff is not fitted, and a run of it takes minutes at 1e-5.
+OPTIONS = ".option method=gear reltol=1e-6 abstol=1e-14 vntol=1e-8 chgtol=1e-17"
+QDFF_OPTIONS = ".option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
 # a node has settled once it stays within this share of the supply from a rail
 SETTLED = 0.1
@@ -88,6 +91,7 @@ class Bench:
     steps: int = STEPS
     decades: tuple = DECADES
     reference: float = 400e-12
+    options: str = OPTIONS
 
 
 @dataclass
@@ -157,7 +161,8 @@ def benches(cells_dir: Path = CELLS, widths: dict = None) -> dict:
         "dfrbp": Bench("dfrbp", "dfrbp.sp", ("Q",), ("XDUT.net6", "XDUT.net4", "XDUT.net5", "XDUT.net2"),
                        0.5e-9, 1.5e-9, 3.5e-9, kit_subckt("sg13g2_dfrbp_1"), ("XDUT.net6", "XDUT.net4")),
         "qdff": Bench("qdff", "qdff.sp", ("Q", "XDUT.Q1", "XDUT.Q2", "XDUT.Q3"), qdff_storage("XDUT"),
-                      1.0e-9, 3.5e-9, 8.5e-9, qdff, steps=QDFF_STEPS, decades=QDFF_DECADES, reference=1e-9),
+                      1.0e-9, 3.5e-9, 8.5e-9, qdff, steps=QDFF_STEPS, decades=QDFF_DECADES, reference=1e-9,
+                      options=QDFF_OPTIONS),
     }
 
 
@@ -176,7 +181,7 @@ def stimulus(bench: Bench, vdd: float, old: int, offset: float, stop: float, net
         return " ".join(f"{t!r} {v!r}" for t, v in points)
 
     saved = " ".join(f"v({net})" for net in nets)
-    return (f"VCLK CLK VSS PWL({pwl(clock)})\nVD D VSS PWL({pwl(data)})\n{OPTIONS}\n"
+    return (f"VCLK CLK VSS PWL({pwl(clock)})\nVD D VSS PWL({pwl(data)})\n{bench.options}\n"
             f".tran {MOST_STEP!r} {stop!r} 0 {MOST_STEP!r}\n"
             f".control\nrun\nset wr_singlescale\nwrdata out.txt {saved}\n.endc\n")
 
@@ -328,10 +333,10 @@ def fit(offsets, times):
     return -float(slope), float(intercept), first, last
 
 
-def hold_stimulus(vdd: float, nets: tuple, held: dict, stop: float) -> str:
+def hold_stimulus(vdd: float, nets: tuple, held: dict, stop: float, options: str = OPTIONS) -> str:
     """The clock held high, so the master holds, with the pair started where held gives it."""
     saved = " ".join(f"v({net})" for net in nets)
-    return "\n".join([f"VCLK CLK VSS {vdd!r}", "VD D VSS 0", OPTIONS,
+    return "\n".join([f"VCLK CLK VSS {vdd!r}", "VD D VSS 0", options,
                       ".ic " + " ".join(f"v({net})={value!r}" for net, value in held.items()),
                       f".tran {MOST_STEP!r} {stop!r} 0 {MOST_STEP!r}",
                       ".control", "run", "set wr_singlescale", f"wrdata out.txt {saved}", ".endc"]) + "\n"
@@ -352,7 +357,7 @@ class Growth(Resolution):
         self.reference, self.origin, self.first_stop = 0.0, 0.0, bench.stop - bench.edge
 
     def stimulus(self, level: float, stop: float) -> str:
-        return hold_stimulus(self.corner.vdd, self.nets, {self.bench.pair[0]: level}, stop)
+        return hold_stimulus(self.corner.vdd, self.nets, {self.bench.pair[0]: level}, stop, self.bench.options)
 
     def tau(self) -> dict:
         ends = (0.2 * self.corner.vdd, 0.8 * self.corner.vdd)
@@ -477,17 +482,19 @@ def jobs(corners, candidates=CANDIDATES) -> list:
     """(key, function) pairs; the hardened flop's runs come first, because each takes the longest."""
     found = []
     for corner in corners:
-        for edge, old in EDGES.items():
-            found.append((("setup", "qdff", corner.name, edge), lambda c=corner, o=old: _setup("qdff", c, o)))
-    for corner in corners:
         found.append((("edge", "qdff", corner.name, "rising"), lambda c=corner: _edge("qdff", c, 0)))
     for corner in corners:
         for edge, old in EDGES.items():
-            found.append((("setup", "dfrbp", corner.name, edge), lambda c=corner, o=old: _setup("dfrbp", c, o)))
+            found.append((("setup", "qdff", corner.name, edge), lambda c=corner, o=old: _setup("qdff", c, o)))
+    for corner in corners:
+        for edge, old in EDGES.items():
             found.append((("edge", "dfrbp", corner.name, edge), lambda c=corner, o=old: _edge("dfrbp", c, o)))
             for pair, clock in candidates:
                 found.append((("edge", label(pair, clock), corner.name, edge),
                               lambda c=corner, o=old, w=(pair, clock): _edge("resolver", c, o, w)))
+    for corner in corners:
+        for edge, old in EDGES.items():
+            found.append((("setup", "dfrbp", corner.name, edge), lambda c=corner, o=old: _setup("dfrbp", c, o)))
         found.append((("growth", "dfrbp", corner.name), lambda c=corner: _growth("dfrbp", c)))
         for pair, clock in candidates:
             found.append((("growth", label(pair, clock), corner.name), lambda c=corner, w=(pair, clock): _growth("resolver", c, w)))
@@ -564,9 +571,6 @@ def main(argv=None) -> int:
     print(f"wrote {REPORT}")
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 
@@ -655,12 +659,14 @@ def report(saved: dict) -> str:
 def _design_text() -> list:
     return ["Benches", "-------", "",
             "Each device is clocked once to take the old value, and the sampling edge comes 1 ns later (2.5 ns for "
-            "osh_qdff). The clock stays high after that edge. Clock and data ramp from rail to rail in {RAMP * 1e12:.0f} ps, and the offset of a data edge is "
+            f"osh_qdff). The clock stays high after that edge. Clock and data ramp from rail to rail in {RAMP * 1e12:.0f} ps, and the offset of a data edge is "
             "the time by which its ramp starts before the clock's. A run is judged on every storage node and every output. "
             f"A node has settled once it stays within {SETTLED:.0%} of the supply from a rail, and the resolution time of a "
             "run is the time from the middle of the clock ramp to the last node's settling. A run that has not settled at its "
             f"end is repeated up to {LONGER} times, each twice as long, and is then reported as unresolved. A run ends at the "
-            "old value, at the new value, or in a settled state that is neither.", "",
+            "old value, at the new value, or in a settled state that is neither. ngspice integrates with gear at reltol "
+            "1e-6 and vntol 1e-8, which keeps the order of the runs down to the smallest offset, and osh_qdff, which is not "
+            "fitted, at reltol 1e-5 and vntol 1e-7.", "",
             f"The balance point is found by bisection of the offset, at most {STEPS} steps from a bracket of "
             f"{BRACKET[0] * 1e12:.0f} to {BRACKET[1] * 1e12:.0f} ps ({QDFF_STEPS} steps for osh_qdff). Runs are then made at "
             "offsets a decade apart on both sides of it, from 1 ps down to "
@@ -715,10 +721,15 @@ def _worst(results, device, corner):
         return math.nan
 
 
+def worst_over(taus) -> float:
+    """The largest of a candidate's taus at the corners, or nan where one corner has no fit."""
+    taus = list(taus)
+    return max(taus) if taus and all(math.isfinite(tau) for tau in taus) else math.nan
+
+
 def _choice_text(results, corners) -> list:
     dfrbp = {corner: _worst(results, "dfrbp", corner) for corner in corners}
-    worst = {widths: max(_worst(results, label(*widths), corner) for corner in corners) for widths in CANDIDATES}
-    chosen = choose({widths: tau for widths, tau in worst.items() if math.isfinite(tau)})
+    chosen = choose_from(results, corners)
     rows = []
     for widths in CANDIDATES:
         taus = [_worst(results, label(*widths), corner) for corner in corners]
@@ -753,9 +764,12 @@ def _second_way_text(results, corners) -> list:
             if growth is None or isinstance(growth, Exception):
                 rows.append((device, corner, ps(first), "failed", ""))
                 continue
-            difference = growth["tau"] / first - 1 if math.isfinite(first) else math.nan
-            rows.append((device, corner, ps(first), ps(growth["tau"]), f"{difference:+.0%}" if math.isfinite(difference) else "n/a"))
-            if not abs(difference) <= SECOND_WAY:
+            if not math.isfinite(first):
+                rows.append((device, corner, "not fitted", ps(growth["tau"]), "not compared"))
+                continue
+            difference = growth["tau"] / first - 1
+            rows.append((device, corner, ps(first), ps(growth["tau"]), f"{difference:+.0%}"))
+            if abs(difference) > SECOND_WAY:
                 misses.append(f"{device} at {corner}")
     lines = ["Second way", "----------", "",
              "tau is measured a second way on the master pair alone, with the clock held high and no data edge. One node of "
@@ -764,8 +778,10 @@ def _second_way_text(results, corners) -> list:
              f"{GROWTH_OFFSETS[1]:g} V above it give tau as the difference of their resolution times over "
              f"ln({GROWTH_OFFSETS[0] / GROWTH_OFFSETS[1]:g}). The bound is {SECOND_WAY:.0%}.", "",
              *table(("device", "corner", "first way (ps)", "second way (ps)", "difference"), rows)]
-    lines += [("Every device agrees within the bound." if not misses else
-               "Outside the bound: " + ", ".join(misses) + ". These are findings of this run."), ""]
+    compared = [row for row in rows if row[-1] not in ("not compared", "")]
+    lines += [("Every device that has a fit agrees within the bound." if not misses else
+               "Outside the bound: " + ", ".join(misses) + ". These are findings of this run.")
+              + f" {len(compared)} of {len(rows)} pairs were compared.", ""]
     return lines
 
 
@@ -866,6 +882,13 @@ def _mtbf_text(results, corners) -> list:
     return lines
 
 
-def choose_from(results, corners) -> int:
-    worst = {widths: max(_worst(results, label(*widths), corner) for corner in corners) for widths in CANDIDATES}
+def choose_from(results, corners) -> tuple:
+    """The choice among the candidates that have a fit at every corner."""
+    worst = {widths: worst_over(_worst(results, label(*widths), corner) for corner in corners) for widths in CANDIDATES}
     return choose({widths: tau for widths, tau in worst.items() if math.isfinite(tau)})
+
+
+# run through the package, so that saved results name the classes of osh.resolution and not of __main__
+if __name__ == "__main__":
+    from osh import resolution
+    sys.exit(resolution.main())

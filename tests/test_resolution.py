@@ -179,6 +179,16 @@ def test_choice_is_the_least_width_within_five_percent(worst, chosen):
     assert resolution.choose(worst) == chosen
 
 
+@pytest.mark.parametrize("taus, worst", [
+    ((30e-12, 50e-12), 50e-12),
+    ((50e-12, 30e-12), 50e-12),
+    ((30e-12, math.nan), math.nan),
+    ((math.nan, 30e-12), math.nan),
+])
+def test_a_candidate_needs_a_fit_at_every_corner(taus, worst):
+    assert resolution.worst_over(taus) == pytest.approx(worst, nan_ok=True)
+
+
 def test_choice_needs_a_candidate():
     with pytest.raises(ResolutionError):
         resolution.choose({})
@@ -318,7 +328,7 @@ def test_report_of_synthetic_results():
     text = resolution.report({"commit": "0123456789ab", "command": "make resolution", "results": synthetic(taus)})
     assert "at commit 0123456789ab" in text
     assert "The candidate of least width whose worst tau lies within 5% of the least is resolver4-8." in text
-    assert "Every device agrees within the bound." in text
+    assert "Every device that has a fit agrees within the bound. 16 of 16 pairs were compared." in text
     assert "Worked by hand for the bank at ss" in text
     assert "failed" not in text
 
