@@ -85,7 +85,7 @@ switch: | venv
 switch-ci: | venv
 	$(PYTHON) -m osh.switch_study --ci
 
-# resolution of the resolver, sg13g2_dfrbp_1 and osh_qdff on the schematic, about an hour on 8 cores
+# resolution of the resolver, sg13g2_dfrbp_1 and osh_qdff on the schematic, about two hours on 8 cores
 resolution: | venv
 	$(PYTHON) -m osh.resolution --workers $(NUM_CORES) --command "make resolution NUM_CORES=$(NUM_CORES)"
 

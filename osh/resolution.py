@@ -552,6 +552,7 @@ def main(argv=None) -> int:
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("--command", default="make resolution")
     parser.add_argument("--results", type=Path, default=WORK / "results.pickle")
+    parser.add_argument("--report", type=Path, default=REPORT)
     parser.add_argument("--report-only", action="store_true", help="write the report from the results of an earlier run")
     args = parser.parse_args(argv)
     try:
@@ -564,11 +565,15 @@ def main(argv=None) -> int:
             saved = {"commit": commit(), "command": args.command, "results": run_all(spice.corners(), args.workers)}
             args.results.parent.mkdir(parents=True, exist_ok=True)
             args.results.write_bytes(pickle.dumps(saved))
-        REPORT.write_text(report(saved))
+        args.report.write_text(report(saved))
     except (ResolutionError, spice.SpiceError, cdl.CdlError) as error:
         print(f"resolution: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {REPORT}")
+    print(f"wrote {args.report}")
+    failed = [" ".join(key) for key, value in saved["results"].items() if isinstance(value, Exception)]
+    if failed:
+        print(f"resolution: {len(failed)} runs failed, and the report lists them: {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -338,3 +338,20 @@ def test_report_lists_a_failed_run():
     results[("growth", "dfrbp", "tt")] = ResolutionError("ngspice failed")
     text = resolution.report({"commit": "0123456789ab", "command": "make resolution", "results": results})
     assert "- growth dfrbp tt: ngspice failed" in text
+
+
+def test_main_fails_when_a_run_failed(tmp_path):
+    import pickle
+    results = synthetic(taus)
+    results[("growth", "dfrbp", "tt")] = ResolutionError("ngspice failed")
+    saved = tmp_path / "results.pickle"
+    saved.write_bytes(pickle.dumps({"commit": "0123456789ab", "command": "make resolution", "results": results}))
+    written = tmp_path / "resolution.rst"
+    assert resolution.main(["--report-only", "--results", str(saved), "--report", str(written)]) == 1
+    assert "- growth dfrbp tt: ngspice failed" in written.read_text()
+
+
+def test_main_fails_without_saved_runs(tmp_path):
+    written = tmp_path / "resolution.rst"
+    assert resolution.main(["--report-only", "--results", str(tmp_path / "absent.pickle"), "--report", str(written)]) == 1
+    assert not written.exists()

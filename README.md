@@ -44,7 +44,7 @@ make check    # runs the tests and the sign-off
 
 `make switch` runs the switch-level study of osh_qlat, which takes about half an hour of one core, and writes `reports/switch_model.rst`. `make switch-ci` runs its sweep of up to four flipped nodes in unit delay and fails if the committed report does not give the same counts, or does not list a case that fails to recover.
 
-`make resolution` runs the resolution bench on the schematics at tt and ss, which takes about an hour on 8 cores, and writes `reports/resolution.rst`. The decks are in `benches/`, and CI runs only the bench's unit tests.
+`make resolution` runs the resolution bench on the schematics at tt and ss, which takes about two hours on 8 cores, and writes `reports/resolution.rst`. The decks are in `benches/`, and CI runs only the bench's unit tests.
 
 `make check` prints the wall time of each stage. Its sign-off ends with SIGNOFF OPEN while `signoff/pending` holds a row, and the release is cut only at SIGNOFF PASS with an empty list.
 
