@@ -871,19 +871,19 @@ def _mtbf_text(results, corners) -> list:
              *table(("corner", "clock (MHz)", "data (MHz)", "osh_sync2 bit", "bank of 8", "dfrbp_1 pair, bit", "dfrbp_1 pairs, 8 bits"), rows)]
     if worked:
         corner, clock, data, period, hard, sides, tabled = worked
-        tau = worst_tau(sides)
-        first = [s for s in sides if s[1] == tau][0]
-        intercept = first[2]
-        hand = 1 / (RESOLVERS_PER_BIT * BITS * clock * data / 2 * math.exp((intercept - (period - hard)) / tau)) / SECONDS_PER_YEAR
-        lines += [f"Worked by hand for the bank at {corner}, {clock / 1e6:.0f} MHz and {data / 1e6:.0f} MHz: S is "
-                  f"{period * 1e12:.0f} ps less {ps(hard)} ps, or {ps(period - hard)} ps. The worst side has tau = {ps(tau)} ps, "
-                  f"and its line passes through a resolution time of {ps(intercept + tau * math.log(1e-12))} ps at an offset "
-                  f"of 1 ps. So an edge within 1 ps x exp(-({ps(period - hard)} - {ps(intercept + tau * math.log(1e-12))}) / "
-                  f"{ps(tau)}) of the balance point is unresolved, a window of "
-                  f"{math.exp((intercept - (period - hard)) / tau):.3g} s. With 24 sites, the clock rate and half the data rate "
-                  f"on that edge, the failures come at 24 x {clock:.3g} x {data / 2:.3g} x that window a second, one in "
-                  f"{hand:.3g} years. The table's {years(tabled)} years sums all four sides, and the one side alone gives "
-                  f"{hand / tabled:.2f} of it.", ""]
+        resolution = period - hard
+        edge, tau, intercept = max(sides, key=lambda side: math.exp((side[2] - resolution) / side[1]))
+        at_one_ps = intercept - tau * math.log(1e-12)
+        window = math.exp((intercept - resolution) / tau)
+        hand = 1 / (RESOLVERS_PER_BIT * BITS * clock * data / 2 * window) / SECONDS_PER_YEAR
+        lines += [f"Worked by hand for the bank at {corner}, {clock / 1e6:.0f} MHz and {data / 1e6:.0f} MHz. S is "
+                  f"{period * 1e12:.0f} ps less {ps(hard)} ps, or {ps(resolution)} ps. The side with the most failures at S "
+                  f"has tau = {ps(tau)} ps ({edge} data edge), and its line gives a resolution time of {ps(at_one_ps)} ps at "
+                  f"an offset of 1 ps. A data edge within 1 ps x exp(-({ps(resolution)} - {ps(at_one_ps)}) / {ps(tau)}) = "
+                  f"{window:.3g} s of the balance point is then still unresolved at S. With 24 sites, the clock rate and "
+                  f"half the data rate on that edge, failures come at 24 x {clock:.3g} x {data / 2:.3g} x {window:.3g} a "
+                  f"second, or one in {hand:.3g} years. The table's {years(tabled)} years sums all four sides, and this "
+                  f"side alone gives {hand / tabled:.2f} times it.", ""]
     return lines
 
 
