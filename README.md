@@ -54,15 +54,15 @@ make check    # runs the tests and the sign-off
 
 | Stage | Budget on 2 cores | Time on 2 cores | Time on 8 cores |
 |---|---|---|---|
-| python environment | 2 min | 31 s | 31 s |
-| layout of every cell and the row-cell block | 8 min | 139 s | 69 s |
-| characterisation at tt and ss | 12 min | 106 s | 31 s |
-| signoff osh | 25 min | 78 s | 34 s |
+| python environment | 2 min | 41 s | 43 s |
+| layout of every cell and the row-cell block | 8 min | 171 s | 87 s |
+| characterisation at tt and ss | 12 min | 113 s | 47 s |
+| signoff osh | 25 min | 72 s | 64 s |
 | signoff syncdemo | 10 min | not built yet | not built yet |
-| unit tests and switch-level sweep | 3 min | 17 s | 16 s |
-| whole run | 60 min | 371 s | 181 s |
+| unit tests and switch-level sweep | 3 min | 19 s | 27 s |
+| whole run | 60 min | 416 s | 268 s |
 
-The times were measured by `bash .ci/run` with CI=true and an empty HOME, on a clean clone of commit f913abe on one machine with 8 cores, once on all of them while `make switch` held one, and once under `taskset -c 0,1`. The switch-level sweep itself takes about 4 s of one core.
+The times were measured by `bash .ci/run` with CI=true and an empty HOME, on two clean clones of commit 255e6eb on one machine with 8 cores, run at the same time, one on all cores and one under `taskset -c 0,1`. The switch-level sweep itself takes about 4 s of one core.
 
 ## Layout
 
