@@ -3,7 +3,6 @@ import math
 import os
 import pickle
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -11,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from osh import cdl, kit, spice
-from osh.switch_study import flat_name, storage_names
+from osh import cdl, kit, spice, switch_study
+from osh.switch import SwitchError
+from osh.switch_study import commit, flat_name, storage_names
 
 BENCHES = Path("benches")
 CELLS = Path("cells")
@@ -538,15 +538,6 @@ def run_all(corners, workers: int, candidates=CANDIDATES) -> dict:
     return results
 
 
-def commit() -> str:
-    try:
-        done = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        raise ResolutionError("the commit of the run cannot be read from git") from None
-    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="resolution of the resolver, sg13g2_dfrbp_1 and osh_qdff on the schematic")
     parser.add_argument("--workers", type=int, default=os.cpu_count())
@@ -566,7 +557,7 @@ def main(argv=None) -> int:
             args.results.parent.mkdir(parents=True, exist_ok=True)
             args.results.write_bytes(pickle.dumps(saved))
         args.report.write_text(report(saved))
-    except (ResolutionError, spice.SpiceError, cdl.CdlError) as error:
+    except (ResolutionError, spice.SpiceError, cdl.CdlError, SwitchError) as error:
         print(f"resolution: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.report}")
@@ -627,10 +618,7 @@ def years(value: float) -> str:
 
 
 def table(header, rows) -> list:
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [rule, line(header), rule, *map(line, rows), rule, ""]
+    return switch_study.table(list(header), [list(row) for row in rows], [0] * len(header))
 
 
 def report(saved: dict) -> str:
