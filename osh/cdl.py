@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -124,6 +125,14 @@ def read(path: Path, above: tuple = (), done: set = None) -> dict:
 
 
 RAILS = ("VDD", "VSS")
+
+
+def microns(value: str) -> float:
+    """A CDL length, such as 1.12u or 740.00n, in microns."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([unp]?)", value.lower())
+    if not match:
+        raise CdlError(f"{value} is not a length")
+    return float(match.group(1)) * {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6}[match.group(2)]
 
 
 def used(cells: dict, tops) -> list:

@@ -329,10 +329,10 @@ def truth_table(name, cell, order, where):
 # schematic
 
 def microns(value, where):
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([unp]?)", value.lower())
-    if not match:
-        raise DatasheetError(f"{where}: {value} is not a length")
-    return float(match.group(1)) * {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6}[match.group(2)]
+    try:
+        return cdl.microns(value)
+    except cdl.CdlError as error:
+        raise DatasheetError(f"{where}: {error}") from None
 
 
 def listing(names):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from osh import cdl, kit, spice, switch_study
+from osh import cdl, kit, measure, spice, switch_study
 from osh.switch import SwitchError
 from osh.switch_study import commit, flat_name, storage_names
 
@@ -29,6 +29,7 @@ MOST_STEP = 2e-12
 # the hardened flop runs for about a minute, so its search stops near 1e-6 ps
 QDFF_STEPS = 29
 QDFF_DECADES = tuple(range(0, -6, -1))
+
 # the plain flops are fitted down to 1e-9 ps from the balance point, which needs reltol 1e-6: at 1e-5 the
 # runs lost their order near 1e-3 ps. osh_qdff is not fitted, and a run of it takes minutes at 1e-5.
 OPTIONS = ".option method=gear reltol=1e-6 abstol=1e-14 vntol=1e-8 chgtol=1e-17"
@@ -56,7 +57,7 @@ SECOND_WAY = 0.2
 # setup is the data-to-clock offset at which clock-to-q is this much above its value at the reference offset
 PUSHOUT = 0.1
 SETUP_STEPS = 12
-SETUP_BRACKET = (0.0, 600e-12)
+SETUP_LEAST = 0.0
 
 # wire loads, in farads
 INNER = 0.5e-15
@@ -134,13 +135,12 @@ def kit_subckt(name: str, path: Path = None) -> str:
 
 def resolver_netlist(widths: dict = None, cells_dir: Path = CELLS) -> str:
     """osh_resolver and osh_majority from the CDL, with the named devices of osh_resolver at other widths."""
+    widths = widths or {}
     cells = cdl.read(Path(cells_dir) / "osh_resolver.cdl")
     resolver = cells["osh_resolver"]
-    names = {device.name for device in resolver.devices}
-    for device, width in (widths or {}).items():
-        if device not in names:
-            raise ResolutionError(f"osh_resolver has no device {device}")
-    resolver = replace(resolver, devices=[replace(device, params={**device.params, "w": (widths or {}).get(device.name, device.params["w"])})
+    if unknown := sorted(set(widths) - {device.name for device in resolver.devices}):
+        raise ResolutionError(f"osh_resolver has no device {' '.join(unknown)}")
+    resolver = replace(resolver, devices=[replace(device, params={**device.params, "w": widths.get(device.name, device.params["w"])})
                                           for device in resolver.devices])
     cells = {**cells, "osh_resolver": resolver}
     return cdl.spice(cells, ["osh_resolver", "osh_majority"], wire)
@@ -204,31 +204,29 @@ def settle_time(time, volts, vdd, share=SETTLED):
 
 
 def last_crossing(time, volts, level):
-    over = np.asarray(volts) - level
-    at = np.flatnonzero(np.sign(over[:-1]) * np.sign(over[1:]) < 0)
-    if at.size == 0:
-        return math.nan
-    k = at[-1]
-    return float(time[k] + (time[k + 1] - time[k]) * over[k] / (over[k] - over[k + 1]))
+    found = np.concatenate([measure.crossings(time, volts, level, rising) for rising in (True, False)])
+    return float(found.max()) if found.size else math.nan
+
+
+def end_state(columns, nets: tuple, vdd: float) -> tuple:
+    """({net: the rail it ends at, or None}, {net: the time it settled}) of one run."""
+    if len(columns) != len(nets) + 1:
+        raise ResolutionError(f"a run holds {len(columns) - 1} waves for {len(nets)} nets")
+    state, times = {}, {}
+    for net, volts in zip(nets, columns[1:]):
+        state[net], times[net] = settle_time(columns[0], volts, vdd)
+    return state, times
 
 
 def judge(columns, nets: tuple, outputs: tuple, vdd: float, edge: float, patterns: dict) -> Run:
     """Judge one run: its end state against the old and new patterns, and the time every net has settled."""
-    time = columns[0]
-    if len(columns) != len(nets) + 1:
-        raise ResolutionError(f"a run holds {len(columns) - 1} waves for {len(nets)} nets")
-    state, times, unsettled = {}, [], []
-    for net, volts in zip(nets, columns[1:]):
-        rail, when = settle_time(time, volts, vdd)
-        if rail is None:
-            unsettled.append(net)
-        state[net] = rail
-        times.append(when)
-    crossings = {net: last_crossing(time, columns[1 + nets.index(net)], vdd / 2) - edge for net in outputs}
+    state, times = end_state(columns, nets, vdd)
+    crossings = {net: last_crossing(columns[0], columns[1 + nets.index(net)], vdd / 2) - edge for net in outputs}
+    unsettled = tuple(net for net in nets if state[net] is None)
     if unsettled:
-        return Run(math.nan, "unresolved", math.nan, crossings, tuple(unsettled))
+        return Run(math.nan, "unresolved", math.nan, crossings, unsettled)
     outcome = next((name for name, pattern in patterns.items() if pattern == state), "neither")
-    return Run(math.nan, outcome, max(times) - edge, crossings)
+    return Run(math.nan, outcome, max(times.values()) - edge, crossings)
 
 
 class Resolution:
@@ -271,20 +269,22 @@ class Resolution:
         self.runs.append(run)
         return run
 
-    def learn(self, ends: tuple = BRACKET):
-        """The end states of runs at the two ends of the search, the old value's first."""
+    def learn(self, ends: tuple = BRACKET) -> dict:
+        """The end states of runs at the two ends of the search, the old value's first. Gives the two runs."""
+        found = {}
         for name, offset in zip(("old", "new"), ends):
             columns = self.simulate(offset, self.first_stop)
-            state = {}
-            for net, volts in zip(self.nets, columns[1:]):
-                rail, _ = settle_time(columns[0], volts, self.corner.vdd)
-                if rail is None:
-                    raise ResolutionError(f"{self.bench.name}: {net} has not settled at the end of the run at {offset:.4g}, "
-                                          "an end of the search")
-                state[net] = rail
+            state, _ = end_state(columns, self.nets, self.corner.vdd)
+            if None in state.values():
+                unsettled = " ".join(net for net, rail in state.items() if rail is None)
+                raise ResolutionError(f"{self.bench.name}: {unsettled} had not settled at the end of the run at {offset:.4g}, "
+                                      "an end of the search")
             self.patterns[name] = state
+            found[name] = judge(columns, self.nets, self.bench.outputs, self.corner.vdd, self.reference, {name: state})
+            found[name].offset = offset
         if self.patterns["old"] == self.patterns["new"]:
             raise ResolutionError(f"{self.bench.name}: the runs at both ends of the search end in one state")
+        return found
 
 
 def bisect(sample, low: float, high: float, steps: int):
@@ -381,7 +381,7 @@ def setup_search(sample, reference: float, steps: int = SETUP_STEPS):
     nominal = sample(reference)
     if not math.isfinite(nominal):
         raise ResolutionError(f"the flop did not take the new value with data {reference * 1e12:.4g} ps before the clock")
-    low, high = SETUP_BRACKET[0], reference
+    low, high = SETUP_LEAST, reference
     if math.isfinite(late := sample(low)) and late <= (1 + PUSHOUT) * nominal:
         return low, nominal
     for _ in range(steps):
@@ -431,14 +431,9 @@ def cdl_candidate(cells_dir: Path = CELLS):
     """The candidate that the CDL holds, or None where its loop is not one of them."""
     devices = {device.name: device.params["w"] for device in cdl.read(Path(cells_dir) / "osh_resolver.cdl")["osh_resolver"].devices}
     for pair, clock in CANDIDATES:
-        if all(_metres(devices[name]) == _metres(width) for name, width in candidate(pair, clock).items()):
+        if all(round(cdl.microns(devices[name]), 6) == round(cdl.microns(width), 6) for name, width in candidate(pair, clock).items()):
             return pair, clock
     return None
-
-
-def _metres(text: str) -> float:
-    units = {"u": 1e-6, "n": 1e-9}
-    return round(float(text[:-1]) * units[text[-1]] if text[-1] in units else float(text), 12)
 
 
 def choose(worst: dict) -> tuple:
@@ -460,8 +455,7 @@ EDGES = {"rising": 0, "falling": 1}
 def study_edge(bench: Bench, corner, old: int, folder: Path) -> dict:
     """Balance point, sweep and fits of one device for one data edge."""
     bench_run = Resolution(bench, corner, old, folder)
-    bench_run.learn()
-    nominal = bench_run.sample(BRACKET[1])
+    nominal = bench_run.learn()["new"]
     balance, width, stuck = bisect(bench_run.sample, *BRACKET, bench.steps)
     sides = {}
     for side, sign in (("new", 1), ("old", -1)):

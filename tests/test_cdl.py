@@ -129,3 +129,13 @@ def test_spice_writes_a_shared_part_once():
 def test_spice_refuses_a_broken_hierarchy(text, message):
     with pytest.raises(cdl.CdlError, match=message):
         cdl.spice(cdl.parse(text), "top")
+
+
+@pytest.mark.parametrize("value, microns", [("1.12u", 1.12), ("740.00n", 0.74), ("1e-6", 1.0), ("420n", 0.42)])
+def test_microns_of_a_cdl_length(value, microns):
+    assert cdl.microns(value) == pytest.approx(microns)
+
+
+def test_a_garbled_length_fails():
+    with pytest.raises(cdl.CdlError, match="not a length"):
+        cdl.microns("1.12um")
