@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the library was reviewed before design work started, and the findings were fixed in the plan. This table keeps each finding with the case that would have failed, its severity, the fix, and the test or run that covers it in the project. Where the covering part comes in a later step of the order of work, the entry says "not built yet" and the item stands in ``signoff/pending``.
+The plan of the library was reviewed before design work started, read a second time with the specification, and reviewed again after each of three changes to it, the grouped latch, the local clocks and the resolver stage. The findings were fixed in the plan. Each finding is kept with the case that would have failed, its severity, the fix, and the test or run that covers it in the project, and the cases of the second reading are kept as rules for the parts that they concern. Where the covering part is not built yet, the entry says so, and the part stands in ``signoff/pending`` or in a later step of the order of work.
 
 Plan review
 -----------
@@ -79,7 +79,7 @@ Plan review
 Second review
 -------------
 
-A second reading of the plan and the specification gave six cases, none of them simulated when they were filed. Every part that they concern is not built yet, so each case is kept as a rule for that part and named in the reason of the pending row that covers it. Each rule is judged when its part is built, and a case that fails then becomes a row of the project's own configuration.
+A second reading of the plan and the specification gave six cases, none of them simulated when they were filed. Each case is kept as a rule for the parts that it concerns and named in the reason of the pending row that covers it. Of those parts, only osh_sync2 has a schematic so far, and none is drawn. Each rule is judged when its part is built, and a case that fails then becomes a row of the project's own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +113,108 @@ A second reading of the plan and the specification gave six cases, none of them 
      - RST_N rising just before a CLK edge leaves the first stage of osh_rstsync partway between its values, and neither the tau bench nor the late-write study applies this event.
      - The tau bench sweeps the release of RST_N against CLK and judges all three reset outputs and RST_N_SYNC. osh_rstsync waits for and uses the same design answer as osh_sync2.
      - study:tau, osh_rstsync
+
+Review of the grouped-latch revision
+------------------------------------
+
+The latch was split into three groups with their own clock, reset, data and Qg, latches were linked on three wires, and osh_rstsync took three spine reset chains and a voted RST_N_SYNC. The changed plan was traced at switch level for faults between the parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Each Q pin was buffered from one group of the last latch, and only RST_N_SYNC was voted. A strike on the RESET_B1 output buffer of osh_rstsync, on the RST_N1 spine chain or on CLK1 pulled group 1 of every latch low, so all eight Q pins read 0 for the length of the pulse while RST_N_SYNC stayed high. Every latch recovered 2 ns later, so the strike rule as written passed the case.
+     - high
+     - Every storage cell drives Q from an output stage that votes Q1 to Q3 of its last latch, with one inverter for each wire and an inverting majority gate. The clock and reset strike study watches every Q pin and RST_N_SYNC over the whole run, and any crossing of VDD/2 is a failure.
+     - The output stage is ``osh_qvote`` in ``cells/osh_qlat.cdl``, and osh_qlat, osh_qdff and osh_sync2 drive Q from it. No test exercises its vote. ``test_sync2_outvotes_one_clock_wire`` in ``tests/test_flops.py`` pulses one clock wire alone, but the hardened stage's data then equal its stored value, so the resolvers' majority gates hold Q, and no test holds one reset wire low. The clock and reset strike study and osh_rstsync are not built yet (study:seu_clock_reset, osh:logic:osh_rstsync*).
+   * - R14
+     - Three fast latches ahead of the hardened stage, a candidate cure of slow resolution, confined nothing. An open grouped latch takes a new value only when all three data wires carry it, so with wires at (unresolved, 1, 1) the second stage followed the one unresolved fast latch in all 42 nodes, and the fast latches, being plain latches, failed the single-strike rule for latch variants.
+     - medium
+     - The candidate is dropped. The late-write study holds the data wires of an open latch at (old, new, new) and (unknown, new, new) for a whole phase, and the switch-level model reports that a wrong link wire leaves the next latch at its old value for that cycle.
+     - The part "Data wires held apart" of the section "Late write" of ``reports/switch_model.rst`` (``make switch``). With the odd wire in each place and at both stored values, (old, new, new) closes to the old value in unit delay and in every order, and (unknown, new, new) ends with every node unknown. ``test_core_keeps_its_value_while_one_wire_is_old`` in ``tests/test_switch.py`` holds the first case in unit delay. The split bench of osh_sync2 (``make resolver-strikes``, ``reports/resolver_strikes.rst``) runs the first case at transistor level. A wire held between the rails is run at switch level only.
+   * - R15
+     - With its three clock and three reset pins apart, osh_sync2 had no single function. RESET_B1 alone low read Q = 0 until it rose, while RESET_B2 and RESET_B3 low together cleared nothing, so no Liberty clear or clocked_on expression matched every vector, and the logic check needed 16 times the vectors.
+     - medium
+     - The configuration states with signoff's ``legal`` key that each set of three pins switches together, and the Verilog and Liberty describe the joined function. The project's own benches judge the split cases against the switch-level model's result for each group.
+     - Not built yet. ``signoff/osh.toml`` has no ``legal`` key for osh_sync2 or osh_rstsync, and neither cell has Verilog or Liberty (osh:logic:osh_sync2*, osh:liberty:osh_sync2*, osh:logic:osh_rstsync*). Of the split cases, only one clock wire pulsed alone is run, by ``test_sync2_outvotes_one_clock_wire`` in ``tests/test_flops.py`` in the switch-level model. The benches of the split cases have no row of their own in ``signoff/pending``.
+   * - R16
+     - A reset pull-down on X6 fought the clock-gated C-element's pull-up in hold with a stored 1. With one reset wire low, from a strike or a split vector, the network never flipped, so the fight lasted as long as the wire, drew static current and left X6 at a ratioed level. A resized loop made the fight harder still.
+     - medium
+     - Reset holds the group's local clock transparent and its gated data at 0, so the transmission gates write 0 while the clock-gated C-elements are off. No device is added to a storage node.
+     - The fix is in ``osh_qgroup`` in ``cells/osh_qlat.cdl``. In the switch-level model, ``tests/test_flops.py`` clears Q through all three reset wires together, on osh_qdff with CLK = 0 (``test_qdff_reset_clears_q_in_either_clock_phase``) and on osh_sync2 with D = 1 (``test_sync2_reset_clears_q_with_d_high``). ``test_qlat_has_no_fight_in_hold`` in ``tests/test_switch.py`` finds no storage node driven both ways, but with RESET_B = 1 only, and no study or test holds one reset wire low. The logic check of osh_qlat is not built yet (osh:logic:osh_qlat*).
+
+Review of the local clock change
+--------------------------------
+
+After the switch-level study found a clock overlap at the close, the plan gave each group's transmission gates and clock-gated C-elements separate local clock pairs from a non-overlapping generator. The changed plan was run at schematic level at tt, ss and ff (1.32 V, -40 C) and in the switch-level model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - In the generator as described, the inverter after TB turned the gates' NMOS off while the NAND gate fed by TB turned the C-elements' clock PMOS on, so only the difference between an inverter delay and a NAND delay kept them apart. With 15 fF on the gates' clock nets and 5 fF on the C-elements', the close overlapped by 24 ps at tt and 21 ps at ff. The switch-level model in unit delay does not see this, because both nets switch in one step.
+     - high
+     - Each cross-coupled gate is fed from a node that switches after both devices of the other pair. The generator is benched beside a close-ordered pair and the one pair of today, and the interlock is checked in every order in the switch-level model and on the extracted wiring.
+     - Not built yet. ``cells/osh_qlat.cdl`` holds only the one pair of today, whose overlap at the close is reported under "Skew between the groups" in the section "Late write" of ``reports/switch_model.rst`` (``make switch``). The close-ordered pair, the generator and the close and open bench come later in step 4 of the order of work, and no row of ``signoff/pending`` names them.
+   * - R18
+     - With CLK = 0 and D = 1, the three RESET_B wires rising together let the gated data LD rise two gate delays later. The transmission gates close in the same two gate delays with one pair and in three with the generator, so 1 reached all six X6 nodes at once. With one pair, 20 fF on each local clock net and 2 fF on each X6 node, every X6 node rose to 0.79 to 0.94 V and Q1 to Q3 pulsed to the rail at tt and ss before the latch recovered to 0. The same release meets the master of osh_qdff while CLK = 1 and the first stage of osh_rstsync on every release.
+     - high
+     - LD takes RESET_Bg once directly and once delayed past the close path, so that assertion stays fast and LD stays at 0 until the gates are closed. The close and open bench releases reset in both clock phases with both data values and wire loads, and watches Q1 to Q3 and Q.
+     - Not built yet, and the fix is not in the schematic. LD in ``osh_qgroup`` of ``cells/osh_qlat.cdl`` takes RESET_B only through the NAND gate with D. ``tests/test_flops.py`` holds the miss as a strict expected failure of ``test_qdff_reset_clears_q_in_either_clock_phase`` with CLK = 1, where the master oscillates in unit delay after the release, and the run fails once the fix makes that test pass. The release of osh_qlat itself in hold with D = 1 is not a test. The close and open bench comes later in step 4, and the logic checks stand in osh:logic:osh_qlat* and osh:logic:osh_rstsync*.
+   * - R19
+     - The plan said that the gap between the local clocks adds to clock-to-Q and to setup. With the generator, clock-to-Qg rose from 274 to 425 ps at tt and from 429 to 671 ps at ss, because the gates open only after the generator's three stages, while setup shrank and hold grew. Each group gained 12 to 16 transistors.
+     - medium
+     - The plan gives the direction of each figure, with clock-to-Q and hold growing and setup shrinking. The tau bench counts the later take-over of the clock-gated C-elements.
+     - The direction is given in the section "Storage element" of "oshardsync design". The sizing study (``make sizing``, ``reports/sizing.rst``) gives clock-to-Q, setup, hold and transistor width for each sizing of the hardened latch, with the one pair of today. The cost of the close-ordered pair and of the generator comes with the close and open bench later in step 4, and the tau bench on either with study:tau. Neither is built yet.
+   * - R20
+     - LD drives only transmission-gate channels, so it was not a state net of the switch-level model, and its inverter switched with the channel-connected group of X6 in zero delay. Release and late-write steps were therefore one gate off.
+     - low
+     - LD1 to LD3 and the outputs of the local clock arrangement are state nets of the model.
+     - Not built yet. ``osh/switch.py`` makes a net a state net only where it is a transistor gate or a named storage node, so LD1 to LD3 are not state nets. The skew cases of ``reports/switch_model.rst`` and the reset tests of ``tests/test_flops.py`` therefore still run with LD one gate early. The change comes with the close and open bench later in step 4.
+
+Review of the resolver stage
+----------------------------
+
+The grouped latch does not settle exponentially near its balance point, so the plan put a resolver stage of three plain flops, one for each group, in front of the hardened stage of osh_sync2 and osh_rstsync. The changed plan was run at tt and ss on a flop of two grouped latches, with the resolvers modelled as sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - With the hardened flop at 0 and D rising, resolvers 2 and 3 took 1 and resolver 1 took 0. Data that changes between the three CLKg edges, a strike on one resolver and RST_N1 to RST_N3 released across an edge each give such a split. The master closed to 0, but its Q2 and Q3 stayed at 1 for 0.62 ns after the close at tt and 1.0 ns at ss, because Qg is taken from an X6 node that the open gate wrote, and the slave opening on the same edge passed a pulse of 0.33 ns at tt and 0.61 ns at ss to Q a period before Q rose for good. A 40% duty cycle and a slave delayed by a generator's stages narrowed the pulse without removing it. At 200 MHz a split comes on about one transition in 5,000 for each picosecond of spread between the sampling instants.
+     - high
+     - Each data wire Dg of the hardened stage is driven by its own majority gate of the three resolvers, so the three wires always agree.
+     - The majority gates are in ``cells/osh_sync2.cdl``. The split bench of osh_sync2 (``make resolver-strikes``, ``reports/resolver_strikes.rst``, ``tests/test_resolver_strikes.py``) sets the resolvers at old, new, new and at new, old, old against the hardened stage's stored value, for a whole open phase and across the close, with and without the majority gates, and watches Q through the following phase. In the switch-level model, ``test_sync2_outvotes_one_clock_wire`` in ``tests/test_flops.py`` clocks one resolver alone. The release of RST_N across an edge is not built yet (osh:logic:osh_rstsync*, study:tau).
+   * - R22
+     - A strike on the RESET_B1 output buffer of osh_rstsync or on the RST_N1 spine chain cleared resolver 1 of all eight osh_sync2 slices. A plain flop stays cleared until its next edge, so every bit whose D rose at the previous edge fell into the split of R21. A strike on resolver 1 of osh_rstsync gave a low pulse of 0.37 ns on RESET_B1 one edge later, which started the same chain.
+     - high
+     - The resolvers of osh_sync2 have no reset, since they take D again at the next edge. In osh_rstsync the majority gates of R21 outvote a cleared resolver.
+     - The resolvers in ``cells/osh_sync2.cdl`` have no reset pin. The strike bench of the resolver stage (``make resolver-strikes``, ``reports/resolver_strikes.rst``) strikes every storage node of the resolvers of osh_sync2. Strikes on the reset wires and buffers are not built yet (study:seu_clock_reset). osh_rstsync is not built yet (osh:logic:osh_rstsync*), and ``cells/osh_resolver.cdl`` has no resolver with the reset that its first stage takes.
+   * - R23
+     - The specification calls osh_sync2 a two-stage hardened synchroniser and names the quadruple-node-upset latch as its storage element. With a resolver stage, only the second stage is held in that latch.
+     - high
+     - The departure is stated in the plan, the README and the datasheets. The first stage is hardened by triplication and voting, with the resolvers of one bit at least 10 um apart, and every resolver storage node is struck with Q watched over the whole run. osh_sync3, with two hardened stages behind the resolvers and three edges of latency, is planned as a later cell.
+     - The departure is stated in ``README.md``, in the section "Flop, synchronisers and spine" of "oshardsync design" and in the section "Departure from the specification" of ``reports/resolution.rst``. The datasheets are not written yet (datasheet:osh_sync2, datasheet:osh_rstsync). The strike bench of the resolver stage (``make resolver-strikes``, ``reports/resolver_strikes.rst``) strikes every resolver storage node of osh_sync2 on the schematic, and the resolvers of osh_rstsync are not built yet (osh:logic:osh_rstsync*). The resolvers are not drawn, and the node spacing study (study:node_spacing) is planned for the 861 pairs of the latch's 42 nodes, so no planned run measures the distance between resolvers. osh_sync3 stands only in the plan.
+   * - R24
+     - Any one unresolved resolver is a failure, and the three resolvers of a bit sample at different instants, so the bank has 24 failure sites and not 8. With a tau of about 116 ps for sg13g2_dfrbp_1 at ss, the bank at 200 MHz came to about 20 to 40 years against 60 to 110 years for eight plain flops.
+     - medium
+     - The bank's figure is given at ss with 24 resolvers and the hardened stage's measured setup time, and the resolver is sized for a tau well below the kit flop's.
+     - The section "Mean time between failures" of ``reports/resolution.rst`` (``make resolution``) counts 3 sites for each bit and 24 for the bank, and takes the resolution time as the period less the measured setup of osh_qdff, on the schematic. The bank at ss, 400 MHz and 100 MHz of data comes to 0.00188 years. The section "Choice of the resolver's loop" gives the chosen resolver a tau of 28.0 ps at tt and 49.8 ps at ss, against 75.4 and 137.4 ps for sg13g2_dfrbp_1. ``test_mtbf_of_a_known_case`` in ``tests/test_resolution.py`` holds the count of sites. Tau on the extracted cells and the bank's datasheet are not built yet (study:tau, datasheet:osh_syncbank8).
