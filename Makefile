@@ -14,7 +14,7 @@ print("\n".join(project["dependencies"] + project["optional-dependencies"]["test
 endef
 export REQUIREMENTS
 
-.PHONY: all venv layout block kitblock rowblock-report extract lib verilog views datasheets switch switch-ci resolution test signoff check clean
+.PHONY: all venv layout block kitblock rowblock-report extract lib verilog views datasheets switch switch-ci resolution sizing test signoff check clean
 
 all: layout block lib verilog
 
@@ -88,6 +88,10 @@ switch-ci: | venv
 # resolution of the resolver, sg13g2_dfrbp_1 and osh_qdff on the schematic, about two hours on 8 cores
 resolution: | venv
 	$(PYTHON) -m osh.resolution --workers $(NUM_CORES) --command "make resolution NUM_CORES=$(NUM_CORES)"
+
+# sizing of the hardened latch on the schematic, with its strikes and the switch-level sweep of each candidate
+sizing: | venv
+	$(PYTHON) -m osh.sizing --workers $(NUM_CORES) --command "make sizing NUM_CORES=$(NUM_CORES)"
 
 test: venv extract
 	$(PYTHON) -m pytest -q
