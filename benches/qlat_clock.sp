@@ -14,8 +14,3 @@ VD D VSS PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)
 .tran 2p 4.5n 0 2p
 .meas tran clock_to_q_rise trig v(CLK) val={vdd/2} rise=1 targ v(Q) val={vdd/2} rise=1
 .meas tran clock_to_q_fall trig v(CLK) val={vdd/2} rise=2 targ v(Q) val={vdd/2} fall=1
-
-.control
-run
-print clock_to_q_rise clock_to_q_fall
-.endc

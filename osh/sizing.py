@@ -394,11 +394,22 @@ def clock_check(device: Device, corner, folder: Path) -> dict:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "netlist.sp").write_text(device.netlist)
-    found = spice.values(spice.run(folder, corner, f".param vdd={corner.vdd!r}\n{deck.read_text()}", "clock"))
-    missing = {"clock_to_q_rise", "clock_to_q_fall"} - found.keys()
-    if missing:
-        raise SizingError(f"{deck} printed no {' '.join(sorted(missing))}")
-    return {"rise": found["clock_to_q_rise"], "fall": found["clock_to_q_fall"]}
+    text = spice.run(folder, corner, f".param vdd={corner.vdd!r}\n{deck.read_text()}", "clock")
+    return measured(text, deck)
+
+
+def measured(text: str, deck) -> dict:
+    """The two clock-to-q figures that ngspice's .meas printed, each once."""
+    found = {}
+    for edge in ("rise", "fall"):
+        lines = re.findall(rf"^clock_to_q_{edge}\s*=\s*(\S+)\s+targ=", text, re.M)
+        if len(lines) != 1:
+            raise SizingError(f"{deck} printed clock_to_q_{edge} {len(lines)} times, not once")
+        try:
+            found[edge] = float(lines[0])
+        except ValueError:
+            raise SizingError(f"{deck} printed clock_to_q_{edge} = {lines[0]}, which is no number") from None
+    return found
 
 
 # the switch-level sweep
