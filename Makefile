@@ -14,7 +14,7 @@ print("\n".join(project["dependencies"] + project["optional-dependencies"]["test
 endef
 export REQUIREMENTS
 
-.PHONY: all venv layout block kitblock rowblock-report extract lib verilog views datasheets switch switch-ci resolution sizing test signoff check clean
+.PHONY: all venv layout block kitblock rowblock-report extract lib verilog views datasheets switch switch-ci resolution sizing resolver-strikes test signoff check clean
 
 all: layout block lib verilog
 
@@ -92,6 +92,10 @@ resolution: | venv
 # sizing of the hardened latch on the schematic, with its strikes and the switch-level sweep of each candidate
 sizing: | venv
 	$(PYTHON) -m osh.sizing --workers $(NUM_CORES) --command "make sizing NUM_CORES=$(NUM_CORES)"
+
+# splits and strikes of the resolver stage of osh_sync2 on the schematic
+resolver-strikes: | venv
+	$(PYTHON) -m osh.resolver_strikes --workers $(NUM_CORES) --command "make resolver-strikes NUM_CORES=$(NUM_CORES)"
 
 test: venv extract
 	$(PYTHON) -m pytest -q

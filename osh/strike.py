@@ -52,11 +52,11 @@ def injected(time, amperes) -> float:
 
 
 def crosses(time, volts, level: int, vdd: float, start: float) -> bool:
-    """Whether a wave that holds level reaches the other side of VDD/2 at or after start."""
+    """Whether a wave that holds level reaches VDD/2 at or after start, as crossing_count counts it."""
     after = np.asarray(volts)[np.asarray(time) >= start]
     if after.size == 0:
         raise StrikeError(f"the run ends before {start!r} s")
-    return bool(after.min() < vdd / 2) if level else bool(after.max() > vdd / 2)
+    return bool(after.min() <= vdd / 2) if level else bool(after.max() >= vdd / 2)
 
 
 def outside_until(time, volts, level: int, vdd: float, share: float = SETTLED) -> float:
