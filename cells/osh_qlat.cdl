@@ -1,8 +1,8 @@
 * hardened d latch, transparent while CLK = 1, with asynchronous active-low reset
 * the latch of "Design of a Novel Latch with Quadruple-Node-Upset Recovery for Harsh Radiation
 * Hardness" (ITC-Asia 2023), section III.A, rebuilt from its five QNU cases and split into three
-* groups with their own clock, reset and data. starting sizes are the kit's single-device widths
-* (nmos 0.74 um, pmos 1.12 um); the sizing study chooses the final ones.
+* groups with their own clock, reset and data. every device is at the kit's single-device widths
+* (nmos 0.74 um, pmos 1.12 um) or at those of the kit cell named with it.
 .INCLUDE osh_ce2.cdl
 .INCLUDE osh_tg.cdl
 
@@ -31,6 +31,9 @@ MN1 net1 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 .ENDS
 
 * clock-gated two-input c-element, drives Y only while CLK = 0
+* the sizing study (reports/sizing.rst) kept this driver of X6 and the tlce's inverter at the kit's
+* single-device widths. every wider candidate also recovered from all 84 single-node strikes at tt and
+* ss, and each added width and 7 to 22% to clock-to-q at tt, since both devices load X6.
 .SUBCKT osh_cgce2 A B CLK CLKB Y VDD VSS
 *.PININFO A:I B:I CLK:I CLKB:I Y:O VDD:B VSS:B
 MP0 net1 CLK VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
