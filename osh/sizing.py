@@ -265,10 +265,14 @@ def charge_check(device: Device, corner, folder: Path) -> dict:
 
 def clock_points(vdd: float, latch: bool) -> list:
     """The latch is open from the start and closes at EDGE. The flop takes the old value at a first edge and
-    samples at EDGE."""
+    samples at EDGE.
+
+    The first edge comes at 0.1 ns, because osh_qdff at ss takes 0.76 ns to pass it to Q, and a later Q would
+    fall inside the window in which the hold search counts Q's crossings.
+    """
     if latch:
         return [(0, vdd), (EDGE, vdd), (EDGE + RAMP, 0.0)]
-    first = EDGE - 1e-9
+    first = 0.1e-9
     return [(0, 0.0), (first, 0.0), (first + RAMP, vdd), (first + 0.5e-9, vdd), (first + 0.5e-9 + RAMP, 0.0),
             (EDGE, 0.0), (EDGE + RAMP, vdd)]
 
@@ -444,11 +448,6 @@ def jobs(corners, prepared: dict) -> list:
                 found.append((("timing", label(*widths), corner.name, new),
                               lambda d=device, c=corner, n=new, f=_folder("timing", label(*widths), corner.name, new):
                               Timing(d, c, n, f).measure()))
-    dfrbp = dfrbp_device()
-    for corner in corners:
-        for new in (1, 0):
-            found.append((("timing", "dfrbp", corner.name, new),
-                          lambda c=corner, n=new: Timing(dfrbp, c, n, _folder("timing", "dfrbp", c.name, n)).measure()))
     for widths, (folder, device) in prepared.items():
         for corner in corners:
             for value in (0, 1):
@@ -465,14 +464,23 @@ def jobs(corners, prepared: dict) -> list:
     return found
 
 
-def chosen_jobs(corners, folder: Path) -> list:
-    """The hardened flop at the chosen widths, and the second clock-to-q bench."""
-    qdff, qlat = qdff_device(folder), qlat_device(folder)
+def flop_jobs(corners, folder: Path) -> list:
+    """The timing of osh_qdff at the widths in folder and of sg13g2_dfrbp_1."""
     found = []
+    for name, device in (("qdff", qdff_device(folder)), ("dfrbp", dfrbp_device())):
+        for corner in corners:
+            for new in (1, 0):
+                found.append((("timing", name, corner.name, new),
+                              lambda d=device, c=corner, n=new, f=_folder("timing", name, corner.name, new):
+                              Timing(d, c, n, f).measure()))
+    return found
+
+
+def chosen_jobs(corners, folder: Path) -> list:
+    """The flops at the chosen widths, and the second clock-to-q bench."""
+    qlat = qlat_device(folder)
+    found = flop_jobs(corners, folder)
     for corner in corners:
-        for new in (1, 0):
-            found.append((("timing", "qdff", corner.name, new),
-                          lambda c=corner, n=new: Timing(qdff, c, n, _folder("timing", "qdff", c.name, n)).measure()))
         found.append((("clock", corner.name), lambda c=corner: clock_check(qlat, c, _folder("clock", c.name))))
     return found
 
@@ -559,27 +567,32 @@ def main(argv=None) -> int:
     parser.add_argument("--results", type=Path, default=WORK / "results.pickle")
     parser.add_argument("--report", type=Path, default=REPORT)
     parser.add_argument("--report-only", action="store_true", help="write the report from the results of an earlier run")
+    parser.add_argument("--flops", action="store_true",
+                        help="run the flops' timing again at the chosen widths, into the results of an earlier run")
     args = parser.parse_args(argv)
     try:
         corners = spice.corners()
-        if args.report_only:
+        if args.report_only or args.flops:
             if not args.results.is_file():
                 raise SizingError(f"{args.results}: there is no such file")
             saved = pickle.loads(args.results.read_bytes())
+        if args.report_only:
             saved["report"] = (commit(), "python -m osh.sizing --report-only")
-        else:
+        if not (args.report_only or args.flops):
             saved = {"commit": commit(), "command": args.command}
-            prepared = prepare()
-            saved["results"] = run_jobs(jobs(corners, prepared), args.workers)
+            saved["results"] = run_jobs(jobs(corners, prepare()), args.workers)
             args.results.parent.mkdir(parents=True, exist_ok=True)
             args.results.write_bytes(pickle.dumps(saved))
-            try:
-                chosen = choose(eligible(saved["results"], [corner.name for corner in corners]), widths_of(prepared))
-            except SizingError as error:
-                saved["results"][("choice",)] = error
+        if args.flops:
+            saved["flops"] = (commit(), f"python -m osh.sizing --flops --workers {args.workers}")
+        if not args.report_only:
+            chosen = chosen_folder(saved["results"], corners)
+            if chosen is None:
+                found = []
             else:
-                saved["results"].update(run_jobs(chosen_jobs(corners, prepared[chosen][0]), args.workers))
-                args.results.write_bytes(pickle.dumps(saved))
+                found = flop_jobs(corners, chosen) if args.flops else chosen_jobs(corners, chosen)
+            saved["results"].update(run_jobs(found, args.workers))
+            args.results.write_bytes(pickle.dumps(saved))
         args.report.write_text(report(saved))
     except ERRORS as error:
         print(f"sizing: {error}", file=sys.stderr)
@@ -590,6 +603,17 @@ def main(argv=None) -> int:
         print(f"sizing: {len(failed)} runs failed, and the report lists them: {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
+
+
+def chosen_folder(results: dict, corners) -> Path:
+    """The cells folder of the chosen candidate, or None with the reason kept in results where none can be chosen."""
+    prepared = prepare()
+    try:
+        chosen = choose(eligible(results, [corner.name for corner in corners]), widths_of(prepared))
+    except SizingError as error:
+        results[("choice",)] = error
+        return None
+    return prepared[chosen][0]
 
 
 def widths_of(prepared: dict) -> dict:
@@ -640,7 +664,7 @@ def report(saved: dict) -> str:
     lines += _strike_text(results, corners)
     lines += _switch_text(results)
     lines += _choice_text(results, corners, widths)
-    lines += _flop_text(results, corners, widths)
+    lines += _flop_text(results, corners, widths, saved.get("flops"))
     lines += _check_text(results, corners, widths)
     return "\n".join(lines).rstrip() + "\n"
 
@@ -673,8 +697,9 @@ def _bench_text() -> list:
             "of CLK to Q, with D changed 0.5 ns before. Setup is the least time before the closing edge at which D may "
             f"change and still reach Q within {PUSHOUT:.0%} of its D-to-q at {REFERENCE * 1e12:.0f} ps. Hold is the least time "
             "after the closing edge at which D may change back with the latch keeping the new value on all 42 nodes and Q "
-            "not crossing VDD/2. A negative hold lets D change before the edge. The flops are measured the same way about "
-            "their sampling edge, with clock-to-q in place of D-to-q, and their Q crosses VDD/2 once at that edge. Each "
+            "not crossing VDD/2. A negative hold lets D change before the edge. The flops take the old value at a first "
+            "edge at 0.1 ns and are measured the same way about their sampling edge, with clock-to-q in place of D-to-q, "
+            "and their Q crosses VDD/2 once at that edge. Each "
             f"search is a bisection of {SEARCH_STEPS} steps, between {SETUP_BRACKET[0] * 1e12:.0f} and "
             f"{SETUP_BRACKET[1] * 1e12:.0f} ps for setup and between {HOLD_BRACKET[0] * 1e12:.0f} and "
             f"{HOLD_BRACKET[1] * 1e12:.0f} ps for hold. A run that ends with a storage node between its bands fails. "
@@ -715,7 +740,8 @@ def _timing_text(results, corners) -> list:
         for corner in corners:
             rows += _timing_rows(results, label(*widths), corner)
     return ["Timing of the latch", "-------------------", "",
-            "D-to-q is measured with D changed 400 ps before the closing edge. Figures are in ps.", "",
+            f"The latch closes at {EDGE * 1e9:g} ns. D-to-q is measured with D changed 400 ps before the closing edge. "
+            "Figures are in ps.", "",
             *table(("candidate", "corner", "clock-to-q", "D-to-q", "setup", "hold"), rows)]
 
 
@@ -790,7 +816,7 @@ def _choice_text(results, corners, widths) -> list:
     return lines + [""]
 
 
-def _flop_text(results, corners, widths) -> list:
+def _flop_text(results, corners, widths, saved_flops=None) -> list:
     rows = []
     for corner in corners:
         for name, title in (("qdff", "osh_qdff"), ("dfrbp", "sg13g2_dfrbp_1")):
@@ -809,7 +835,7 @@ def _flop_text(results, corners, widths) -> list:
         size = f"The widths of osh_qdff can't be given: {error}."
     return ["The hardened flop against the kit's", "-----------------------------------", "",
             "osh_qdff at the chosen widths and sg13g2_dfrbp_1 are measured on the timing bench about the rising edge of "
-            "CLK. Figures are in ps.", "",
+            "CLK" + (f", by ``{saved_flops[1]}`` at commit {saved_flops[0]}" if saved_flops else "") + ". Figures are in ps.", "",
             *table(("cell", "corner", "clock-to-q", "setup", "hold"), rows), size, ""]
 
 
