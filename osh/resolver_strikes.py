@@ -519,13 +519,20 @@ def _strike_nets(cells: dict) -> tuple:
 
 
 def judge_prelude(time, waves_of: dict, vdd: float, data: str) -> None:
-    """A prelude must leave both latches and Q at the first value of its data."""
+    """A prelude must leave every storage node of both latches and Q on the side of VDD/2 of the first value
+    of its data.
+
+    It is judged by sides and not by the 10% bands, because at ss the slave's X6 nodes are still at 89% of the
+    supply when the prelude ends, 1 ns after the edge that wrote them. The reference run from its state is
+    judged by the bands at its end.
+    """
     before = DATA[data][0]
-    state = end_state(time, waves_of, (Q, *STORAGE), vdd)
-    wrong = [latch for latch in LATCHES if latch_end(state, latch, before) != "old"]
-    wrong += ["Q"] if state[Q] != before else []
+    _needs(waves_of, (Q, *STORAGE))
+    wanted = {net: level for latch in LATCHES for net, level in pattern(latch, before).items()} | {Q: before}
+    wrong = [net for net, level in wanted.items() if int(float(waves_of[net][-1]) > vdd / 2) != level]
     if wrong:
-        raise ResolverStrikeError(f"the prelude of {data} data does not leave {' and '.join(wrong)} at {before}")
+        raise ResolverStrikeError(f"the prelude of {data} data leaves {' '.join(wrong[:6])}"
+                                  f"{' and more' if len(wrong) > 6 else ''} on the wrong side of VDD/2")
 
 
 def reference_run(corner, data: str, folder: Path, cells_dir: Path = CELLS) -> Reference:
@@ -662,8 +669,9 @@ def _benches_text(saved) -> list:
             "A node has settled when it lies within "
             f"{SETTLED:.0%} of the supply from a rail at the end of the run, and a hardened latch ends at the old value, "
             "at the new value, in a settled state that is neither, or unresolved where one of its 42 nodes has not "
-            "settled. Crossings are those of VDD/2. ngspice integrates with gear at reltol 1e-5, vntol 1e-7 and a "
-            f"largest step of {STEP * 1e12:g} ps, one thread a run.", ""]
+            "settled. Crossings are those of VDD/2. ngspice integrates with gear and a largest step of "
+            f"{STEP * 1e12:g} ps, one thread a run, at reltol 1e-5 and vntol 1e-7 in the split bench and at reltol 1e-4 "
+            "and vntol 1e-6 in the strike bench, whose runs are judged against a reference run made the same way.", ""]
 
 
 def _split_rows(results, corners):

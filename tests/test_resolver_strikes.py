@@ -415,3 +415,28 @@ def test_report_only_exits_1_when_a_run_failed(tmp_path):
 def test_report_only_without_results_fails(tmp_path):
     assert resolver_strikes.main(["--report-only", "--results", str(tmp_path / "none.pickle"),
                                   "--report", str(tmp_path / "report.rst")]) == 1
+
+
+def prelude_waves(value, net=None, volts=None):
+    wanted = {n: level for latch in resolver_strikes.LATCHES
+              for n, level in resolver_strikes.pattern(latch, value).items()} | {Q: value}
+    found = {n: np.full(10, level * VDD) for n, level in wanted.items()}
+    if net is not None:
+        found[net] = np.full(10, volts)
+    return np.arange(10) * STEP, found
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_a_prelude_is_judged_by_the_side_of_half_the_supply(value):
+    net = next(n for n, level in resolver_strikes.pattern("slave", value).items() if level == 1)
+    time, found = prelude_waves(value, net, VDD / 2 + 1e-3)
+    resolver_strikes.judge_prelude(time, found, VDD, f"steady {value}")
+    time, found = prelude_waves(value, net, VDD / 2 - 1e-3)
+    with pytest.raises(ResolverStrikeError, match=net):
+        resolver_strikes.judge_prelude(time, found, VDD, f"steady {value}")
+
+
+def test_a_prelude_that_wrote_the_other_value_fails():
+    time, found = prelude_waves(1)
+    with pytest.raises(ResolverStrikeError, match="wrong side"):
+        resolver_strikes.judge_prelude(time, found, VDD, "steady 0")
