@@ -44,10 +44,12 @@ STRIKE_STOP = STRIKE_AT + strike.RECOVERY + 1e-9
 # timing: the edge that closes the latch or clocks the flop, and the search brackets about it
 EDGE = 1.5e-9
 TIMING_STOP = EDGE + 2.5e-9
-REFERENCE = 400e-12
+# the reference offset lies well beyond the setup of the slowest candidate at ss (about 330 ps), so that
+# the delay that setup is pushed out from is not pushed out itself
+REFERENCE = 1e-9
 SETUP_BRACKET = (-300e-12, REFERENCE)
 HOLD_BRACKET = (-300e-12, 400e-12)
-SEARCH_STEPS = 10
+SEARCH_STEPS = 11
 PUSHOUT = 0.1
 
 # a candidate is chosen among those within this share of the least clock-to-q
@@ -695,7 +697,8 @@ def _bench_text() -> list:
             "storage node is outside its band. A run without a strike must hold the stored value, or the bench fails.", "",
             "In the timing bench the latch is transparent while CLK = 1. Clock-to-q is measured from the opening edge "
             "of CLK to Q, with D changed 0.5 ns before. Setup is the least time before the closing edge at which D may "
-            f"change and still reach Q within {PUSHOUT:.0%} of its D-to-q at {REFERENCE * 1e12:.0f} ps. Hold is the least time "
+            f"change and still reach Q within {PUSHOUT:.0%} of its D-to-q with D changed {REFERENCE * 1e12:.0f} ps before. "
+            "Hold is the least time "
             "after the closing edge at which D may change back with the latch keeping the new value on all 42 nodes and Q "
             "not crossing VDD/2. A negative hold lets D change before the edge. The flops take the old value at a first "
             "edge at 0.1 ns and are measured the same way about their sampling edge, with clock-to-q in place of D-to-q, "
@@ -740,7 +743,8 @@ def _timing_text(results, corners) -> list:
         for corner in corners:
             rows += _timing_rows(results, label(*widths), corner)
     return ["Timing of the latch", "-------------------", "",
-            f"The latch closes at {EDGE * 1e9:g} ns. D-to-q is measured with D changed 400 ps before the closing edge. "
+            f"The latch closes at {EDGE * 1e9:g} ns. D-to-q is measured with D changed {REFERENCE * 1e12:.0f} ps before "
+            "the closing edge. "
             "Figures are in ps.", "",
             *table(("candidate", "corner", "clock-to-q", "D-to-q", "setup", "hold"), rows)]
 
