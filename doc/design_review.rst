@@ -202,12 +202,12 @@ The grouped latch does not settle exponentially near its balance point, so the p
      - With the hardened flop at 0 and D rising, resolvers 2 and 3 took 1 and resolver 1 took 0. Data that changes between the three CLKg edges, a strike on one resolver and RST_N1 to RST_N3 released across an edge each give such a split. The master closed to 0, but its Q2 and Q3 stayed at 1 for 0.62 ns after the close at tt and 1.0 ns at ss, because Qg is taken from an X6 node that the open gate wrote, and the slave opening on the same edge passed a pulse of 0.33 ns at tt and 0.61 ns at ss to Q a period before Q rose for good. A 40% duty cycle and a slave delayed by a generator's stages narrowed the pulse without removing it. At 200 MHz a split comes on about one transition in 5,000 for each picosecond of spread between the sampling instants.
      - high
      - Each data wire Dg of the hardened stage is driven by its own majority gate of the three resolvers, so the three wires always agree.
-     - The majority gates are in ``cells/osh_sync2.cdl``. The split bench of osh_sync2 (``make resolver-strikes``, ``reports/resolver_strikes.rst``, ``tests/test_resolver_strikes.py``) sets the resolvers at old, new, new and at new, old, old against the hardened stage's stored value, for a whole open phase and across the close, with and without the majority gates, and watches Q through the following phase. In the switch-level model, ``test_sync2_outvotes_one_clock_wire`` in ``tests/test_flops.py`` clocks one resolver alone. The release of RST_N across an edge is not built yet (osh:logic:osh_rstsync*, study:tau).
+     - The majority gates are in ``cells/osh_sync2.cdl``. The split bench of osh_sync2 (``make resolver-strikes``, ``reports/resolver_strikes.rst``, ``tests/test_resolver_strikes.py``) sets the resolvers at old, new, new and at new, old, old against the hardened stage's stored value, for a whole open phase and across the close, with and without the majority gates, and watches Q through the following phase. Without the gates, old, new, new pulsed Q for 315 to 481 ps at tt and 535 to 810 ps at ss, and with them no run pulsed Q. In the switch-level model, ``test_sync2_outvotes_one_clock_wire`` in ``tests/test_flops.py`` clocks one resolver alone. The release of RST_N across an edge is not built yet (osh:logic:osh_rstsync*, study:tau).
    * - R22
      - A strike on the RESET_B1 output buffer of osh_rstsync or on the RST_N1 spine chain cleared resolver 1 of all eight osh_sync2 slices. A plain flop stays cleared until its next edge, so every bit whose D rose at the previous edge fell into the split of R21. A strike on resolver 1 of osh_rstsync gave a low pulse of 0.37 ns on RESET_B1 one edge later, which started the same chain.
      - high
      - The resolvers of osh_sync2 have no reset, since they take D again at the next edge. In osh_rstsync the majority gates of R21 outvote a cleared resolver.
-     - The resolvers in ``cells/osh_sync2.cdl`` have no reset pin. The strike bench of the resolver stage (``make resolver-strikes``, ``reports/resolver_strikes.rst``) strikes every storage node of the resolvers of osh_sync2. Strikes on the reset wires and buffers are not built yet (study:seu_clock_reset). osh_rstsync is not built yet (osh:logic:osh_rstsync*), and ``cells/osh_resolver.cdl`` has no resolver with the reset that its first stage takes.
+     - The resolvers in ``cells/osh_sync2.cdl`` have no reset pin. The strike bench of the resolver stage (``make resolver-strikes``, ``reports/resolver_strikes.rst``) strikes every storage node of the resolvers of osh_sync2 and each majority gate output, and none of its 360 strikes moved Q. Strikes on the reset wires and buffers are not built yet (study:seu_clock_reset). osh_rstsync is not built yet (osh:logic:osh_rstsync*), and ``cells/osh_resolver.cdl`` has no resolver with the reset that its first stage takes.
    * - R23
      - The specification calls osh_sync2 a two-stage hardened synchroniser and names the quadruple-node-upset latch as its storage element. With a resolver stage, only the second stage is held in that latch.
      - high

@@ -15,7 +15,7 @@ The hardened latch osh_qlat exists as a schematic, `cells/osh_qlat.cdl`, which h
 
 The sizing study of `reports/sizing.rst` kept the kit's single-device widths for the clock-gated C-element that drives each X6 node and for the inverter of each TLCE. Five candidates up to twice those widths all recovered from the 84 single-node strikes of 100 fC at tt and ss on the schematic, and the kit's widths gave the least width and the shortest clock-to-q.
 
-The hardened flop osh_qdff (`cells/osh_qdff.cdl`) and the two-stage synchroniser osh_sync2 (`cells/osh_sync2.cdl`) exist as schematics too. osh_qdff is a master and a slave grouped latch linked on three wires, with the voting output stage. osh_sync2 puts three resolver flops (`cells/osh_resolver.cdl`) on CLK1 to CLK3 in front of the hardened flop core, and a majority gate of the three resolvers drives each of its three data wires.
+The hardened flop osh_qdff (`cells/osh_qdff.cdl`) and the two-stage synchroniser osh_sync2 (`cells/osh_sync2.cdl`) exist as schematics too. osh_qdff is a master and a slave grouped latch linked on three wires, with the voting output stage. osh_sync2 puts three resolver flops (`cells/osh_resolver.cdl`) on CLK1 to CLK3 in front of the hardened flop core, and a majority gate of the three resolvers drives each of its three data wires. `reports/resolver_strikes.rst` shows on the schematic that the majority gates remove the pulse that a split between the resolvers puts on Q without them, and that none of 360 strikes of 100 fC on the resolvers' storage nodes and the gates' outputs moved Q.
 
 This departs from the specification's words in one respect. The specification names the quadruple-node-upset latch as the storage element of both stages of osh_sync2. Its first stage is hardened by triplication and voting instead, because the grouped latch resolves too slowly near its balance point to serve as a synchroniser's first stage. `reports/resolution.rst` gives the measurements behind this, the resolvers' time constant against sg13g2_dfrbp_1's, and the mean time between failures of osh_sync2 and of the bank.
 
@@ -48,7 +48,7 @@ make check    # runs the tests and the sign-off
 
 `make resolution` runs the resolution bench on the schematics at tt and ss, which takes about two hours on 8 cores, and writes `reports/resolution.rst`. The decks are in `benches/`, and CI runs only the bench's unit tests.
 
-`make sizing` runs the sizing study of osh_qlat at tt and ss, which takes about 45 minutes on 6 cores, and writes `reports/sizing.rst`. `make resolver-strikes` runs the split and strike benches of the resolver stage of osh_sync2 on the schematic, which take about 40 minutes on 6 cores, and writes `reports/resolver_strikes.rst`. CI runs only the unit tests of both.
+`make sizing` runs the sizing study of osh_qlat at tt and ss, which takes about 45 minutes on 6 cores, and writes `reports/sizing.rst`. `make resolver-strikes` runs the split and strike benches of the resolver stage of osh_sync2 on the schematic, which take about 25 minutes on 6 cores, and writes `reports/resolver_strikes.rst`. CI runs only the unit tests of both.
 
 `make check` prints the wall time of each stage. Its sign-off ends with SIGNOFF OPEN while `signoff/pending` holds a row, and the release is cut only at SIGNOFF PASS with an empty list.
 
