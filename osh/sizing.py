@@ -5,6 +5,7 @@ import pickle
 import re
 import shutil
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -831,7 +832,9 @@ def _flop_text(results, corners, widths, saved_flops=None) -> list:
                 continue
             rows.append((title, corner, ps(worst["clock_to_q"]), ps(worst["setup"]), ps(worst["hold"])))
     try:
-        qdff = devices(cdl.read(candidate_folder(*_chosen(results, corners, widths)) / "osh_qdff.cdl"), "osh_qdff")
+        with tempfile.TemporaryDirectory(prefix="osh-sizing-") as folder:
+            qdff = devices(cdl.read(candidate_folder(*_chosen(results, corners, widths), work=Path(folder)) / "osh_qdff.cdl"),
+                           "osh_qdff")
         kit_cell = kit_devices("sg13g2_dfrbp_1")
         size = (f"At the chosen widths osh_qdff has {len(qdff)} transistors and {sum(w for _, w in qdff):.1f} um of width, "
                 f"against {len(kit_cell)} and {sum(w for _, w in kit_cell):.1f} um for sg13g2_dfrbp_1.")
