@@ -48,7 +48,7 @@ make check    # runs the tests and the sign-off
 
 `make resolution` runs the resolution bench on the schematics at tt and ss, which takes about two hours on 8 cores, and writes `reports/resolution.rst`. The decks are in `benches/`, and CI runs only the bench's unit tests.
 
-`make sizing` runs the sizing study of osh_qlat at tt and ss, which takes about 45 minutes on 6 cores, and writes `reports/sizing.rst`. `make resolver-strikes` runs the split and strike benches of the resolver stage of osh_sync2 on the schematic, which take about 25 minutes on 6 cores, and writes `reports/resolver_strikes.rst`. CI runs only the unit tests of both.
+`make sizing` runs the sizing study of osh_qlat at tt and ss, which takes about 50 minutes on 8 cores, and writes `reports/sizing.rst`. `make resolver-strikes` runs the split and strike benches of the resolver stage of osh_sync2 on the schematic, which take about 25 minutes on 6 cores, and writes `reports/resolver_strikes.rst`. CI runs only the unit tests of both.
 
 `make check` prints the wall time of each stage. Its sign-off ends with SIGNOFF OPEN while `signoff/pending` holds a row, and the release is cut only at SIGNOFF PASS with an empty list.
 
