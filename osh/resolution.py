@@ -146,6 +146,10 @@ def resolver_netlist(widths: dict = None, cells_dir: Path = CELLS) -> str:
     return cdl.spice(cells, ["osh_resolver", "osh_majority"], wire)
 
 
+# the master and slave pairs of sg13g2_dfrbp_1 in the kit's SPICE netlist
+DFRBP_STORAGE = ("XDUT.net6", "XDUT.net4", "XDUT.net5", "XDUT.net2")
+
+
 def qdff_storage(prefix: str) -> tuple:
     names = []
     for latch in ("XMASTER", "XSLAVE"):
@@ -158,7 +162,7 @@ def benches(cells_dir: Path = CELLS, widths: dict = None) -> dict:
     return {
         "resolver": Bench("resolver", "resolver.sp", ("Q", "Y"), ("XDUT.M", "XDUT.MB", "XDUT.S", "XDUT.SB"),
                           0.5e-9, 1.5e-9, 3.5e-9, resolver_netlist(widths, cells_dir), ("XDUT.M", "XDUT.MB")),
-        "dfrbp": Bench("dfrbp", "dfrbp.sp", ("Q",), ("XDUT.net6", "XDUT.net4", "XDUT.net5", "XDUT.net2"),
+        "dfrbp": Bench("dfrbp", "dfrbp.sp", ("Q",), DFRBP_STORAGE,
                        0.5e-9, 1.5e-9, 3.5e-9, kit_subckt("sg13g2_dfrbp_1"), ("XDUT.net6", "XDUT.net4")),
         "qdff": Bench("qdff", "qdff.sp", ("Q", "XDUT.Q1", "XDUT.Q2", "XDUT.Q3"), qdff_storage("XDUT"),
                       1.0e-9, 3.5e-9, 8.5e-9, qdff, steps=QDFF_STEPS, decades=QDFF_DECADES, reference=1e-9,

@@ -157,8 +157,15 @@ def kit_devices(name: str, path: Path = None) -> list:
     found = re.search(rf"^\.SUBCKT {re.escape(name)} .*?$(.*?)^\.ENDS", path.read_text(), re.M | re.S | re.I)
     if not found:
         raise SizingError(f"{path} has no subcircuit {name}")
-    lines = [line.split() for line in found.group(1).splitlines() if line[:1] in ("M", "m")]
-    return [(words[5], cdl.microns(re.search(r"\bw=(\S+)", " ".join(words)).group(1))) for words in lines]
+    devices = []
+    for line in found.group(1).splitlines():
+        if line[:1] not in ("M", "m"):
+            continue
+        given = re.search(r"\bw=(\S+)", line)
+        if given is None or len(line.split()) < 6:
+            raise SizingError(f"{path}: the device line '{line}' of {name} gives no model or width")
+        devices.append((line.split()[5], cdl.microns(given.group(1))))
+    return devices
 
 
 def storage(prefix: str) -> tuple:
@@ -185,33 +192,31 @@ def qdff_device(folder: Path) -> Device:
 
 
 def dfrbp_device() -> Device:
-    return Device("sg13g2_dfrbp_1", "dfrbp.sp", resolution.kit_subckt("sg13g2_dfrbp_1"),
-                  ("XDUT.net6", "XDUT.net4", "XDUT.net5", "XDUT.net2"), False)
+    return Device("sg13g2_dfrbp_1", "dfrbp.sp", resolution.kit_subckt("sg13g2_dfrbp_1"), resolution.DFRBP_STORAGE, False)
 
 
 def pwl(points) -> str:
     return " ".join(f"{t!r} {v!r}" for t, v in points)
 
 
-def tail(nets, stop: float, options: str = OPTIONS) -> str:
-    saved = " ".join(f"v({net})" for net in nets)
-    return (f"{options}\n.tran {MOST_STEP!r} {stop!r} 0 {MOST_STEP!r}\n"
-            f".control\nrun\nset wr_singlescale\nwrdata out.txt {saved}\n.endc\n")
+def voltages(nets) -> tuple:
+    return tuple(f"v({net})" for net in nets)
 
 
-def simulate(device: Device, corner, folder: Path, sources: str, nets: tuple, stop: float, options: str = OPTIONS,
-             benches_dir: Path = BENCHES):
+def simulate(device: Device, corner, folder: Path, sources: str, vectors: tuple, stop: float, benches_dir: Path = BENCHES):
+    """Run the device's deck with these sources, and give the time and each of the vectors saved."""
     deck = Path(benches_dir) / device.deck
     if not deck.is_file():
         raise SizingError(f"{deck}: there is no such file")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "netlist.sp").write_text(device.netlist)
-    (folder / "stimulus.sp").write_text(sources + tail(nets, stop, options))
+    (folder / "stimulus.sp").write_text(f"{sources}{OPTIONS}\n.tran {MOST_STEP!r} {stop!r} 0 {MOST_STEP!r}\n"
+                                        f".control\nrun\nset wr_singlescale\nwrdata out.txt {' '.join(vectors)}\n.endc\n")
     out = folder / "out.txt"
     out.unlink(missing_ok=True)
     spice.run(folder, corner, f".param vdd={corner.vdd!r}\n{deck.read_text()}", "bench")
-    return spice.read_columns(out, len(nets))
+    return spice.read_columns(out, len(vectors))
 
 
 # strikes
@@ -237,7 +242,7 @@ def strike_case(device: Device, corner, value: int, node: str, folder: Path) -> 
     if node:
         sources += strike.source("STRIKE", node, levels[node], STRIKE_AT)
     nets = ("Q",) + device.storage
-    columns = simulate(device, corner, folder, sources, nets, STRIKE_STOP, OPTIONS)
+    columns = simulate(device, corner, folder, sources, voltages(nets), STRIKE_STOP)
     waves = dict(zip(nets, columns[1:]))
     outcome = strike.judge(columns[0], waves, levels, {"Q": value}, corner.vdd, STRIKE_AT, node)
     if not node and outcome.failed:
@@ -251,16 +256,7 @@ def charge_check(device: Device, corner, folder: Path) -> dict:
     node = device.storage[storage_names().index("T1.X6")]
     level = node_levels(device, 1)[node]
     sources = strike_sources(corner.vdd, 1) + strike.source("STRIKE", node, level, STRIKE_AT, sense=True)
-    deck = Path(BENCHES) / device.deck
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "netlist.sp").write_text(device.netlist)
-    body = (sources + f"{OPTIONS}\n.tran {MOST_STEP!r} {STRIKE_STOP!r} 0 {MOST_STEP!r}\n"
-            ".control\nrun\nset wr_singlescale\nwrdata out.txt i(VSTRIKE)\n.endc\n")
-    (folder / "stimulus.sp").write_text(body)
-    (folder / "out.txt").unlink(missing_ok=True)
-    spice.run(folder, corner, f".param vdd={corner.vdd!r}\n{deck.read_text()}", "bench")
-    columns = spice.read_columns(folder / "out.txt", 1)
+    columns = simulate(device, corner, folder, sources, ("i(VSTRIKE)",), STRIKE_STOP)
     return {"node": node, "charge": strike.injected(columns[0], columns[1]), "nominal": strike.CHARGE}
 
 
@@ -307,7 +303,7 @@ class Timing:
         vdd = self.corner.vdd
         sources = f"VCLK CLK VSS PWL({pwl(clock)})\nVD D VSS PWL({pwl(data_points(vdd, 1 - self.new, changes))})\n"
         self.count += 1
-        return simulate(self.device, self.corner, self.folder, sources, self.nets, TIMING_STOP)
+        return simulate(self.device, self.corner, self.folder, sources, voltages(self.nets), TIMING_STOP)
 
     def state(self, columns) -> str:
         state, _ = end_state(columns, self.nets, self.corner.vdd)
@@ -323,7 +319,7 @@ class Timing:
         for name, offset in (("new", REFERENCE), ("old", -REFERENCE)):
             state, _ = end_state(self.setup_run(offset), self.nets, self.corner.vdd)
             if None in state.values():
-                raise SizingError(f"{self.device.name} at {corner_name(self.corner)}: the run with D {offset * 1e12:+.0f} ps "
+                raise SizingError(f"{self.device.name} at {self.corner.name}: the run with D {offset * 1e12:+.0f} ps "
                                   "from the edge has not settled")
             self.patterns[name] = state
         if self.patterns["new"] == self.patterns["old"]:
@@ -345,7 +341,7 @@ class Timing:
             return self.setup_delay(REFERENCE)
         columns = self.run(opening_points(self.corner.vdd), [EDGE - 0.5e-9])
         if self.state(columns) != "new":
-            raise SizingError(f"{self.device.name} at {corner_name(self.corner)} did not open to the new value")
+            raise SizingError(f"{self.device.name} at {self.corner.name} did not open to the new value")
         return self.delay(columns, EDGE + RAMP / 2)
 
     def holds(self, after: float) -> bool:
@@ -365,10 +361,6 @@ class Timing:
         setup = search(lambda offset: within(self.setup_delay(offset), nominal), *SETUP_BRACKET, SEARCH_STEPS)
         hold = search(self.holds, *HOLD_BRACKET, SEARCH_STEPS)
         return {"clock_to_q": self.clock_to_q(), "nominal": nominal, "setup": setup, "hold": hold, "runs": self.count}
-
-
-def corner_name(corner) -> str:
-    return getattr(corner, "name", str(corner))
 
 
 def within(delay: float, nominal: float) -> bool:

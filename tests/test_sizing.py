@@ -135,3 +135,28 @@ def test_the_report_lists_every_strike_that_moved_q():
     text = sizing.report({"command": "make sizing", "commit": "abc1234", "results": results})
     assert "- driver2-inverter2 at tt, N4 holding 1: recovered, and Q moved" in text
     assert "The choice is driver1-inverter1" in text
+
+
+MEASURED = ("clock_to_q_rise     =  4.819474e-10 targ=  2.006947e-09 trig=  1.525000e-09\n"
+            "clock_to_q_fall     =  4.086666e-10 targ=  3.933667e-09 trig=  3.525000e-09\n")
+
+
+def test_the_second_bench_reads_both_edges():
+    assert sizing.measured(MEASURED, "deck") == {"rise": 4.819474e-10, "fall": 4.086666e-10}
+
+
+@pytest.mark.parametrize("text, message", [
+    (MEASURED.splitlines()[0], "clock_to_q_fall 0 times"),
+    (MEASURED + MEASURED, "2 times"),
+    (MEASURED.replace("4.086666e-10", "failed"), "no number"),
+])
+def test_a_missing_repeated_or_garbled_measure_fails(text, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.measured(text, "deck")
+
+
+def test_a_kit_device_without_a_width_fails(tmp_path):
+    path = tmp_path / "kit.cdl"
+    path.write_text(".SUBCKT nokit_inv A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 l=130.00n\n.ENDS\n")
+    with pytest.raises(SizingError, match="no model or width"):
+        sizing.kit_devices("nokit_inv", path)
