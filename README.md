@@ -58,15 +58,15 @@ make check    # runs the tests and the sign-off
 
 | Stage | Budget on 2 cores | Time on 2 cores | Time on 8 cores |
 |---|---|---|---|
-| python environment | 2 min | 41 s | 43 s |
-| layout of every cell and the row-cell block | 8 min | 171 s | 87 s |
-| characterisation at tt and ss | 12 min | 113 s | 47 s |
-| signoff osh | 25 min | 72 s | 64 s |
+| python environment | 2 min | 21 s | 21 s |
+| layout of every cell and the row-cell block | 8 min | 100 s | 56 s |
+| characterisation at tt and ss | 12 min | 75 s | 24 s |
+| signoff osh | 25 min | 63 s | 31 s |
 | signoff syncdemo | 10 min | not built yet | not built yet |
-| unit tests and switch-level sweep | 3 min | 19 s | 27 s |
-| whole run | 60 min | 416 s | 268 s |
+| unit tests and switch-level sweep | 3 min | 16 s | 14 s |
+| whole run | 60 min | 275 s | 146 s |
 
-The times were measured by `bash .ci/run` with CI=true and an empty HOME, on two clean clones of commit 255e6eb on one machine with 8 cores, run at the same time, one on all cores and one under `taskset -c 0,1`. The switch-level sweep itself takes about 4 s of one core.
+The times were measured by `bash .ci/run` with CI=true and an empty HOME, on two clean clones of commit 5564d3c on one machine with 8 cores, run at the same time, one on all cores and one under `taskset -c 0,1`. The switch-level sweep itself takes about 4 s of one core.
 
 ## Layout
 
