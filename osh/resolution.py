@@ -536,19 +536,31 @@ def run_all(corners, workers: int, candidates=CANDIDATES) -> dict:
     return results
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="resolution of the resolver, sg13g2_dfrbp_1 and osh_qdff on the schematic")
+def study_parser(description: str, command: str, work: Path, report: Path) -> argparse.ArgumentParser:
+    """The arguments that each study on the schematic takes."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--workers", type=int, default=os.cpu_count())
-    parser.add_argument("--command", default="make resolution")
-    parser.add_argument("--results", type=Path, default=WORK / "results.pickle")
-    parser.add_argument("--report", type=Path, default=REPORT)
+    parser.add_argument("--command", default=command)
+    parser.add_argument("--results", type=Path, default=Path(work) / "results.pickle")
+    parser.add_argument("--report", type=Path, default=report)
     parser.add_argument("--report-only", action="store_true", help="write the report from the results of an earlier run")
+    return parser
+
+
+def saved_results(path: Path) -> dict:
+    """The results that an earlier run of a study saved."""
+    if not Path(path).is_file():
+        raise ResolutionError(f"{path}: there is no such file")
+    return pickle.loads(Path(path).read_bytes())
+
+
+def main(argv=None) -> int:
+    parser = study_parser("resolution of the resolver, sg13g2_dfrbp_1 and osh_qdff on the schematic", "make resolution",
+                          WORK, REPORT)
     args = parser.parse_args(argv)
     try:
         if args.report_only:
-            saved = pickle.loads(args.results.read_bytes()) if args.results.is_file() else None
-            if saved is None:
-                raise ResolutionError(f"{args.results}: there is no such file")
+            saved = saved_results(args.results)
             saved["report"] = (commit(), "python -m osh.resolution --report-only")
         else:
             saved = {"commit": commit(), "command": args.command, "results": run_all(spice.corners(), args.workers)}

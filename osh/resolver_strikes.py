@@ -1,6 +1,4 @@
-import argparse
 import math
-import os
 import pickle
 import sys
 from collections import Counter
@@ -837,18 +835,12 @@ def report(saved: dict) -> str:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="split and strike benches of the resolver stage of osh_sync2")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
-    parser.add_argument("--command", default="make resolver-strikes")
-    parser.add_argument("--results", type=Path, default=WORK / "results.pickle")
-    parser.add_argument("--report", type=Path, default=REPORT)
-    parser.add_argument("--report-only", action="store_true", help="write the report from the results of an earlier run")
+    parser = resolution.study_parser("split and strike benches of the resolver stage of osh_sync2", "make resolver-strikes",
+                                     WORK, REPORT)
     args = parser.parse_args(argv)
     try:
         if args.report_only:
-            if not args.results.is_file():
-                raise ResolverStrikeError(f"{args.results}: there is no such file")
-            saved = pickle.loads(args.results.read_bytes())
+            saved = resolution.saved_results(args.results)
             saved["report"] = (commit(), "python -m osh.resolver_strikes --report-only")
         else:
             nodes = strike_nodes(bench_cells(True))

@@ -1,6 +1,4 @@
-import argparse
 import math
-import os
 import pickle
 import re
 import shutil
@@ -556,21 +554,14 @@ def choose(delays: dict, widths: dict) -> tuple:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="sizing of the hardened latch on the schematic")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
-    parser.add_argument("--command", default="make sizing")
-    parser.add_argument("--results", type=Path, default=WORK / "results.pickle")
-    parser.add_argument("--report", type=Path, default=REPORT)
-    parser.add_argument("--report-only", action="store_true", help="write the report from the results of an earlier run")
+    parser = resolution.study_parser("sizing of the hardened latch on the schematic", "make sizing", WORK, REPORT)
     parser.add_argument("--flops", action="store_true",
                         help="run the flops' timing again at the chosen widths, into the results of an earlier run")
     args = parser.parse_args(argv)
     try:
         corners = spice.corners()
         if args.report_only or args.flops:
-            if not args.results.is_file():
-                raise SizingError(f"{args.results}: there is no such file")
-            saved = pickle.loads(args.results.read_bytes())
+            saved = resolution.saved_results(args.results)
         if args.report_only:
             saved["report"] = (commit(), "python -m osh.sizing --report-only")
         if not (args.report_only or args.flops):
