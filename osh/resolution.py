@@ -114,23 +114,28 @@ def wire(cell: str, net: str) -> float:
     return INNER
 
 
-def kit_subckt(name: str, path: Path = None) -> str:
-    """The kit's SPICE subcircuit of name, with the wire load on each of its inner nets."""
+def kit_cell(name: str, path: Path = None) -> tuple:
+    """(ports, body) of the kit's SPICE subcircuit of name, the body as the text between its first and last lines."""
     path = Path(path or kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
     if not path.is_file():
         raise ResolutionError(f"{path}: there is no such file")
     found = re.search(rf"^\.subckt {re.escape(name)} (.*?)$(.*?)^\.ends", path.read_text(), re.M | re.S | re.I)
     if not found:
         raise ResolutionError(f"{path} has no subcircuit {name}")
-    ports = found.group(1).split()
+    return found.group(1).split(), found.group(2)
+
+
+def kit_subckt(name: str, path: Path = None) -> str:
+    """The kit's SPICE subcircuit of name, with the wire load on each of its inner nets."""
+    ports, body = kit_cell(name, path)
     nets = set()
-    for line in found.group(2).splitlines():
+    for line in body.splitlines():
         words = line.split()
         if words and words[0][0] in "Xx":
             nets.update(words[1:4])
     inner = sorted(nets - set(ports))
     loads = "".join(f"Cwire_{net} {net} VSS {INNER:.4g}\n" for net in inner)
-    return f".subckt {name} {' '.join(ports)}{found.group(2)}{loads}.ends\n"
+    return f".subckt {name} {' '.join(ports)}{body}{loads}.ends\n"
 
 
 def resolver_netlist(widths: dict = None, cells_dir: Path = CELLS) -> str:

@@ -148,22 +148,18 @@ def devices(cells: dict, top: str) -> list:
 
 
 def kit_devices(name: str, path: Path = None) -> list:
-    """The transistors of a kit cell from the kit's CDL, as (model, width in um)."""
-    path = Path(path or kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl")
-    if not path.is_file():
-        raise SizingError(f"{path}: there is no such file")
-    found = re.search(rf"^\.SUBCKT {re.escape(name)} .*?$(.*?)^\.ENDS", path.read_text(), re.M | re.S | re.I)
-    if not found:
-        raise SizingError(f"{path} has no subcircuit {name}")
-    devices = []
-    for line in found.group(1).splitlines():
-        if line[:1] not in ("M", "m"):
+    """The transistors of a kit cell from the kit's SPICE netlist that the benches simulate, as (model, width in um)."""
+    _, body = resolution.kit_cell(name, path)
+    found = []
+    for line in body.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx":
             continue
         given = re.search(r"\bw=(\S+)", line)
-        if given is None or len(line.split()) < 6:
-            raise SizingError(f"{path}: the device line '{line}' of {name} gives no model or width")
-        devices.append((line.split()[5], cdl.microns(given.group(1))))
-    return devices
+        if given is None or len(words) < 6:
+            raise SizingError(f"the device line '{line}' of {name} gives no model or width")
+        found.append((words[5], cdl.microns(given.group(1))))
+    return found
 
 
 def storage(prefix: str) -> tuple:
@@ -701,7 +697,7 @@ def _candidate_text(widths: dict) -> list:
     try:
         kit_cell = kit_devices("sg13g2_dfrbp_1")
         kit_row = [f"sg13g2_dfrbp_1 has {len(kit_cell)} transistors and {sum(w for _, w in kit_cell):.1f} um of width."]
-    except SizingError as error:
+    except (SizingError, ResolutionError) as error:
         kit_row = [f"The width of sg13g2_dfrbp_1 can't be read: {error}."]
     return ["Candidates", "----------", "",
             "driverD-inverterI is osh_qlat with every device of the clock-gated C-element that drives X6 at D times the "
@@ -821,7 +817,7 @@ def _flop_text(results, corners, widths, saved_flops=None) -> list:
         kit_cell = kit_devices("sg13g2_dfrbp_1")
         size = (f"At the chosen widths osh_qdff has {len(qdff)} transistors and {sum(w for _, w in qdff):.1f} um of width, "
                 f"against {len(kit_cell)} and {sum(w for _, w in kit_cell):.1f} um for sg13g2_dfrbp_1.")
-    except (SizingError, cdl.CdlError) as error:
+    except (SizingError, ResolutionError, cdl.CdlError) as error:
         size = f"The widths of osh_qdff can't be given: {error}."
     return ["The hardened flop against the kit's", "-----------------------------------", "",
             "osh_qdff at the chosen widths and sg13g2_dfrbp_1 are measured on the timing bench about the rising edge of "

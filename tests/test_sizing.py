@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from osh import cdl, sizing, spice, strike
+from osh.resolution import ResolutionError
 from osh.sizing import SizingError
 from osh.strike import Outcome
 
@@ -52,7 +53,7 @@ def test_the_width_of_the_latch_counts_every_transistor():
 def test_the_kit_flop_has_its_transistors():
     found = sizing.kit_devices("sg13g2_dfrbp_1")
     assert len(found) > 20 and all(w > 0 for _, w in found)
-    with pytest.raises(SizingError, match="no subcircuit"):
+    with pytest.raises(ResolutionError, match="no subcircuit"):
         sizing.kit_devices("nokit_dfrbp_1")
 
 
@@ -156,7 +157,7 @@ def test_a_missing_repeated_or_garbled_measure_fails(text, message):
 
 
 def test_a_kit_device_without_a_width_fails(tmp_path):
-    path = tmp_path / "kit.cdl"
-    path.write_text(".SUBCKT nokit_inv A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 l=130.00n\n.ENDS\n")
+    path = tmp_path / "kit.spice"
+    path.write_text(".subckt nokit_inv A Y VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos l=130.00n ng=1 m=1\n.ends\n")
     with pytest.raises(SizingError, match="no model or width"):
         sizing.kit_devices("nokit_inv", path)
