@@ -14,7 +14,7 @@ print("\n".join(project["dependencies"] + project["optional-dependencies"]["test
 endef
 export REQUIREMENTS
 
-.PHONY: all venv layout block kitblock rowblock-report extract lib verilog views datasheets switch switch-ci resolution sizing resolver-strikes test signoff check clean
+.PHONY: all venv layout block kitblock rowblock-report extract lib verilog views datasheets switch switch-ci resolution sizing resolver-strikes close-open test signoff check clean
 
 all: layout block lib verilog
 
@@ -96,6 +96,10 @@ sizing: | venv
 # splits and strikes of the resolver stage of osh_sync2 on the schematic
 resolver-strikes: | venv
 	$(PYTHON) -m osh.resolver_strikes --workers $(NUM_CORES) --command "make resolver-strikes NUM_CORES=$(NUM_CORES)"
+
+# the close, the open and the reset release of osh_qlat with three local clock arrangements, on the schematic
+close-open: | venv
+	$(PYTHON) -m osh.close_open --workers $(NUM_CORES) --command "make close-open NUM_CORES=$(NUM_CORES)"
 
 test: venv extract
 	$(PYTHON) -m pytest -q

@@ -62,6 +62,7 @@ SETUP_LEAST = 0.0
 # wire loads, in farads
 INNER = 0.5e-15
 LOCAL_CLOCK = 10e-15
+LOCAL_CLOCKS = ("LCLK", "GCLK", "CCLK")
 STORAGE_WIRE = 2e-15
 LINK = 5e-15
 
@@ -105,7 +106,7 @@ class Run:
 
 
 def wire(cell: str, net: str) -> float:
-    if cell == "osh_qcore" and net.startswith("LCLK"):
+    if cell == "osh_qcore" and net.startswith(LOCAL_CLOCKS):
         return LOCAL_CLOCK
     if cell == "osh_qcore" and (net.startswith("X6_") or re.fullmatch(r"N\d", net)):
         return STORAGE_WIRE

@@ -65,7 +65,7 @@ def test_each_resolver_output_carries_its_wire():
     for g in (1, 2, 3):
         assert f"Cwire_D{g} D{g} VSS 5e-15" in without
         assert f"Cwire_R{g} " not in without
-    assert "Cwire_L1 L1 VSS 5e-15" in with_gates and "Cwire_LCLK1 LCLK1 VSS 1e-14" in with_gates
+    assert "Cwire_L1 L1 VSS 5e-15" in with_gates and "Cwire_GCLK1 GCLK1 VSS 1e-14" in with_gates
 
 
 def test_the_deck_joins_the_clocks_and_loads_q():
