@@ -641,9 +641,18 @@ def strike_runs(item: Design, corner, timing: str, value: int, folder: Path, nod
 
 # jobs
 
-def clockings() -> list:
-    """(load, skew) of each sweep: the stated load without skew, and the uneven load with every skew."""
-    return [("stated", (0, 0.0))] + [("uneven", skew) for skew in SKEWS]
+# the core and the output stage are the same under a rotation of the groups, so at ss and ff only CLK1 is skewed.
+# tt runs the whole list, which shows how far the three groups' results agree.
+ROTATED = ("ss", "ff")
+
+
+def skews_at(corner: str) -> tuple:
+    return tuple(skew for skew in SKEWS if corner not in ROTATED or skew[0] in (0, 1))
+
+
+def clockings(corner: str) -> list:
+    """(load, skew) of each sweep at a corner: the stated load without skew, and the uneven load with each skew."""
+    return [("stated", (0, 0.0))] + [("uneven", skew) for skew in skews_at(corner)]
 
 
 def corner_of(name: str):
@@ -685,7 +694,7 @@ def jobs(work: Path = WORK) -> list:
     found = []
     for corner in CORNERS:
         for arrangement in ARRANGEMENTS:
-            for load, skew in clockings():
+            for load, skew in clockings(corner):
                 for new in (1, 0):
                     case = Case(arrangement, corner, load, skew, new)
                     found.append((("timing", arrangement, corner, load, skew, new),
@@ -725,9 +734,16 @@ def counts_of_transistors() -> dict:
 def main(argv=None) -> int:
     parser = resolution.study_parser("the close, the open and the reset release of osh_qlat on the schematic",
                                      "make close-open", WORK, REPORT)
+    parser.add_argument("--cross-check", action="store_true",
+                        help="run the cross-checks into the results of an earlier run, and write the report")
     args = parser.parse_args(argv)
     try:
-        if args.report_only:
+        if args.cross_check:
+            saved = resolution.saved_results(args.results)
+            saved["cross"] = {"hand": hand_gaps(), "clock": second_clock_to_q(args.results.parent), "commit": commit(),
+                              "command": "python -m osh.close_open --cross-check"}
+            args.results.write_bytes(pickle.dumps(saved))
+        elif args.report_only:
             saved = resolution.saved_results(args.results)
             saved["report"] = (commit(), "python -m osh.close_open --report-only")
         else:
@@ -748,8 +764,488 @@ def main(argv=None) -> int:
     return 0
 
 
+# figures
+
+def summary(found: dict) -> dict:
+    """The figures of one timing job: the gaps, clock-to-q, setup, hold and the window."""
+    window_ = found["window"]
+    return {"close_gap": min(found["clock"]["close_gap"], found["close_gap"]), "open_gap": found["clock"]["open_gap"],
+            "clock_to_q": found["clock"]["clock_to_q"], "setup": window_.setup, "hold": window_.hold,
+            "window": window_.window}
+
+
+def timing_of(results: dict, arrangement: str, corner: str, load: str, skew: tuple, new: int) -> dict:
+    found = results.get(("timing", arrangement, corner, load, skew, new))
+    if found is None or isinstance(found, Exception):
+        raise CloseOpenError(f"{arrangement} at {corner}, {load} load, skew {skew_text(skew)}, "
+                             f"{'rising' if new else 'falling'} data: {found or 'not run'}")
+    return summary(found)
+
+
+def worst(figures) -> dict:
+    """The worst of several cases: the least gaps, and the largest clock-to-q, setup, hold and window."""
+    figures = list(figures)
+    if not figures:
+        raise CloseOpenError("there is no case to take the worst of")
+    found = {key: min(figure[key] for figure in figures) for key in ("close_gap", "open_gap")}
+    found.update({key: max(figure[key] for figure in figures) for key in ("clock_to_q", "setup", "hold", "window")})
+    return found
+
+
+def releases_of(results: dict, arrangement: str, corner: str, load: str) -> list:
+    found = results.get(("reset", arrangement, corner, load))
+    if found is None or isinstance(found, Exception):
+        raise CloseOpenError(f"the reset bench of {arrangement} at {corner} with the {load} load: {found or 'not run'}")
+    return found
+
+
+def eligible(results: dict, arrangements=ARRANGEMENTS, corners=CORNERS) -> dict:
+    """{arrangement: its largest clock-to-q} of each arrangement whose gates close before its c-elements drive in every
+    case and whose every reset release passes. An arrangement with a failed or missing job is left out."""
+    found = {}
+    for arrangement in arrangements:
+        try:
+            figures = [timing_of(results, arrangement, corner, load, skew, new)
+                       for corner in corners for load, skew in clockings(corner) for new in (1, 0)]
+            releases = [release for corner in corners for load in LOADS
+                        for release in releases_of(results, arrangement, corner, load)]
+        except CloseOpenError:
+            continue
+        if all(figure["close_gap"] > 0 for figure in figures) and not any(release.failed for release in releases):
+            found[arrangement] = max(figure["clock_to_q"] for figure in figures)
+    return found
+
+
+def choose(delays: dict, transistors: dict) -> str:
+    """The eligible arrangement of least clock-to-q, and of fewer transistors where two are equal."""
+    if not delays:
+        raise CloseOpenError("no arrangement closes its gates before its c-elements drive with every release passing")
+    return min(delays, key=lambda name: (delays[name], transistors[name], name))
+
+
+# cross-checks
+
+TYPICAL = "sg13g2_stdcell_typ_1p20V_25C.lib"
+CROSS_BOUND = 0.3
+
+
+def kit_liberty(name: str = TYPICAL) -> Path:
+    from osh import kit
+    return kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / name
+
+
+def kit_cell_group(cell: str, path: Path):
+    """The Liberty group of one kit cell, parsed from its own block of the file."""
+    from osh import liberty
+    path = Path(path)
+    if not path.is_file():
+        raise CloseOpenError(f"{path}: there is no such file")
+    text = path.read_text()
+    found = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text)
+    if not found:
+        raise CloseOpenError(f"{path} has no cell {cell}")
+    depth, end = 0, found.end() - 1
+    for end in range(found.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            break
+    if depth:
+        raise CloseOpenError(f"{path}: the group of cell {cell} does not close")
+    try:
+        library = liberty.parse_liberty(f"library (kit) {{\n{text[found.start():end + 1]}\n}}\n")
+    except Exception as error:
+        raise CloseOpenError(f"{path}: cell {cell} cannot be read ({error})") from None
+    return library.get_groups("cell")[0]
+
+
+def kit_table(cell_group, pin: str, related: str, kind: str) -> tuple:
+    """(values, input slews, loads) of one table of the arc from related to pin, in ns and pF."""
+    for pin_group in cell_group.get_groups("pin"):
+        if str(pin_group.args[0]).strip('"') != pin:
+            continue
+        for timing in pin_group.get_groups("timing"):
+            if str(timing.get("related_pin", "")).strip('"') == related:
+                tables = timing.get_groups(kind)
+                if len(tables) != 1:
+                    break
+                return (np.asarray(tables[0].get_array("values"), float), np.ravel(tables[0].get_array("index_1")).astype(float),
+                        np.ravel(tables[0].get_array("index_2")).astype(float))
+    raise CloseOpenError(f"the kit's Liberty gives no {kind} from {related} to {pin}")
+
+
+def pin_capacitance(cell_group, pin: str) -> float:
+    for pin_group in cell_group.get_groups("pin"):
+        if str(pin_group.args[0]).strip('"') == pin:
+            return float(pin_group["capacitance"])
+    raise CloseOpenError(f"the kit's Liberty gives no capacitance of pin {pin}")
+
+
+def lookup(table: tuple, slew: float, load: float) -> float:
+    """A table's value at one input slew and load, interpolated in both. A slew below the index is taken at its first
+    value, since a faster edge than the table's fastest barely moves a delay; any other point outside raises."""
+    values, slews, loads = table
+    slew = max(slew, slews[0])
+    if not (slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise CloseOpenError(f"the point ({slew:.4g} ns, {load:.4g} pF) lies outside the table")
+    across = [np.interp(load, loads, row) for row in values]
+    return float(np.interp(slew, slews, across))
+
+
+def hand_gaps(path: Path = None) -> dict:
+    """The close and open gaps of the close-ordered pair at tt with the stated load, from the kit's Liberty.
+
+    Each local clock net carries its wire, the input of the inverter that follows and the gates of the two devices
+    of its group that it drives, taken at the input capacitance per micron of sg13g2_inv_1. At the close the gap is
+    the fall delay of the inverter from GCLKB to CCLK. At the open it is minus the three stages from GCLK rising to
+    CCLKB falling.
+    """
+    path = Path(path or kit_liberty())
+    inverter, nand = kit_cell_group("sg13g2_inv_1", path), kit_cell_group("sg13g2_nand2_1", path)
+    inverter_input = pin_capacitance(inverter, "A")
+    per_micron = inverter_input / (1.12 + 0.74)
+    wire = LOADS["stated"][0] * 1e12
+    gclk = wire + inverter_input + 2 * 0.74 * per_micron
+    gclkb = wire + inverter_input + 2 * 1.12 * per_micron
+    cclk = wire + inverter_input + 2 * 1.12 * per_micron
+    cclkb = wire + 2 * 0.74 * per_micron
+
+    def stage(group, related, rising, slew, load):
+        edge = "rise" if rising else "fall"
+        return (lookup(kit_table(group, "Y", related, f"cell_{edge}"), slew, load),
+                lookup(kit_table(group, "Y", related, f"{edge}_transition"), slew, load))
+
+    ramp = RAMP * 1e9 * 0.6
+    _, clkn_fall = stage(inverter, "A", False, ramp, pin_capacitance(nand, "A"))
+    _, clkn_rise = stage(inverter, "A", True, ramp, pin_capacitance(nand, "A"))
+    _, gclk_fall = stage(nand, "A", False, clkn_rise, gclk)
+    _, gclkb_rise = stage(inverter, "A", True, gclk_fall, gclkb)
+    close, _ = stage(inverter, "A", False, gclkb_rise, cclk)
+    _, gclk_rise = stage(nand, "A", True, clkn_fall, gclk)
+    first, gclkb_fall = stage(inverter, "A", False, gclk_rise, gclkb)
+    second, cclk_rise = stage(inverter, "A", True, gclkb_fall, cclk)
+    third, _ = stage(inverter, "A", False, cclk_rise, cclkb)
+    return {"close_gap": close * 1e-9, "open_gap": -(first + second + third) * 1e-9}
+
+
+def within(measured: float, other: float, bound: float = CROSS_BOUND) -> bool:
+    return math.isfinite(measured) and math.isfinite(other) and abs(measured - other) <= bound * abs(other)
+
+
+def second_clock_to_q(work: Path = WORK) -> dict:
+    """Clock-to-q of osh_qlat at tt from benches/qlat_clock.sp, which ngspice measures by .meas on a clock train."""
+    from osh import sizing
+    return sizing.clock_check(sizing.qlat_device(CELLS), spice.corner("tt"), Path(work) / "second")
+
+
+# report
+
+def ps(value: float) -> str:
+    return f"{value * 1e12:.1f}" if math.isfinite(value) else "n/a"
+
+
+def skew_text(skew: tuple) -> str:
+    group, shift = skew
+    if group == 0:
+        return "none"
+    return f"CLK{group} {'early' if shift < 0 else 'late'} by {abs(shift) * 1e12:.0f} ps"
+
+
+def _table(header, rows, widths=None):
+    from osh.switch_study import table
+    widths = widths or [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    return table(header, rows, widths)
+
+
+def timing_rows(results: dict, corners, keys) -> list:
+    rows = []
+    for arrangement in ARRANGEMENTS:
+        for corner in corners:
+            for load, skew in keys:
+                for new in (1, 0):
+                    try:
+                        figure = timing_of(results, arrangement, corner, load, skew, new)
+                    except CloseOpenError:
+                        rows.append([arrangement, corner, load, skew_text(skew), "rise" if new else "fall"] + ["failed"] * 6)
+                        continue
+                    rows.append([arrangement, corner, load, skew_text(skew), "rise" if new else "fall",
+                                 ps(figure["close_gap"]), ps(figure["open_gap"]), ps(figure["clock_to_q"]),
+                                 ps(figure["setup"]), ps(figure["hold"]), ps(figure["window"])])
+    return rows
+
+
+HEADER = ["arrangement", "corner", "load", "skew", "data", "close gap", "open gap", "clock-to-q", "setup", "hold", "window"]
+
+
 def report(saved: dict) -> str:
-    raise CloseOpenError("the report is not written yet")
+    results, transistors = saved["results"], saved["transistors"]
+    failed = {key: value for key, value in results.items() if isinstance(value, Exception)}
+    planned = len(jobs())
+    lines = ["Close, open and reset release of osh_qlat", "=========================================", "",
+             f"The runs below were made by ``{saved['command']}`` at commit {saved['commit']}, on the schematic of that "
+             f"commit with the kit's device models at tt, ss and ff. They are {len(results)} of the {planned} jobs of the "
+             "study, each ngspice run on one thread."
+             + (f" This report was made from those runs by ``{saved['report'][1]}`` at commit {saved['report'][0]}."
+                if saved.get("report") else ""), ""]
+    if failed:
+        lines += ["Jobs that failed", "----------------", "",
+                  *(f"- {' '.join(map(str, key))}: {error}" for key, error in sorted(failed.items(), key=str)), ""]
+    lines += _arrangement_text(transistors)
+    lines += _bench_text()
+    lines += _timing_text(results)
+    lines += _reset_text(results)
+    lines += _strike_text(results)
+    lines += _choice_text(results, transistors)
+    lines += _cross_text(saved)
+    lines += _finding_text(results)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def _arrangement_text(transistors: dict) -> list:
+    lines = ["Arrangements", "------------", "",
+             "Each group of the latch has a buffer set that makes its local clocks and its gated data LD. Three arrangements "
+             "of the local clocks are benched. In each, LD is the AND of D, RESET_B and RESET_B through a delay stage, so "
+             "that assertion is fast and a release in hold leaves LD at 0 until the gates have closed.", "",
+             "**One pair.** The first schematic's pair, LCLK from a NAND gate of the inverted CLK and RESET_B and LCLKB from "
+             "an inverter, drives the transmission gates and the clock-gated c-elements alike. At the close LCLK turns the "
+             "gates' nmos off and the c-elements' pmos on at once.", "",
+             "**Close-ordered pair.** The gates take GCLK and GCLKB as above. The c-elements take CCLK, an inverter of GCLKB, "
+             "and CCLKB, an inverter of CCLK, so at the close CCLK falls only after GCLKB has risen. At the open the "
+             "c-elements let go three stages after the gates' nmos turns on.", "",
+             "**Interlocked generator.** OPEN is the NAND of the inverted CLK and RESET_B. GCLKB is the NAND of OPEN and "
+             "CCLK, and GCLK its inverse. CCLKB is the NOR of OPEN and GCLK, and CCLK its inverse. Each cross-coupled "
+             "gate reads the net of the other pair that switches last, so the gates open only after CCLKB has fallen "
+             "and CCLK risen, and the c-elements drive only after GCLKB has risen and GCLK fallen (finding R17).", "",
+             "**First schematic.** One pair, with LD the AND of D and RESET_B alone. It runs in the reset bench only, to show "
+             "the release fault that the delayed LD removes (finding R18).", ""]
+    rows = []
+    for name in ARRANGEMENTS + (FIRST,):
+        source = "cells/osh_qlat.cdl" if name == CHOSEN else f"benches/local_clocks/{name}.cdl"
+        rows.append([name, source, transistors.get(name, "n/a")])
+    lines += _table(["arrangement", "netlist", "transistors of osh_qlat"], rows)
+    return lines
+
+
+def _bench_text() -> list:
+    stated, uneven = LOADS["stated"], LOADS["uneven"]
+    low = {name: f"{-bracket[0] * 1e12:.0f}" for name, bracket in BRACKETS.items()}
+    high = {name: f"{bracket[1] * 1e12:.0f}" for name, bracket in BRACKETS.items()}
+    return ["Benches", "-------", "",
+            "benches/close_open.sp holds osh_qcore and the output stage osh_qvote with Q loaded by 5 fF, the three group "
+            "clocks CLK1 to CLK3 apart and D and RESET_B joined. Every net inside a leaf part carries 0.5 fF of wire and "
+            "every X6 and N node 2 fF. The local clock nets carry one of two loads. The stated load is "
+            f"{stated[0] * 1e15:.0f} fF on every local clock net, as in the other studies on the schematic. The uneven load "
+            f"is {uneven[0] * 1e15:.0f} fF on each net of the gates' pair and {uneven[1] * 1e15:.0f} fF on each net of "
+            f"the c-elements' pair, and {uneven[2] * 1e15:.0f} fF on a net of one pair, which reaches both. The corners are "
+            "tt (1.2 V, 25 C), ss (1.08 V, 125 C, slow resistors and capacitors) and ff (1.32 V, -40 C). Clock, data and "
+            f"reset ramp from rail to rail in {RAMP * 1e12:.0f} ps. ngspice integrates with gear at reltol 1e-4 and a step "
+            f"of at most {MOST_STEP * 1e12:.0f} ps, from an operating point found once for each design, corner and stored "
+            "value.", "",
+            "A device switches where its gate crosses VDD/2. The close gap of a group is the time from its gates being off "
+            "(GCLK fallen and GCLKB risen) to the first of its c-elements' clock devices turning on (CCLK fallen or "
+            "CCLKB risen). The open gap is the time from the c-elements' clock devices both being off to the first of the "
+            "gates' devices turning on. Each figure is the least over the three groups, and a negative gap is an overlap.", "",
+            f"**Data sweep.** The latch is open from the start with D at the old value, and CLK falls at {EDGE * 1e9:.1f} ns. "
+            "D takes the new value at an offset from the closing edge of the two groups that are not skewed (negative "
+            f"before it). The run ends {SETTLE * 1e9:.0f} ns after the edge and {TAIL * 1e9:.1f} ns more. It has resolved "
+            f"where every one of the 42 storage nodes lies within {SETTLED:.0%} of its rail over that last "
+            f"{TAIL * 1e9:.1f} ns, at the levels of one stored value. Otherwise it ends unresolved, where some node lies "
+            "outside both bands, or neither, where every node is at a rail but not at one stored value. A run that takes "
+            "the new value is in time where each of Q1 to Q3 and Q crosses VDD/2 once and D-to-Q is within "
+            f"{PUSHOUT:.0%} of its value with D {-REFERENCE * 1e9:.0f} ns ahead, and late otherwise. A run that keeps the "
+            "old value is kept where none of the outputs crosses VDD/2, and pulsed otherwise.", "",
+            f"The offsets start on a grid of {GRID} points from -{low['tt']} to {high['tt']} ps at tt, -{low['ss']} to "
+            f"{high['ss']} ps at ss and -{low['ff']} to {high['ff']} ps at ff. Each pair of neighbouring offsets whose runs "
+            f"differ in class is then split at its middle, until every such pair lies within {RESOLUTION * 1e12:.0f} ps, "
+            f"or the sweep has made {SEARCH_RUNS} runs with the reference run. Setup is minus the latest offset of the "
+            "first in-time runs, hold the earliest offset of the last kept runs, and the window adds the widths of the runs "
+            "of neither and unresolved offsets, each taken between the middles to its neighbours.", "",
+            f"**Clock-to-q.** CLK falls at {SHUT * 1e9:.1f} ns, D takes the new value at {CHANGE * 1e9:.1f} ns and CLK "
+            f"rises at {OPENING * 1e9:.1f} ns. Clock-to-q runs from the opening edge of the groups that are not skewed to "
+            "Q's last crossing of VDD/2. The run gives the open gap, and the close gap with the data sweep's runs.", "",
+            "**Skew.** Each of CLK1 to CLK3 in turn is early or late by 20 and 50 ps against the other two, which gives 12 "
+            "skewed cases beside the case without skew, all run at tt. The core and its output stage are the same under "
+            "a rotation of the groups, so at ss and ff only CLK1 is skewed, in 4 cases. Every skewed case runs with the "
+            "uneven load, and the case without skew with both loads.", "",
+            f"**Reset.** The latch holds 1. RESET_B falls at {ASSERT * 1e9:.1f} ns and rises at {RELEASE * 1e9:.1f} ns, "
+            f"both while CLK is 1 (open) or both after CLK has fallen at {HELD * 1e9:.1f} ns (hold), with D at 1 or at 0. "
+            "The latch must read 0 before the release. After a release in hold it must stay at 0, and after a release in "
+            "the open phase it must take D, with each output crossing VDD/2 no more often than that asks.", ""]
+
+
+def _timing_text(results: dict) -> list:
+    lines = ["Close, open and timing", "----------------------", "",
+             "All figures are in ps. The data column names the new value's edge. Without skew, at both loads:", ""]
+    lines += _table(HEADER, timing_rows(results, CORNERS, [("stated", (0, 0.0)), ("uneven", (0, 0.0))]))
+    lines += ["With skew, at the uneven load, the worst of the skewed cases of each arrangement, corner and data edge "
+              "(the least gaps, and the largest clock-to-q, setup, hold and window), 12 at tt and 4 at ss and ff:", ""]
+    rows = []
+    for arrangement in ARRANGEMENTS:
+        for corner in CORNERS:
+            for new in (1, 0):
+                try:
+                    figure = worst(timing_of(results, arrangement, corner, "uneven", skew, new) for skew in skews_at(corner)[1:])
+                except CloseOpenError:
+                    rows.append([arrangement, corner, "rise" if new else "fall"] + ["failed"] * 6)
+                    continue
+                rows.append([arrangement, corner, "rise" if new else "fall", ps(figure["close_gap"]), ps(figure["open_gap"]),
+                             ps(figure["clock_to_q"]), ps(figure["setup"]), ps(figure["hold"]), ps(figure["window"])])
+    lines += _table(["arrangement", "corner", "data"] + HEADER[5:], rows)
+    lines += ["Every skewed case:", ""]
+    rows = []
+    for corner in CORNERS:
+        rows += timing_rows(results, [corner], [("uneven", skew) for skew in skews_at(corner)[1:]])
+    lines += _table(HEADER, sorted(rows, key=lambda row: (ARRANGEMENTS.index(row[0]), CORNERS.index(row[1]))))
+    return lines
+
+
+def release_text(release) -> str:
+    if not release.cleared:
+        return "not cleared"
+    if not release.failed:
+        return "passes"
+    moved = [net for net, count in release.counts.items() if count]
+    return f"ends {release.ending}" + (f", {' '.join(moved)} crossed" if moved else "")
+
+
+def _reset_text(results: dict) -> list:
+    lines = ["Reset release", "-------------", "",
+             "Each entry gives the outcome of one release. The last column is the highest voltage of any X6 node after the "
+             "release in hold with D = 1, the case of finding R18.", ""]
+    rows = []
+    for arrangement in ARRANGEMENTS + (FIRST,):
+        for corner in CORNERS:
+            for load in LOADS:
+                try:
+                    found = {(release.phase, release.data): release for release in releases_of(results, arrangement, corner, load)}
+                except CloseOpenError:
+                    rows.append([arrangement, corner, load] + ["failed"] * 5)
+                    continue
+                rows.append([arrangement, corner, load] + [release_text(found[key]) for key in
+                                                           (("hold", 1), ("hold", 0), ("open", 1), ("open", 0))]
+                            + [f"{found['hold', 1].peak:.3f} V"])
+    lines += _table(["arrangement", "corner", "load", "hold, D = 1", "hold, D = 0", "open, D = 1", "open, D = 0", "X6 peak"], rows)
+    return lines
+
+
+def _strike_text(results: dict) -> list:
+    lines = ["Strikes on the new nodes", "------------------------", "",
+             f"The chosen arrangement ({CHOSEN}) at the stated load is struck with {strike.CHARGE * 1e15:.0f} fC, as the "
+             "specification's strike, on each node of group 1 that the first schematic's buffer set lacks: "
+             + ", ".join(STRUCK) + ". Groups 2 and 3 are rotations of group 1 in the core and are not struck. Each node is "
+             "struck from the level that it holds at the strike in the run without one. In hold the latch has closed on "
+             f"the stored value at {EDGE * 1e9:.1f} ns, D takes the other value and the strike comes 1 ns later. Across "
+             "the close, D holds the stored value and the strike comes at the start of the closing edge. Across the open, "
+             "the latch holds the stored value, D takes the other one while it is closed, and the strike comes at the start "
+             "of the opening edge. Q is watched from the strike to the end of the run, and must not cross VDD/2 in hold or "
+             f"across the close and must cross once across the open. The latch must end at its value "
+             f"{strike.RECOVERY * 1e9:.0f} ns after the strike.", ""]
+    rows, misses = [], []
+    for corner in ("tt", "ss"):
+        for timing in TIMINGS:
+            for value in (0, 1):
+                found = results.get(("strike", corner, timing, value))
+                if found is None or isinstance(found, Exception):
+                    rows.append([corner, timing, value, "failed", ""])
+                    continue
+                struck = [outcome for outcome in found if outcome.node]
+                bad = [outcome for outcome in struck if outcome.failed]
+                misses += [(corner, timing, value, outcome) for outcome in bad]
+                rows.append([corner, timing, value, len(struck), len(bad)])
+    lines += _table(["corner", "timing", "stored", "strikes", "misses"], rows)
+    if misses:
+        lines += ["Misses:", ""] + [f"- {corner}, {timing}, stored {value}: {outcome.node} struck from {outcome.level} ends "
+                                     f"{outcome.ending} with the outputs crossing {outcome.counts} times"
+                                     for corner, timing, value, outcome in misses] + [""]
+    return lines
+
+
+def _choice_text(results: dict, transistors: dict) -> list:
+    delays = eligible(results)
+    lines = ["Choice", "------", "",
+             "An arrangement is eligible where its gates are off before its c-elements drive at every close of every case "
+             "(a close gap above 0) and every reset release passes. Of those, the one of least clock-to-q over all cases "
+             "is chosen, and of two equal, the one of fewer transistors.", ""]
+    rows = []
+    for arrangement in ARRANGEMENTS:
+        try:
+            figures = [timing_of(results, arrangement, corner, load, skew, new)
+                       for corner in CORNERS for load, skew in clockings(corner) for new in (1, 0)]
+            least = ps(min(figure["close_gap"] for figure in figures))
+            slowest = ps(max(figure["clock_to_q"] for figure in figures))
+        except CloseOpenError:
+            least = slowest = "failed"
+        rows.append([arrangement, least, slowest, transistors.get(arrangement, "n/a"),
+                     "yes" if arrangement in delays else "no"])
+    lines += _table(["arrangement", "least close gap", "largest clock-to-q", "transistors", "eligible"], rows)
+    try:
+        chosen = choose(delays, transistors)
+    except CloseOpenError as error:
+        return lines + [f"{error}.", ""]
+    lines += [f"The rule chooses {chosen}."
+              + (" cells/osh_qlat.cdl holds it." if chosen == CHOSEN else
+                 f" cells/osh_qlat.cdl holds {CHOSEN}, which the rule does not choose."), ""]
+    return lines
+
+
+def _cross_text(saved: dict) -> list:
+    lines = ["Cross-checks", "------------", ""]
+    cross = saved.get("cross")
+    results = saved["results"]
+    if not cross:
+        return lines + ["The cross-checks were not run.", ""]
+    try:
+        figures = [timing_of(results, CHOSEN, "tt", "stated", (0, 0.0), new) for new in (1, 0)]
+        clock = [results[("timing", CHOSEN, "tt", "stated", (0, 0.0), new)]["clock"]["clock_to_q"] for new in (1, 0)]
+    except (CloseOpenError, KeyError, TypeError) as error:
+        return lines + [f"The cross-checks cannot be made: {error}.", ""]
+    hand, second = cross["hand"], cross["clock"]
+    measured = {"close_gap": min(figure["close_gap"] for figure in figures),
+                "open_gap": min(figure["open_gap"] for figure in figures)}
+    rows = [["close gap", ps(measured["close_gap"]), ps(hand["close_gap"]), "hand estimate from the kit's Liberty",
+             "yes" if within(measured["close_gap"], hand["close_gap"]) else "no"],
+            ["open gap", ps(measured["open_gap"]), ps(hand["open_gap"]), "hand estimate from the kit's Liberty",
+             "yes" if within(measured["open_gap"], hand["open_gap"]) else "no"],
+            ["clock-to-q, Q rising", ps(clock[0]), ps(second["rise"]), "benches/qlat_clock.sp by .meas",
+             "yes" if within(clock[0], second["rise"]) else "no"],
+            ["clock-to-q, Q falling", ps(clock[1]), ps(second["fall"]), "benches/qlat_clock.sp by .meas",
+             "yes" if within(clock[1], second["fall"]) else "no"]]
+    lines += [f"The figures of the chosen arrangement at tt with the stated load and no skew are set against a second way, "
+              f"each within {CROSS_BOUND:.0%}. The hand estimate takes the delay and output transition of "
+              "sg13g2_inv_1 and sg13g2_nand2_1 from the kit's typical Liberty (1.2 V, 25 C) stage by stage, from CLK's "
+              f"ramp of {RAMP * 1e12:.0f} ps (20 to 80% in {RAMP * 0.6 * 1e12:.0f} ps). Each local clock net carries its "
+              "wire, the input of the kit inverter and the gates of the group's two devices that it drives, at the input "
+              "capacitance per micron of sg13g2_inv_1. The second clock-to-q bench drives osh_qlat with its joined pins "
+              f"from a clock train at tt, made by ``{cross['command']}`` at commit {cross['commit']}.", ""]
+    lines += _table(["figure", "this study", "second way", "second way from", "within"], rows)
+    return lines
+
+
+ORDER = {"in time": 0, "late": 1, "neither": 2, "unresolved": 2, "pulsed": 3, "kept": 4}
+
+
+def _finding_text(results: dict) -> list:
+    lines = ["Findings", "--------", ""]
+    found = []
+    for key, value in sorted(results.items(), key=str):
+        if key[0] != "timing" or isinstance(value, Exception):
+            continue
+        _, arrangement, corner, load, skew, new = key
+        case = f"{arrangement} at {corner}, {load} load, skew {skew_text(skew)}, {'rising' if new else 'falling'} data"
+        points = value["points"]
+        bad = [point for point in points if point.kind in ("neither", "unresolved")]
+        if bad and arrangement == CHOSEN:
+            found.append(f"{case}: the runs at offsets {', '.join(ps(point.offset) for point in bad)} ps end "
+                         f"{' or '.join(sorted({point.kind for point in bad}))}, a window of {ps(value['window'].window)} ps.")
+        kinds = [ORDER[point.kind] for point in points]
+        if any(b < a for a, b in zip(kinds, kinds[1:])):
+            found.append(f"{case}: the classes along the offset do not follow in order "
+                         f"({', '.join(point.kind for point in points)}).")
+        if value["window"].open_intervals:
+            found.append(f"{case}: the sweep spent its {SEARCH_RUNS} runs with {value['window'].open_intervals} pairs of "
+                         f"neighbouring offsets more than {RESOLUTION * 1e12:.0f} ps apart still differing.")
+    if not found:
+        found = ["The chosen arrangement has no run that ends neither or unresolved, and every sweep found its classes in order."]
+    return lines + [f"- {line}" if not line.startswith("The chosen") else line for line in found] + [""]
 
 
 # run through the package, so that saved results name the classes of osh.close_open and not of __main__
