@@ -1,6 +1,6 @@
 import itertools
 import time
-from collections import Counter, defaultdict
+from collections import Counter, defaultdict, deque
 from dataclasses import dataclass, field
 
 from osh import cdl, kit
@@ -66,11 +66,15 @@ def flatten(cells: dict, top: str) -> tuple:
     return ports, switches
 
 
-def load(path, top: str) -> tuple:
+def read(path) -> dict:
     try:
-        return flatten(cdl.read(path), top)
+        return cdl.read(path)
     except cdl.CdlError as error:
         raise SwitchError(str(error)) from None
+
+
+def load(path, top: str) -> tuple:
+    return flatten(read(path), top)
 
 
 def conducts(kind: str, gate: int) -> int:
@@ -91,8 +95,10 @@ class Component:
         self.switches = switches
         self.own_names = tuple(own)
         self.own = tuple(network.index[net] for net in own)
-        self.sources = sorted({net for s in switches for net in (s.drain, s.source) if net in network.sources})
+        fixed = set(network.sources) | set(network.aliases)
+        self.sources = sorted({net for s in switches for net in (s.drain, s.source) if net in fixed})
         self.inputs = sorted({s.gate for s in switches} | set(self.sources))
+        self.reads = list(dict.fromkeys(network.aliases.get(net, net) for net in self.inputs))
         self.key = tuple(network.index[net] for net in self.inputs) + self.own
         self.memo = {}
 
@@ -173,12 +179,16 @@ def channel_groups(switches, sources) -> dict:
 
 class Network:
     """Transistors as switches. A source holds the value that it is given. Every other net that is a gate,
-    or is named, is a state net: driven high, driven low, unknown where both, kept where neither."""
+    or is named, is a state net: driven high, driven low, unknown where both, kept where neither.
 
-    def __init__(self, switches, sources: dict, named=()):
+    A driven net is a named net that takes its value from its own driver alone. A channel that joins it to
+    another state net passes its present value as a source would, so that it steps one unit after its
+    driver's inputs and is not driven back through the channel."""
+
+    def __init__(self, switches, sources: dict, named=(), driven=()):
         self.switches = list(switches)
         self.sources = dict(sources) | dict(RAILS)
-        named = list(named)
+        named = list(named) + [net for net in driven if net not in named]
         nets = sorted({net for s in self.switches for net in (s.gate, s.drain, s.source)} | set(named) | set(self.sources))
         gates = {s.gate for s in self.switches}
         self.state_names = [net for net in nets if net not in self.sources and (net in gates or net in named)]
@@ -188,11 +198,29 @@ class Network:
         for s in self.switches:
             if s.drain in self.sources and s.source in self.sources:
                 raise SwitchError(f"{s.name} joins two sources, {s.drain} and {s.source}")
+        for net in driven:
+            if net in self.sources:
+                raise SwitchError(f"{net} is a source, so it can't be a driven net")
 
-        group = channel_groups(self.switches, self.sources)
-        members, owners = defaultdict(list), defaultdict(list)
+        # a pass channel sees an alias of the driven net, which the grouping takes for a source and which reads
+        # the driven net's place in the vector. the space in its name keeps it apart from the nets of a netlist.
+        self.aliases, wired, state = {}, [], set(self.state_names)
         for s in self.switches:
-            members[group[s.drain if s.drain not in self.sources else s.source]].append(s)
+            ends = [s.drain, s.source]
+            for place, (end, other) in enumerate([(s.drain, s.source), (s.source, s.drain)]):
+                if end in driven and other in state and other != end:
+                    ends[place] = f"{end} pass"
+                    self.aliases[ends[place]] = end
+            if all(end in self.aliases for end in ends):
+                raise SwitchError(f"{s.name} joins two driven nets, {s.drain} and {s.source}")
+            wired.append(s if ends == [s.drain, s.source] else Switch(s.name, s.kind, s.gate, *ends))
+        self.index.update({alias: self.index[net] for alias, net in self.aliases.items()})
+
+        fixed = set(self.sources) | set(self.aliases)
+        group = channel_groups(wired, fixed)
+        members, owners = defaultdict(list), defaultdict(list)
+        for s in wired:
+            members[group[s.drain if s.drain not in fixed else s.source]].append(s)
         for net in self.state_names:
             if net in group:
                 owners[group[net]].append(net)
@@ -344,6 +372,34 @@ class EveryOrder:
             on_stack.add(key)
         return RECOVERS, explored, None
 
+    def search(self, start, wanted) -> tuple:
+        """A state that some order of firing reaches from start and for which wanted(vector) holds. Gives the
+        shortest order that reaches it, as [(net, value)], or None, the number of states reached, and whether
+        the search stopped at the cap, in which case None decides nothing."""
+        start = bytes(start)
+        if wanted(start):
+            return [], 1, False
+        parents = {start[:self.size]: None}
+        waiting = deque([(start, self.moves(start))])
+        while waiting:
+            vector, moves = waiting.popleft()
+            for i in moves:
+                after, following = self.fire(vector, moves, i)
+                key = after[:self.size]
+                if key in parents:
+                    continue
+                parents[key] = (vector[:self.size], i, moves[i])
+                if wanted(after):
+                    order = []
+                    while parents[key] is not None:
+                        key, i, value = parents[key]
+                        order.append((self.network.state_names[i], value))
+                    return order[::-1], len(parents), False
+                if len(parents) > self.cap:
+                    return None, len(parents), True
+                waiting.append((after, following))
+        return None, len(parents), False
+
     def ends(self, start) -> tuple:
         """Every end state that some order reaches, as {state: vector}, and whether some order can loop.
         The ends are None when more states than the cap are reached."""
@@ -451,7 +507,7 @@ def fights(network: Network) -> list:
     """State nets that some binary values of their inputs drive to both rails at once."""
     found = set()
     for component in network.components:
-        free = [n for n in component.inputs if n not in network.sources]
+        free = [n for n in component.reads if n not in network.sources]
         free += [n for n in component.own_names if n not in free]
         if len(free) > 16:
             raise SwitchError(f"{component.own_names[0]} has {len(free)} inputs, too many to try every value")
@@ -471,9 +527,9 @@ def check_symmetry(network: Network, mapping: dict, invert: bool = False):
     flip = complement if invert else (lambda value: value)
     for net, image in mapping.items():
         here, there = network.component_of[net], network.component_of[image]
-        free = [n for n in here.inputs if n not in network.sources]
+        free = [n for n in here.reads if n not in network.sources]
         free += [n for n in here.own_names if n not in free]
-        wanted = {n for n in there.inputs if n not in network.sources} | set(there.own_names)
+        wanted = {n for n in there.reads if n not in network.sources} | set(there.own_names)
         if {mapping[n] for n in free} != wanted:
             raise SwitchError(f"the symmetry maps the inputs of {net} onto other nets than those of {image}")
         if len(free) > 10:

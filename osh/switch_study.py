@@ -11,12 +11,13 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from osh import switch
+from osh import cdl, switch
 from osh.switch import EVERY_ORDER, HIGH, LOW, OSCILLATES, RECOVERS, STABLE, UNDECIDED, UNIT_DELAY, UNKNOWN, WRONG, SwitchError
 
 TLCES = range(1, 7)
 STEPS = 200
 STATE_CAP = 1_000_000
+INTERLOCK_CAP = 100_000
 SEED = 20231
 RANDOM_WRITES = 20_000
 PAPER_CASES = [
@@ -26,6 +27,11 @@ PAPER_CASES = [
     ("case 4, three internal and one primary", ["T5.X1", "T5.X2", "T5.X3", "N1"]),
 ]
 FAULT = Path("tests/faults/tlce_input_cut.patch")
+
+# cases of the skew study in which a storage node became unknown with the first schematic's one local clock pair,
+# from reports/switch_model.rst as made at that commit
+FIRST_SCHEMATIC_UNKNOWN = 16_142
+FIRST_SCHEMATIC_COMMIT = "8219cb5"
 
 
 def storage_names() -> list:
@@ -52,13 +58,43 @@ def inverse(value: int) -> int:
     return 1 - value
 
 
-class Latch:
-    """osh_qlat (or its core) read from the CDL, written through its pins, and held."""
+def close_open_module():
+    # osh.close_open imports this module, so it is imported on first use and not at the top
+    from osh import close_open
+    return close_open
 
-    def __init__(self, path, top: str = "osh_qlat"):
+
+def group_nets(cells: dict) -> tuple:
+    """The local clocks of groups 1 to 3, as close_open reads them, and the gated data net of each group, the
+    input of its first transmission gate in osh_qcore."""
+    close_open = close_open_module()
+    try:
+        clocks = close_open.clocks(cells)
+    except close_open.CloseOpenError as error:
+        raise SwitchError(str(error)) from None
+    gates = {instance.name: instance for instance in cells["osh_qcore"].instances}
+    return clocks, [gates[f"XG{2 * group - 1}"].nets[0] for group in (1, 2, 3)]
+
+
+def overlap(clocks, level) -> bool:
+    """Whether a group's gates conduct while a clock device of its clock-gated c-elements is on, with level(net)
+    giving each of its local clock nets."""
+    gates = level(clocks.gate_n) == HIGH or level(clocks.gate_p) == LOW
+    elements = level(clocks.element_p) == LOW or level(clocks.element_n) == HIGH
+    return gates and elements
+
+
+class Latch:
+    """osh_qlat (or its core) read from the CDL, or from the cells given, written through its pins, and held.
+    The gated data nets are driven nets, and the local clocks are state nets."""
+
+    def __init__(self, path, top: str = "osh_qlat", cells: dict = None):
         self.top = top
-        ports, self.switches = switch.load(path, top)
+        cells = switch.read(path) if cells is None else cells
+        ports, self.switches = switch.flatten(cells, top)
         self.prefix = "XCORE/" if top == "osh_qlat" else ""
+        self.clocks, loads = group_nets(cells)
+        self.loads = [self.prefix + net for net in loads]
         if top == "osh_qlat":
             self.groups = {"D": ["D"], "CLK": ["CLK"], "RESET_B": ["RESET_B"]}
             self.outputs = ["Q"]
@@ -78,7 +114,8 @@ class Latch:
                 raise SwitchError(f"there is no storage node {net} in the netlist")
         # the output buffers only follow the storage nodes, so the studies leave them out
         inner = switch.feeding(self.switches, self.storage, inputs)
-        self.network = switch.Network(inner, {pin: None for pin in inputs}, named=self.storage)
+        clock_nets = [self.prefix + net for group in self.clocks for net in group.nets()]
+        self.network = switch.Network(inner, {pin: None for pin in inputs}, named=self.storage + clock_nets, driven=self.loads)
 
     def pins(self, **levels) -> dict:
         return {net: value for pin, value in levels.items() for net in self.groups[pin]}
@@ -97,6 +134,10 @@ class Latch:
         vector = self.network.vector({}) if vector is None else vector
         vector = self.settle(vector, self.pins(D=value, CLK=HIGH, RESET_B=HIGH))
         return self.settle(vector, self.pins(D=value, CLK=LOW, RESET_B=HIGH))
+
+    def level(self, vector):
+        """level(net) of a local net of osh_qcore in the vector."""
+        return lambda net: vector[self.network.index[self.prefix + net]]
 
     def levels(self, vector) -> dict:
         return dict(zip(self.short, (vector[self.network.index[net]] for net in self.storage)))
@@ -273,19 +314,17 @@ class Skew:
 
 
 def first_unknown(core: Latch, before, after) -> str:
-    """Where a step first makes a storage node unknown, and whether that is an X6 node whose group's local clock
-    and its inverse were both low, so that the group's gates still passed data while its clock-gated
-    c-elements drove."""
+    """Where a step first makes a storage node unknown, and whether that is an X6 node whose group's gates still
+    conducted while a clock device of its clock-gated c-elements was on, so that both drove X6 at once."""
     network = core.network
     for name, net in zip(core.short, core.storage):
         place = network.index[net]
         if after[place] == UNKNOWN and before[place] != UNKNOWN:
-            if name.endswith(".X6"):
-                group = (int(name[1]) + 1) // 2
-                clocks = [before[network.index[f"{core.prefix}{pin}{group}"]] for pin in ("LCLK", "LCLKB")]
-                if clocks == [LOW, LOW]:
-                    return "an X6 node while its group's LCLK and LCLKB were both low"
-            return f"{name}, with its group's clocks apart" if name.endswith(".X6") else name
+            if not name.endswith(".X6"):
+                return name
+            if overlap(core.clocks[(int(name[1]) - 1) // 2], core.level(before)):
+                return "an X6 node while its group's gates passed data and its c-elements drove"
+            return f"{name}, with its group's gates or c-elements off"
     return None
 
 
@@ -330,6 +369,99 @@ def skewed_writes(core: Latch, arrivals=range(4, 6), closes=range(13)) -> Skew:
                         result.undriven[short] += 1
     result.seconds = time.process_time() - began
     return result
+
+
+OVERLAPS = "overlaps"
+HOLDS = "holds"
+
+# each change of the interlock check: its name, CLK and RESET_B before it, and the pin that changes
+CHANGES = (
+    ("close", (HIGH, HIGH), "CLK"),
+    ("open", (LOW, HIGH), "CLK"),
+    ("reset assertion with CLK = 0", (LOW, HIGH), "RESET_B"),
+    ("reset assertion with CLK = 1", (HIGH, HIGH), "RESET_B"),
+    ("reset release with CLK = 0", (LOW, LOW), "RESET_B"),
+    ("reset release with CLK = 1", (HIGH, LOW), "RESET_B"),
+)
+
+
+@dataclass
+class Interlock:
+    arrangement: str
+    change: str
+    result: str = HOLDS
+    data: int = None
+    order: list = None
+    states: int = 0
+
+
+def buffer_set(cells: dict, group: int) -> tuple:
+    """The network of one group's buffer set in osh_qcore, its pins and its local clocks. The output buffer,
+    which only follows X6, is left out."""
+    _, switches = switch.flatten(cells, "osh_qcore")
+    clocks, loads = group_nets(cells)
+    clocks, load = clocks[group - 1], loads[group - 1]
+    pins = {pin: f"{pin}{group}" for pin in ("D", "CLK", "RESET_B")}
+    own = [s for s in switches if s.name.startswith(f"XB{group}/")]
+    if not own:
+        raise SwitchError(f"osh_qcore has no buffer set XB{group}")
+    kept = switch.feeding(own, list(clocks.nets()) + [load], list(pins.values()))
+    network = switch.Network(kept, dict.fromkeys(pins.values()), named=list(clocks.nets()) + [load])
+    for net in pins.values():
+        if net not in network.index:
+            raise SwitchError(f"the buffer set XB{group} does not read {net}")
+    return network, pins, clocks
+
+
+def interlock(arrangement: str, group: int = 1, cap: int = INTERLOCK_CAP) -> list:
+    """For each change of CHANGES, whether some order of firing of the buffer set of the group, in the arrangement
+    named, reaches a state in which the group's gates conduct while a clock device of its c-elements is on. Each
+    change starts from the settled state with D at 0 and with D at 1. A start whose search reaches the cap
+    without an overlap makes the change undecided."""
+    close_open = close_open_module()
+    try:
+        cells = close_open.arrangement_cells(arrangement)
+    except (close_open.CloseOpenError, cdl.CdlError) as error:
+        raise SwitchError(str(error)) from None
+    network, pins, clocks = buffer_set(cells, group)
+
+    def wanted(vector):
+        level = dict(zip(clocks.nets(), (vector[network.index[net]] for net in clocks.nets())))
+        if UNKNOWN in level.values():
+            raise SwitchError(f"a local clock of the buffer set of {arrangement} becomes unknown")
+        return overlap(clocks, level.get)
+
+    found = []
+    for change, (clock, reset), pin in CHANGES:
+        result = Interlock(arrangement, change)
+        for data in (LOW, HIGH):
+            levels = {pins["D"]: data, pins["CLK"]: clock, pins["RESET_B"]: reset}
+            outcome, vector, _ = network.unit_delay(network.vector(levels), STEPS)
+            if outcome != STABLE or UNKNOWN in vector[:network.size]:
+                raise SwitchError(f"the buffer set of {arrangement} does not settle with {levels} ({outcome})")
+            vector[network.index[pins[pin]]] = inverse(levels[pins[pin]])
+            order, states, capped = switch.EveryOrder(network, vector, cap).search(vector, wanted)
+            result.states += states
+            if order is not None and result.result != OVERLAPS:
+                result.result, result.data, result.order = OVERLAPS, data, order
+            elif capped and result.result == HOLDS:
+                result.result = UNDECIDED
+        found.append(result)
+    return found
+
+
+def interlocks(cap: int = INTERLOCK_CAP) -> list:
+    """The interlock check of group 1 in every arrangement of the close and open study."""
+    return [result for name in close_open_module().ARRANGEMENTS for result in interlock(name, cap=cap)]
+
+
+def interlock_faults(results: list) -> list:
+    """What fails CI: an undecided change, or an overlap at the close of the chosen arrangement."""
+    chosen = close_open_module().CHOSEN
+    faults = [f"{item.arrangement}, {item.change}: undecided" for item in results if item.result == UNDECIDED]
+    faults += [f"{item.arrangement}, close: the gates conduct while a c-element drives" for item in results
+               if item.arrangement == chosen and item.change == "close" and item.result == OVERLAPS]
+    return faults
 
 
 def planted(root: Path, patch: Path, folder: Path) -> Path:
@@ -483,12 +615,19 @@ def run_ci(path: Path) -> int:
     text = path.read_text()
     unlisted = [finding for finding in failing if not listed(text, names(study.name(net) for net in finding[0]), UNIT_DELAY)]
     print(f"switch-level sweep: {seconds(time.process_time() - began)} of one core")
+    began = time.process_time()
+    locks = interlocks()
+    print("\n".join(interlock_table(locks)))
+    print(f"interlock of the local clocks: {seconds(time.process_time() - began)} of one core")
+    faults = interlock_faults(locks)
+    for fault in faults:
+        print(f"interlock of the local clocks: {fault}", file=sys.stderr)
     for line in missing:
         print(f"{path} does not give this line of the sweep: {line}", file=sys.stderr)
     for nodes, value, orbit, outcome in unlisted:
         print(f"a case that does not recover is not listed in {path}: {names(study.name(n) for n in nodes)} "
               f"at stored {value} ({outcome})", file=sys.stderr)
-    return 1 if missing or unlisted else 0
+    return 1 if missing or unlisted or faults else 0
 
 
 def report(path: Path, command: str):
@@ -529,16 +668,19 @@ def report(path: Path, command: str):
     drawn = timed("random writes", lambda: random_writes(study, RANDOM_WRITES, SEED))
     core = Latch(root / "cells" / "osh_qlat.cdl", "osh_qcore")
     skew = timed("skewed writes", lambda: skewed_writes(core))
+    locks = timed("interlock of the local clocks", interlocks)
     wires = timed("data wires", lambda: wire_cases(core))
     with tempfile.TemporaryDirectory(prefix="osh-switch-") as folder:
         fault = timed("planted fault", lambda: fault_cases(planted(root, root / FAULT, Path(folder))))
 
-    text = write_report(latch, study, sweeps, paper, case5, smallest, late, drawn, skew, wires, fault, clock, command, made_at)
+    text = write_report(latch, study, sweeps, paper, case5, smallest, late, drawn, skew, wires, locks, fault, clock, command,
+                        made_at)
     path.write_text(text)
     print(f"wrote {path}")
 
 
-def write_report(latch, study, sweeps, paper, case5, smallest, late, drawn, skew, wires, fault, clock, command, made_at) -> str:
+def write_report(latch, study, sweeps, paper, case5, smallest, late, drawn, skew, wires, locks, fault, clock, command,
+                 made_at) -> str:
     out = [f".. generated by {command} (python -m osh.switch_study); edit the generator, not this file", "",
            "Switch-level model of osh_qlat", "==============================", ""]
     out += [f"This report was made by ``{command}`` at commit {made_at}. The model reads ``cells/osh_qlat.cdl`` at "
@@ -547,7 +689,9 @@ def write_report(latch, study, sweeps, paper, case5, smallest, late, drawn, skew
             "with neither keeps its value. A gate at an unknown level may or may not conduct. Charge sharing and the "
             "strengths of devices are not modelled, so two devices that drive a net to opposite rails make it unknown. "
             "For this reason the model cannot show a DICE cell recovering from a single flip, and ``tests/test_switch.py`` "
-            "lists that case as a miss. In hold, "
+            "lists that case as a miss. The gated data net LD of each group is a driven net. It takes its value from its "
+            "own inverter, one unit after the inverter's input, and the transmission gates read it as a source, so the X6 "
+            "nodes do not drive it back. In hold, "
             + ("no storage node of osh_qlat can be driven both ways, for any binary values of its inputs, which the study "
                "checks on every node." if not study.fights else
                f"these storage nodes of osh_qlat can be driven both ways: {names(study.name(n) for n in study.fights)}."), ""]
@@ -601,6 +745,9 @@ def write_report(latch, study, sweeps, paper, case5, smallest, late, drawn, skew
 
     out += ["Late write", "----------", ""]
     out += late_text(study, late, drawn, skew, wires)
+
+    out += ["Interlock of the local clocks", "-----------------------------", ""]
+    out += interlock_text(locks)
 
     out += ["Planted fault tlce_input_cut", "----------------------------", ""]
     out += fault_text(fault)
@@ -669,12 +816,17 @@ def late_text(study, late, drawn, skew, wires) -> list:
         out += table(["nodes off the old value", "cases"], [[state, count] for state, count in skew.others.most_common()], [40, 5])
     if skew.undriven:
         out += ["Nodes left undriven at the end, with the number of cases: " + by_node(study, skew.undriven) + ".", ""]
+    unknown = sum(skew.causes.values())
+    found = (f"A storage node becomes unknown in {unknown:,} cases of this run" if unknown else
+             "No storage node becomes unknown in any case of this run")
+    out += ["The step in which a storage node first becomes unknown is found in every case. Where a group's gates still "
+            "conduct while a clock device of its clock-gated c-elements is already on, the gates pass the data while the "
+            "c-elements drive, and the two drive X6 at once. The model has no strengths and makes X6 unknown, and the "
+            f"unknown can spread through the loop. {found}. The first schematic, with one local clock pair for the gates "
+            f"and the c-elements, gave {FIRST_SCHEMATIC_UNKNOWN:,} such cases when ``make switch`` was run at commit "
+            f"{FIRST_SCHEMATIC_COMMIT}. That run read LD in zero delay together with the X6 nodes, as the model did then.", ""]
     if skew.causes:
-        out += ["The step in which a storage node first becomes unknown is found in every case. The table gives where, "
-                "with the cases counted by stored value. Where the local clock LCLK of a group has fallen and its inverse "
-                "LCLKB has not yet risen, the pmos of the group's transmission gates still passes the data while the "
-                "clock pmos of its clock-gated c-elements is already on, and the two drive X6 at once. The model has no "
-                "strengths and makes X6 unknown, and the unknown can spread through the loop.", ""]
+        out += ["The table gives where a storage node first becomes unknown, with the cases counted by stored value.", ""]
         out += table(["stored", "first unknown", "cases"],
                      [[value, cause, count] for (value, cause), count in sorted(skew.causes.items())], [6, 30, 5])
     out += ["**Data wires held apart.** The open core holds its three data wires at (old, new, new) or (unknown, new, new) "
@@ -685,6 +837,39 @@ def late_text(study, late, drawn, skew, wires) -> list:
         every = "cap reached" if ends is None else "; ".join(ends)
         rows.append([value, " ".join(level_name(x) for x in levels), first, every + (", and may loop" if loops else "")])
     out += table(["stored", "wires", "unit delay", "every order"], rows, [6, 5, 10, 11])
+    return out
+
+
+def interlock_table(locks) -> list:
+    rows = []
+    for item in locks:
+        example = "" if item.order is None else f"D = {item.data}: " + " ".join(f"{net}={level}" for net, level in item.order)
+        rows.append([item.arrangement, item.change, item.result, item.states, example])
+    return table(["arrangement", "change", "result", "states", "example"], rows, [11, 6, 8, 6, 7])
+
+
+def interlock_text(locks) -> list:
+    chosen = close_open_module().CHOSEN
+    out = ["Each group's buffer set drives the local clocks of its two transmission gates and of its two clock-gated "
+           "c-elements, whose nets are read from the first gate and the first TLCE of the group in osh_qcore. The gates "
+           "conduct while their nmos clock is 1 or their pmos clock is 0, and the c-elements drive while their pmos clock "
+           "is 0 or their nmos clock is 1. The check takes the buffer set of group 1 in each arrangement, settles it with D "
+           "at 0 and at 1 and with CLK and RESET_B at their levels before a change, applies the change, and fires the "
+           "excited nets one at a time in every order. A change overlaps if some order reaches a state in which the gates "
+           "conduct while a clock device of the c-elements is on. A start that reaches more than "
+           f"{INTERLOCK_CAP:,} states without an overlap makes its change undecided.", ""]
+    out += [f"``{chosen}`` is the arrangement of ``cells/osh_qlat.cdl``. ``one_pair`` drives the gates and the c-elements "
+            "from one local clock pair, as the first schematic did, and ``generator`` is an interlocked non-overlapping "
+            "generator. Both are kept in ``benches/local_clocks/``. The states column counts the states reached from both "
+            "starts. The example is one shortest order that reaches an overlap, from the level of D given, with each fired "
+            "net and the level it takes.", ""]
+    out += interlock_table(locks)
+    out += ["A reset release in hold closes the gates as a close does, and a reset assertion in hold opens them as an "
+            "open does. With CLK = 1 a change of RESET_B leaves the local clocks as they are. An overlap at an opening "
+            "costs delay but no wrong value, since the gates alone drive X6 once the c-elements let go. An overlap at a "
+            "closing lets the c-elements fight the gates' data, which the skew study under Late write counts for the first "
+            "schematic. CI runs the check again through ``make switch-ci`` and fails if a change is undecided or if the "
+            f"close of ``{chosen}`` overlaps.", ""]
     return out
 
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from osh import switch
+from osh import switch, switch_study
 from osh.switch import HIGH, LOW, STABLE, UNKNOWN
 
 CELLS = Path(__file__).parent.parent / "cells"
@@ -10,11 +10,16 @@ STEPS = 500
 
 
 class Flop:
-    """A cell of cells/ in the switch model in unit delay, from every node unknown."""
+    """A cell of cells/ in the switch model in unit delay, from every node unknown. With driven set, the gated
+    data nets of its grouped latch cores are driven nets, as in the switch-level study."""
 
-    def __init__(self, name, pins):
-        _, switches = switch.load(CELLS / f"{name}.cdl", name)
-        self.network = switch.Network(switches, pins, ["Q"])
+    def __init__(self, name, pins, driven=True):
+        cells = switch.read(CELLS / f"{name}.cdl")
+        _, switches = switch.flatten(cells, name)
+        loads = switch_study.group_nets(cells)[1] if driven else []
+        nets = {net for s in switches for net in (s.drain, s.source)}
+        self.loads = sorted(net for net in nets if net.rsplit("/", 1)[-1] in loads)
+        self.network = switch.Network(switches, pins, ["Q"], driven=self.loads)
         self.vector = self.network.vector({})
 
     def apply(self, **pins):
@@ -27,8 +32,8 @@ class Flop:
         return self.vector[self.network.index["Q"]]
 
 
-def qdff():
-    flop = Flop("osh_qdff", {"D": LOW, "CLK": LOW, "RESET_B": LOW})
+def qdff(driven=True):
+    flop = Flop("osh_qdff", {"D": LOW, "CLK": LOW, "RESET_B": LOW}, driven)
     assert flop.apply() == LOW
     assert flop.apply(RESET_B=HIGH) == LOW
     return flop
@@ -43,14 +48,14 @@ def test_qdff_takes_d_at_the_rising_edge():
     assert flop.apply(CLK=HIGH) == LOW
 
 
-RELEASE_RACE = pytest.mark.xfail(strict=True, reason=(
-    "listed miss, finding R18: a reset release with CLK = 1 and D = 1 lets the master's gated data rise as its "
-    "local clocks close, and the master oscillates in unit delay"))
+def test_qdff_gated_data_nets_are_driven():
+    assert len(qdff().loads) == 6
 
 
-@pytest.mark.parametrize("clock", [LOW, pytest.param(HIGH, marks=RELEASE_RACE)])
-def test_qdff_reset_clears_q_in_either_clock_phase(clock):
-    flop = qdff()
+@pytest.mark.parametrize("driven", [True, False], ids=["driven", "zero-delay"])
+@pytest.mark.parametrize("clock", [LOW, HIGH])
+def test_qdff_reset_clears_q_in_either_clock_phase(clock, driven):
+    flop = qdff(driven)
     flop.apply(D=HIGH)
     flop.apply(CLK=HIGH)
     flop.apply(CLK=clock)

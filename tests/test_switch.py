@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from osh import switch, switch_study
-from osh.switch import EVERY_ORDER, HIGH, LOW, OSCILLATES, RECOVERS, UNDECIDED, UNIT_DELAY, UNKNOWN, WRONG
+from osh.switch import EVERY_ORDER, HIGH, LOW, OSCILLATES, RECOVERS, STABLE, UNDECIDED, UNIT_DELAY, UNKNOWN, WRONG
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "switch"
@@ -175,6 +175,63 @@ def test_mapping_that_is_no_symmetry_fails():
         switch.check_symmetry(flips.network, {"A": "B", "B": "A", "C": "C", "D": "D"})
 
 
+def pass_gate(tmp_path, driven):
+    """An inverter driving LD through a transmission gate into the named node Y, which an nmos on K can pull low."""
+    path = tmp_path / "pass.cdl"
+    path.write_text(".SUBCKT pass A G GB K VDD VSS\n"
+                    "MP0 LD A VDD VDD sg13_lv_pmos w=1u l=130n\nMN0 LD A VSS VSS sg13_lv_nmos w=1u l=130n\n"
+                    "MN1 LD G Y VSS sg13_lv_nmos w=1u l=130n\nMP1 LD GB Y VDD sg13_lv_pmos w=1u l=130n\n"
+                    "MN2 Y K VSS VSS sg13_lv_nmos w=1u l=130n\n.ENDS\n")
+    _, switches = switch.load(path, "pass")
+    sources = {"A": HIGH, "G": HIGH, "GB": LOW, "K": LOW}
+    if driven:
+        return switch.Network(switches, sources, named=["Y"], driven=["LD"])
+    return switch.Network(switches, sources, named=["Y", "LD"])
+
+
+def test_driven_net_steps_one_unit_after_its_driver(tmp_path):
+    network = pass_gate(tmp_path, driven=True)
+    outcome, vector, _ = network.unit_delay(network.vector({}), 10)
+    assert outcome == STABLE and network.read(vector, ["LD", "Y"]) == {"LD": LOW, "Y": LOW}
+    vector[network.index["A"]] = LOW
+    network.step(vector)
+    assert network.read(vector, ["LD", "Y"]) == {"LD": HIGH, "Y": LOW}
+    network.step(vector)
+    assert network.read(vector, ["LD", "Y"]) == {"LD": HIGH, "Y": HIGH}
+
+
+def test_net_in_zero_delay_steps_with_the_node(tmp_path):
+    network = pass_gate(tmp_path, driven=False)
+    outcome, vector, _ = network.unit_delay(network.vector({}), 10)
+    vector[network.index["A"]] = LOW
+    network.step(vector)
+    assert network.read(vector, ["LD", "Y"]) == {"LD": HIGH, "Y": HIGH}
+
+
+# with K on, the gate and the nmos fight over Y. the pass channel reads LD as a source, so only Y is unknown
+def test_pass_channel_reads_the_driven_net_as_a_source(tmp_path):
+    network = pass_gate(tmp_path, driven=True)
+    assert {s.name for s in network.component_of["LD"].switches} == {"MP0", "MN0"}
+    assert network.component_of["Y"].reads == ["G", "GB", "K", "LD", "VSS"]
+    vector = network.vector({"A": LOW, "K": HIGH})
+    outcome, vector, _ = network.unit_delay(vector, 10)
+    assert outcome == STABLE and network.read(vector, ["LD", "Y"]) == {"LD": HIGH, "Y": UNKNOWN}
+    plain = pass_gate(tmp_path, driven=False)
+    outcome, vector, _ = plain.unit_delay(plain.vector({"A": LOW, "K": HIGH}), 10)
+    assert plain.read(vector, ["LD", "Y"]) == {"LD": UNKNOWN, "Y": UNKNOWN}
+
+
+def test_channel_between_two_driven_nets_fails(tmp_path):
+    path = tmp_path / "pair.cdl"
+    path.write_text(".SUBCKT pair A B G VDD VSS\n"
+                    "MP0 X A VDD VDD sg13_lv_pmos w=1u l=130n\nMN0 X A VSS VSS sg13_lv_nmos w=1u l=130n\n"
+                    "MP1 Y B VDD VDD sg13_lv_pmos w=1u l=130n\nMN1 Y B VSS VSS sg13_lv_nmos w=1u l=130n\n"
+                    "MN2 X G Y VSS sg13_lv_nmos w=1u l=130n\n.ENDS\n")
+    _, switches = switch.load(path, "pair")
+    with pytest.raises(switch.SwitchError, match="MN2 joins two driven nets, X and Y"):
+        switch.Network(switches, {"A": LOW, "B": LOW, "G": LOW}, driven=["X", "Y"])
+
+
 def test_complement_of_a_circuit_that_is_not_self_dual_fails(tmp_path):
     path = tmp_path / "nand.cdl"
     path.write_text(".SUBCKT nand VDD VSS\n"
@@ -291,17 +348,79 @@ def test_qlat_has_no_fight_in_hold(study):
     assert study.fights == []
 
 
-def test_first_unknown_names_the_clock_overlap(core):
-    network = core.network
+# the level at which each local clock device of a group conducts
+ON = {"gate_n": HIGH, "gate_p": LOW, "element_p": LOW, "element_n": HIGH}
+OVERLAP = "an X6 node while its group's gates passed data and its c-elements drove"
+
+
+def unknown_x6(core, on):
+    """A step that makes X6 of T5 unknown, with only the devices in on of group 3's local clocks conducting."""
+    network, clocks = core.network, core.clocks[2]
     before = core.write(HIGH)
     after = bytearray(before)
-    after[network.index["X6_5"]] = UNKNOWN
-    for pin, level in (("LCLK3", LOW), ("LCLKB3", LOW)):
-        before[network.index[pin]] = level
-    assert switch_study.first_unknown(core, before, after) == "an X6 node while its group's LCLK and LCLKB were both low"
-    before[network.index["LCLKB3"]] = HIGH
-    assert switch_study.first_unknown(core, before, after) == "T5.X6, with its group's clocks apart"
+    after[network.index[core.prefix + "X6_5"]] = UNKNOWN
+    for device, level in ON.items():
+        before[network.index[core.prefix + getattr(clocks, device)]] = level if device in on else 1 - level
+    return before, after
+
+
+@pytest.mark.parametrize("gate", ["gate_n", "gate_p"])
+@pytest.mark.parametrize("element", ["element_p", "element_n"])
+def test_first_unknown_names_the_gate_and_celement_overlap(core, gate, element):
+    before, after = unknown_x6(core, {gate, element})
+    assert switch_study.first_unknown(core, before, after) == OVERLAP
+
+
+# the gates off with the c-elements on is the state after a close, and the reverse the state before it
+@pytest.mark.parametrize("on", [{"element_p", "element_n"}, {"gate_n", "gate_p"}, set()])
+def test_first_unknown_does_not_name_the_overlap_with_a_device_off(core, on):
+    before, after = unknown_x6(core, on)
+    assert switch_study.first_unknown(core, before, after) == "T5.X6, with its group's gates or c-elements off"
     assert switch_study.first_unknown(core, after, after) is None
+
+
+def test_core_reads_the_local_clocks_of_the_cdl(core):
+    assert [group.nets() for group in core.clocks] == [(f"GCLK{g}", f"GCLKB{g}", f"CCLK{g}", f"CCLKB{g}") for g in (1, 2, 3)]
+    assert core.loads == ["LD1", "LD2", "LD3"]
+    assert all(net in core.network.state_names for group in core.clocks for net in group.nets())
+
+
+@pytest.fixture(scope="module")
+def interlocks():
+    return {(item.arrangement, item.change): item for item in switch_study.interlocks()}
+
+
+@pytest.mark.parametrize("change, last", [("close", ("LCLK1", LOW)), ("open", ("LCLK1", HIGH))])
+def test_interlock_finds_the_overlap_of_one_pair(interlocks, change, last):
+    found = interlocks["one_pair", change]
+    assert found.result == switch_study.OVERLAPS
+    assert found.order[-1] == last
+
+
+def test_close_ordered_pair_holds_at_the_close(interlocks):
+    assert interlocks["close_ordered", "close"].result == switch_study.HOLDS
+    assert interlocks["close_ordered", "open"].result == switch_study.OVERLAPS
+
+
+@pytest.mark.parametrize("change", ["close", "open"])
+def test_generator_holds_at_both_edges(interlocks, change):
+    assert interlocks["generator", change].result == switch_study.HOLDS
+
+
+def test_interlock_gives_ci_no_fault(interlocks):
+    assert switch_study.interlock_faults(list(interlocks.values())) == []
+
+
+def test_interlock_cap_is_undecided():
+    found = {item.change: item for item in switch_study.interlock("generator", cap=2)}
+    assert found["close"].result == UNDECIDED
+    faults = switch_study.interlock_faults([found["close"]])
+    assert faults == ["generator, close: undecided"]
+
+
+def test_overlap_at_the_close_of_the_chosen_pair_fails_ci():
+    found = switch_study.Interlock("close_ordered", "close", switch_study.OVERLAPS)
+    assert len(switch_study.interlock_faults([found])) == 1
 
 
 def test_listed_finding_matches_a_whole_row():
