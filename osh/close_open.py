@@ -997,7 +997,17 @@ def report(saved: dict) -> str:
     lines += _choice_text(results, transistors)
     lines += _cross_text(saved)
     lines += _finding_text(results)
+    lines += _not_run_text()
     return "\n".join(lines).rstrip() + "\n"
+
+
+def _not_run_text() -> list:
+    return ["Not run", "-------", "",
+            "The study runs on the schematic with stated wire loads and not on extracted wiring, which comes with the "
+            "layout of osh_qlat. The strikes on the new nodes run at tt and ss on group 1 only, and not at ff. Reset is "
+            "released in the middle of a clock phase, and not near a clock edge, so the recovery and removal times of "
+            "RESET_B are not measured here. The release in the master of osh_qdff while CLK = 1 and in the first stage "
+            "of osh_rstsync is not run at transistor level. The setup, hold and window figures have no second bench.", ""]
 
 
 def _arrangement_text(transistors: dict) -> list:
@@ -1090,12 +1100,41 @@ def _timing_text(results: dict) -> list:
                 rows.append([arrangement, corner, "rise" if new else "fall", ps(figure["close_gap"]), ps(figure["open_gap"]),
                              ps(figure["clock_to_q"]), ps(figure["setup"]), ps(figure["hold"]), ps(figure["window"])])
     lines += _table(["arrangement", "corner", "data"] + HEADER[5:], rows)
+    lines += symmetry_text(results)
     lines += ["Every skewed case:", ""]
     rows = []
     for corner in CORNERS:
         rows += timing_rows(results, [corner], [("uneven", skew) for skew in skews_at(corner)[1:]])
     lines += _table(HEADER, sorted(rows, key=lambda row: (ARRANGEMENTS.index(row[0]), CORNERS.index(row[1]))))
     return lines
+
+
+def symmetry(results: dict) -> dict:
+    """{figure: the largest difference at tt between the three groups skewed alike}, over arrangements and edges."""
+    found = {}
+    for arrangement in ARRANGEMENTS:
+        for new in (1, 0):
+            for shift in sorted({skew[1] for skew in SKEWS[1:]}):
+                figures = [timing_of(results, arrangement, "tt", "uneven", (group, shift), new) for group in (1, 2, 3)]
+                for key in figures[0]:
+                    spread = max(figure[key] for figure in figures) - min(figure[key] for figure in figures)
+                    found[key] = max(found.get(key, 0.0), spread)
+    return found
+
+
+NAMES = {"close_gap": "close gap", "open_gap": "open gap", "clock_to_q": "clock-to-q", "setup": "setup", "hold": "hold",
+         "window": "window"}
+
+
+def symmetry_text(results: dict) -> list:
+    try:
+        found = symmetry(results)
+    except CloseOpenError as error:
+        return [f"The three groups at tt cannot be compared: {error}.", ""]
+    return ["At tt, where each of the three clocks is skewed in turn, the figures of the three groups skewed alike differ "
+            "by at most " + ", ".join(f"{ps(value)} ps in {NAMES[key]}" for key, value in found.items()) + ". Clock-to-q "
+            "differs most, since the inverting majority gate of the output stage stacks its three inputs in different "
+            "places.", ""]
 
 
 def release_text(release) -> str:

@@ -328,3 +328,48 @@ def test_a_missing_or_garbled_wave_file_fails(tmp_path, monkeypatch, written, ma
     with pytest.raises(spice.SpiceError, match=match):
         close_open.simulate(design_with(tmp_path), spice.corner("tt"), tmp_path / "run", "", ("Q",), 1e-10,
                             benches_dir=benches)
+
+
+# figures from saved results
+
+def job(close_gap=50e-12, clock_to_q=500e-12, setup=80e-12):
+    return {"clock": {"clock_to_q": clock_to_q, "close_gap": close_gap + 1e-12, "open_gap": -100e-12},
+            "close_gap": close_gap, "window": close_open.Window(setup, -20e-12, 0.0, 2, 0)}
+
+
+def saved(**changes) -> dict:
+    results = {}
+    for arrangement in close_open.ARRANGEMENTS:
+        for corner in close_open.CORNERS:
+            for load, skew in close_open.clockings(corner):
+                for new in (1, 0):
+                    results[("timing", arrangement, corner, load, skew, new)] = job()
+            for load in close_open.LOADS:
+                results[("reset", arrangement, corner, load)] = [close_open.Release("hold", 1, True, "0", {}, False)]
+    results.update(changes)
+    return results
+
+
+def test_eligible_leaves_out_an_overlap_a_failed_release_and_a_missing_job():
+    overlap = ("timing", "one_pair", "ff", "uneven", (1, 50e-12), 0)
+    release = ("reset", "generator", "ss", "stated")
+    results = saved(**{"a": None})
+    results[overlap] = job(close_gap=-1e-12)
+    results[release] = [close_open.Release("hold", 1, True, "0", {"Q": 2}, True)]
+    assert set(close_open.eligible(results)) == {"close_ordered"}
+    del results[("timing", "close_ordered", "tt", "stated", (0, 0.0), 1)]
+    assert close_open.eligible(results) == {}
+
+
+def test_eligible_gives_the_largest_clock_to_q():
+    results = saved()
+    results[("timing", "generator", "ss", "stated", (0, 0.0), 0)] = job(clock_to_q=900e-12)
+    assert close_open.eligible(results)["generator"] == pytest.approx(900e-12)
+
+
+@pytest.mark.parametrize("group", [1, 3])
+def test_symmetry_gives_the_largest_spread_whichever_group_differs(group):
+    results = saved()
+    results[("timing", "generator", "tt", "uneven", (group, -20e-12), 1)] = job(setup=86e-12)
+    found = close_open.symmetry(results)
+    assert found["setup"] == pytest.approx(6e-12) and found["clock_to_q"] == 0.0
