@@ -167,22 +167,22 @@ After the switch-level study found a clock overlap at the close, the plan gave e
      - In the generator as described, the inverter after TB turned the gates' NMOS off while the NAND gate fed by TB turned the C-elements' clock PMOS on, so only the difference between an inverter delay and a NAND delay kept them apart. With 15 fF on the gates' clock nets and 5 fF on the C-elements', the close overlapped by 24 ps at tt and 21 ps at ff. The switch-level model in unit delay does not see this, because both nets switch in one step.
      - high
      - Each cross-coupled gate is fed from a node that switches after both devices of the other pair. The generator is benched beside a close-ordered pair and the one pair of today, and the interlock is checked in every order in the switch-level model and on the extracted wiring.
-     - Not built yet. ``cells/osh_qlat.cdl`` holds only the one pair of today, whose overlap at the close is reported under "Skew between the groups" in the section "Late write" of ``reports/switch_model.rst`` (``make switch``). The close-ordered pair, the generator and the close and open bench come later in step 4 of the order of work, and no row of ``signoff/pending`` names them.
+     - The close-ordered pair is in ``osh_qgroup`` of ``cells/osh_qlat.cdl``, and the one pair and the generator are bench netlists in ``benches/local_clocks/``. The close and open study (``make close-open``, ``reports/close_open.rst``) ran all three at tt, ss and ff, with 10 fF on every local clock net and with 15 fF on the gates' nets and 5 fF on the c-elements' nets, and with each group clock 20 and 50 ps early or late. The one pair overlapped at every close, by 73 to 282 ps. The gates of the close-ordered pair were off 50 to 138 ps before its c-elements drove, and those of the generator 71 to 211 ps. The one pair's overlap did not widen the data window that ends unresolved, which was at most 22.5 ps for it, 29.9 ps for the close-ordered pair and 35.9 ps for the generator, all with one group clock skewed at ss. The section "Interlock of the local clocks" of ``reports/switch_model.rst`` (``make switch``) fires each arrangement's buffer set in every order. The close-ordered pair holds at the close and overlaps at the open, as drawn, and the generator holds at both. The skew study of that report finds no case in which a storage node becomes unknown, against 16,142 with the first schematic. ``make switch-ci`` runs the interlock check in CI. The extracted wiring is not checked, since osh_qlat is not drawn yet (osh:pex:osh_qlat*).
    * - R18
      - With CLK = 0 and D = 1, the three RESET_B wires rising together let the gated data LD rise two gate delays later. The transmission gates close in the same two gate delays with one pair and in three with the generator, so 1 reached all six X6 nodes at once. With one pair, 20 fF on each local clock net and 2 fF on each X6 node, every X6 node rose to 0.79 to 0.94 V and Q1 to Q3 pulsed to the rail at tt and ss before the latch recovered to 0. The same release meets the master of osh_qdff while CLK = 1 and the first stage of osh_rstsync on every release.
      - high
      - LD takes RESET_Bg once directly and once delayed past the close path, so that assertion stays fast and LD stays at 0 until the gates are closed. The close and open bench releases reset in both clock phases with both data values and wire loads, and watches Q1 to Q3 and Q.
-     - Not built yet, and the fix is not in the schematic. LD in ``osh_qgroup`` of ``cells/osh_qlat.cdl`` takes RESET_B only through the NAND gate with D. ``tests/test_flops.py`` holds the miss as a strict expected failure of ``test_qdff_reset_clears_q_in_either_clock_phase`` with CLK = 1, where the master oscillates in unit delay after the release, and the run fails once the fix makes that test pass. The release of osh_qlat itself in hold with D = 1 is not a test. The close and open bench comes later in step 4, and the logic checks stand in osh:logic:osh_qlat* and osh:logic:osh_rstsync*.
+     - LD in ``osh_qgroup`` of ``cells/osh_qlat.cdl`` is the AND of D, RESET_B and RESET_B through ``osh_delay``, a delay stage at the widths and lengths of sg13g2_dlygate4sd3_1. The reset bench of the close and open study (``make close-open``, ``reports/close_open.rst``) releases reset in hold and in the open phase with D at 0 and at 1, at tt, ss and ff with both wire loads. With the delayed LD no release moved Q1 to Q3 or Q in any arrangement, and no X6 node rose above 26 mV after a release in hold. The first schematic's group on the same bench let Q1 to Q3 cross VDD/2 at ss and ff with the uneven load, and Q too at ff, with an X6 node at up to 1.007 V. In the switch-level model ``test_qdff_reset_clears_q_in_either_clock_phase`` in ``tests/test_flops.py`` now passes with CLK = 1, with LD a driven net and in zero delay. A release near a clock edge, the master of osh_qdff at transistor level and osh_rstsync are not run (osh:logic:osh_qlat*, osh:logic:osh_rstsync*).
    * - R19
      - The plan said that the gap between the local clocks adds to clock-to-Q and to setup. With the generator, clock-to-Qg rose from 274 to 425 ps at tt and from 429 to 671 ps at ss, because the gates open only after the generator's three stages, while setup shrank and hold grew. Each group gained 12 to 16 transistors.
      - medium
      - The plan gives the direction of each figure, with clock-to-Q and hold growing and setup shrinking. The tau bench counts the later take-over of the clock-gated C-elements.
-     - The direction is given in the section "Storage element" of "oshardsync design". The sizing study (``make sizing``, ``reports/sizing.rst``) gives clock-to-Q, setup, hold and transistor width for each sizing of the hardened latch, with the one pair of today. The cost of the close-ordered pair and of the generator comes with the close and open bench later in step 4, and the tau bench on either with study:tau. Neither is built yet.
+     - The direction is given in the section "Storage element" of "oshardsync design". The section "Close, open and timing" of ``reports/close_open.rst`` (``make close-open``) gives clock-to-Q, setup and hold for each arrangement. At tt with 10 fF on every local clock net the worse edge gave clock-to-Q of 481 ps with the one pair, 592 ps with the close-ordered pair and 712 ps with the generator, and 754, 932 and 1130 ps at ss. Setup fell from 157 ps to 128 and 141 ps at tt, and hold rose from -71 ps to -67 and +42 ps. osh_qlat has 250 transistors in the first schematic, 280 with one pair and the delayed release, 292 with the close-ordered pair and 310 with the generator. The sizing and resolution reports were made with the first schematic's one pair, and the tau bench has not been run on the close-ordered pair (study:tau).
    * - R20
      - LD drives only transmission-gate channels, so it was not a state net of the switch-level model, and its inverter switched with the channel-connected group of X6 in zero delay. Release and late-write steps were therefore one gate off.
      - low
      - LD1 to LD3 and the outputs of the local clock arrangement are state nets of the model.
-     - Not built yet. ``osh/switch.py`` makes a net a state net only where it is a transistor gate or a named storage node, so LD1 to LD3 are not state nets. The skew cases of ``reports/switch_model.rst`` and the reset tests of ``tests/test_flops.py`` therefore still run with LD one gate early. The change comes with the close and open bench later in step 4.
+     - ``osh/switch.py`` takes driven nets, which step from their own driver while the transmission gates read them as sources, and ``osh/switch_study.py`` makes LD1 to LD3 driven nets and the local clocks state nets. ``tests/test_switch.py`` checks that a driven net steps one unit after its driver's input and that the gates read it as a source. The counts of the sweep of up to four flipped nodes did not change, and ``reports/switch_model.rst`` was made again with the change (``make switch``).
 
 Review of the resolver stage
 ----------------------------

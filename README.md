@@ -13,7 +13,9 @@ Each cell has a LEF view in `lef/`, Liberty at tt and ss in `lib/osh_tt.lib` and
 
 The hardened latch osh_qlat exists as a schematic, `cells/osh_qlat.cdl`, which holds the grouped latch core and every subcircuit under it. It is not drawn yet. `reports/switch_model.rst` gives its switch-level study, with the flips of up to four storage nodes, the smallest failing sets, the late-write study and the misses that the planted fault tlce_input_cut should cause.
 
-The sizing study of `reports/sizing.rst` kept the kit's single-device widths for the clock-gated C-element that drives each X6 node and for the inverter of each TLCE. Five candidates up to twice those widths all recovered from the 84 single-node strikes of 100 fC at tt and ss on the schematic, and the kit's widths gave the least width and the shortest clock-to-q.
+The sizing study of `reports/sizing.rst` kept the kit's single-device widths for the clock-gated C-element that drives each X6 node and for the inverter of each TLCE. Five candidates up to twice those widths all recovered from the 84 single-node strikes of 100 fC at tt and ss on the schematic of the first local clocks, and the kit's widths gave the least width and the shortest clock-to-q.
+
+Each group of osh_qlat drives its transmission gates and its clock-gated C-elements from two local clock pairs, the second an inverter of the first, so that at the close the gates are off before the C-elements drive. Its gated data takes the reset input directly and through a delay stage, so that releasing reset in hold does not write the closed latch. `reports/close_open.rst` benches this close-ordered pair beside the first schematic's one pair and an interlocked generator at tt, ss and ff with uneven wire loads and skew between the group clocks. The one pair overlapped at every close and the generator cost the most delay, and with the delayed release no reset release moved Q at any corner. osh_qlat has 292 transistors, against 250 in the first schematic.
 
 The hardened flop osh_qdff (`cells/osh_qdff.cdl`) and the two-stage synchroniser osh_sync2 (`cells/osh_sync2.cdl`) exist as schematics too. osh_qdff is a master and a slave grouped latch linked on three wires, with the voting output stage. osh_sync2 puts three resolver flops (`cells/osh_resolver.cdl`) on CLK1 to CLK3 in front of the hardened flop core, and a majority gate of the three resolvers drives each of its three data wires. `reports/resolver_strikes.rst` shows on the schematic that the majority gates remove the pulse that a split between the resolvers puts on Q without them, and that none of 360 strikes of 100 fC on the resolvers' storage nodes and the gates' outputs moved Q.
 
@@ -44,11 +46,11 @@ make check    # runs the tests and the sign-off
 
 `make layout` rebuilds the GDS and LEF of every leaf cell whose sources changed. `make extract` writes the netlists with parasitics through `signoff extract`, `make lib` characterises them at tt and ss, and `make verilog` writes the simulation models. `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` for committing. `make datasheets` writes the datasheets from the committed Liberty. `make block` places and routes the row-cell block, whose pin rules and netlist `doc/cell_template.rst` describes. `make rowblock-report` also routes the same netlist on the kit's nearest cells and writes the comparison to `reports/rowblock.rst`.
 
-`make switch` runs the switch-level study of osh_qlat, which takes about half an hour of one core, and writes `reports/switch_model.rst`. `make switch-ci` runs its sweep of up to four flipped nodes in unit delay and fails if the committed report does not give the same counts, or does not list a case that fails to recover.
+`make switch` runs the switch-level study of osh_qlat, which takes about half an hour of one core, and writes `reports/switch_model.rst`. `make switch-ci` runs its sweep of up to four flipped nodes in unit delay and the interlock check of the local clocks. It fails if the committed report does not give the same counts, does not list a case that fails to recover, or if the chosen local clocks overlap at the close or a change of the interlock check is undecided.
 
 `make resolution` runs the resolution bench on the schematics at tt and ss, which takes about two hours on 8 cores, and writes `reports/resolution.rst`. The decks are in `benches/`, and CI runs only the bench's unit tests.
 
-`make sizing` runs the sizing study of osh_qlat at tt and ss, which takes about 50 minutes on 8 cores, and writes `reports/sizing.rst`. `make resolver-strikes` runs the split and strike benches of the resolver stage of osh_sync2 on the schematic, which take about 25 minutes on 6 cores, and writes `reports/resolver_strikes.rst`. CI runs only the unit tests of both.
+`make sizing` runs the sizing study of osh_qlat at tt and ss, which takes about 50 minutes on 8 cores, and writes `reports/sizing.rst`. `make resolver-strikes` runs the split and strike benches of the resolver stage of osh_sync2 on the schematic, which take about 25 minutes on 6 cores, and writes `reports/resolver_strikes.rst`. `make close-open` runs the close, open and reset study of osh_qlat at tt, ss and ff, which takes about 50 minutes on 7 cores, and writes `reports/close_open.rst`. CI runs only the unit tests of these three.
 
 `make check` prints the wall time of each stage. Its sign-off ends with SIGNOFF OPEN while `signoff/pending` holds a row, and the release is cut only at SIGNOFF PASS with an empty list.
 
