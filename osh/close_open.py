@@ -3,7 +3,6 @@ import pickle
 import re
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -711,22 +710,6 @@ def jobs(work: Path = WORK) -> list:
     return found
 
 
-def run_jobs(found: list, workers: int) -> dict:
-    results = {}
-
-    def one(key, function):
-        try:
-            results[key] = function()
-        except ERRORS as error:
-            results[key] = CloseOpenError(str(error))
-        print(" ".join(map(str, key)), "failed" if isinstance(results[key], Exception) else "done", flush=True)
-
-    with ThreadPoolExecutor(workers) as pool:
-        for future in [pool.submit(one, key, function) for key, function in found]:
-            future.result()
-    return results
-
-
 def counts_of_transistors() -> dict:
     return {name: design(name, "stated").transistors for name in ARRANGEMENTS + (FIRST,)}
 
@@ -748,7 +731,8 @@ def main(argv=None) -> int:
             saved["report"] = (commit(), "python -m osh.close_open --report-only")
         else:
             saved = {"commit": commit(), "command": args.command, "transistors": counts_of_transistors(),
-                     "results": run_jobs(jobs(args.results.parent), args.workers)}
+                     "results": resolution.run_jobs(jobs(args.results.parent), args.workers, ERRORS,
+                                                             CloseOpenError)}
             args.results.parent.mkdir(parents=True, exist_ok=True)
             args.results.write_bytes(pickle.dumps(saved))
         args.report.parent.mkdir(parents=True, exist_ok=True)

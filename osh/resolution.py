@@ -542,6 +542,26 @@ def run_all(corners, workers: int, candidates=CANDIDATES) -> dict:
     return results
 
 
+def run_jobs(found: list, workers: int, errors: tuple, failure, quiet=None) -> dict:
+    """Every job's result, or failure(message) of the error that stopped it. A job prints its key when it ends,
+    unless it did not fail and quiet(key) holds."""
+    results = {}
+
+    def one(key, function):
+        try:
+            results[key] = function()
+        except errors as error:
+            results[key] = failure(str(error))
+        failed = isinstance(results[key], Exception)
+        if failed or not (quiet and quiet(key)):
+            print(" ".join(map(str, key)), "failed" if failed else "done", flush=True)
+
+    with ThreadPoolExecutor(workers) as pool:
+        for future in [pool.submit(one, key, function) for key, function in found]:
+            future.result()
+    return results
+
+
 def study_parser(description: str, command: str, work: Path, report: Path) -> argparse.ArgumentParser:
     """The arguments that each study on the schematic takes."""
     parser = argparse.ArgumentParser(description=description)

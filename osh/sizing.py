@@ -4,7 +4,6 @@ import re
 import shutil
 import sys
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -474,23 +473,6 @@ def chosen_jobs(corners, folder: Path) -> list:
     return found
 
 
-def run_jobs(found: list, workers: int) -> dict:
-    results = {}
-
-    def one(key, function):
-        try:
-            results[key] = function()
-        except ERRORS as error:
-            results[key] = SizingError(str(error))
-        if isinstance(results[key], Exception) or key[0] != "strike":
-            print(" ".join(map(str, key)), "failed" if isinstance(results[key], Exception) else "done", flush=True)
-
-    with ThreadPoolExecutor(workers) as pool:
-        for future in [pool.submit(one, key, function) for key, function in found]:
-            future.result()
-    return results
-
-
 # figures
 
 def strikes_of(results: dict, name: str, corner: str) -> list:
@@ -549,6 +531,10 @@ def choose(delays: dict, widths: dict) -> tuple:
     return min(close, key=lambda key: (widths[key], key))
 
 
+def quiet(key) -> bool:
+    return key[0] == "strike"
+
+
 def main(argv=None) -> int:
     parser = resolution.study_parser("sizing of the hardened latch on the schematic", "make sizing", WORK, REPORT)
     parser.add_argument("--flops", action="store_true",
@@ -562,7 +548,7 @@ def main(argv=None) -> int:
             saved["report"] = (commit(), "python -m osh.sizing --report-only")
         if not (args.report_only or args.flops):
             saved = {"commit": commit(), "command": args.command}
-            saved["results"] = run_jobs(jobs(corners, prepare()), args.workers)
+            saved["results"] = resolution.run_jobs(jobs(corners, prepare()), args.workers, ERRORS, SizingError, quiet)
             args.results.parent.mkdir(parents=True, exist_ok=True)
             args.results.write_bytes(pickle.dumps(saved))
         if args.flops:
@@ -573,7 +559,7 @@ def main(argv=None) -> int:
                 found = []
             else:
                 found = flop_jobs(corners, chosen) if args.flops else chosen_jobs(corners, chosen)
-            saved["results"].update(run_jobs(found, args.workers))
+            saved["results"].update(resolution.run_jobs(found, args.workers, ERRORS, SizingError, quiet))
             args.results.write_bytes(pickle.dumps(saved))
         args.report.write_text(report(saved))
     except ERRORS as error:

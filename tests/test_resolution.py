@@ -355,3 +355,21 @@ def test_main_fails_without_saved_runs(tmp_path):
     written = tmp_path / "resolution.rst"
     assert resolution.main(["--report-only", "--results", str(tmp_path / "absent.pickle"), "--report", str(written)]) == 1
     assert not written.exists()
+
+
+def test_run_jobs_keeps_a_listed_error_and_prints_what_is_not_quiet(capsys):
+    def broken():
+        raise resolution.ResolutionError("no deck")
+    found = resolution.run_jobs([(("strike", 1), lambda: 3), (("timing", 2), lambda: 4), (("strike", 3), broken)], 2,
+                                (resolution.ResolutionError,), RuntimeError, lambda key: key[0] == "strike")
+    assert found[("strike", 1)] == 3 and found[("timing", 2)] == 4
+    assert isinstance(found[("strike", 3)], RuntimeError) and str(found[("strike", 3)]) == "no deck"
+    printed = capsys.readouterr().out
+    assert "timing 2 done" in printed and "strike 3 failed" in printed and "strike 1" not in printed
+
+
+def test_run_jobs_lets_an_unlisted_error_through():
+    def broken():
+        raise KeyError("x")
+    with pytest.raises(KeyError):
+        resolution.run_jobs([(("a",), broken)], 1, (resolution.ResolutionError,), RuntimeError)
