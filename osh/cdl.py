@@ -7,6 +7,24 @@ class CdlError(ValueError):
     pass
 
 
+SUBCKT = re.compile(r"^\.SUBCKT\s+(\S+)[^\n]*\n.*?^\.ENDS[^\n]*\n?", re.M | re.S | re.I)
+
+
+def blocks(text: str) -> dict:
+    """{name: match} of each subcircuit's text, from its .SUBCKT line to its .ENDS line."""
+    return {match.group(1): match for match in SUBCKT.finditer(text)}
+
+
+def splice(text: str, edits) -> str:
+    """text with each (start, end, new) edit in place of text[start:end]; an insertion goes before a replacement
+    that starts at the same place."""
+    out, place = [], 0
+    for start, end, new in sorted(edits):
+        out += [text[place:start], new]
+        place = end
+    return "".join(out + [text[place:]])
+
+
 @dataclass
 class Device:
     name: str

@@ -3,7 +3,7 @@ import pickle
 import re
 import sys
 import threading
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -42,7 +42,7 @@ OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6"
 # group g's clock early (negative) or late against the other two, in seconds; group 0 is no skew
 SKEWS = ((0, 0.0),) + tuple((group, shift * 1e-12) for group in (1, 2, 3) for shift in (-50, -20, 20, 50))
 
-# data sweep: the latch is open from the start and closes at EDGE. A run has resolved when every storage
+# data sweep: the latch is open from the start and closes at EDGE. a run has resolved when every storage
 # node lies within SETTLED of its rail from EDGE + SETTLE to the end of the run, TAIL later.
 EDGE = 1.2e-9
 SETTLE = 2e-9
@@ -74,9 +74,6 @@ RESET_STOP = RELEASE + SETTLE + TAIL
 STRIKE_HOLD = EDGE + 1e-9
 STRIKE_STOP = EDGE + 1e-9 + strike.RECOVERY + TAIL
 
-CLASSES = ("in time", "late", "neither", "unresolved", "pulsed", "kept")
-
-
 class CloseOpenError(RuntimeError):
     pass
 
@@ -86,16 +83,13 @@ ERRORS = (CloseOpenError, StrikeError, ResolutionError, spice.SpiceError, cdl.Cd
 
 # netlists
 
-SUBCKT = re.compile(r"^\.SUBCKT\s+(\S+)[^\n]*\n.*?^\.ENDS[^\n]*\n?", re.M | re.S | re.I)
-
-
 def replaced(text: str, parts: str) -> str:
     """text with every subcircuit that parts defines in place of its own, and the others put before osh_qgroup."""
-    ours = {match.group(1): match for match in SUBCKT.finditer(text)}
+    ours = cdl.blocks(text)
     if "osh_qgroup" not in ours:
         raise CloseOpenError("osh_qlat.cdl has no subcircuit osh_qgroup")
     edits = []
-    for match in SUBCKT.finditer(parts):
+    for match in cdl.blocks(parts).values():
         name = match.group(1)
         if name in ours:
             edits.append((ours[name].start(), ours[name].end(), match.group(0)))
@@ -104,11 +98,7 @@ def replaced(text: str, parts: str) -> str:
             edits.append((start, start, match.group(0) + "\n"))
     if not edits:
         raise CloseOpenError("the arrangement defines no subcircuit")
-    out, place = [], 0
-    for start, end, new in sorted(edits, key=lambda edit: (edit[0], edit[1] > edit[0])):
-        out += [text[place:start], new]
-        place = end
-    return "".join(out + [text[place:]])
+    return cdl.splice(text, edits)
 
 
 def arrangement_cells(name: str, cells_dir: Path = CELLS, local: Path = LOCAL) -> dict:
@@ -263,19 +253,19 @@ def operating_point(item: Design, corner, old: int, folder: Path, benches_dir: P
     return ".nodeset " + " ".join(f"v({name})={volts:.6g}" for name, volts in nodes.items()) + "\n"
 
 
-_STARTS, _LOCK = {}, threading.Lock()
+_STARTS, _LOCKS, _LOCK = {}, {}, threading.Lock()
 
 
 def start_of(item: Design, corner, old: int, work: Path = None) -> str:
-    """The operating point of operating_point, found once for each design, corner and value."""
+    """The .nodeset line of operating_point, found once for each design, corner and stored value."""
     key = (item.arrangement, item.load, item.netlist, corner, old)
     with _LOCK:
-        lock = _STARTS.setdefault(key, threading.Lock())
+        lock = _LOCKS.setdefault(key, threading.Lock())
     with lock:
-        if not isinstance(_STARTS.get((key, "text")), str):
+        if key not in _STARTS:
             folder = Path(work or WORK) / "start" / f"{item.arrangement}-{item.load}-{corner.name}-{old}"
-            _STARTS[(key, "text")] = operating_point(item, corner, old, folder)
-        return _STARTS[(key, "text")]
+            _STARTS[key] = operating_point(item, corner, old, folder)
+        return _STARTS[key]
 
 
 def simulate(item: Design, corner, folder: Path, sources: str, nets: tuple, stop: float, start: str = "",

@@ -78,13 +78,6 @@ def inverter_name(scale: float) -> str:
     return "osh_inv" if scale == 1 else f"osh_inv_{scale:g}".replace(".", "p")
 
 
-SUBCKT = re.compile(r"^\.SUBCKT\s+(\S+)[^\n]*\n.*?^\.ENDS[^\n]*\n?", re.M | re.S | re.I)
-
-
-def _blocks(text: str) -> dict:
-    return {match.group(1): match for match in SUBCKT.finditer(text)}
-
-
 def _scaled(block: str, scale: float) -> str:
     def one(line):
         words = line.split()
@@ -102,7 +95,7 @@ def sized(text: str, driver: float, inverter: float) -> str:
     Every width of osh_cgce2 is set from the kit's single-device width of its type. The tlce's inverter is
     osh_inv at scale 1, and otherwise a subcircuit of its own after osh_inv, named for its scale.
     """
-    blocks = _blocks(text)
+    blocks = cdl.blocks(text)
     for name in (DRIVER, TLCE, "osh_inv"):
         if name not in blocks:
             raise SizingError(f"osh_qlat.cdl has no subcircuit {name}")
@@ -119,11 +112,7 @@ def sized(text: str, driver: float, inverter: float) -> str:
         else:
             end = blocks["osh_inv"].end()
             edits.append((end, end, "\n" + inverter_text))
-    out, place = [], 0
-    for start, end, new in sorted(edits):
-        out += [text[place:start], new]
-        place = end
-    return "".join(out + [text[place:]])
+    return cdl.splice(text, edits)
 
 
 def candidate_folder(driver: float, inverter: float, cells_dir: Path = CELLS, work: Path = WORK) -> Path:
