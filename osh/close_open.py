@@ -730,12 +730,7 @@ def main(argv=None) -> int:
     except ERRORS as error:
         print(f"close_open: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {args.report}")
-    failed = [" ".join(map(str, key)) for key, value in saved["results"].items() if isinstance(value, Exception)]
-    if failed:
-        print(f"close_open: {len(failed)} jobs failed, and the report lists them: {', '.join(failed)}", file=sys.stderr)
-        return 1
-    return 0
+    return resolution.finished("close_open", args.report, saved["results"])
 
 
 # figures

@@ -562,6 +562,17 @@ def run_jobs(found: list, workers: int, errors: tuple, failure, quiet=None) -> d
     return results
 
 
+def finished(study: str, report: Path, results: dict, text=None) -> int:
+    """The exit code of a study that has written its report: 1 where some job failed, which the report lists."""
+    print(f"wrote {report}")
+    text = text or (lambda key: " ".join(map(str, key)))
+    failed = [text(key) for key, value in results.items() if isinstance(value, Exception)]
+    if failed:
+        print(f"{study}: {len(failed)} runs failed, and the report lists them: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def study_parser(description: str, command: str, work: Path, report: Path) -> argparse.ArgumentParser:
     """The arguments that each study on the schematic takes."""
     parser = argparse.ArgumentParser(description=description)
@@ -596,12 +607,7 @@ def main(argv=None) -> int:
     except (ResolutionError, spice.SpiceError, cdl.CdlError, SwitchError) as error:
         print(f"resolution: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {args.report}")
-    failed = [" ".join(key) for key, value in saved["results"].items() if isinstance(value, Exception)]
-    if failed:
-        print(f"resolution: {len(failed)} runs failed, and the report lists them: {', '.join(failed)}", file=sys.stderr)
-        return 1
-    return 0
+    return finished("resolution", args.report, saved["results"])
 
 
 

@@ -854,12 +854,7 @@ def main(argv=None) -> int:
     except (*ERRORS, SwitchError) as error:
         print(f"resolver_strikes: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {args.report}")
-    failed = [key_text(key) for key, value in saved["results"].items() if isinstance(value, Exception)]
-    if failed:
-        print(f"resolver_strikes: {len(failed)} runs failed, and the report lists them: {', '.join(failed)}", file=sys.stderr)
-        return 1
-    return 0
+    return resolution.finished("resolver_strikes", args.report, saved["results"], key_text)
 
 
 # run through the package, so that saved results name the classes of osh.resolver_strikes and not of __main__

@@ -554,12 +554,7 @@ def main(argv=None) -> int:
     except ERRORS as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {args.report}")
-    failed = [" ".join(map(str, key)) for key, value in saved["results"].items() if isinstance(value, Exception)]
-    if failed:
-        print(f"sizing: {len(failed)} runs failed, and the report lists them: {', '.join(failed)}", file=sys.stderr)
-        return 1
-    return 0
+    return resolution.finished("sizing", args.report, saved["results"])
 
 
 def chosen_folder(results: dict, corners) -> Path:

@@ -373,3 +373,9 @@ def test_run_jobs_lets_an_unlisted_error_through():
         raise KeyError("x")
     with pytest.raises(KeyError):
         resolution.run_jobs([(("a",), broken)], 1, (resolution.ResolutionError,), RuntimeError)
+
+
+def test_finished_fails_where_a_job_failed_and_names_it(capsys, tmp_path):
+    assert resolution.finished("study", tmp_path / "r.rst", {("a", 1): 3}) == 0
+    assert resolution.finished("study", tmp_path / "r.rst", {("a", 1): 3, ("b", 2): RuntimeError("x")}) == 1
+    assert "study: 1 runs failed, and the report lists them: b 2" in capsys.readouterr().err
