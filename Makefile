@@ -1,10 +1,16 @@
 PYTHON := build/venv/bin/python
-LEAF_CELLS := osh_ce2 osh_tg
-LAYOUT_SOURCES := osh/kit.py osh/cdl.py osh/leaf.py osh/lef.py osh/layout.py
-CHARACTERISER := osh/kit.py osh/spice.py osh/measure.py osh/characterise.py osh/liberty.py
-CORNERS := tt ss
+LAYOUT_SOURCES := osh/kit.py osh/cdl.py osh/library.py osh/leaf.py osh/lef.py osh/layout.py
+CHARACTERISER := osh/kit.py osh/cdl.py osh/library.py osh/spice.py osh/measure.py osh/characterise.py osh/liberty.py
 STAGE := .ci/stage
 NUM_CORES ?= $(shell nproc)
+
+# the described cells and the Liberty name of each corner, from osh/library.py, which needs no packages
+listed = $(shell python3 -m osh.library $(1))$(if $(filter 0,$(.SHELLSTATUS)),,$(error python3 -m osh.library $(1) failed))
+CELLS := $(call listed,cells)
+ROW_CELLS := $(call listed,cells --kind row)
+LIBRARIES := $(call listed,libraries)
+TYPICAL := $(call listed,library tt)
+DESCRIPTIONS := $(CELLS:%=cells/%.toml)
 
 # the project runs from its tree, so only what it imports is installed
 define REQUIREMENTS
@@ -14,10 +20,16 @@ print("\n".join(project["dependencies"] + project["optional-dependencies"]["test
 endef
 export REQUIREMENTS
 
-.PHONY: all venv layout block kitblock rowblock-report extract lib verilog views datasheets switch switch-ci resolution sizing resolver-strikes close-open test signoff check clean
+.PHONY: help all venv layout block kitblock rowblock-report extract lib verilog views datasheets switch switch-ci resolution sizing resolver-strikes close-open test signoff check clean
 
+# the layout, the row-cell block and the views of every cell
 all: layout block lib verilog
 
+# this list of targets
+help:
+	@awk '/^# / { label = substr($$0, 3); next } /^[a-z-]+:/ && label { sub(/:.*/, "", $$1); printf "%-18s %s\n", $$1, label } { label = "" }' Makefile
+
+# the python environment in build/venv
 venv: build/venv/.installed
 
 build/venv/.installed: pyproject.toml
@@ -26,62 +38,64 @@ build/venv/.installed: pyproject.toml
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r build/venv/requirements.txt
 	touch $@
 
-# leaf cells
-layout: $(LEAF_CELLS:%=build/gds/%.gds)
+# row cells
+layout: $(ROW_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds build/lef/%.lef: cells/%.cdl $(LAYOUT_SOURCES) | venv
+build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/%.toml $(LAYOUT_SOURCES) | venv
 	$(PYTHON) -m osh.layout $*
 
 # netlists with parasitics, as signoff simulates them
-extract: $(LEAF_CELLS:%=build/extracted/%.spice)
+extract: $(CELLS:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract signoff/osh.toml $*
 
 # characterisation, one corner at a time on every core
-lib: $(CORNERS:%=build/lib/osh_%.lib)
+lib: $(LIBRARIES:%=build/lib/%.lib)
 
-build/lib/osh_%.lib: $(LEAF_CELLS:%=build/extracted/%.spice) $(LEAF_CELLS:%=build/lef/%.lef) $(CHARACTERISER) signoff/osh.limits.toml | venv
+build/lib/%.lib: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(DESCRIPTIONS) $(CHARACTERISER) signoff/osh.limits.toml | venv
 	$(PYTHON) -m osh.characterise $* --lef build/lef --workers $(NUM_CORES)
 
 # simulation models, with the delays of the tt corner
-verilog: $(LEAF_CELLS:%=build/verilog/%.v)
+verilog: $(CELLS:%=build/verilog/%.v)
 
-build/verilog/%.v: build/lib/osh_tt.lib cells/%.cdl osh/verilog.py osh/liberty.py | venv
+build/verilog/%.v: build/lib/$(TYPICAL).lib cells/%.cdl cells/%.toml osh/library.py osh/verilog.py osh/liberty.py | venv
 	$(PYTHON) -m osh.verilog $*
 
 # datasheets, from the committed liberty
-datasheets: $(LEAF_CELLS:%=doc/datasheets/%.rst)
+datasheets: $(CELLS:%=doc/datasheets/%.rst)
 
-doc/datasheets/%.rst doc/datasheets/%.svg: lib/osh_tt.lib lib/osh_ss.lib build/gds/%.gds cells/%.cdl osh/datasheet.py osh/liberty.py | venv
+doc/datasheets/%.rst doc/datasheets/%.svg: $(LIBRARIES:%=lib/%.lib) build/gds/%.gds cells/%.cdl cells/%.toml osh/library.py osh/datasheet.py osh/liberty.py | venv
 	$(PYTHON) -m osh.datasheet $*
 
 # committed copies of the views that are built
 views: layout lib verilog
-	cp $(LEAF_CELLS:%=build/lef/%.lef) lef/
+	cp $(ROW_CELLS:%=build/lef/%.lef) lef/
 	mkdir -p lib verilog
-	cp $(CORNERS:%=build/lib/osh_%.lib) lib/
-	cp $(LEAF_CELLS:%=build/verilog/%.v) verilog/
+	cp $(LIBRARIES:%=build/lib/%.lib) lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 # row-cell block
 block: build/block/6_final.gds
 
-build/block/6_final.gds: $(LEAF_CELLS:%=build/gds/%.gds) $(wildcard flow/rowblock/*) | venv
+build/block/6_final.gds: $(ROW_CELLS:%=build/gds/%.gds) $(wildcard flow/rowblock/*) | venv
 	$(MAKE) -C flow/rowblock NUM_CORES=$(NUM_CORES) PYTHON=$(abspath $(PYTHON))
 
-# the same block on the nearest kit cells, and the comparison; CI runs neither
+# the same block on the nearest kit cells, which CI does not build
 kitblock: build/kitblock/6_final.odb
 
 build/kitblock/6_final.odb: $(wildcard flow/rowblock/*) | venv
 	$(MAKE) -C flow/rowblock KIT=1 route NUM_CORES=$(NUM_CORES) PYTHON=$(abspath $(PYTHON))
 
+# the comparison of the two blocks in reports/rowblock.rst, which CI does not write
 rowblock-report: block kitblock
 	$(PYTHON) flow/rowblock/report.py --command "make rowblock-report NUM_CORES=$(NUM_CORES)"
 
-# switch-level study of osh_qlat, about half an hour of one core; CI runs only the sweep of up to four nodes
+# switch-level study of osh_qlat, about half an hour of one core
 switch: | venv
 	$(PYTHON) -m osh.switch_study --command "make switch"
 
+# the switch-level sweep of up to four nodes and the interlock check, which CI runs
 switch-ci: | venv
 	$(PYTHON) -m osh.switch_study --ci
 
@@ -101,17 +115,21 @@ resolver-strikes: | venv
 close-open: | venv
 	$(PYTHON) -m osh.close_open --workers $(NUM_CORES) --command "make close-open NUM_CORES=$(NUM_CORES)"
 
+# unit tests
 test: venv extract
 	$(PYTHON) -m pytest -q
 
+# the views and signoff's verdict on them
 signoff: all
 	signoff run signoff/osh.toml
 
+# what CI runs, stage by stage
 check:
 	$(STAGE) "layout of every cell and the row-cell block" $(MAKE) layout block
 	$(STAGE) "characterisation at tt and ss" $(MAKE) lib verilog
 	$(STAGE) "signoff osh" signoff run signoff/osh.toml
 	$(STAGE) "unit tests and switch-level sweep" $(MAKE) test switch-ci
 
+# everything that is built, apart from the python environment
 clean:
 	rm -rf build/gds build/lef build/block build/kitblock build/extracted build/characterise build/lib build/verilog build/signoff

@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The Liberty files ``lib/osh_tt.lib`` and ``lib/osh_ss.lib`` are measured by ``osh/characterise.py``, which drives ngspice, and written by ``osh/liberty.py`` through the data model of liberty-parser. The Verilog models in ``verilog/`` are written by ``osh/verilog.py`` from the tt Liberty. ``make lib verilog`` rebuilds all of them, and signoff holds the committed copies equal to the rebuilt ones.
+The Liberty files ``lib/osh_typ_1p20V_25C.lib`` (tt) and ``lib/osh_slow_1p08V_125C.lib`` (ss) are measured by ``osh/characterise.py``, which drives ngspice, and written by ``osh/liberty.py`` through the data model of liberty-parser. The Verilog models in ``verilog/`` are written by ``osh/verilog.py`` from the tt Liberty. ``make lib verilog`` rebuilds all of them, and signoff holds the committed copies equal to the rebuilt ones.
 
 Each cell is simulated on the netlist that ``signoff extract`` writes, which is the netlist that signoff's own checks simulate. It holds the drawn devices and the coupling capacitances that Magic extracts. The device models are the kit's corner libraries at the process, supply and temperature of the locked corners.
 
@@ -47,7 +47,7 @@ Every table has the kit's index of 7 input slews by 7 loads, so that a cell's fi
 Delay and slew
 --------------
 
-Each arc is measured from the state in which it occurs. The inputs walk through a short list of vectors to that state with edges of 50 ps, and the last step of the walk is the measured edge at the table's slew. Each step waits 2 ns plus 60 ns for each pF of the largest load before the next, so that the heaviest load settles. A run is repeated with the wait doubled when the output has not come within 2% of its rail before the measured edge or by the end, or when a supply current still moves in the last quarter of the run by more than a thousandth of its swing. It is tried at most three times in all, and the characterisation then fails. A held output that coupling has pushed past its rail counts as settled.
+Each arc is measured from the state in which it occurs. The inputs walk through a short list of vectors to that state, which the cell's description in ``cells/NAME.toml`` gives for each arc, with edges of 50 ps, and the last step of the walk is the measured edge at the table's slew. Each step waits 2 ns plus 60 ns for each pF of the largest load before the next, so that the heaviest load settles. A run is repeated with the wait doubled when the output has not come within 2% of its rail before the measured edge or by the end, or when a supply current still moves in the last quarter of the run by more than a thousandth of its swing. It is tried at most three times in all, and the characterisation then fails. A held output that coupling has pushed past its rail counts as settled.
 
 The output of a three-state enable arc floats before the edge. It is pulled to the other rail through 10 mS until just before the edge and then released, so that each entry starts at a rail.
 

@@ -15,6 +15,26 @@ def blocks(text: str) -> dict:
     return {match.group(1): match for match in SUBCKT.finditer(text)}
 
 
+def subcircuit(path: Path, name: str) -> tuple:
+    """(ports, body) of the subcircuit name in a SPICE or CDL file, the body as the text between its header and its
+    .ENDS line."""
+    path = Path(path)
+    if not path.is_file():
+        raise CdlError(f"{path}: there is no such file")
+    found = blocks(path.read_text()).get(name)
+    if found is None:
+        raise CdlError(f"{path} has no subcircuit {name}")
+    text = found.group(0)
+    lines = text.split("\n")
+    header = 1
+    while header < len(lines) and lines[header].startswith("+"):
+        header += 1
+    ports = " ".join([lines[0]] + [line[1:] for line in lines[1:header]]).split()[2:]
+    start = len("\n".join(lines[:header]))
+    end = text.lower().rindex("\n.ends") + 1
+    return ports, text[start:end]
+
+
 def splice(text: str, edits) -> str:
     """text with each (start, end, new) edit in place of text[start:end]; an insertion goes before a replacement
     that starts at the same place."""

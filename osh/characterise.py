@@ -2,12 +2,12 @@ import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from osh import liberty, measure, spice
+from osh import cdl, library, liberty, measure, spice
 
 # the kit's own index, in ns and pF
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
@@ -32,81 +32,6 @@ DISABLE_OFFSET = 0.02
 
 class CharacteriseError(RuntimeError):
     pass
-
-
-@dataclass
-class Arc:
-    pin: str
-    senses: dict
-    kind: str
-    rise: list
-    fall: list
-
-
-@dataclass
-class Cell:
-    name: str
-    inputs: list
-    outputs: list
-    function: dict
-    arcs: list
-    tour: list
-    states: dict
-    statetable: tuple = ()
-    three_state: dict = field(default_factory=dict)
-    off: list = field(default_factory=list)
-
-
-def vectors(*rows):
-    """Input vectors from strings such as 'A=0 B=1'."""
-    found = []
-    for row in rows:
-        found.append({pin: int(level) for pin, level in (word.split("=") for word in row.split())})
-    return found
-
-
-CE2 = Cell(
-    name="osh_ce2",
-    inputs=["A", "B"],
-    outputs=["Y"],
-    function={"Y": "IQ"},
-    statetable=("A B", "IQ", "L L : - : H, H H : - : L, L H : - : N, H L : - : N"),
-    arcs=[
-        Arc("Y", {"A": "negative_unate"}, "combinational",
-            rise=vectors("A=1 B=1", "A=1 B=0", "A=0 B=0"), fall=vectors("A=0 B=0", "A=0 B=1", "A=1 B=1")),
-        Arc("Y", {"B": "negative_unate"}, "combinational",
-            rise=vectors("A=1 B=1", "A=0 B=1", "A=0 B=0"), fall=vectors("A=0 B=0", "A=1 B=0", "A=1 B=1")),
-    ],
-    tour=vectors("A=0 B=0", "A=1 B=0", "A=0 B=0", "A=0 B=1", "A=1 B=1", "A=0 B=1", "A=1 B=1", "A=1 B=0",
-                 "A=0 B=0", "A=1 B=0", "A=1 B=1", "A=1 B=0", "A=1 B=1", "A=0 B=1", "A=0 B=0", "A=0 B=1", "A=0 B=0"),
-    states={"!A&!B": (vectors("A=0 B=0"), {}), "A&B": (vectors("A=1 B=1"), {}),
-            "!A&B&Y": (vectors("A=0 B=1"), {"Y": 1}), "!A&B&!Y": (vectors("A=0 B=1"), {"Y": 0}),
-            "A&!B&Y": (vectors("A=1 B=0"), {"Y": 1}), "A&!B&!Y": (vectors("A=1 B=0"), {"Y": 0})},
-)
-
-TG = Cell(
-    name="osh_tg",
-    inputs=["A", "CLK", "CLKB"],
-    outputs=["Y"],
-    function={"Y": "A"},
-    three_state={"Y": "!CLK"},
-    arcs=[
-        Arc("Y", {"A": "positive_unate"}, "combinational",
-            rise=vectors("A=0 CLK=1 CLKB=0", "A=1 CLK=1 CLKB=0"), fall=vectors("A=1 CLK=1 CLKB=0", "A=0 CLK=1 CLKB=0")),
-        Arc("Y", {"CLK": "positive_unate", "CLKB": "negative_unate"}, "three_state_enable",
-            rise=vectors("A=0 CLK=1 CLKB=0", "A=0 CLK=0 CLKB=1", "A=1 CLK=0 CLKB=1", "A=1 CLK=1 CLKB=0"),
-            fall=vectors("A=1 CLK=1 CLKB=0", "A=1 CLK=0 CLKB=1", "A=0 CLK=0 CLKB=1", "A=0 CLK=1 CLKB=0")),
-        Arc("Y", {"CLK": "negative_unate", "CLKB": "positive_unate"}, "three_state_disable",
-            rise=vectors("A=0 CLK=1 CLKB=0", "A=0 CLK=0 CLKB=1"), fall=vectors("A=1 CLK=1 CLKB=0", "A=1 CLK=0 CLKB=1")),
-    ],
-    tour=vectors("A=0 CLK=0 CLKB=1", "A=0 CLK=1 CLKB=0", "A=1 CLK=1 CLKB=0", "A=1 CLK=0 CLKB=1", "A=0 CLK=0 CLKB=1",
-                 "A=1 CLK=0 CLKB=1", "A=1 CLK=1 CLKB=0", "A=0 CLK=1 CLKB=0", "A=0 CLK=0 CLKB=1"),
-    states={"CLK&!A": (vectors("A=0 CLK=1 CLKB=0"), {}), "CLK&A": (vectors("A=1 CLK=1 CLKB=0"), {}),
-            "!CLK&!A": (vectors("A=0 CLK=0 CLKB=1"), {}), "!CLK&A": (vectors("A=1 CLK=0 CLKB=1"), {})},
-    off=vectors("A=0 CLK=0 CLKB=1", "A=1 CLK=0 CLKB=1"),
-)
-
-CELLS = {cell.name: cell for cell in (CE2, TG)}
 
 
 def ramp(slew):
@@ -179,19 +104,18 @@ class Job:
 
 
 class Characteriser:
-    def __init__(self, corner, netlists, work):
-        self.corner, self.netlists, self.work = corner, netlists, Path(work)
+    def __init__(self, corner, netlists, work, cells):
+        self.corner, self.netlists, self.work, self.cells = corner, netlists, Path(work), cells
 
     def ports(self, cell):
         path = self.netlists / f"{cell.name}.spice"
         if not path.is_file():
             raise CharacteriseError(f"{path}: there is no such file (run signoff extract)")
-        text = path.read_text()
-        for line in text.splitlines():
-            words = line.split()
-            if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell.name:
-                return path, words[2:]
-        raise CharacteriseError(f"{path} has no .subckt {cell.name}")
+        try:
+            ports, _ = cdl.subcircuit(path, cell.name)
+        except cdl.CdlError as error:
+            raise CharacteriseError(str(error)) from None
+        return path, ports
 
     def deck(self, cell):
         return Deck(cell, self.corner, *self.ports(cell))
@@ -204,7 +128,7 @@ class Characteriser:
     # delay, slew and energy of one arc edge at one input slew, over every load
 
     def timing(self, job):
-        cell = CELLS[job.cell]
+        cell = self.cells[job.cell]
         arc = cell.arcs[job.arc]
         path = arc.rise if job.edge else arc.fall
         slew = SLEWS[job.slew]
@@ -281,7 +205,7 @@ class Characteriser:
     # pin capacitance, from the charge of each input edge with the outputs unloaded
 
     def capacitance(self, job):
-        cell = CELLS[job.cell]
+        cell = self.cells[job.cell]
         step, vdd = STEP_BASE, self.corner.vdd
         deck = self.deck(cell)
         events, end = walk_sources(cell, cell.tour + [cell.tour[-1]], step, QUICK)
@@ -301,7 +225,7 @@ class Characteriser:
 
     def output_capacitance(self, job):
         """A three-state output that a source drives up and down in each state of cell.off."""
-        cell = CELLS[job.cell]
+        cell = self.cells[job.cell]
         step, vdd = STEP_BASE, self.corner.vdd
         found = {}
         for pin in cell.three_state:
@@ -325,7 +249,7 @@ class Characteriser:
     # leakage of each state, as the power of every source at the operating point
 
     def leakage(self, job):
-        cell = CELLS[job.cell]
+        cell = self.cells[job.cell]
         vdd, found = self.corner.vdd, {}
         deck = self.deck(cell)
         body = deck.lines[:1]
@@ -367,13 +291,13 @@ def do(characteriser, job):
             "output": characteriser.output_capacitance, "leakage": characteriser.leakage}[job.kind](job)
 
 
-def characterise(names, corner, netlists, work, workers):
-    """{cell: its measured figures} at one corner."""
-    characteriser = Characteriser(corner, Path(netlists), work)
-    every = [job for name in names for job in jobs(CELLS[name], corner.name)]
+def characterise(cells, corner, netlists, work, workers):
+    """{cell: its measured figures} at one corner, of the cells described."""
+    characteriser = Characteriser(corner, Path(netlists), work, {cell.name: cell for cell in cells})
+    every = [job for cell in cells for job in jobs(cell, corner.name)]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda job: do(characteriser, job), every))
-    found = {name: {"timing": {}} for name in names}
+    found = {cell.name: {"timing": {}} for cell in cells}
     for job, result in zip(every, results):
         figures = found[job.cell]
         if job.kind == "timing":
@@ -385,8 +309,9 @@ def characterise(names, corner, netlists, work, workers):
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m osh.characterise")
-    parser.add_argument("corner")
+    parser.add_argument("corner", help="a corner of the specification, by its name or its Liberty name")
     parser.add_argument("cells", nargs="*")
+    parser.add_argument("--cells-dir", type=Path, default=library.CELLS)
     parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
     parser.add_argument("--work", type=Path, default=Path("build/characterise"))
     parser.add_argument("--lef", type=Path, default=Path("lef"))
@@ -394,21 +319,21 @@ def main(argv=None) -> int:
     parser.add_argument("--workers", type=int, default=int(os.environ.get("NUM_CORES", os.cpu_count() or 1)))
     args = parser.parse_args(argv)
 
-    names = args.cells or sorted(CELLS)
-    unknown = [name for name in names if name not in CELLS]
-    if unknown:
-        print(f"osh.characterise: no description of {' '.join(unknown)}", file=sys.stderr)
+    try:
+        cells = [library.describe(name, args.cells_dir) for name in args.cells or library.names(args.cells_dir)]
+    except library.LibraryError as error:
+        print(f"osh.characterise: {error}", file=sys.stderr)
         return 2
     try:
         corner = spice.corner(args.corner)
-        found = characterise(names, corner, args.netlists, args.work / corner.name, max(1, args.workers))
-        areas = {name: liberty.lef_area(args.lef / f"{name}.lef") for name in names}
+        found = characterise(cells, corner, args.netlists, args.work / corner.name, max(1, args.workers))
+        areas = {cell.name: liberty.lef_area(args.lef / f"{cell.name}.lef") for cell in cells}
     except (CharacteriseError, spice.SpiceError, measure.MeasureError, liberty.LibertyError) as error:
         print(f"osh.characterise: {error}", file=sys.stderr)
         return 1
     args.out.mkdir(parents=True, exist_ok=True)
-    path = args.out / f"osh_{corner.name}.lib"
-    path.write_text(liberty.write(corner, [CELLS[name] for name in names], found, areas, SLEWS, LOADS))
+    path = args.out / f"{corner.liberty}.lib"
+    path.write_text(liberty.write(corner, cells, found, areas, SLEWS, LOADS))
     print(f"osh.characterise: {path}")
     return 0
 

@@ -1,5 +1,4 @@
 import math
-import pickle
 import re
 import sys
 import threading
@@ -8,23 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
-from osh import cdl, measure, resolution, spice, strike
-from osh.resolution import ResolutionError
+from osh import cdl, measure, spice, strike
+from osh.measure import latest_crossing
+from osh.qlat import ARRANGEMENTS, CELLS, CHOSEN, FIRST, LOCAL, QlatError, arrangement_cells, clocks, expected, storage, storage_names
+from osh.qlat_clock import QlatClockError, clock_check, qlat_netlist
 from osh.strike import StrikeError
-from osh.switch_study import commit, expected, flat_name, storage_names
+from osh.study import RAMP, StudyError, commit, finished, ps, run_jobs, save_results, saved_results, study_parser, table, wire
 
 BENCHES = Path("benches")
-LOCAL = BENCHES / "local_clocks"
-CELLS = Path("cells")
 WORK = Path("build/close_open")
 REPORT = Path("reports/close_open.rst")
-
-# the arrangement that cells/osh_qlat.cdl holds, and the others, each a bench netlist under benches/local_clocks
-ARRANGEMENTS = ("one_pair", "close_ordered", "generator")
-CHOSEN = "close_ordered"
-
-# the group of the first schematic, one pair with LD gated by RESET_B alone, run only in the reset bench
-FIRST = "first_schematic"
 
 # the kit's fast corner, which signoff does not judge
 FAST = spice.Corner("ff", "ff", 1.32, -40.0)
@@ -34,8 +26,7 @@ FAST = spice.Corner("ff", "ff", 1.32, -40.0)
 # uneven load the gates' branch is three times the c-elements', and one pair carries both branches.
 LOADS = {"stated": (10e-15, 10e-15, 10e-15), "uneven": (15e-15, 5e-15, 20e-15)}
 
-# stimulus, in seconds; ramps run from rail to rail
-RAMP = 50e-12
+# stimulus, in seconds
 MOST_STEP = 10e-12
 OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6"
 
@@ -78,66 +69,8 @@ class CloseOpenError(RuntimeError):
     pass
 
 
-ERRORS = (CloseOpenError, StrikeError, ResolutionError, spice.SpiceError, cdl.CdlError, measure.MeasureError)
-
-
-# netlists
-
-def replaced(text: str, parts: str) -> str:
-    """text with every subcircuit that parts defines in place of its own, and the others put before osh_qgroup."""
-    ours = cdl.blocks(text)
-    if "osh_qgroup" not in ours:
-        raise CloseOpenError("osh_qlat.cdl has no subcircuit osh_qgroup")
-    edits = []
-    for match in cdl.blocks(parts).values():
-        name = match.group(1)
-        if name in ours:
-            edits.append((ours[name].start(), ours[name].end(), match.group(0)))
-        else:
-            start = ours["osh_qgroup"].start()
-            edits.append((start, start, match.group(0) + "\n"))
-    if not edits:
-        raise CloseOpenError("the arrangement defines no subcircuit")
-    return cdl.splice(text, edits)
-
-
-def arrangement_cells(name: str, cells_dir: Path = CELLS, local: Path = LOCAL) -> dict:
-    """The subcircuits of osh_qlat.cdl, with the buffer sets of the arrangement named."""
-    path = Path(cells_dir) / "osh_qlat.cdl"
-    text = path.read_text()
-    if name != CHOSEN:
-        parts = Path(local) / f"{name}.cdl"
-        if not parts.is_file():
-            raise CloseOpenError(f"{parts}: there is no such file")
-        text = replaced(text, parts.read_text())
-    return cdl.parse(text, str(path), Path(cells_dir))
-
-
-@dataclass(frozen=True)
-class Clocks:
-    """The local clock nets of one group: the gates' nmos and pmos, and the c-elements' pmos and nmos."""
-    gate_n: str
-    gate_p: str
-    element_p: str
-    element_n: str
-
-    def nets(self) -> tuple:
-        return tuple(dict.fromkeys((self.gate_n, self.gate_p, self.element_p, self.element_n)))
-
-
-def clocks(cells: dict) -> list:
-    """The local clocks of groups 1 to 3, read from the first gate and tlce of each group in osh_qcore."""
-    core = cells.get("osh_qcore")
-    if core is None:
-        raise CloseOpenError("there is no subcircuit osh_qcore")
-    by_name = {instance.name: instance for instance in core.instances}
-    found = []
-    for group in (1, 2, 3):
-        gate, tlce = by_name.get(f"XG{2 * group - 1}"), by_name.get(f"XT{2 * group - 1}")
-        if gate is None or tlce is None:
-            raise CloseOpenError(f"osh_qcore has no gate XG{2 * group - 1} or tlce XT{2 * group - 1}")
-        found.append(Clocks(gate.nets[2], gate.nets[3], tlce.nets[5], tlce.nets[6]))
-    return found
+ERRORS = (CloseOpenError, QlatError, QlatClockError, StudyError, StrikeError, spice.SpiceError, cdl.CdlError,
+          measure.MeasureError)
 
 
 def wire_of(cells: dict, load: str):
@@ -149,15 +82,15 @@ def wire_of(cells: dict, load: str):
     gate_nets = {net for group in clocks(cells) for net in (group.gate_n, group.gate_p)}
     element_nets = {net for group in clocks(cells) for net in (group.element_p, group.element_n)}
 
-    def wire(cell, net):
+    def loaded(cell, net):
         if cell == "osh_qcore" and net in gate_nets and net in element_nets:
             return both
         if cell == "osh_qcore" and net in gate_nets:
             return gates
         if cell == "osh_qcore" and net in element_nets:
             return elements
-        return resolution.wire(cell, net)
-    return wire
+        return wire(cell, net)
+    return loaded
 
 
 @dataclass(frozen=True)
@@ -170,7 +103,7 @@ class Design:
 
     @property
     def storage(self) -> tuple:
-        return tuple(flat_name(short, "XCORE.").replace("/", ".") for short in storage_names())
+        return storage("XCORE.")
 
     def clock_nets(self) -> tuple:
         return tuple(dict.fromkeys(f"XCORE.{net}" for group in self.clocks for net in group.nets()))
@@ -471,7 +404,7 @@ class Sweep:
         start = EDGE + offset
         end = ending(time, waves, self.item.storage, vdd, EDGE + SETTLE)
         counts = crossings(time, waves, vdd, start)
-        delay = resolution.last_crossing(time, waves["Q"], vdd / 2) - (start + RAMP / 2)
+        delay = latest_crossing(time, waves["Q"], vdd / 2) - (start + RAMP / 2)
         close_gap = gap(time, waves, self.item.clocks, vdd, True, EDGE - 0.1e-9, EDGE + 1e-9)
         kind = classify(end, self.case.new, counts, delay, self.nominal if math.isfinite(self.nominal) else delay)
         return Point(offset, end, kind, delay, close_gap)
@@ -515,7 +448,7 @@ def clock_run(item: Design, corner, case: Case, folder: Path) -> dict:
     counts = crossings(time, waves, vdd, CHANGE)
     if any(count != 1 for count in counts.values()):
         raise CloseOpenError(f"{case.label()}: the outputs crossed VDD/2 {counts} times after D changed, not once")
-    return {"clock_to_q": resolution.last_crossing(time, waves["Q"], vdd / 2) - (OPENING + RAMP / 2),
+    return {"clock_to_q": latest_crossing(time, waves["Q"], vdd / 2) - (OPENING + RAMP / 2),
             "close_gap": gap(time, waves, item.clocks, vdd, True, SHUT - 0.1e-9, CHANGE),
             "open_gap": gap(time, waves, item.clocks, vdd, False, OPENING - 0.1e-9, OPENING + 1e-9)}
 
@@ -705,32 +638,30 @@ def counts_of_transistors() -> dict:
 
 
 def main(argv=None) -> int:
-    parser = resolution.study_parser("the close, the open and the reset release of osh_qlat on the schematic",
-                                     "make close-open", WORK, REPORT)
+    parser = study_parser("the close, the open and the reset release of osh_qlat on the schematic", "make close-open",
+                          WORK, REPORT)
     parser.add_argument("--cross-check", action="store_true",
                         help="run the cross-checks into the results of an earlier run, and write the report")
     args = parser.parse_args(argv)
     try:
         if args.cross_check:
-            saved = resolution.saved_results(args.results)
+            saved = saved_results(args.results)
             saved["cross"] = {"hand": hand_gaps(), "clock": second_clock_to_q(args.results.parent), "commit": commit(),
                               "command": "python -m osh.close_open --cross-check"}
-            args.results.write_bytes(pickle.dumps(saved))
+            save_results(args.results, saved)
         elif args.report_only:
-            saved = resolution.saved_results(args.results)
+            saved = saved_results(args.results)
             saved["report"] = (commit(), "python -m osh.close_open --report-only")
         else:
             saved = {"commit": commit(), "command": args.command, "transistors": counts_of_transistors(),
-                     "results": resolution.run_jobs(jobs(args.results.parent), args.workers, ERRORS,
-                                                             CloseOpenError)}
-            args.results.parent.mkdir(parents=True, exist_ok=True)
-            args.results.write_bytes(pickle.dumps(saved))
+                     "results": run_jobs(jobs(args.results.parent), args.workers, ERRORS, CloseOpenError)}
+            save_results(args.results, saved)
         args.report.parent.mkdir(parents=True, exist_ok=True)
         args.report.write_text(report(saved))
     except ERRORS as error:
         print(f"close_open: {error}", file=sys.stderr)
         return 1
-    return resolution.finished("close_open", args.report, saved["results"])
+    return finished("close_open", args.report, saved["results"])
 
 
 # figures
@@ -902,27 +833,16 @@ def within(measured: float, other: float, bound: float = CROSS_BOUND) -> bool:
 
 def second_clock_to_q(work: Path = WORK) -> dict:
     """Clock-to-q of osh_qlat at tt from benches/qlat_clock.sp, which ngspice measures by .meas on a clock train."""
-    from osh import sizing
-    return sizing.clock_check(sizing.qlat_device(CELLS), spice.corner("tt"), Path(work) / "second")
+    return clock_check(qlat_netlist(CELLS), spice.corner("tt"), Path(work) / "second")
 
 
 # report
-
-def ps(value: float) -> str:
-    return f"{value * 1e12:.1f}" if math.isfinite(value) else "n/a"
-
 
 def skew_text(skew: tuple) -> str:
     group, shift = skew
     if group == 0:
         return "none"
     return f"CLK{group} {'early' if shift < 0 else 'late'} by {abs(shift) * 1e12:.0f} ps"
-
-
-def _table(header, rows, widths=None):
-    from osh.switch_study import table
-    widths = widths or [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    return table(header, rows, widths)
 
 
 def timing_rows(results: dict, corners, keys) -> list:
@@ -1001,7 +921,7 @@ def _arrangement_text(transistors: dict) -> list:
     for name in ARRANGEMENTS + (FIRST,):
         source = "cells/osh_qlat.cdl" if name == CHOSEN else f"benches/local_clocks/{name}.cdl"
         rows.append([name, source, transistors.get(name, "n/a")])
-    lines += _table(["arrangement", "netlist", "transistors of osh_qlat"], rows)
+    lines += table(["arrangement", "netlist", "transistors of osh_qlat"], rows)
     return lines
 
 
@@ -1055,7 +975,7 @@ def _bench_text() -> list:
 def _timing_text(results: dict) -> list:
     lines = ["Close, open and timing", "----------------------", "",
              "All figures are in ps. The data column names the new value's edge. Without skew, at both loads:", ""]
-    lines += _table(HEADER, timing_rows(results, CORNERS, [("stated", (0, 0.0)), ("uneven", (0, 0.0))]))
+    lines += table(HEADER, timing_rows(results, CORNERS, [("stated", (0, 0.0)), ("uneven", (0, 0.0))]))
     lines += ["With skew, at the uneven load, the worst of the skewed cases of each arrangement, corner and data edge "
               "(the least gaps, and the largest clock-to-q, setup, hold and window), 12 at tt and 4 at ss and ff:", ""]
     rows = []
@@ -1069,13 +989,13 @@ def _timing_text(results: dict) -> list:
                     continue
                 rows.append([arrangement, corner, "rise" if new else "fall", ps(figure["close_gap"]), ps(figure["open_gap"]),
                              ps(figure["clock_to_q"]), ps(figure["setup"]), ps(figure["hold"]), ps(figure["window"])])
-    lines += _table(["arrangement", "corner", "data"] + HEADER[5:], rows)
+    lines += table(["arrangement", "corner", "data"] + HEADER[5:], rows)
     lines += symmetry_text(results)
     lines += ["Every skewed case:", ""]
     rows = []
     for corner in CORNERS:
         rows += timing_rows(results, [corner], [("uneven", skew) for skew in skews_at(corner)[1:]])
-    lines += _table(HEADER, sorted(rows, key=lambda row: (ARRANGEMENTS.index(row[0]), CORNERS.index(row[1]))))
+    lines += table(HEADER, sorted(rows, key=lambda row: (ARRANGEMENTS.index(row[0]), CORNERS.index(row[1]))))
     return lines
 
 
@@ -1132,7 +1052,7 @@ def _reset_text(results: dict) -> list:
                 rows.append([arrangement, corner, load] + [release_text(found[key]) for key in
                                                            (("hold", 1), ("hold", 0), ("open", 1), ("open", 0))]
                             + [f"{found['hold', 1].peak:.3f} V"])
-    lines += _table(["arrangement", "corner", "load", "hold, D = 1", "hold, D = 0", "open, D = 1", "open, D = 0", "X6 peak"], rows)
+    lines += table(["arrangement", "corner", "load", "hold, D = 1", "hold, D = 0", "open, D = 1", "open, D = 0", "X6 peak"], rows)
     return lines
 
 
@@ -1160,7 +1080,7 @@ def _strike_text(results: dict) -> list:
                 bad = [outcome for outcome in struck if outcome.failed]
                 misses += [(corner, timing, value, outcome) for outcome in bad]
                 rows.append([corner, timing, value, len(struck), len(bad)])
-    lines += _table(["corner", "timing", "stored", "strikes", "misses"], rows)
+    lines += table(["corner", "timing", "stored", "strikes", "misses"], rows)
     if misses:
         lines += ["Misses:", ""] + [f"- {corner}, {timing}, stored {value}: {outcome.node} struck from {outcome.level} ends "
                                      f"{outcome.ending} with the outputs crossing {outcome.counts} times"
@@ -1185,7 +1105,7 @@ def _choice_text(results: dict, transistors: dict) -> list:
             least = slowest = "failed"
         rows.append([arrangement, least, slowest, transistors.get(arrangement, "n/a"),
                      "yes" if arrangement in delays else "no"])
-    lines += _table(["arrangement", "least close gap", "largest clock-to-q", "transistors", "eligible"], rows)
+    lines += table(["arrangement", "least close gap", "largest clock-to-q", "transistors", "eligible"], rows)
     try:
         chosen = choose(delays, transistors)
     except CloseOpenError as error:
@@ -1225,7 +1145,7 @@ def _cross_text(saved: dict) -> list:
               "wire, the input of the kit inverter and the gates of the group's two devices that it drives, at the input "
               "capacitance per micron of sg13g2_inv_1. The second clock-to-q bench drives osh_qlat with its joined pins "
               f"from a clock train at tt, made by ``{cross['command']}`` at commit {cross['commit']}.", ""]
-    lines += _table(["figure", "this study", "second way", "second way from", "within"], rows)
+    lines += table(["figure", "this study", "second way", "second way from", "within"], rows)
     return lines
 
 

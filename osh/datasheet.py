@@ -10,7 +10,7 @@ from xml.sax.saxutils import escape
 import klayout.db as db
 import numpy as np
 
-from osh import cdl, kit, liberty
+from osh import cdl, kit, library, liberty
 from osh.characterise import DISABLE_SHARE
 from osh.liberty import POINT
 
@@ -66,40 +66,6 @@ OUTLINE = 16
 
 class DatasheetError(RuntimeError):
     pass
-
-
-@dataclass
-class Design:
-    title: str
-    structure: str
-    function: list
-    figures: list = field(default_factory=list)
-    complements: dict = field(default_factory=dict)
-
-
-DESIGNS = {
-    "osh_ce2": Design(
-        title="two-input C-element",
-        structure="osh_ce2 is a two-input C-element without a keeper. Two PMOS devices in series pull Y to VDD and two "
-                  "NMOS devices in series pull it to VSS, with A on the device at the rail and B on the device at the "
-                  "output of each stack.",
-        function=["Y is driven to the inverse of A while A and B are equal. While they differ, both stacks are off and "
-                  "Y keeps its last value. That value is held only by the charge on Y, so leakage moves it when the "
-                  "inputs stay unequal for long."],
-    ),
-    "osh_tg": Design(
-        title="transmission gate",
-        structure="osh_tg is a transmission gate from A to Y. An NMOS device with its gate on CLK and a PMOS device "
-                  "with its gate on CLKB lie in parallel between A and Y.",
-        function=["While CLK = 1 and CLKB = 0 both devices conduct and Y follows A. While CLK = 0 and CLKB = 1 the "
-                  "gate is off and Y floats, so it keeps its last level only by its charge.",
-                  "CLK and CLKB must be complementary. With both at the same level only one device conducts, and the "
-                  "level that it passes poorly arrives a threshold voltage short of the rail."],
-        figures=["An edge of A charges the load of Y through the gate from the driver of A, so the supplies deliver "
-                 "next to nothing and the internal energy of A is close to zero."],
-        complements={"CLKB": "CLK"},
-    ),
-}
 
 
 @dataclass
@@ -171,29 +137,40 @@ def at_point(table):
     return float(values[POINT]), (float(slews[POINT[0]]), float(loads[POINT[1]]))
 
 
+def liberty_names():
+    """{Liberty name: corner name} of the corners of the specification."""
+    try:
+        return {entry.liberty: entry.name for entry in library.corners()}
+    except library.LibraryError as error:
+        raise DatasheetError(str(error)) from None
+
+
 def corner(path):
     path = Path(path)
     try:
-        library = liberty.read(path)
+        group = liberty.read(path)
     except liberty.LibertyError as error:
         raise DatasheetError(str(error)) from None
     where = str(path)
-    if library.group_name != "library" or not library.args:
+    if group.group_name != "library" or not group.args:
         raise DatasheetError(f"{where} holds no library group")
     for key, unit in UNITS.items():
-        value = attribute(library, key, where)
+        value = attribute(group, key, where)
         found = "".join(str(part) for part in value) if isinstance(value, list) else text(value)
         if found.lower() != unit.lower():
             raise DatasheetError(f"{where}: {key} is {found}, and the pages are written in {unit}")
     thresholds = {}
     for key in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
-        rise, fall = number(library, f"{key}_rise", where), number(library, f"{key}_fall", where)
+        rise, fall = number(group, f"{key}_rise", where), number(group, f"{key}_fall", where)
         if rise != fall:
             raise DatasheetError(f"{where}: {key} is {rise:g} for rise and {fall:g} for fall")
         thresholds[key] = rise
-    name = text(library.args[0]).removeprefix("osh_")
-    return Corner(name, number(library, "nom_voltage", where), number(library, "nom_temperature", where), path,
-                  library, thresholds)
+    named = text(group.args[0])
+    name = liberty_names().get(named)
+    if name is None:
+        raise DatasheetError(f"{where}: the library {named} is no corner of the specification")
+    return Corner(name, number(group, "nom_voltage", where), number(group, "nom_temperature", where), path,
+                  group, thresholds)
 
 
 def cell_of(corner, name):
@@ -272,8 +249,9 @@ def literal(expression, where):
     return match.group(2), 0 if match.group(1) else 1
 
 
-def truth_table(name, cell, order, where):
+def truth_table(description, cell, where):
     """(columns, rows, a sentence on where they come from) of a cell's function, inputs in schematic order."""
+    order = description.ports
     pins = pins_of(cell, where)
     directions = {pin: text(attribute(group, "direction", f"{where} {pin}")) for pin, group in pins.items()}
     inputs = [pin for pin in order if directions.get(pin) == "input"]
@@ -318,7 +296,7 @@ def truth_table(name, cell, order, where):
         rows.append({control: str(off), output: "floating"})
         source += f" and from its three-state condition ``{text(condition)}``"
     source += "."
-    for pin, other in DESIGNS[name].complements.items():
+    for pin, other in description.complements.items():
         for row in rows:
             if other in row:
                 row[pin] = str(1 - int(row[other]))
@@ -488,16 +466,16 @@ def dirty(status):
     return False
 
 
-def design_section(name, subckt, outline):
+def design_section(description, subckt, outline):
+    name = description.name
     sites, rest = divmod(outline.width(), kit.SITE_WIDTH)
     if rest or outline.height() != kit.ROW_HEIGHT:
         raise DatasheetError(f"{name}: an outline of {outline.width()} by {outline.height()} nm is not whole sites "
                              f"of the row")
     size = (f"The cell takes {sites} sites of {kit.SITE_WIDTH / 1000:g} um on the {kit.ROW_HEIGHT / 1000:g} um row, "
             f"so its outline is {outline.width() / 1000:g} um by {outline.height() / 1000:g} um.")
-    design = DESIGNS[name]
-    lines = heading(f"{name}, {design.title}", "=")
-    lines += [f"{design.structure} {devices(subckt, name)} {size}", ""]
+    lines = heading(f"{name}, {description.title}", "=")
+    lines += [f"{description.structure} {devices(subckt, name)} {size}", ""]
     lines += heading("Layout", "-")
     lines += [f".. image:: {name}.svg", f"   :alt: layout of {name}", ""]
     lines += ["The picture is drawn from the GDS of the cell. It shows each drawing layer in its own colour, the "
@@ -534,18 +512,18 @@ def pins_section(corners, cells, wheres, order):
     return heading("Pins", "-") + list_table(header, rows) + [" ".join(notes), ""]
 
 
-def function_section(name, cells, wheres, order):
+def function_section(description, cells, wheres):
     lines = heading("Function", "-")
-    for paragraph in DESIGNS[name].function:
+    for paragraph in description.paragraphs:
         lines += [paragraph, ""]
-    tables = [truth_table(name, cell, order, where) for cell, where in zip(cells, wheres)]
+    tables = [truth_table(description, cell, where) for cell, where in zip(cells, wheres)]
     if any(found != tables[0] for found in tables):
         raise DatasheetError(f"{wheres[0]}: the corners describe different functions")
     columns, rows, source = tables[0]
     return lines + [source, ""] + list_table(columns, rows)
 
 
-def figures_section(name, corners, cells, wheres):
+def figures_section(description, corners, cells, wheres):
     found = [arcs(cell, where) for cell, where in zip(cells, wheres)]
     shapes = [[(arc.output, arc.pins, arc.kind, list(arc.figures)) for arc in corner_arcs] for corner_arcs in found]
     if any(shape != shapes[0] for shape in shapes):
@@ -585,7 +563,7 @@ def figures_section(name, corners, cells, wheres):
                       f"{arc.output} falls to {DISABLE_SHARE * 100:g}% of its value. {arc.output} is held close to the "
                       f"level of the input while it is measured, so the delay does not depend on the load. It is given "
                       f"with {arc.output} low and with {arc.output} high before the edge.", ""]
-    for paragraph in DESIGNS[name].figures:
+    for paragraph in description.notes:
         lines += [paragraph, ""]
 
     leakages = [leakage(cell, where) for cell, where in zip(cells, wheres)]
@@ -600,15 +578,16 @@ def figures_section(name, corners, cells, wheres):
     return lines + list_table(header, rows, widths=[60] + [20] * len(corners))
 
 
-def page(name, corners, subckt, outline, revision):
+def page(description, corners, subckt, outline, revision):
     """The reStructuredText of one cell's datasheet."""
+    name = description.name
     cells = [cell_of(corner, name) for corner in corners]
     wheres = [f"{corner.path}: {name}" for corner in corners]
     lines = [RST_HEADER, ""]
-    lines += design_section(name, subckt, outline)
+    lines += design_section(description, subckt, outline)
     lines += pins_section(corners, cells, wheres, subckt.ports)
-    lines += function_section(name, cells, wheres, subckt.ports)
-    lines += figures_section(name, corners, cells, wheres)
+    lines += function_section(description, cells, wheres)
+    lines += figures_section(description, corners, cells, wheres)
     libraries = listing([f"``{corner.path}``" for corner in corners])
     lines += [f"This page was made by ``make datasheets`` from {libraries}, which ``make lib`` characterises and "
               f"``make views`` copies, at commit ``{revision}``.", ""]
@@ -624,13 +603,14 @@ def generate(names, libraries, gds, cells_dir):
     found = {}
     for name in names:
         try:
+            description = library.describe(name, cells_dir)
             subckt = cdl.read(Path(cells_dir) / f"{name}.cdl").get(name)
-        except cdl.CdlError as error:
+        except (library.LibraryError, cdl.CdlError) as error:
             raise DatasheetError(str(error)) from None
         if subckt is None:
             raise DatasheetError(f"{Path(cells_dir) / name}.cdl has no subcircuit {name}")
         svg, outline = picture(Path(gds) / f"{name}.gds", name)
-        found[f"{name}.rst"] = page(name, corners, subckt, outline, revision)
+        found[f"{name}.rst"] = page(description, corners, subckt, outline, revision)
         found[f"{name}.svg"] = svg
     return found
 
@@ -638,19 +618,22 @@ def generate(names, libraries, gds, cells_dir):
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("cells", nargs="*")
-    parser.add_argument("--lib", type=Path, nargs="+", default=[Path("lib/osh_tt.lib"), Path("lib/osh_ss.lib")])
+    parser.add_argument("--lib", type=Path, nargs="+", help="the Liberty files (default: those of every corner, in lib)")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"))
-    parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
+    parser.add_argument("--cells-dir", type=Path, default=library.CELLS)
     parser.add_argument("--out", type=Path, default=Path("doc/datasheets"))
     args = parser.parse_args(argv)
 
-    names = args.cells or sorted(DESIGNS)
-    unknown = [name for name in names if name not in DESIGNS]
-    if unknown:
-        print(f"osh.datasheet: no description of {' '.join(unknown)}", file=sys.stderr)
+    try:
+        names = args.cells or library.names(args.cells_dir)
+        for name in names:
+            library.describe(name, args.cells_dir)
+    except library.LibraryError as error:
+        print(f"osh.datasheet: {error}", file=sys.stderr)
         return 2
     try:
-        files = generate(names, args.lib, args.gds, args.cells_dir)
+        paths = args.lib or [Path("lib") / f"{named}.lib" for named in liberty_names()]
+        files = generate(names, paths, args.gds, args.cells_dir)
     except DatasheetError as error:
         print(f"osh.datasheet: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from osh import cdl, leaf, lef
+from osh import cdl, leaf, lef, library
 
 GENERATOR = "python -m osh.layout from osh/leaf.py; edit the generator, not this file"
 
@@ -13,14 +13,15 @@ class LayoutError(RuntimeError):
     pass
 
 
-def build(name: str, gds_dir: Path, lef_dir: Path, cells_dir: Path = Path("cells")) -> None:
+def build(name: str, gds_dir: Path, lef_dir: Path, cells_dir: Path = library.CELLS) -> None:
+    description = library.describe(name, cells_dir)
     subckt = cdl.read(cells_dir / f"{name}.cdl").get(name)
     if subckt is None:
         raise LayoutError(f"{cells_dir / name}.cdl has no subcircuit {name}")
 
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = leaf.CELLS[name](layout)
+    cell = leaf.draw(layout, description)
     differ = sorted(set(subckt.ports) ^ set(cell.pins))
     if differ:
         raise LayoutError(f"the pins of {name} differ from its CDL ports: {' '.join(differ)}")
@@ -35,21 +36,23 @@ def build(name: str, gds_dir: Path, lef_dir: Path, cells_dir: Path = Path("cells
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m osh.layout")
-    parser.add_argument("cells", nargs="*", help="cells to build (default: every leaf cell)")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: every row cell)")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"))
     parser.add_argument("--lef", type=Path, default=Path("build/lef"))
-    parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
+    parser.add_argument("--cells-dir", type=Path, default=library.CELLS)
     args = parser.parse_args(argv)
 
-    names = args.cells or sorted(leaf.CELLS)
-    unknown = [name for name in names if name not in leaf.CELLS]
-    if unknown:
-        print(f"osh.layout: no generator for {' '.join(unknown)}", file=sys.stderr)
+    try:
+        names = args.cells or library.names(args.cells_dir, "row")
+        for name in names:
+            library.describe(name, args.cells_dir)
+    except library.LibraryError as error:
+        print(f"osh.layout: {error}", file=sys.stderr)
         return 2
     for name in names:
         try:
             build(name, args.gds, args.lef, args.cells_dir)
-        except (LayoutError, cdl.CdlError, leaf.PinRuleError) as error:
+        except (LayoutError, cdl.CdlError, leaf.DrawingError, library.LibraryError) as error:
             print(f"osh.layout: {error}", file=sys.stderr)
             return 1
         print(f"osh.layout: {name}")

@@ -13,7 +13,11 @@ LANDING_HEIGHT = 290
 METAL1_SPACING = 180
 
 
-class PinRuleError(ValueError):
+class DrawingError(ValueError):
+    pass
+
+
+class PinRuleError(DrawingError):
     pass
 
 
@@ -26,11 +30,16 @@ class Pin:
     label: tuple = (0, 0)
 
 
+# lef uses of the pin roles; the others are signals
+USES = {"power": "POWER", "ground": "GROUND"}
+
+
 class LeafCell:
-    def __init__(self, layout: db.Layout, name: str, sites: int):
+    def __init__(self, layout: db.Layout, description, sites: int):
         self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.name = name
+        self.description = description
+        self.cell = layout.create_cell(description.name)
+        self.name = description.name
         self.width = sites * kit.SITE_WIDTH
         self.pins: dict[str, Pin] = {}
         self._frame()
@@ -58,8 +67,10 @@ class LeafCell:
         self.rect(kit.METAL1, x0, y0, x1, y1)
         self.pins[net].rects.append((x0, y0, x1, y1))
 
-    def pin(self, name, direction, label, use="SIGNAL"):
-        self.pins[name] = Pin(name, use, direction, label=label)
+    def pin(self, name, label):
+        """A pin at the label's place, with the direction and use that the cell's description gives it."""
+        described = self.description.pin(name)
+        self.pins[name] = Pin(name, USES.get(described.role, "SIGNAL"), described.direction.upper(), label=label)
 
     def _frame(self):
         w = self.width
@@ -76,8 +87,8 @@ class LeafCell:
             self.contact(x, -CONTACT // 2)
             self.contact(x, h - CONTACT // 2)
 
-        self.pin("VDD", "INOUT", (w // 2, h), use="POWER")
-        self.pin("VSS", "INOUT", (w // 2, 0), use="GROUND")
+        self.pin("VDD", (w // 2, h))
+        self.pin("VSS", (w // 2, 0))
         self.metal("VSS", 0, -kit.RAIL_HALF, w, kit.RAIL_HALF)
         self.metal("VDD", 0, h - kit.RAIL_HALF, w, h + kit.RAIL_HALF)
 
@@ -150,11 +161,11 @@ def diffusion(c: LeafCell, left: int, right: int, columns: tuple) -> None:
             c.contacts_column(x, contacts)
 
 
-def ce2(layout: db.Layout) -> LeafCell:
-    c = LeafCell(layout, "osh_ce2", 4)
-    c.pin("A", "INPUT", (475, 1700))
-    c.pin("B", "INPUT", (1470, 1700))
-    c.pin("Y", "OUTPUT", (1030, 1700))
+def ce2(layout: db.Layout, description) -> LeafCell:
+    c = LeafCell(layout, description, 4)
+    c.pin("A", (475, 1700))
+    c.pin("B", (1470, 1700))
+    c.pin("Y", (1030, 1700))
 
     # series stacks, a then b from the rails to y
     diffusion(c, 300, 1420, (370, 1190))
@@ -180,12 +191,12 @@ def ce2(layout: db.Layout) -> LeafCell:
     return c.finish()
 
 
-def tg(layout: db.Layout) -> LeafCell:
-    c = LeafCell(layout, "osh_tg", 5)
-    c.pin("A", "INPUT", (960, 1700))
-    c.pin("Y", "OUTPUT", (1440, 1700))
-    c.pin("CLK", "INPUT", (1920, 1300))
-    c.pin("CLKB", "INPUT", (480, 2100))
+def tg(layout: db.Layout, description) -> LeafCell:
+    c = LeafCell(layout, description, 5)
+    c.pin("A", (960, 1700))
+    c.pin("Y", (1440, 1700))
+    c.pin("CLK", (1920, 1300))
+    c.pin("CLKB", (480, 2100))
 
     diffusion(c, 730, 1540, (800, 1310))
 
@@ -205,4 +216,12 @@ def tg(layout: db.Layout) -> LeafCell:
     return c.finish()
 
 
-CELLS = {"osh_ce2": ce2, "osh_tg": tg}
+def draw(layout: db.Layout, description) -> LeafCell:
+    """The row cell of a description, drawn by the function that the description names."""
+    drawing = DRAWINGS.get(description.drawing)
+    if description.kind != "row" or drawing is None:
+        raise DrawingError(f"{description.name}: the description names no drawing of a row cell in osh/leaf.py")
+    return drawing(layout, description)
+
+
+DRAWINGS = {"ce2": ce2, "tg": tg}

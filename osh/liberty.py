@@ -38,7 +38,7 @@ def table(kind, template, values, slews, loads):
 
 
 def header(corner, slews, loads):
-    name = f"osh_{corner.name}"
+    name = corner.liberty
     attributes = [
         Attribute("delay_model", "table_lookup"),
         Attribute("time_unit", quoted("1ns")),

@@ -1,6 +1,11 @@
+import math
+
 import numpy as np
 
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
+
+# a node has settled once it stays within this share of the supply from a rail
+SETTLED = 0.1
 
 
 class MeasureError(ValueError):
@@ -89,3 +94,37 @@ def fall_below(time, amperes, start, share):
     high, low = abs(amperes[k - 1]), abs(amperes[k])
     fraction = (high - share * initial) / (high - low) if high != low else 0.0
     return float(time[k - 1] + fraction * (time[k] - time[k - 1]))
+
+
+def latest_crossing(time, volts, level):
+    """The last time at which the wave crosses level in either direction, or nan where it never does."""
+    found = np.concatenate([crossings(time, volts, level, rising) for rising in (True, False)])
+    return float(found.max()) if found.size else math.nan
+
+
+def settle_time(time, volts, vdd, share=SETTLED):
+    """(the rail the wave ends at, the last time it entered that rail's band), or (None, nan) if it ends outside both."""
+    if len(time) != len(volts) or len(volts) < 2:
+        raise MeasureError("a wave to be judged holds fewer than two values, or not one for each time")
+    last = float(volts[-1])
+    if last <= share * vdd:
+        outside = np.asarray(volts) > share * vdd
+        rail = 0
+    elif last >= (1 - share) * vdd:
+        outside = np.asarray(volts) < (1 - share) * vdd
+        rail = 1
+    else:
+        return None, math.nan
+    before = np.flatnonzero(outside)
+    return rail, float(time[before[-1] + 1]) if before.size else float(time[0])
+
+
+def end_state(columns, nets: tuple, vdd: float) -> tuple:
+    """({net: the rail it ends at, or None}, {net: the time it settled}) of one run, whose columns are the time
+    and then the voltage of each net."""
+    if len(columns) != len(nets) + 1:
+        raise MeasureError(f"a run holds {len(columns) - 1} waves for {len(nets)} nets")
+    state, times = {}, {}
+    for net, volts in zip(nets, columns[1:]):
+        state[net], times[net] = settle_time(columns[0], volts, vdd)
+    return state, times

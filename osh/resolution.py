@@ -1,26 +1,22 @@
-import argparse
 import math
-import os
-import pickle
-import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from osh import cdl, kit, measure, spice, switch_study
-from osh.switch import SwitchError
-from osh.switch_study import commit, flat_name, storage_names
+from osh import cdl, measure, spice
+from osh.measure import SETTLED, end_state, latest_crossing
+from osh.qlat import DFRBP_STORAGE, qdff_storage
+from osh.study import (QDFF_OPTIONS, RAMP, StudyError, commit, finished, kit_subckt, ps, run_jobs, save_results, saved_results,
+                       study_parser, table, wire)
 
 BENCHES = Path("benches")
 CELLS = Path("cells")
 WORK = Path("build/resolution")
 REPORT = Path("reports/resolution.rst")
 
-# stimulus, in seconds; ramps run from rail to rail
-RAMP = 50e-12
+# stimulus, in seconds
 BRACKET = (-150e-12, 250e-12)
 STEPS = 45
 DECADES = tuple(range(0, -10, -1))
@@ -33,10 +29,6 @@ QDFF_DECADES = tuple(range(0, -6, -1))
 # the plain flops are fitted down to 1e-9 ps from the balance point, which needs reltol 1e-6: at 1e-5 the
 # runs lost their order near 1e-3 ps. osh_qdff is not fitted, and a run of it takes minutes at 1e-5.
 OPTIONS = ".option method=gear reltol=1e-6 abstol=1e-14 vntol=1e-8 chgtol=1e-17"
-QDFF_OPTIONS = ".option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
-
-# a node has settled once it stays within this share of the supply from a rail
-SETTLED = 0.1
 
 # a run that has not settled at its end is repeated this many times, each twice as long
 LONGER = 2
@@ -59,13 +51,6 @@ PUSHOUT = 0.1
 SETUP_STEPS = 12
 SETUP_LEAST = 0.0
 
-# wire loads, in farads
-INNER = 0.5e-15
-LOCAL_CLOCK = 10e-15
-LOCAL_CLOCKS = ("LCLK", "GCLK", "CCLK")
-STORAGE_WIRE = 2e-15
-LINK = 5e-15
-
 SECONDS_PER_YEAR = 365.25 * 24 * 3600
 
 # clock and data rates of the mean time between failures, in hertz; data rates count transitions
@@ -76,6 +61,9 @@ RESOLVERS_PER_BIT = 3
 
 class ResolutionError(RuntimeError):
     pass
+
+
+ERRORS = (ResolutionError, StudyError, spice.SpiceError, cdl.CdlError, measure.MeasureError)
 
 
 @dataclass(frozen=True)
@@ -105,40 +93,6 @@ class Run:
     unsettled: tuple = ()
 
 
-def wire(cell: str, net: str) -> float:
-    if cell == "osh_qcore" and net.startswith(LOCAL_CLOCKS):
-        return LOCAL_CLOCK
-    if cell == "osh_qcore" and (net.startswith("X6_") or re.fullmatch(r"N\d", net)):
-        return STORAGE_WIRE
-    if cell == "osh_qdffcore" and re.fullmatch(r"L\d", net):
-        return LINK
-    return INNER
-
-
-def kit_cell(name: str, path: Path = None) -> tuple:
-    """(ports, body) of the kit's SPICE subcircuit of name, the body as the text between its first and last lines."""
-    path = Path(path or kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
-    if not path.is_file():
-        raise ResolutionError(f"{path}: there is no such file")
-    found = re.search(rf"^\.subckt {re.escape(name)} (.*?)$(.*?)^\.ends", path.read_text(), re.M | re.S | re.I)
-    if not found:
-        raise ResolutionError(f"{path} has no subcircuit {name}")
-    return found.group(1).split(), found.group(2)
-
-
-def kit_subckt(name: str, path: Path = None) -> str:
-    """The kit's SPICE subcircuit of name, with the wire load on each of its inner nets."""
-    ports, body = kit_cell(name, path)
-    nets = set()
-    for line in body.splitlines():
-        words = line.split()
-        if words and words[0][0] in "Xx":
-            nets.update(words[1:4])
-    inner = sorted(nets - set(ports))
-    loads = "".join(f"Cwire_{net} {net} VSS {INNER:.4g}\n" for net in inner)
-    return f".subckt {name} {' '.join(ports)}{body}{loads}.ends\n"
-
-
 def resolver_netlist(widths: dict = None, cells_dir: Path = CELLS) -> str:
     """osh_resolver and osh_majority from the CDL, with the named devices of osh_resolver at other widths."""
     widths = widths or {}
@@ -150,17 +104,6 @@ def resolver_netlist(widths: dict = None, cells_dir: Path = CELLS) -> str:
                                           for device in resolver.devices])
     cells = {**cells, "osh_resolver": resolver}
     return cdl.spice(cells, ["osh_resolver", "osh_majority"], wire)
-
-
-# the master and slave pairs of sg13g2_dfrbp_1 in the kit's SPICE netlist
-DFRBP_STORAGE = ("XDUT.net6", "XDUT.net4", "XDUT.net5", "XDUT.net2")
-
-
-def qdff_storage(prefix: str) -> tuple:
-    names = []
-    for latch in ("XMASTER", "XSLAVE"):
-        names += [flat_name(short, f"{prefix}.XCORE.{latch}.").replace("/", ".") for short in storage_names()]
-    return tuple(names)
 
 
 def benches(cells_dir: Path = CELLS, widths: dict = None) -> dict:
@@ -196,42 +139,10 @@ def stimulus(bench: Bench, vdd: float, old: int, offset: float, stop: float, net
             f".control\nrun\nset wr_singlescale\nwrdata out.txt {saved}\n.endc\n")
 
 
-def settle_time(time, volts, vdd, share=SETTLED):
-    """(the rail the wave ends at, the last time it entered that rail's band), or (None, nan) if it ends outside both."""
-    if len(time) != len(volts) or len(volts) < 2:
-        raise ResolutionError("a wave to be judged holds fewer than two values, or not one for each time")
-    last = float(volts[-1])
-    if last <= share * vdd:
-        outside = np.asarray(volts) > share * vdd
-        rail = 0
-    elif last >= (1 - share) * vdd:
-        outside = np.asarray(volts) < (1 - share) * vdd
-        rail = 1
-    else:
-        return None, math.nan
-    before = np.flatnonzero(outside)
-    return rail, float(time[before[-1] + 1]) if before.size else float(time[0])
-
-
-def last_crossing(time, volts, level):
-    found = np.concatenate([measure.crossings(time, volts, level, rising) for rising in (True, False)])
-    return float(found.max()) if found.size else math.nan
-
-
-def end_state(columns, nets: tuple, vdd: float) -> tuple:
-    """({net: the rail it ends at, or None}, {net: the time it settled}) of one run."""
-    if len(columns) != len(nets) + 1:
-        raise ResolutionError(f"a run holds {len(columns) - 1} waves for {len(nets)} nets")
-    state, times = {}, {}
-    for net, volts in zip(nets, columns[1:]):
-        state[net], times[net] = settle_time(columns[0], volts, vdd)
-    return state, times
-
-
 def judge(columns, nets: tuple, outputs: tuple, vdd: float, edge: float, patterns: dict) -> Run:
     """Judge one run: its end state against the old and new patterns, and the time every net has settled."""
     state, times = end_state(columns, nets, vdd)
-    crossings = {net: last_crossing(columns[0], columns[1 + nets.index(net)], vdd / 2) - edge for net in outputs}
+    crossings = {net: latest_crossing(columns[0], columns[1 + nets.index(net)], vdd / 2) - edge for net in outputs}
     unsettled = tuple(net for net in nets if state[net] is None)
     if unsettled:
         return Run(math.nan, "unresolved", math.nan, crossings, unsettled)
@@ -527,68 +438,7 @@ def _growth(name, corner, widths=None):
 
 def run_all(corners, workers: int, candidates=CANDIDATES) -> dict:
     """Every job's result, or the error that stopped it, keyed as jobs() names it."""
-    results = {}
-
-    def one(key, function):
-        try:
-            results[key] = function()
-        except (ResolutionError, spice.SpiceError, cdl.CdlError) as error:
-            results[key] = ResolutionError(str(error))
-        print(" ".join(key), "failed" if isinstance(results[key], Exception) else "done", flush=True)
-
-    with ThreadPoolExecutor(workers) as pool:
-        for future in [pool.submit(one, key, function) for key, function in jobs(corners, candidates)]:
-            future.result()
-    return results
-
-
-def run_jobs(found: list, workers: int, errors: tuple, failure, quiet=None) -> dict:
-    """Every job's result, or failure(message) of the error that stopped it. A job prints its key when it ends,
-    unless it did not fail and quiet(key) holds."""
-    results = {}
-
-    def one(key, function):
-        try:
-            results[key] = function()
-        except errors as error:
-            results[key] = failure(str(error))
-        failed = isinstance(results[key], Exception)
-        if failed or not (quiet and quiet(key)):
-            print(" ".join(map(str, key)), "failed" if failed else "done", flush=True)
-
-    with ThreadPoolExecutor(workers) as pool:
-        for future in [pool.submit(one, key, function) for key, function in found]:
-            future.result()
-    return results
-
-
-def finished(study: str, report: Path, results: dict, text=None) -> int:
-    """The exit code of a study that has written its report: 1 where some job failed, which the report lists."""
-    print(f"wrote {report}")
-    text = text or (lambda key: " ".join(map(str, key)))
-    failed = [text(key) for key, value in results.items() if isinstance(value, Exception)]
-    if failed:
-        print(f"{study}: {len(failed)} runs failed, and the report lists them: {', '.join(failed)}", file=sys.stderr)
-        return 1
-    return 0
-
-
-def study_parser(description: str, command: str, work: Path, report: Path) -> argparse.ArgumentParser:
-    """The arguments that each study on the schematic takes."""
-    parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
-    parser.add_argument("--command", default=command)
-    parser.add_argument("--results", type=Path, default=Path(work) / "results.pickle")
-    parser.add_argument("--report", type=Path, default=report)
-    parser.add_argument("--report-only", action="store_true", help="write the report from the results of an earlier run")
-    return parser
-
-
-def saved_results(path: Path) -> dict:
-    """The results that an earlier run of a study saved."""
-    if not Path(path).is_file():
-        raise ResolutionError(f"{path}: there is no such file")
-    return pickle.loads(Path(path).read_bytes())
+    return run_jobs(jobs(corners, candidates), workers, ERRORS, ResolutionError)
 
 
 def main(argv=None) -> int:
@@ -601,10 +451,9 @@ def main(argv=None) -> int:
             saved["report"] = (commit(), "python -m osh.resolution --report-only")
         else:
             saved = {"commit": commit(), "command": args.command, "results": run_all(spice.corners(), args.workers)}
-            args.results.parent.mkdir(parents=True, exist_ok=True)
-            args.results.write_bytes(pickle.dumps(saved))
+            save_results(args.results, saved)
         args.report.write_text(report(saved))
-    except (ResolutionError, spice.SpiceError, cdl.CdlError, SwitchError) as error:
+    except ERRORS as error:
         print(f"resolution: {error}", file=sys.stderr)
         return 1
     return finished("resolution", args.report, saved["results"])
@@ -647,20 +496,12 @@ def mtbf_years(sides, clock: float, data: float, resolution: float, sites: int) 
     return 1 / (sites * rate(sides, clock, data, resolution)) / SECONDS_PER_YEAR
 
 
-def ps(value: float, digits: int = 1) -> str:
-    return "n/a" if value is None or not math.isfinite(value) else f"{value * 1e12:.{digits}f}"
-
-
 def years(value: float) -> str:
     if value >= 1e6:
         return f"{value:.2e}"
     if value >= 1:
         return f"{value:,.0f}"
     return f"{value:.3g}"
-
-
-def table(header, rows) -> list:
-    return switch_study.table(list(header), [list(row) for row in rows], [0] * len(header))
 
 
 def report(saved: dict) -> str:

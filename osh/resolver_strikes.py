@@ -1,18 +1,16 @@
-import math
-import pickle
 import sys
 from collections import Counter
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from osh import cdl, measure, resolution, spice, strike
-from osh.resolution import QDFF_OPTIONS, RAMP, SETTLED, ResolutionError, settle_time
+from osh import cdl, measure, qlat, spice, strike
+from osh.measure import SETTLED, latest_crossing, settle_time
+from osh.qlat import expected
 from osh.strike import StrikeError
-from osh.switch import SwitchError
-from osh.switch_study import commit, expected, flat_name, storage_names
+from osh.study import (INNER, LINK, LOCAL_CLOCK, QDFF_OPTIONS, RAMP, STORAGE_WIRE, StudyError, commit, finished, ns, ps,
+                       run_waiting_jobs, save_results, saved_results, study_parser, table, wire)
 
 BENCHES = Path("benches")
 CELLS = Path("cells")
@@ -72,7 +70,7 @@ class ResolverStrikeError(RuntimeError):
     pass
 
 
-ERRORS = (ResolverStrikeError, ResolutionError, StrikeError, spice.SpiceError, cdl.CdlError, measure.MeasureError)
+ERRORS = (ResolverStrikeError, StudyError, StrikeError, spice.SpiceError, cdl.CdlError, measure.MeasureError)
 
 
 def rising(edge: int) -> float:
@@ -178,15 +176,15 @@ def resolver_outputs(cells: dict) -> set:
 
 
 def loads(cells: dict):
-    """wire(cell, net) of osh.cdl.spice: RESOLVER_WIRE on each resolver output, and otherwise osh.resolution.wire."""
+    """wire(cell, net) of osh.cdl.spice: RESOLVER_WIRE on each resolver output, and otherwise osh.study.wire."""
     outputs = resolver_outputs(cells)
 
-    def wire(cell: str, net: str) -> float:
+    def loaded(cell: str, net: str) -> float:
         if cell == BENCH and net in outputs:
             return RESOLVER_WIRE
-        return resolution.wire(cell, net)
+        return wire(cell, net)
 
-    return wire
+    return loaded
 
 
 def netlist(cells: dict) -> str:
@@ -218,8 +216,7 @@ def check_nets(cells: dict, nets) -> None:
 
 def storage(latch: str) -> dict:
     """{flat name: short name} of the 42 storage nodes of one hardened latch."""
-    prefix = f"{DUT}.XCORE.{LATCHES[latch]}."
-    return {flat_name(short, prefix).replace("/", "."): short for short in storage_names()}
+    return dict(zip(qlat.storage(f"{DUT}.XCORE.{LATCHES[latch]}."), qlat.storage_names()))
 
 
 def pattern(latch: str, value: int) -> dict:
@@ -432,7 +429,7 @@ def judge_split(time, waves_of: dict, vdd: float, value: int, split: str, gates:
     state = end_state(time, waves_of, STORAGE, vdd)
     opening = falling(SPLIT)
     inside = np.asarray(time) >= opening
-    last = {net: resolution.last_crossing(np.asarray(time)[inside], np.asarray(waves_of[net])[inside], vdd / 2)
+    last = {net: latest_crossing(np.asarray(time)[inside], np.asarray(waves_of[net])[inside], vdd / 2)
             for net in outputs}
     return {"ends": {latch: latch_end(state, latch, value) for latch in LATCHES}, "last": last,
             "crossings": crossings(time, waves_of[Q], vdd, opening)}
@@ -604,37 +601,10 @@ def key_text(key) -> str:
 def run_jobs(work, workers: int) -> dict:
     """Every job's result, or the error that stopped it. function(wait) of a job may call wait(key) for the
     result of a job listed before it, which has started by then."""
-    results, futures = {}, {}
-
-    def one(key, function):
-        try:
-            results[key] = function(lambda other: futures[other].result())
-        except ERRORS as error:
-            results[key] = ResolverStrikeError(str(error))
-        print(key_text(key), "failed" if isinstance(results[key], Exception) else "done", flush=True)
-        return results[key]
-
-    with ThreadPoolExecutor(workers) as pool:
-        for key, function in work:
-            futures[key] = pool.submit(one, key, function)
-        for future in list(futures.values()):
-            future.result()
-    return results
+    return run_waiting_jobs(work, workers, ERRORS, ResolverStrikeError)
 
 
 # report
-
-def ps(value: float) -> str:
-    return "none" if value is None or not math.isfinite(value) else f"{value * 1e12:.0f}"
-
-
-def ns(value: float) -> str:
-    return f"{value * 1e9:.3f}"
-
-
-def table(header, rows) -> list:
-    return resolution.table(header, rows)
-
 
 def _timeline() -> list:
     rows = [("rising edge 1", ns(rising(1)), "the resolvers take D = 0 while RESET_B1 to RESET_B3 are low"),
@@ -656,8 +626,8 @@ def _benches_text(saved) -> list:
             "as it is. CLK1 to CLK3 take one clock and RESET_B1 to RESET_B3 one reset.", "",
             f"Each resolver output carries {RESOLVER_WIRE * 1e15:.0f} fF of wire, since the resolvers of a bit lie at "
             f"least 10 um apart. Every other inner net carries the loads of the resolution benches: "
-            f"{resolution.INNER * 1e15:g} fF on each net inside a leaf part, {resolution.LOCAL_CLOCK * 1e15:g} fF on each "
-            f"local clock, {resolution.STORAGE_WIRE * 1e15:g} fF on each X6 and N node and {resolution.LINK * 1e15:g} fF "
+            f"{INNER * 1e15:g} fF on each net inside a leaf part, {LOCAL_CLOCK * 1e15:g} fF on each "
+            f"local clock, {STORAGE_WIRE * 1e15:g} fF on each X6 and N node and {LINK * 1e15:g} fF "
             "on each link between master and slave. Q carries 5 fF.", "",
             f"The clock period is {PERIOD * 1e9:g} ns with a 50% duty cycle, and every clock, reset and data ramp takes "
             f"{RAMP * 1e12:.0f} ps. The resolvers sample on the rising edge, the hardened master is open while CLK = 0 "
@@ -685,10 +655,10 @@ def _split_rows(results, corners):
                         ends.append((*where, "not run" if run is None else "failed", "", "", ""))
                         missing += 1
                         continue
-                    times = ", ".join(f"{ps(at - close)} {direction}" for at, direction in run.crossings) or "none"
-                    widths = ", ".join(ps(width) for _, width in run.pulses) or "none"
+                    times = ", ".join(f"{ps(at - close, 0, 'none')} {direction}" for at, direction in run.crossings) or "none"
+                    widths = ", ".join(ps(width, 0, "none") for _, width in run.pulses) or "none"
                     ends.append((*where, run.ends["master"], run.ends["slave"], times, widths))
-                    crossing_rows.append((*where, *(ps(run.last[net] - close) for latch in LATCHES
+                    crossing_rows.append((*where, *(ps(run.last[net] - close, 0, "none") for latch in LATCHES
                                                     for net in LATCH_OUTPUTS[latch])))
                     findings += [f"{corner}, stored {value}, {split}, {gates}: {finding}." for finding in run.findings]
     return ends, crossing_rows, findings, missing
@@ -836,25 +806,24 @@ def report(saved: dict) -> str:
 
 
 def main(argv=None) -> int:
-    parser = resolution.study_parser("split and strike benches of the resolver stage of osh_sync2", "make resolver-strikes",
-                                     WORK, REPORT)
+    parser = study_parser("split and strike benches of the resolver stage of osh_sync2", "make resolver-strikes",
+                          WORK, REPORT)
     args = parser.parse_args(argv)
     try:
         if args.report_only:
-            saved = resolution.saved_results(args.results)
+            saved = saved_results(args.results)
             saved["report"] = (commit(), "python -m osh.resolver_strikes --report-only")
         else:
             nodes = strike_nodes(bench_cells(True))
             saved = {"commit": commit(), "command": args.command, "nodes": nodes,
                      "results": run_jobs(jobs(spice.corners(), nodes), args.workers)}
-            args.results.parent.mkdir(parents=True, exist_ok=True)
-            args.results.write_bytes(pickle.dumps(saved))
+            save_results(args.results, saved)
         args.report.parent.mkdir(parents=True, exist_ok=True)
         args.report.write_text(report(saved))
-    except (*ERRORS, SwitchError) as error:
+    except ERRORS as error:
         print(f"resolver_strikes: {error}", file=sys.stderr)
         return 1
-    return resolution.finished("resolver_strikes", args.report, saved["results"], key_text)
+    return finished("resolver_strikes", args.report, saved["results"], key_text)
 
 
 # run through the package, so that saved results name the classes of osh.resolver_strikes and not of __main__

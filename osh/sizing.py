@@ -1,5 +1,4 @@
 import math
-import pickle
 import re
 import shutil
 import sys
@@ -7,11 +6,15 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from osh import cdl, kit, resolution, spice, strike, switch_study
-from osh.resolution import ResolutionError, end_state, last_crossing
+from osh import cdl, measure, spice, strike
+from osh.measure import end_state, latest_crossing
+from osh.qlat import DFRBP_STORAGE, expected, qdff_storage, storage, storage_names
+from osh.qlat_clock import QlatClockError, clock_check, qlat_netlist
 from osh.strike import StrikeError
-from osh.switch import SwitchError
-from osh.switch_study import commit, expected, flat_name, storage_names
+from osh.study import (RAMP, StudyError, commit, finished, kit_devices, kit_subckt, ps, run_cells, run_jobs, save_results,
+                       saved_results, study_parser, table, wire)
+from osh.switch import UNIT_DELAY, SwitchError
+from osh.switch_latch import Latch, Study, count_rows
 
 BENCHES = Path("benches")
 CELLS = Path("cells")
@@ -24,9 +27,6 @@ CANDIDATES = ((1, 1), (1.5, 1), (2, 1), (1, 2), (2, 2))
 PMOS, NMOS = 1.12, 0.74
 DRIVER = "osh_cgce2"
 TLCE = "osh_tlce"
-
-# stimulus, in seconds; ramps run from rail to rail
-RAMP = 50e-12
 
 # a step of 2 ps at most made each run four times as long, and moved the recovery times of two
 # strikes at tt by 3 ps
@@ -62,7 +62,8 @@ class SizingError(RuntimeError):
     pass
 
 
-ERRORS = (SizingError, StrikeError, ResolutionError, spice.SpiceError, cdl.CdlError, SwitchError)
+ERRORS = (SizingError, StudyError, QlatClockError, StrikeError, measure.MeasureError, spice.SpiceError, cdl.CdlError,
+          SwitchError)
 
 
 def label(driver: float, inverter: float) -> str:
@@ -135,25 +136,6 @@ def devices(cells: dict, top: str) -> list:
     return found
 
 
-def kit_devices(name: str, path: Path = None) -> list:
-    """The transistors of a kit cell from the kit's SPICE netlist that the benches simulate, as (model, width in um)."""
-    _, body = resolution.kit_cell(name, path)
-    found = []
-    for line in body.splitlines():
-        words = line.split()
-        if not words or words[0][0] not in "Xx":
-            continue
-        given = re.search(r"\bw=(\S+)", line)
-        if given is None or len(words) < 6:
-            raise SizingError(f"the device line '{line}' of {name} gives no model or width")
-        found.append((words[5], cdl.microns(given.group(1))))
-    return found
-
-
-def storage(prefix: str) -> tuple:
-    return tuple(flat_name(short, prefix).replace("/", ".") for short in storage_names())
-
-
 @dataclass(frozen=True)
 class Device:
     name: str
@@ -164,17 +146,16 @@ class Device:
 
 
 def qlat_device(folder: Path) -> Device:
-    cells = cdl.read(Path(folder) / "osh_qlat.cdl")
-    return Device("osh_qlat", "qlat.sp", cdl.spice(cells, "osh_qlat", resolution.wire), storage("XDUT.XCORE."), True)
+    return Device("osh_qlat", "qlat.sp", qlat_netlist(folder), storage("XDUT.XCORE."), True)
 
 
 def qdff_device(folder: Path) -> Device:
     cells = cdl.read(Path(folder) / "osh_qdff.cdl")
-    return Device("osh_qdff", "qdff.sp", cdl.spice(cells, "osh_qdff", resolution.wire), resolution.qdff_storage("XDUT"), False)
+    return Device("osh_qdff", "qdff.sp", cdl.spice(cells, "osh_qdff", wire), qdff_storage("XDUT"), False)
 
 
 def dfrbp_device() -> Device:
-    return Device("sg13g2_dfrbp_1", "dfrbp.sp", resolution.kit_subckt("sg13g2_dfrbp_1"), resolution.DFRBP_STORAGE, False)
+    return Device("sg13g2_dfrbp_1", "dfrbp.sp", kit_subckt("sg13g2_dfrbp_1"), DFRBP_STORAGE, False)
 
 
 def pwl(points) -> str:
@@ -308,7 +289,7 @@ class Timing:
             raise SizingError(f"{self.device.name}: D before and after the edge end in one state")
 
     def delay(self, columns, start: float) -> float:
-        return last_crossing(columns[0], columns[1], self.corner.vdd / 2) - start
+        return latest_crossing(columns[0], columns[1], self.corner.vdd / 2) - start
 
     def setup_delay(self, offset: float) -> float:
         """D-to-q of the latch or clock-to-q of the flop, or nan where the new value was not taken."""
@@ -367,38 +348,12 @@ def search(passes, fail: float, good: float, steps: int) -> float:
     return good
 
 
-def clock_check(device: Device, corner, folder: Path) -> dict:
-    """Clock-to-q from benches/qlat_clock.sp, which measures it by ngspice's own .meas on a clock train."""
-    deck = Path(BENCHES) / "qlat_clock.sp"
-    if not deck.is_file():
-        raise SizingError(f"{deck}: there is no such file")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "netlist.sp").write_text(device.netlist)
-    text = spice.run(folder, corner, f".param vdd={corner.vdd!r}\n{deck.read_text()}", "clock")
-    return measured(text, deck)
-
-
-def measured(text: str, deck) -> dict:
-    """The two clock-to-q figures that ngspice's .meas printed, each once."""
-    found = {}
-    for edge in ("rise", "fall"):
-        lines = re.findall(rf"^clock_to_q_{edge}\s*=\s*(\S+)\s+targ=", text, re.M)
-        if len(lines) != 1:
-            raise SizingError(f"{deck} printed clock_to_q_{edge} {len(lines)} times, not once")
-        try:
-            found[edge] = float(lines[0])
-        except ValueError:
-            raise SizingError(f"{deck} printed clock_to_q_{edge} = {lines[0]}, which is no number") from None
-    return found
-
-
 # the switch-level sweep
 
 def switch_sweep(folder: Path) -> list:
     """Counts of the one- to four-node sweep in unit delay on the candidate's CDL, as the report's rows."""
-    study = switch_study.Study(switch_study.Latch(Path(folder) / "osh_qlat.cdl"))
-    return switch_study.count_rows([study.sweep(size, switch_study.UNIT_DELAY) for size in range(1, 5)])
+    study = Study(Latch(Path(folder) / "osh_qlat.cdl"))
+    return count_rows([study.sweep(size, UNIT_DELAY) for size in range(1, 5)])
 
 
 # jobs
@@ -458,7 +413,7 @@ def chosen_jobs(corners, folder: Path) -> list:
     qlat = qlat_device(folder)
     found = flop_jobs(corners, folder)
     for corner in corners:
-        found.append((("clock", corner.name), lambda c=corner: clock_check(qlat, c, _folder("clock", c.name))))
+        found.append((("clock", corner.name), lambda c=corner: clock_check(qlat.netlist, c, _folder("clock", c.name))))
     return found
 
 
@@ -525,21 +480,20 @@ def quiet(key) -> bool:
 
 
 def main(argv=None) -> int:
-    parser = resolution.study_parser("sizing of the hardened latch on the schematic", "make sizing", WORK, REPORT)
+    parser = study_parser("sizing of the hardened latch on the schematic", "make sizing", WORK, REPORT)
     parser.add_argument("--flops", action="store_true",
                         help="run the flops' timing again at the chosen widths, into the results of an earlier run")
     args = parser.parse_args(argv)
     try:
         corners = spice.corners()
         if args.report_only or args.flops:
-            saved = resolution.saved_results(args.results)
+            saved = saved_results(args.results)
         if args.report_only:
             saved["report"] = (commit(), "python -m osh.sizing --report-only")
         if not (args.report_only or args.flops):
             saved = {"commit": commit(), "command": args.command}
-            saved["results"] = resolution.run_jobs(jobs(corners, prepare()), args.workers, ERRORS, SizingError, quiet)
-            args.results.parent.mkdir(parents=True, exist_ok=True)
-            args.results.write_bytes(pickle.dumps(saved))
+            saved["results"] = run_jobs(jobs(corners, prepare()), args.workers, ERRORS, SizingError, quiet)
+            save_results(args.results, saved)
         if args.flops:
             saved["flops"] = (commit(), f"python -m osh.sizing --flops --workers {args.workers}")
         if not args.report_only:
@@ -548,13 +502,13 @@ def main(argv=None) -> int:
                 found = []
             else:
                 found = flop_jobs(corners, chosen) if args.flops else chosen_jobs(corners, chosen)
-            saved["results"].update(resolution.run_jobs(found, args.workers, ERRORS, SizingError, quiet))
-            args.results.write_bytes(pickle.dumps(saved))
+            saved["results"].update(run_jobs(found, args.workers, ERRORS, SizingError, quiet))
+            save_results(args.results, saved)
         args.report.write_text(report(saved))
     except ERRORS as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    return resolution.finished("sizing", args.report, saved["results"])
+    return finished("sizing", args.report, saved["results"])
 
 
 def chosen_folder(results: dict, corners) -> Path:
@@ -571,14 +525,6 @@ def chosen_folder(results: dict, corners) -> Path:
 def widths_of(prepared: dict) -> dict:
     """{widths: total transistor width of osh_qlat in um} of each candidate, from its CDL."""
     return {widths: total_width(cdl.read(folder / "osh_qlat.cdl"), "osh_qlat") for widths, (folder, _) in prepared.items()}
-
-
-def ps(value: float, digits: int = 1) -> str:
-    return "n/a" if value is None or not math.isfinite(value) else f"{value * 1e12:.{digits}f}"
-
-
-def table(header, rows) -> list:
-    return switch_study.table(list(header), [list(row) for row in rows], [0] * len(header))
 
 
 def short(node: str) -> str:
@@ -611,22 +557,24 @@ def report(saved: dict) -> str:
         lines += ["Runs that failed", "----------------", "",
                   *(f"- {' '.join(map(str, key))}: {error}" for key, error in sorted(failed.items(), key=str)), ""]
     lines += _bench_text()
-    widths = _candidate_widths(saved)
-    lines += _candidate_text(widths)
-    lines += _timing_text(results, corners)
-    lines += _strike_text(results, corners)
-    lines += _switch_text(results)
-    lines += _choice_text(results, corners, widths)
-    lines += _flop_text(results, corners, widths, saved.get("flops"))
+    with tempfile.TemporaryDirectory(prefix="osh-sizing-") as folder:
+        cells_dir = run_cells(saved["commit"], Path(folder))
+        widths = _candidate_widths(cells_dir)
+        lines += _candidate_text(widths)
+        lines += _timing_text(results, corners)
+        lines += _strike_text(results, corners)
+        lines += _switch_text(results)
+        lines += _choice_text(results, corners, widths)
+        lines += _flop_text(results, corners, widths, saved.get("flops"), cells_dir)
     lines += _check_text(results, corners, widths)
     return "\n".join(lines).rstrip() + "\n"
 
 
-def _candidate_widths(saved: dict) -> dict:
+def _candidate_widths(cells_dir: Path) -> dict:
     found = {}
     for widths in CANDIDATES:
-        text = sized((CELLS / "osh_qlat.cdl").read_text(), *widths)
-        cells = cdl.parse(text, "osh_qlat.cdl", CELLS)
+        text = sized((cells_dir / "osh_qlat.cdl").read_text(), *widths)
+        cells = cdl.parse(text, "osh_qlat.cdl", cells_dir)
         found[widths] = devices(cells, "osh_qlat")
     return found
 
@@ -668,7 +616,7 @@ def _candidate_text(widths: dict) -> list:
     try:
         kit_cell = kit_devices("sg13g2_dfrbp_1")
         kit_row = [f"sg13g2_dfrbp_1 has {len(kit_cell)} transistors and {sum(w for _, w in kit_cell):.1f} um of width."]
-    except (SizingError, ResolutionError) as error:
+    except (StudyError, cdl.CdlError) as error:
         kit_row = [f"The width of sg13g2_dfrbp_1 can't be read: {error}."]
     return ["Candidates", "----------", "",
             "driverD-inverterI is osh_qlat with every device of the clock-gated C-element that drives X6 at D times the "
@@ -771,7 +719,7 @@ def _choice_text(results, corners, widths) -> list:
     return lines + [""]
 
 
-def _flop_text(results, corners, widths, saved_flops=None) -> list:
+def _flop_text(results, corners, widths, saved_flops=None, cells_dir: Path = CELLS) -> list:
     rows = []
     for corner in corners:
         for name, title in (("qdff", "osh_qdff"), ("dfrbp", "sg13g2_dfrbp_1")):
@@ -783,12 +731,12 @@ def _flop_text(results, corners, widths, saved_flops=None) -> list:
             rows.append((title, corner, ps(worst["clock_to_q"]), ps(worst["setup"]), ps(worst["hold"])))
     try:
         with tempfile.TemporaryDirectory(prefix="osh-sizing-") as folder:
-            qdff = devices(cdl.read(candidate_folder(*_chosen(results, corners, widths), work=Path(folder)) / "osh_qdff.cdl"),
-                           "osh_qdff")
+            chosen = candidate_folder(*_chosen(results, corners, widths), cells_dir=cells_dir, work=Path(folder))
+            qdff = devices(cdl.read(chosen / "osh_qdff.cdl"), "osh_qdff")
         kit_cell = kit_devices("sg13g2_dfrbp_1")
         size = (f"At the chosen widths osh_qdff has {len(qdff)} transistors and {sum(w for _, w in qdff):.1f} um of width, "
                 f"against {len(kit_cell)} and {sum(w for _, w in kit_cell):.1f} um for sg13g2_dfrbp_1.")
-    except (SizingError, ResolutionError, cdl.CdlError) as error:
+    except (SizingError, StudyError, cdl.CdlError) as error:
         size = f"The widths of osh_qdff can't be given: {error}."
     return ["The hardened flop against the kit's", "-----------------------------------", "",
             "osh_qdff at the chosen widths and sg13g2_dfrbp_1 are measured on the timing bench about the rising edge of "

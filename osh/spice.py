@@ -1,73 +1,35 @@
 import math
 import re
 import subprocess
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from osh import kit
+from osh import kit, library
 
-LIMITS = Path("signoff/osh.limits.toml")
+LIMITS = library.LIMITS
 
 
 class SpiceError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typ"
-    cap: str = "typ"
-
-    def header(self) -> str:
-        folder = kit.models_dir()
-        diode = self.process if self.process in ("ss", "ff") else "tt"
-        sections = [("MOSlv", f"mos_{self.process}"), ("MOShv", f"mos_{self.process}"), ("RES", f"res_{self.res}"),
-                    ("CAP", f"cap_{self.cap}"), ("HBT", "hbt_typ"), ("DIO", f"dio_{diode}")]
-        lines = [f".lib {folder}/corner{file}.lib {section}" for file, section in sections]
-        lines += [f".include {folder}/sg13g2_bondpad.lib", f".temp {self.temp:g}", f".param vdd={self.vdd:g}"]
-        return "\n".join(lines) + "\n"
+Corner = library.Corner
 
 
 def corners(path: Path = LIMITS) -> list:
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"{path}: there is no such file")
     try:
-        entries = tomllib.loads(path.read_text()).get("corner", [])
-    except tomllib.TOMLDecodeError as error:
-        raise SpiceError(f"{path}: {error}") from None
-    if not entries:
-        raise SpiceError(f"{path} names no corner")
-    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise SpiceError(f"{path}: the corners are not an array of tables ([[corner]])")
-    names = [entry.get("name") for entry in entries]
-    if twice := sorted({name for name in names if names.count(name) > 1}):
-        raise SpiceError(f"{path} names the corner {' '.join(map(str, twice))} more than once")
-    found = []
-    for entry in entries:
-        missing = {"name", "process", "vdd", "temp"} - entry.keys()
-        if missing:
-            raise SpiceError(f"{path}: a corner lacks {' '.join(sorted(missing))}")
-        numbers = [entry[key] for key in ("vdd", "temp")]
-        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
-            raise SpiceError(f"{path}: corner {entry['name']} gives vdd and temp as {numbers}, which are not both numbers")
-        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                            entry.get("res", "typ"), entry.get("cap", "typ")))
-    return found
+        return library.corners(path)
+    except library.LibraryError as error:
+        raise SpiceError(str(error)) from None
 
 
 def corner(name: str, path: Path = LIMITS) -> Corner:
-    for entry in corners(path):
-        if entry.name == name:
-            return entry
-    raise SpiceError(f"{path} has no corner {name}")
+    """A corner by its name, or by the name of its Liberty file."""
+    try:
+        return library.corner(name, path)
+    except library.LibraryError as error:
+        raise SpiceError(str(error)) from None
 
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|unable to open", re.I | re.M)

@@ -11,12 +11,12 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from osh import cdl, switch
-from osh.switch import EVERY_ORDER, HIGH, LOW, OSCILLATES, RECOVERS, STABLE, UNDECIDED, UNIT_DELAY, UNKNOWN, WRONG, SwitchError
+from osh import cdl, qlat, switch
+from osh.qlat import QlatError, expected
+from osh.study import StudyError, commit, table
+from osh.switch import EVERY_ORDER, HIGH, LOW, RECOVERS, STABLE, UNDECIDED, UNIT_DELAY, UNKNOWN, SwitchError
+from osh.switch_latch import STATE_CAP, STEPS, Latch, Study, count_rows, group_nets, inverse
 
-TLCES = range(1, 7)
-STEPS = 200
-STATE_CAP = 1_000_000
 INTERLOCK_CAP = 100_000
 SEED = 20231
 RANDOM_WRITES = 20_000
@@ -34,171 +34,12 @@ FIRST_SCHEMATIC_UNKNOWN = 16_142
 FIRST_SCHEMATIC_COMMIT = "8219cb5"
 
 
-def storage_names() -> list:
-    names = [f"N{k}" for k in TLCES]
-    for k in TLCES:
-        names += [f"T{k}.X{level}" for level in range(1, 7)]
-    return names
-
-
-def flat_name(short: str, prefix: str) -> str:
-    if short.startswith("N"):
-        return f"{prefix}{short}"
-    tlce, level = short[1], short.split(".")[1]
-    return f"{prefix}X6_{tlce}" if level == "X6" else f"{prefix}XT{tlce}/{level}"
-
-
-def rotate(short: str, turns: int = 1) -> str:
-    if short.startswith("N"):
-        return f"N{(int(short[1]) - 1 + turns) % 6 + 1}"
-    return f"T{(int(short[1]) - 1 + turns) % 6 + 1}.{short.split('.')[1]}"
-
-
-def inverse(value: int) -> int:
-    return 1 - value
-
-
-def close_open_module():
-    # osh.close_open imports this module, so it is imported on first use and not at the top
-    from osh import close_open
-    return close_open
-
-
-def group_nets(cells: dict) -> tuple:
-    """The local clocks of groups 1 to 3, as close_open reads them, and the gated data net of each group, the
-    input of its first transmission gate in osh_qcore."""
-    close_open = close_open_module()
-    try:
-        clocks = close_open.clocks(cells)
-    except close_open.CloseOpenError as error:
-        raise SwitchError(str(error)) from None
-    gates = {instance.name: instance for instance in cells["osh_qcore"].instances}
-    return clocks, [gates[f"XG{2 * group - 1}"].nets[0] for group in (1, 2, 3)]
-
-
 def overlap(clocks, level) -> bool:
     """Whether a group's gates conduct while a clock device of its clock-gated c-elements is on, with level(net)
     giving each of its local clock nets."""
     gates = level(clocks.gate_n) == HIGH or level(clocks.gate_p) == LOW
     elements = level(clocks.element_p) == LOW or level(clocks.element_n) == HIGH
     return gates and elements
-
-
-class Latch:
-    """osh_qlat (or its core) read from the CDL, or from the cells given, written through its pins, and held.
-    The gated data nets are driven nets, and the local clocks are state nets."""
-
-    def __init__(self, path, top: str = "osh_qlat", cells: dict = None):
-        self.top = top
-        cells = switch.read(path) if cells is None else cells
-        ports, self.switches = switch.flatten(cells, top)
-        self.prefix = "XCORE/" if top == "osh_qlat" else ""
-        self.clocks, loads = group_nets(cells)
-        self.loads = [self.prefix + net for net in loads]
-        if top == "osh_qlat":
-            self.groups = {"D": ["D"], "CLK": ["CLK"], "RESET_B": ["RESET_B"]}
-            self.outputs = ["Q"]
-        else:
-            self.groups = {pin: [f"{pin}{g}" for g in (1, 2, 3)] for pin in ("D", "CLK", "RESET_B")}
-            self.outputs = ["Q1", "Q2", "Q3"]
-        inputs = [pin for pins in self.groups.values() for pin in pins]
-        for pin in inputs + self.outputs:
-            if pin not in ports:
-                raise SwitchError(f"{top} has no pin {pin}")
-        self.inputs = inputs
-        self.short = storage_names()
-        self.storage = [flat_name(name, self.prefix) for name in self.short]
-        nets = {net for s in self.switches for net in (s.gate, s.drain, s.source)}
-        for net in self.storage:
-            if net not in nets:
-                raise SwitchError(f"there is no storage node {net} in the netlist")
-        # the output buffers only follow the storage nodes, so the studies leave them out
-        inner = switch.feeding(self.switches, self.storage, inputs)
-        clock_nets = [self.prefix + net for group in self.clocks for net in group.nets()]
-        self.network = switch.Network(inner, {pin: None for pin in inputs}, named=self.storage + clock_nets, driven=self.loads)
-
-    def pins(self, **levels) -> dict:
-        return {net: value for pin, value in levels.items() for net in self.groups[pin]}
-
-    def settle(self, vector, inputs: dict) -> bytearray:
-        vector = bytearray(vector)
-        for net, value in inputs.items():
-            vector[self.network.index[net]] = value
-        outcome, vector, _ = self.network.unit_delay(vector, STEPS)
-        if outcome != STABLE:
-            raise SwitchError(f"{self.top} does not settle with {inputs} ({outcome})")
-        return vector
-
-    def write(self, value: int, vector=None) -> bytearray:
-        """Write value through D with a clock pulse, from the vector given or from every net unknown."""
-        vector = self.network.vector({}) if vector is None else vector
-        vector = self.settle(vector, self.pins(D=value, CLK=HIGH, RESET_B=HIGH))
-        return self.settle(vector, self.pins(D=value, CLK=LOW, RESET_B=HIGH))
-
-    def level(self, vector):
-        """level(net) of a local net of osh_qcore in the vector."""
-        return lambda net: vector[self.network.index[self.prefix + net]]
-
-    def levels(self, vector) -> dict:
-        return dict(zip(self.short, (vector[self.network.index[net]] for net in self.storage)))
-
-    def hold(self, vector) -> tuple:
-        """The hold network about a written vector, and the stored state in it."""
-        values = self.network.read(vector, self.network.names)
-        network = switch.hold_network(self.network.switches, values, self.inputs, self.storage)
-        return network, network.vector({net: values[net] for net in network.state_names})
-
-
-def expected(value: int) -> dict:
-    """The levels of the 42 nodes that hold a stored value."""
-    levels = {}
-    for name in storage_names():
-        level = name.split(".")[-1]
-        levels[name] = inverse(value) if name.startswith("N") or level in ("X4", "X5") else value
-    return levels
-
-
-class Study:
-    """The hold network of osh_qlat at both stored values, with its rotations and the complement."""
-
-    def __init__(self, latch: Latch):
-        self.latch = latch
-        stored, networks = {}, {}
-        for value in (LOW, HIGH):
-            written = latch.write(value, latch.write(inverse(value)))
-            levels = latch.levels(written)
-            if levels != expected(value):
-                wrong = [name for name in latch.short if levels[name] != expected(value)[name]]
-                raise SwitchError(f"writing {value} leaves {', '.join(wrong)} at other levels than the stored value's")
-            networks[value], stored[value] = latch.hold(written)
-        zero, one = networks[LOW], networks[HIGH]
-        if zero.sources != one.sources or [s.name for s in zero.switches] != [s.name for s in one.switches]:
-            raise SwitchError("the hold networks of the two stored values differ, so the complement is no symmetry")
-        self.network = zero
-        self.stored = stored
-        self.index = [zero.index[net] for net in latch.storage]
-        turn = [latch.short.index(rotate(short)) for short in latch.short]
-        self.flips = switch.Flips(zero, stored, latch.storage, STEPS, STATE_CAP, turn, complement=True)
-        self.fights = switch.fights(zero)
-
-    def name(self, net: str) -> str:
-        return self.latch.short[self.latch.storage.index(net)]
-
-    def sweep(self, size: int, semantics: str) -> switch.Sweep:
-        return self.flips.sweep(size, semantics)
-
-    def trace(self, value: int, names: list) -> tuple:
-        """Unit-delay outcome of a flip, and every node that is wrong at some step."""
-        nodes = [self.latch.short.index(name) for name in names]
-        vector = self.flips.start(value, nodes)
-        stored = self.stored[value]
-        wrong, touched = set(names), self.network.touched(self.index[i] for i in nodes)
-        for _ in range(STEPS):
-            touched = self.network.step(vector, touched)
-            wrong |= {self.latch.short[i] for i, place in enumerate(self.index) if vector[place] != stored[place]}
-            if not touched:
-                break
-        return self.flips.judge(UNIT_DELAY, value, nodes)[0], wrong
 
 
 def write_order(study: Study) -> tuple:
@@ -418,10 +259,9 @@ def interlock(arrangement: str, group: int = 1, cap: int = INTERLOCK_CAP) -> lis
     named, reaches a state in which the group's gates conduct while a clock device of its c-elements is on. Each
     change starts from the settled state with D at 0 and with D at 1. A start whose search reaches the cap
     without an overlap makes the change undecided."""
-    close_open = close_open_module()
     try:
-        cells = close_open.arrangement_cells(arrangement)
-    except (close_open.CloseOpenError, cdl.CdlError) as error:
+        cells = qlat.arrangement_cells(arrangement)
+    except (QlatError, cdl.CdlError) as error:
         raise SwitchError(str(error)) from None
     network, pins, clocks = buffer_set(cells, group)
 
@@ -452,12 +292,12 @@ def interlock(arrangement: str, group: int = 1, cap: int = INTERLOCK_CAP) -> lis
 
 def interlocks(cap: int = INTERLOCK_CAP) -> list:
     """The interlock check of group 1 in every arrangement of the close and open study."""
-    return [result for name in close_open_module().ARRANGEMENTS for result in interlock(name, cap=cap)]
+    return [result for name in qlat.ARRANGEMENTS for result in interlock(name, cap=cap)]
 
 
 def interlock_faults(results: list) -> list:
     """What fails CI: an undecided change, or an overlap at the close of the chosen arrangement."""
-    chosen = close_open_module().CHOSEN
+    chosen = qlat.CHOSEN
     faults = [f"{item.arrangement}, {item.change}: undecided" for item in results if item.result == UNDECIDED]
     faults += [f"{item.arrangement}, close: the gates conduct while a c-element drives" for item in results
                if item.arrangement == chosen and item.change == "close" and item.result == OVERLAPS]
@@ -505,42 +345,12 @@ def fault_cases(path: Path) -> Fault:
     return result
 
 
-OUTCOMES = (RECOVERS, WRONG, OSCILLATES, UNDECIDED)
 COUNT_HEADER = ["flipped", "stored", "semantics", "cases", "recover", "end wrong", "oscillate", "undecided"]
 COUNT_WIDTHS = [7, 6, 11, 7, 7, 9, 9, 9]
 
 
-def table(header: list, rows: list, widths: list) -> list:
-    """A simple table of reStructuredText."""
-    widths = [max([width, len(str(head))] + [len(str(row[place])) for row in rows])
-              for place, (width, head) in enumerate(zip(widths, header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, line(header), rule] + [line(row) for row in rows] + [rule, ""]
-
-
-def count_rows(sweeps: list) -> list:
-    rows = []
-    for sweep in sweeps:
-        for value in (LOW, HIGH):
-            counts = [sweep.outcomes[value, outcome] for outcome in OUTCOMES]
-            rows.append([sweep.size, value, sweep.semantics, sum(counts)] + counts)
-    return rows
-
-
 def count_lines(sweeps: list) -> list:
     return table(COUNT_HEADER, count_rows(sweeps), COUNT_WIDTHS)[3:-2]
-
-
-def commit() -> str:
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if done.returncode:
-        raise SwitchError("the commit can't be read: " + done.stderr.strip())
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
-    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
 def wire_case(core: Latch, value: int, wires: list, orders: bool) -> tuple:
@@ -849,7 +659,7 @@ def interlock_table(locks) -> list:
 
 
 def interlock_text(locks) -> list:
-    chosen = close_open_module().CHOSEN
+    chosen = qlat.CHOSEN
     out = ["Each group's buffer set drives the local clocks of its two transmission gates and of its two clock-gated "
            "c-elements, whose nets are read from the first gate and the first TLCE of the group in osh_qcore. The gates "
            "conduct while their nmos clock is 1 or their pmos clock is 0, and the c-elements drive while their pmos clock "
@@ -900,7 +710,7 @@ def main(argv=None) -> int:
         if args.ci:
             return run_ci(args.report)
         report(args.report, args.command)
-    except SwitchError as error:
+    except (SwitchError, StudyError) as error:
         print(f"switch_study: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from osh import cdl
+from osh import cdl, kit
 
 CASES = Path(__file__).parent / "cases" / "cdl"
 
@@ -139,3 +139,28 @@ def test_microns_of_a_cdl_length(value, microns):
 def test_a_garbled_length_fails():
     with pytest.raises(cdl.CdlError, match="not a length"):
         cdl.microns("1.12um")
+
+
+# subcircuits of a SPICE file
+
+def test_subcircuit_of_the_kit_netlist():
+    path = kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    ports, body = cdl.subcircuit(path, "sg13g2_inv_1")
+    assert ports == ["Y", "A", "VDD", "VSS"]
+    assert body.startswith("\n") and body.endswith("\n")
+    assert [line.split()[0] for line in body.split("\n") if line] == ["XN0", "XP0"]
+
+
+def test_subcircuit_header_with_continuation(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt other Z\n.ends\n.SUBCKT cell A\n+ B C\nM1 A B C C n w=1u l=1u\n.ENDS cell\n")
+    assert cdl.subcircuit(path, "cell") == (["A", "B", "C"], "\nM1 A B C C n w=1u l=1u\n")
+
+
+def test_subcircuit_missing_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt other A Y\n.ends\n")
+    with pytest.raises(cdl.CdlError, match="has no subcircuit cell"):
+        cdl.subcircuit(path, "cell")
+    with pytest.raises(cdl.CdlError, match="no such file"):
+        cdl.subcircuit(tmp_path / "absent.spice", "cell")

@@ -4,10 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from osh import characterise, spice
+from osh import characterise, library, spice
 
 ROOT = Path(__file__).parent.parent
 NETLISTS = ROOT / "build" / "extracted"
+CELLS = {name: library.describe(name, ROOT / "cells") for name in library.names(ROOT / "cells")}
 
 
 
@@ -28,13 +29,13 @@ def test_edges_just_apart_accepted():
 
 
 def test_walk_makes_the_last_step_at_the_slew():
-    events, last = characterise.walk_sources(characterise.CE2, characterise.vectors("A=0 B=0", "A=0 B=1", "A=1 B=1"), 3.0, 0.2)
+    events, last = characterise.walk_sources(CELLS["osh_ce2"], [{"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 1}], 3.0, 0.2)
     assert last == 6.0
     assert events == {"A": [(6.0, 0.2, 1)], "B": [(3.0, characterise.QUICK, 1)]}
 
 
 def test_every_arc_walk_ends_in_its_edge():
-    for cell in characterise.CELLS.values():
+    for cell in CELLS.values():
         for arc in cell.arcs:
             for path in (arc.rise, arc.fall):
                 moved = [pin for pin in cell.inputs if path[-1][pin] != path[-2][pin]]
@@ -42,16 +43,16 @@ def test_every_arc_walk_ends_in_its_edge():
 
 
 def test_missing_netlist_fails(tmp_path):
-    work = characterise.Characteriser(spice.corner("tt", ROOT / "signoff" / "osh.limits.toml"), tmp_path, tmp_path / "work")
+    work = characterise.Characteriser(spice.corner("tt", ROOT / "signoff" / "osh.limits.toml"), tmp_path, tmp_path / "work", CELLS)
     with pytest.raises(characterise.CharacteriseError, match="no such file"):
-        work.deck(characterise.CE2)
+        work.deck(CELLS["osh_ce2"])
 
 
 def test_netlist_without_the_cell_fails(tmp_path):
     (tmp_path / "osh_ce2.spice").write_text("* nothing\n.subckt other A Y\n.ends\n")
-    work = characterise.Characteriser(spice.corner("tt", ROOT / "signoff" / "osh.limits.toml"), tmp_path, tmp_path / "work")
-    with pytest.raises(characterise.CharacteriseError, match="no .subckt osh_ce2"):
-        work.deck(characterise.CE2)
+    work = characterise.Characteriser(spice.corner("tt", ROOT / "signoff" / "osh.limits.toml"), tmp_path, tmp_path / "work", CELLS)
+    with pytest.raises(characterise.CharacteriseError, match="has no subcircuit osh_ce2"):
+        work.deck(CELLS["osh_ce2"])
 
 
 def test_unknown_cell_refused():
@@ -61,10 +62,10 @@ def test_unknown_cell_refused():
 @pytest.fixture
 def tt(tmp_path):
     # these cases simulate the extracted cells, which make check builds before the tests
-    missing = [name for name in characterise.CELLS if not (NETLISTS / f"{name}.spice").is_file()]
+    missing = [name for name in CELLS if not (NETLISTS / f"{name}.spice").is_file()]
     if missing or shutil.which("ngspice") is None:
         pytest.fail(f"the extracted netlists of {' '.join(missing)} or ngspice are missing; run make extract")
-    return characterise.Characteriser(spice.corner("tt", ROOT / "signoff" / "osh.limits.toml"), NETLISTS, tmp_path)
+    return characterise.Characteriser(spice.corner("tt", ROOT / "signoff" / "osh.limits.toml"), NETLISTS, tmp_path, CELLS)
 
 
 @pytest.mark.parametrize("tries, settles", [(4, False), (5, True)])
@@ -88,7 +89,7 @@ def test_settling_search_stops_at_its_count(tt, monkeypatch, tries, settles):
 def conductance_threshold(tt, level):
     """The gate voltage at which the pass conductance is a tenth of its value with the gate fully on, from a DC sweep."""
     vdd, offset = tt.corner.vdd, characterise.DISABLE_OFFSET
-    path, ports = tt.ports(characterise.TG)
+    path, ports = tt.ports(CELLS["osh_tg"])
     body = [f'.include "{path.resolve()}"', f"xdut {' '.join(port.lower() for port in ports)} osh_tg",
             f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"va a 0 {level * vdd}", "vclk clk 0 0", "bclkb clkb 0 v=" + f"{vdd}-v(clk)",
             f"vhold y 0 {level * vdd + offset}", ".control", "set wr_singlescale",
@@ -115,7 +116,7 @@ def test_three_state_capacitance_against_ac(tt):
     # small-signal capacitance of Y at mid-rail with the gate off, beside the charge over the full swing
     found = characterise.do(tt, characterise.Job("osh_tg", "tt", "output"))["Y"]
     vdd = tt.corner.vdd
-    path, ports = tt.ports(characterise.TG)
+    path, ports = tt.ports(CELLS["osh_tg"])
     body = [f'.include "{path.resolve()}"', f"xdut {' '.join(port.lower() for port in ports)} osh_tg",
             f"vvdd vdd 0 {vdd}", "vvss vss 0 0", "va a 0 0", "vclk clk 0 0", f"vclkb clkb 0 {vdd}",
             f"vy y 0 dc {vdd / 2} ac 1", ".control", "ac lin 1 1e6 1e6", "let farads = -imag(i(vy)) / (2 * 3.14159265 * 1e6)",

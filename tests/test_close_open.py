@@ -4,13 +4,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from osh import cdl, close_open, spice
+from osh import cdl, close_open, qlat, spice
 from osh.close_open import CloseOpenError, Point
-from osh.switch_study import expected, flat_name, storage_names
+from osh.qlat import QlatError, expected, storage_names
 
 VDD = 1.2
 TIME = np.linspace(0.0, 4e-9, 401)
-STORAGE = tuple(flat_name(short, "XCORE.").replace("/", ".") for short in storage_names())
+STORAGE = qlat.storage("XCORE.")
 
 
 def held(value: int) -> dict:
@@ -59,7 +59,7 @@ def test_ending_fails_on_a_missing_node_and_a_short_run():
 
 # the gap finder
 
-GROUP = close_open.Clocks("GCLK1", "GCLKB1", "CCLK1", "CCLKB1")
+GROUP = qlat.Clocks("GCLK1", "GCLKB1", "CCLK1", "CCLKB1")
 
 
 def ramp(at: float, rising: bool) -> np.ndarray:
@@ -103,7 +103,7 @@ def test_open_gap_takes_the_later_element_and_the_earlier_gate_in_either_order(l
 
 @pytest.mark.parametrize("worse", [0, 1])
 def test_gap_is_the_least_over_the_groups_in_either_order(worse):
-    other = close_open.Clocks("GCLK2", "GCLKB2", "CCLK2", "CCLKB2")
+    other = qlat.Clocks("GCLK2", "GCLKB2", "CCLK2", "CCLKB2")
     waves = clock_waves(1.0e-9, 1.05e-9, 1.12e-9, 1.15e-9)
     second = clock_waves(1.0e-9, 1.05e-9, 1.08e-9, 1.15e-9)
     waves.update({name.replace("1", "2"): volts for name, volts in second.items()})
@@ -230,48 +230,58 @@ def test_kit_cell_group_fails_on_a_missing_file_or_cell(tmp_path):
 # netlists
 
 def test_every_arrangement_but_the_chosen_one_is_a_bench_netlist():
-    files = {path.stem for path in close_open.LOCAL.glob("*.cdl")}
-    assert files == (set(close_open.ARRANGEMENTS) - {close_open.CHOSEN}) | {close_open.FIRST}
+    files = {path.stem for path in qlat.LOCAL.glob("*.cdl")}
+    assert files == (set(qlat.ARRANGEMENTS) - {qlat.CHOSEN}) | {qlat.FIRST}
 
 
-@pytest.mark.parametrize("name", close_open.ARRANGEMENTS + (close_open.FIRST,))
+@pytest.mark.parametrize("name", qlat.ARRANGEMENTS + (qlat.FIRST,))
 def test_each_arrangement_has_the_clocks_of_its_kind(name):
-    groups = close_open.clocks(close_open.arrangement_cells(name))
+    groups = qlat.clocks(qlat.arrangement_cells(name))
     shared = groups[0].gate_n == groups[0].element_p
-    assert shared == (name in ("one_pair", close_open.FIRST))
+    assert shared == (name in ("one_pair", qlat.FIRST))
     assert [group.gate_n[-1] for group in groups] == ["1", "2", "3"]
 
 
 def test_replaced_puts_new_parts_before_the_group_and_needs_one(tmp_path):
     text = ".SUBCKT osh_qgroup A\n.ENDS\n.SUBCKT osh_qcore B\n.ENDS\n"
     parts = ".SUBCKT osh_nor2 A B Y\n.ENDS\n.SUBCKT osh_qcore C\n.ENDS\n"
-    out = close_open.replaced(text, parts)
+    out = qlat.replaced(text, parts)
     assert out.index("osh_nor2") < out.index("osh_qgroup") and ".SUBCKT osh_qcore C" in out and "osh_qcore B" not in out
-    with pytest.raises(CloseOpenError, match="osh_qgroup"):
-        close_open.replaced(".SUBCKT other A\n.ENDS\n", parts)
-    with pytest.raises(CloseOpenError, match="no such file"):
-        close_open.arrangement_cells("generator", local=tmp_path)
+    with pytest.raises(QlatError, match="osh_qgroup"):
+        qlat.replaced(".SUBCKT other A\n.ENDS\n", parts)
+    with pytest.raises(QlatError, match="no such file"):
+        qlat.arrangement_cells("generator", local=tmp_path)
+
+
+def test_the_local_clocks_need_the_core_and_its_first_gates():
+    cells = qlat.arrangement_cells(qlat.CHOSEN)
+    with pytest.raises(QlatError, match="no subcircuit osh_qcore"):
+        qlat.clocks({name: cell for name, cell in cells.items() if name != "osh_qcore"})
+    core = cells["osh_qcore"]
+    instances = [instance for instance in core.instances if instance.name != "XT5"]
+    with pytest.raises(QlatError, match="no gate XG5 or tlce XT5"):
+        qlat.clocks({**cells, "osh_qcore": cdl.Subckt(core.name, core.ports, core.devices, instances)})
 
 
 def test_loads_on_the_local_clocks():
-    cells = close_open.arrangement_cells("generator")
+    cells = qlat.arrangement_cells("generator")
     wire = close_open.wire_of(cells, "uneven")
     assert wire("osh_qcore", "GCLKB2") == 15e-15 and wire("osh_qcore", "CCLK3") == 5e-15
     assert wire("osh_qcore", "X6_4") == 2e-15
-    assert close_open.wire_of(close_open.arrangement_cells("one_pair"), "uneven")("osh_qcore", "LCLK1") == 20e-15
+    assert close_open.wire_of(qlat.arrangement_cells("one_pair"), "uneven")("osh_qcore", "LCLK1") == 20e-15
     with pytest.raises(CloseOpenError):
         close_open.wire_of(cells, "heavy")
 
 
 def test_struck_nodes_are_nets_of_the_chosen_design():
-    netlist = close_open.design(close_open.CHOSEN, "stated").netlist.lower()
+    netlist = close_open.design(qlat.CHOSEN, "stated").netlist.lower()
     for node in close_open.STRUCK:
         parts = node.lower().split(".")
         assert f" {parts[-1]} " in netlist or f" {parts[-1]}\n" in netlist
 
 
 def test_delayed_release_in_the_chosen_group():
-    group = cdl.read(close_open.CELLS / "osh_qlat.cdl")["osh_qgroup"]
+    group = cdl.read(qlat.CELLS / "osh_qlat.cdl")["osh_qgroup"]
     gate = next(instance for instance in group.instances if instance.cell == "osh_nand3")
     delay = next(instance for instance in group.instances if instance.cell == "osh_delay")
     assert delay.nets[0] == "RESET_B" and set(gate.nets[:3]) == {"D", "RESET_B", delay.nets[1]}
@@ -339,7 +349,7 @@ def job(close_gap=50e-12, clock_to_q=500e-12, setup=80e-12):
 
 def saved(**changes) -> dict:
     results = {}
-    for arrangement in close_open.ARRANGEMENTS:
+    for arrangement in qlat.ARRANGEMENTS:
         for corner in close_open.CORNERS:
             for load, skew in close_open.clockings(corner):
                 for new in (1, 0):

@@ -6,13 +6,13 @@ import klayout.db as db
 import pytest
 from liberty.parser import parse_liberty
 
-from osh import datasheet, kit, layout, liberty
+from osh import datasheet, kit, layout, library, liberty
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
 PAGES = ROOT / "doc" / "datasheets"
-LIBRARIES = [ROOT / "lib" / "osh_tt.lib", ROOT / "lib" / "osh_ss.lib"]
-NAMES = sorted(datasheet.DESIGNS)
+LIBRARIES = [ROOT / "lib" / "osh_typ_1p20V_25C.lib", ROOT / "lib" / "osh_slow_1p08V_125C.lib"]
+NAMES = library.names(ROOT / "cells")
 COMMIT_LINE = re.compile(r"^This page was made by ``make datasheets`` .* at commit ``[0-9a-f]{12}(-dirty)?``\.$")
 
 
@@ -138,14 +138,14 @@ def test_figures_have_three_digits_and_no_exponent(value, written):
 
 def test_truth_table_from_the_statetable():
     cell = cell_of(LIBRARIES[0], "osh_ce2")
-    columns, rows, _ = datasheet.truth_table("osh_ce2", cell, ["A", "B", "Y", "VDD", "VSS"], "osh_ce2")
+    columns, rows, _ = datasheet.truth_table(library.describe("osh_ce2", ROOT / "cells"), cell, "osh_ce2")
     assert columns == ["A", "B", "Y"]
     assert rows == [["0", "0", "1"], ["1", "1", "0"], ["0", "1", "unchanged"], ["1", "0", "unchanged"]]
 
 
 def test_truth_table_of_the_three_state_output():
     cell = cell_of(LIBRARIES[0], "osh_tg")
-    columns, rows, _ = datasheet.truth_table("osh_tg", cell, ["A", "Y", "CLK", "CLKB", "VDD", "VSS"], "osh_tg")
+    columns, rows, _ = datasheet.truth_table(library.describe("osh_tg", ROOT / "cells"), cell, "osh_tg")
     assert columns == ["A", "CLK", "CLKB", "Y"]
     assert rows == [["0", "1", "0", "0"], ["1", "1", "0", "1"], ["any", "0", "1", "floating"]]
 
@@ -154,7 +154,7 @@ def test_truth_table_of_the_three_state_output():
 
 @pytest.mark.parametrize("status, dirty", [
     ("", False),
-    (" M doc/datasheets/osh_ce2.rst\n?? lib/osh_tt.lib\n?? doc/new.rst\n", False),
+    (" M doc/datasheets/osh_ce2.rst\n?? lib/osh_new.lib\n?? doc/new.rst\n", False),
     (" M doc/datasheets/osh_ce2.rst\n M osh/kit.py\n", True),
     ("M  osh/datasheet.py\n", True),
     ("R  doc/old.rst -> doc/datasheets/osh_tg.rst\n", True),
@@ -170,10 +170,10 @@ def test_commit_names_head():
 # failures
 
 def test_missing_liberty_fails(tmp_path, gds, capsys):
-    code, error = fail(["osh_ce2", "--lib", str(tmp_path / "osh_tt.lib"), "--gds", str(gds),
+    code, error = fail(["osh_ce2", "--lib", str(tmp_path / "osh_typ_1p20V_25C.lib"), "--gds", str(gds),
                         "--out", str(tmp_path / "out")], capsys)
     assert code == 1
-    assert "osh_tt.lib: there is no such file" in error and "Traceback" not in error
+    assert "osh_typ_1p20V_25C.lib: there is no such file" in error and "Traceback" not in error
     assert not (tmp_path / "out").exists()
 
 
@@ -201,7 +201,7 @@ def test_garbled_liberty_fails(tmp_path, gds, capsys):
 def test_liberty_the_datasheet_cannot_read_fails(tmp_path, gds, capsys, pattern, replacement, message):
     text, count = re.subn(pattern, replacement, LIBRARIES[0].read_text())
     assert count
-    path = tmp_path / "osh_tt.lib"
+    path = tmp_path / "osh_typ_1p20V_25C.lib"
     path.write_text(text)
     code, error = fail(["osh_tg", "--lib", str(path), "--gds", str(gds), "--out", str(tmp_path / "out")], capsys)
     assert code == 1
@@ -212,3 +212,11 @@ def test_unknown_cell_returns_2(tmp_path, capsys):
     code, error = fail(["osh_nand2", "--out", str(tmp_path / "out")], capsys)
     assert code == 2
     assert "osh_nand2" in error
+
+
+def test_library_of_no_corner_fails(tmp_path, gds, capsys):
+    path = tmp_path / "osh_nokit.lib"
+    path.write_text(LIBRARIES[0].read_text().replace("library (osh_typ_1p20V_25C)", "library (osh_nokit)"))
+    code, error = fail(["osh_tg", "--lib", str(path), "--gds", str(gds), "--out", str(tmp_path / "out")], capsys)
+    assert code == 1
+    assert "the library osh_nokit is no corner of the specification" in error

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from osh import switch, switch_study
+from osh import switch, switch_latch
 from osh.switch import HIGH, LOW, STABLE, UNKNOWN
 
 CELLS = Path(__file__).parent.parent / "cells"
@@ -16,7 +16,7 @@ class Flop:
     def __init__(self, name, pins, driven=True):
         cells = switch.read(CELLS / f"{name}.cdl")
         _, switches = switch.flatten(cells, name)
-        loads = switch_study.group_nets(cells)[1] if driven else []
+        loads = switch_latch.group_nets(cells)[1] if driven else []
         nets = {net for s in switches for net in (s.drain, s.source)}
         self.loads = sorted(net for net in nets if net.rsplit("/", 1)[-1] in loads)
         self.network = switch.Network(switches, pins, ["Q"], driven=self.loads)

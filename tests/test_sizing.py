@@ -1,11 +1,13 @@
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from osh import cdl, sizing, spice, strike
-from osh.resolution import ResolutionError
+from osh import cdl, qlat, qlat_clock, sizing, spice, strike, study
+from osh.qlat_clock import QlatClockError
 from osh.sizing import SizingError
+from osh.study import StudyError
 from osh.strike import Outcome
 
 CELLS = Path("cells")
@@ -51,10 +53,10 @@ def test_the_width_of_the_latch_counts_every_transistor():
 
 
 def test_the_kit_flop_has_its_transistors():
-    found = sizing.kit_devices("sg13g2_dfrbp_1")
+    found = study.kit_devices("sg13g2_dfrbp_1")
     assert len(found) > 20 and all(w > 0 for _, w in found)
-    with pytest.raises(ResolutionError, match="no subcircuit"):
-        sizing.kit_devices("nokit_dfrbp_1")
+    with pytest.raises(cdl.CdlError, match="no subcircuit"):
+        study.kit_devices("nokit_dfrbp_1")
 
 
 @pytest.mark.parametrize("limit", [10e-12, -57.3e-12])
@@ -91,13 +93,13 @@ def test_no_candidate_fails_the_choice():
 
 
 def test_a_strike_on_a_node_the_latch_lacks_fails():
-    device = sizing.Device("osh_qlat", "qlat.sp", "", sizing.storage("XDUT.XCORE."), True)
+    device = sizing.Device("osh_qlat", "qlat.sp", "", qlat.storage("XDUT.XCORE."), True)
     with pytest.raises(SizingError, match="no storage node XDUT.XCORE.N7"):
         sizing.strike_case(device, spice.corner("tt"), 1, "XDUT.XCORE.N7", Path("unused"))
 
 
 def test_the_stored_levels_follow_the_latch():
-    levels = sizing.node_levels(sizing.Device("osh_qlat", "", "", sizing.storage("XDUT.XCORE."), True), 1)
+    levels = sizing.node_levels(sizing.Device("osh_qlat", "", "", qlat.storage("XDUT.XCORE."), True), 1)
     assert levels["XDUT.XCORE.X6_1"] == 1 and levels["XDUT.XCORE.N1"] == 0 and levels["XDUT.XCORE.XT1.X4"] == 0
 
 
@@ -111,14 +113,14 @@ def synthetic(moved_node=None):
                 results[("timing", name, corner, new)] = {"clock_to_q": 400e-12 + 10e-12 * widths[0], "nominal": 300e-12,
                                                           "setup": 100e-12, "hold": -90e-12, "runs": 20}
             for value in (0, 1):
-                for node in sizing.storage("XDUT.XCORE."):
+                for node in qlat.storage("XDUT.XCORE."):
                     moved = ("Q",) if (name, corner, value, node) == moved_node else ()
                     results[("strike", name, corner, value, node)] = Outcome(node, 1, True, 300e-12, moved)
     return results
 
 
 def test_a_strike_that_moves_q_rules_its_candidate_out():
-    node = sizing.storage("XDUT.XCORE.")[3]
+    node = qlat.storage("XDUT.XCORE.")[3]
     results = synthetic(("driver1-inverter1", "ss", 1, node))
     found = sizing.eligible(results, ["tt", "ss"])
     assert (1, 1) not in found and (1.5, 1) in found
@@ -131,9 +133,11 @@ def test_a_lost_recovery_rules_its_candidate_out():
 
 
 def test_the_report_lists_every_strike_that_moved_q():
-    node = sizing.storage("XDUT.XCORE.")[3]
+    node = qlat.storage("XDUT.XCORE.")[3]
     results = synthetic(("driver2-inverter2", "tt", 0, node))
-    text = sizing.report({"command": "make sizing", "commit": "abc1234", "results": results})
+    # the report reads the schematics of the commit that made the runs, here the present one
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+    text = sizing.report({"command": "make sizing", "commit": head, "results": results})
     assert "- driver2-inverter2 at tt, N4 holding 1: recovered, and Q moved" in text
     assert "The choice is driver1-inverter1" in text
 
@@ -143,7 +147,7 @@ MEASURED = ("clock_to_q_rise     =  4.819474e-10 targ=  2.006947e-09 trig=  1.52
 
 
 def test_the_second_bench_reads_both_edges():
-    assert sizing.measured(MEASURED, "deck") == {"rise": 4.819474e-10, "fall": 4.086666e-10}
+    assert qlat_clock.measured(MEASURED, "deck") == {"rise": 4.819474e-10, "fall": 4.086666e-10}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -152,12 +156,17 @@ def test_the_second_bench_reads_both_edges():
     (MEASURED.replace("4.086666e-10", "failed"), "no number"),
 ])
 def test_a_missing_repeated_or_garbled_measure_fails(text, message):
-    with pytest.raises(SizingError, match=message):
-        sizing.measured(text, "deck")
+    with pytest.raises(QlatClockError, match=message):
+        qlat_clock.measured(text, "deck")
 
 
 def test_a_kit_device_without_a_width_fails(tmp_path):
     path = tmp_path / "kit.spice"
     path.write_text(".subckt nokit_inv A Y VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos l=130.00n ng=1 m=1\n.ends\n")
-    with pytest.raises(SizingError, match="no model or width"):
-        sizing.kit_devices("nokit_inv", path)
+    with pytest.raises(StudyError, match="no model or width"):
+        study.kit_devices("nokit_inv", path)
+
+
+def test_a_missing_clock_deck_fails(tmp_path):
+    with pytest.raises(QlatClockError, match="no such file"):
+        qlat_clock.clock_check("", spice.corner("tt"), tmp_path / "run", tmp_path)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from osh import switch, switch_study
+from osh import qlat, switch, switch_latch, switch_study
 from osh.switch import EVERY_ORDER, HIGH, LOW, OSCILLATES, RECOVERS, STABLE, UNDECIDED, UNIT_DELAY, UNKNOWN, WRONG
 
 ROOT = Path(__file__).parent.parent
@@ -247,18 +247,18 @@ def test_complement_of_a_circuit_that_is_not_self_dual_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def study():
-    return switch_study.Study(switch_study.Latch(QLAT))
+    return switch_latch.Study(switch_latch.Latch(QLAT))
 
 
 def test_qlat_writes_the_stored_pattern(study):
     assert study.network.size == 42
     for value in (LOW, HIGH):
         levels = dict(zip(study.latch.short, (study.stored[value][i] for i in study.index)))
-        assert levels == switch_study.expected(value)
+        assert levels == qlat.expected(value)
 
 
 def test_qlat_symmetries_keep_the_counts(study):
-    plain = switch.Flips(study.network, study.stored, study.latch.storage, switch_study.STEPS, switch_study.STATE_CAP)
+    plain = switch.Flips(study.network, study.stored, study.latch.storage, switch_latch.STEPS, switch_latch.STATE_CAP)
     for size in (1, 2):
         for semantics in (UNIT_DELAY, EVERY_ORDER):
             assert study.sweep(size, semantics).outcomes == plain.sweep(size, semantics).outcomes
@@ -294,7 +294,7 @@ def test_partial_writes_wait_for_their_inputs(study):
 
 @pytest.fixture(scope="module")
 def core():
-    return switch_study.Latch(QLAT, "osh_qcore")
+    return switch_latch.Latch(QLAT, "osh_qcore")
 
 
 # finding R14: an open grouped latch takes a new value only when all three data wires carry it
@@ -432,7 +432,7 @@ def test_listed_finding_matches_a_whole_row():
 
 
 def test_ending_names_each_kind_of_end():
-    old, new = switch_study.expected(LOW), switch_study.expected(HIGH)
+    old, new = qlat.expected(LOW), qlat.expected(HIGH)
     assert switch_study.ending(LOW, switch.STABLE, old) == ("old value", "")
     assert switch_study.ending(LOW, switch.STABLE, new) == ("new value", "")
     assert switch_study.ending(HIGH, switch.STABLE, old) == ("new value", "")

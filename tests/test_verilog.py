@@ -1,13 +1,23 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from osh import cdl, liberty, verilog
+from osh import cdl, library, liberty, verilog
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "verilog"
 TG_PORTS = ["A", "Y", "CLK", "CLKB", "VDD", "VSS"]
+TYPICAL = ROOT / "lib" / "osh_typ_1p20V_25C.lib"
+
+
+def described(name, order=None, **changes):
+    """The description of a cell, with its pins in the order given."""
+    found = library.describe(name, ROOT / "cells")
+    if order is not None:
+        changes["pins"] = [found.pin(pin) for pin in order]
+    return replace(found, **changes)
 
 
 def rows(*values):
@@ -103,36 +113,35 @@ def test_timing_without_related_pin_fails():
 # write
 
 def test_ports_in_the_order_given():
-    text = verilog.write(liberty.read(CASES / "three_state.lib"), "osh_tg", ["CLKB", "VDD", "Y", "CLK", "A", "VSS"])
+    text = verilog.write(liberty.read(CASES / "three_state.lib"), described("osh_tg", ["CLKB", "VDD", "Y", "CLK", "A", "VSS"]))
     assert "module osh_tg (CLKB, Y, CLK, A);\n  input CLKB;\n  output Y;\n  input CLK;\n  input A;\n" in text
 
 
 def test_model_without_a_body_fails():
-    with pytest.raises(verilog.VerilogError, match="no model body for osh_inv"):
-        verilog.write(liberty.read(ROOT / "lib" / "osh_tt.lib"), "osh_inv", ["A", "Y"])
+    with pytest.raises(verilog.VerilogError, match="the description of osh_ce2 has no model body"):
+        verilog.write(liberty.read(TYPICAL), described("osh_ce2", body="\n"))
 
 
 def test_liberty_without_the_cell_fails():
     with pytest.raises(verilog.VerilogError, match="has no cell osh_ce2"):
-        verilog.write(liberty.read(CASES / "three_state.lib"), "osh_ce2", ["A", "B", "Y"])
+        verilog.write(liberty.read(CASES / "three_state.lib"), described("osh_ce2"))
 
 
 def test_order_lacking_a_pin_fails():
     with pytest.raises(verilog.VerilogError):
-        verilog.write(liberty.read(CASES / "three_state.lib"), "osh_tg", ["A", "Y", "CLK", "VDD", "VSS"])
+        verilog.write(liberty.read(CASES / "three_state.lib"), described("osh_tg", ["A", "Y", "CLK", "VDD", "VSS"]))
 
 
 # main
 
 def test_main_writes_the_committed_models(tmp_path):
-    assert verilog.main(["--lib", str(ROOT / "lib" / "osh_tt.lib"), "--cells-dir", str(ROOT / "cells"),
-                         "--out", str(tmp_path)]) == 0
-    for name in verilog.BODIES:
+    assert verilog.main(["--lib", str(TYPICAL), "--cells-dir", str(ROOT / "cells"), "--out", str(tmp_path)]) == 0
+    for name in library.names(ROOT / "cells"):
         assert (tmp_path / f"{name}.v").read_text() == (ROOT / "verilog" / f"{name}.v").read_text()
 
 
 def test_main_ports_follow_the_schematic(tmp_path):
-    verilog.main(["osh_tg", "--lib", str(ROOT / "lib" / "osh_tt.lib"), "--cells-dir", str(ROOT / "cells"),
+    verilog.main(["osh_tg", "--lib", str(TYPICAL), "--cells-dir", str(ROOT / "cells"),
                   "--out", str(tmp_path)])
     ports = cdl.read(ROOT / "cells" / "osh_tg.cdl")["osh_tg"].ports
     assert ports == TG_PORTS

@@ -18,6 +18,20 @@ link_design rowblock
 
 set block [ord::get_db_block]
 
+# the kit's row, from its LEF
+set site NULL
+foreach lib [[ord::get_db] getLibs] {
+  set found [$lib findSite CoreSite]
+  if {$found != "NULL"} {
+    set site $found
+  }
+}
+if {$site == "NULL"} {
+  error "the kit's LEF has no site CoreSite"
+}
+set row_height [ord::dbu_to_microns [$site getHeight]]
+set site_width [ord::dbu_to_microns [$site getWidth]]
+
 # supplies
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
@@ -32,14 +46,12 @@ foreach inst [$block getInsts] {
   set master [$inst getMaster]
   set area [expr {$area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
 }
-set row_height 3.78
-set site_width 0.48
 set rows [expr {max(4, int(round(sqrt($area / $utilisation) / $row_height)))}]
 set core_width [expr {$site_width * floor($area / $utilisation / ($rows * $row_height) / $site_width)}]
 set core_height [expr {$rows * $row_height}]
-set margin_x 2.88
-set margin_y 3.78
-initialize_floorplan -site CoreSite \
+set margin_x [expr {6 * $site_width}]
+set margin_y $row_height
+initialize_floorplan -site [$site getName] \
   -die_area [list 0 0 [expr {$core_width + 2 * $margin_x}] [expr {$core_height + 2 * $margin_y}]] \
   -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
 source $platform/make_tracks.tcl

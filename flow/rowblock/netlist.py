@@ -1,16 +1,16 @@
 import argparse
 import sys
+from pathlib import Path
 
-# the nearest kit cells, pin for pin, for the comparison block
-KIT_CELLS = {
-    "osh_ce2": ("sg13g2_nand2_1", {"A": "A", "B": "B", "Y": "Y"}),
-    "osh_tg": ("sg13g2_mux2_1", {"A": "A0", "CLKB": "A1", "CLK": "S", "Y": "X"}),
-}
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+from osh import library  # noqa: E402
 
 
-def instance(cell, name, pins, kit):
-    if kit and cell in KIT_CELLS:
-        cell, names = KIT_CELLS[cell]
+def instance(cell, name, pins, kit, folder=ROOT / library.CELLS):
+    if kit and cell.startswith("osh_"):
+        # the nearest kit cell, pin for pin, that the cell's description names
+        cell, names = library.describe(cell, folder).stand_in
         pins = {names[pin]: net for pin, net in pins.items()}
     wiring = ", ".join(f".{pin}({net})" for pin, net in pins.items())
     return f"  {cell} {name} ({wiring});"
@@ -72,7 +72,12 @@ def main(argv=None) -> int:
     if args.bits < 8 or args.bits % 8:
         print("netlist.py: --bits must be a multiple of 8, and 8 or more", file=sys.stderr)
         return 2
-    sys.stdout.write(write(args.bits, args.kit))
+    try:
+        text = write(args.bits, args.kit)
+    except library.LibraryError as error:
+        print(f"netlist.py: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
     return 0
 
 

@@ -1,4 +1,4 @@
-library (osh_tt) {
+library (osh_typ_1p20V_25C) {
   time_unit : "1ns";
   cell (osh_ce2) {
     area : 7.2576;

@@ -1,4 +1,4 @@
-library (osh_tt) {
+library (osh_typ_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";

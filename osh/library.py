@@ -1,0 +1,302 @@
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from osh import cdl, kit
+
+CELLS = Path("cells")
+LIMITS = Path("signoff/osh.limits.toml")
+
+KINDS = ("row", "block")
+DIRECTIONS = ("input", "output", "inout")
+ROLES = ("data", "clock", "output", "power", "ground")
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+SENSES = ("positive_unate", "negative_unate")
+
+# process names of the kit's Liberty files
+PROCESSES = {"tt": "typ", "ss": "slow", "ff": "fast"}
+
+
+class LibraryError(ValueError):
+    pass
+
+
+# corners
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    def header(self) -> str:
+        folder = kit.models_dir()
+        diode = self.process if self.process in ("ss", "ff") else "tt"
+        sections = [("MOSlv", f"mos_{self.process}"), ("MOShv", f"mos_{self.process}"), ("RES", f"res_{self.res}"),
+                    ("CAP", f"cap_{self.cap}"), ("HBT", "hbt_typ"), ("DIO", f"dio_{diode}")]
+        lines = [f".lib {folder}/corner{file}.lib {section}" for file, section in sections]
+        lines += [f".include {folder}/sg13g2_bondpad.lib", f".temp {self.temp:g}", f".param vdd={self.vdd:g}"]
+        return "\n".join(lines) + "\n"
+
+    @property
+    def liberty(self) -> str:
+        """The Liberty name in the kit's manner, such as osh_typ_1p20V_25C."""
+        if self.process not in PROCESSES:
+            raise LibraryError(f"corner {self.name}: the process {self.process} has no name in the kit's Liberty files")
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        degrees = f"{self.temp:g}".replace("-", "m").replace(".", "p")
+        return f"osh_{PROCESSES[self.process]}_{volts}V_{degrees}C"
+
+
+def corners(path: Path = LIMITS) -> list:
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryError(f"{path}: there is no such file")
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise LibraryError(f"{path}: {error}") from None
+    if not entries:
+        raise LibraryError(f"{path} names no corner")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise LibraryError(f"{path}: the corners are not an array of tables ([[corner]])")
+    names = [entry.get("name") for entry in entries]
+    if twice := sorted({name for name in names if names.count(name) > 1}):
+        raise LibraryError(f"{path} names the corner {' '.join(map(str, twice))} more than once")
+    found = []
+    for entry in entries:
+        missing = {"name", "process", "vdd", "temp"} - entry.keys()
+        if missing:
+            raise LibraryError(f"{path}: a corner lacks {' '.join(sorted(missing))}")
+        numbers = [entry[key] for key in ("vdd", "temp")]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
+            raise LibraryError(f"{path}: corner {entry['name']} gives vdd and temp as {numbers}, which are not both numbers")
+        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry.get("res", "typ"), entry.get("cap", "typ")))
+    return found
+
+
+def corner(name: str, path: Path = LIMITS) -> Corner:
+    """A corner by its name, or by the name of its Liberty file."""
+    for entry in corners(path):
+        if name in (entry.name, entry.liberty):
+            return entry
+    raise LibraryError(f"{path} has no corner {name}")
+
+
+# cell descriptions
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    role: str
+    complement: str = ""
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    senses: dict
+    kind: str
+    rise: list
+    fall: list
+
+
+@dataclass
+class Description:
+    name: str
+    title: str
+    kind: str
+    pins: list
+    function: dict
+    arcs: list
+    tour: list
+    states: dict
+    body: str
+    stand_in: tuple
+    drawing: str = ""
+    statetable: tuple = ()
+    three_state: dict = field(default_factory=dict)
+    off: list = field(default_factory=list)
+    primitive: str = ""
+    structure: str = ""
+    paragraphs: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+
+    @property
+    def inputs(self) -> list:
+        return [pin.name for pin in self.pins if pin.direction == "input"]
+
+    @property
+    def outputs(self) -> list:
+        return [pin.name for pin in self.pins if pin.direction == "output"]
+
+    @property
+    def ports(self) -> list:
+        return [pin.name for pin in self.pins]
+
+    @property
+    def complements(self) -> dict:
+        return {pin.name: pin.complement for pin in self.pins if pin.complement}
+
+    def pin(self, name: str) -> Pin:
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise LibraryError(f"{self.name} has no pin {name}")
+
+
+def names(folder: Path = CELLS, kind: str = None) -> list:
+    """The cells that have a description, of one kind or of every kind."""
+    found = sorted(path.stem for path in Path(folder).glob("*.toml"))
+    if kind is None:
+        return found
+    return [name for name in found if describe(name, folder).kind == kind]
+
+
+def describe(name: str, folder: Path = CELLS) -> Description:
+    """The description of a cell, from NAME.toml beside NAME.cdl, with its pins in the order of the CDL ports."""
+    folder = Path(folder)
+    path = folder / f"{name}.toml"
+    if not path.is_file():
+        raise LibraryError(f"{name} has no description ({path})")
+    try:
+        entry = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LibraryError(f"{path}: {error}") from None
+    where = str(path)
+    try:
+        return _description(name, entry, where, folder)
+    except (KeyError, TypeError, AttributeError) as error:
+        raise LibraryError(f"{where}: an entry is missing or of the wrong type ({error})") from None
+
+
+def _description(name, entry, where, folder):
+    known = {"title", "kind", "drawing", "pin", "logic", "arc", "characterisation", "verilog", "stand_in", "datasheet"}
+    if unknown := sorted(set(entry) - known):
+        raise LibraryError(f"{where}: unknown key {' '.join(unknown)}")
+    kind = _choice(entry["kind"], KINDS, "kind", where)
+    try:
+        subckt = cdl.read(folder / f"{name}.cdl").get(name)
+    except cdl.CdlError as error:
+        raise LibraryError(f"{where}: {error}") from None
+    if subckt is None:
+        raise LibraryError(f"{where}: {folder / name}.cdl has no subcircuit {name}")
+
+    pins = {}
+    for item in entry["pin"]:
+        pin = Pin(item["name"], _choice(item["direction"], DIRECTIONS, "direction", where),
+                  _choice(item["role"], ROLES, "role", where), item.get("complement", ""))
+        if pin.name in pins:
+            raise LibraryError(f"{where}: the pin {pin.name} is given twice")
+        pins[pin.name] = pin
+    if differ := sorted(set(pins) ^ set(subckt.ports)):
+        raise LibraryError(f"{where}: the pins differ from the ports of {name} in its CDL: {' '.join(differ)}")
+    ordered = [pins[port] for port in subckt.ports]
+    for pin in ordered:
+        if pin.complement and pin.complement not in pins:
+            raise LibraryError(f"{where}: the pin {pin.name} is the complement of {pin.complement}, which is no pin")
+    inputs = [pin.name for pin in ordered if pin.direction == "input"]
+    outputs = [pin.name for pin in ordered if pin.direction == "output"]
+
+    logic = entry["logic"]
+    function = dict(logic["function"])
+    if sorted(function) != sorted(outputs):
+        raise LibraryError(f"{where}: the function names {' '.join(sorted(function)) or 'no pin'}, and the outputs are "
+                           f"{' '.join(outputs)}")
+    statetable = ()
+    if "statetable" in logic:
+        table = logic["statetable"]
+        statetable = (table["inputs"], table["node"], table["table"])
+    three_state = dict(logic.get("three_state", {}))
+    if stray := sorted(set(three_state) - set(outputs)):
+        raise LibraryError(f"{where}: the three-state condition of {' '.join(stray)}, which is no output")
+
+    def vectors(rows, what):
+        found = []
+        for row in rows:
+            vector = {}
+            for word in row.split():
+                pin, equals, level = word.partition("=")
+                if not equals or pin not in inputs or level not in ("0", "1") or pin in vector:
+                    raise LibraryError(f"{where}: {what} has the vector '{row}', which does not set each input once to 0 "
+                                       f"or 1")
+                vector[pin] = int(level)
+            if sorted(vector) != sorted(inputs):
+                raise LibraryError(f"{where}: {what} has the vector '{row}', which does not set every input")
+            found.append(vector)
+        return found
+
+    arcs = []
+    for number, item in enumerate(entry["arc"]):
+        what = f"arc {number + 1}"
+        if item["pin"] not in outputs:
+            raise LibraryError(f"{where}: {what} ends on {item['pin']}, which is no output")
+        senses = dict(item["senses"])
+        if not senses or any(pin not in inputs or sense not in SENSES for pin, sense in senses.items()):
+            raise LibraryError(f"{where}: {what} has the senses {senses}, which are not unate senses of inputs")
+        arcs.append(Arc(item["pin"], senses, _choice(item["kind"], TIMING_TYPES, "timing type", where),
+                        vectors(item["rise"], what), vectors(item["fall"], what)))
+
+    measured = entry["characterisation"]
+    states = {}
+    for item in measured["state"]:
+        held = dict(item.get("held", {}))
+        if any(pin not in outputs or level not in (0, 1) for pin, level in held.items()):
+            raise LibraryError(f"{where}: the state {item['when']} holds {held}, which is not outputs at 0 or 1")
+        states[item["when"]] = (vectors(item["path"], f"state {item['when']}"), held)
+
+    verilog = entry["verilog"]
+    stand_in = entry["stand_in"]
+    if sorted(stand_in["pins"]) != sorted(pin.name for pin in ordered if pin.role not in ("power", "ground")):
+        raise LibraryError(f"{where}: the stand-in {stand_in['cell']} does not map every signal pin")
+    datasheet = entry.get("datasheet", {})
+    return Description(
+        name=name, title=entry["title"], kind=kind, pins=ordered, function=function, arcs=arcs,
+        tour=vectors(measured["tour"], "the tour"), states=states, body=verilog["body"],
+        stand_in=(stand_in["cell"], dict(stand_in["pins"])), drawing=entry.get("drawing", ""), statetable=statetable,
+        three_state=three_state, off=vectors(measured.get("off", []), "the off states"),
+        primitive=verilog.get("primitive", ""), structure=datasheet.get("structure", ""),
+        paragraphs=list(datasheet.get("function", [])), notes=list(datasheet.get("figures", [])))
+
+
+def _choice(value, allowed, what, where):
+    if value not in allowed:
+        raise LibraryError(f"{where}: the {what} {value} is not one of {', '.join(allowed)}")
+    return value
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m osh.library", description="the cells and corners of the library")
+    parser.add_argument("list", choices=("cells", "libraries", "library"))
+    parser.add_argument("corner", nargs="?", help="with library, the corner whose Liberty name is printed")
+    parser.add_argument("--kind", choices=KINDS)
+    parser.add_argument("--cells-dir", type=Path, default=CELLS)
+    args = parser.parse_args(argv)
+    try:
+        if args.list == "cells":
+            found = names(args.cells_dir, args.kind)
+            for name in found:
+                describe(name, args.cells_dir)
+        elif args.list == "libraries":
+            found = [entry.liberty for entry in corners()]
+        else:
+            if args.corner is None:
+                parser.error("library needs a corner")
+            found = [corner(args.corner).liberty]
+    except LibraryError as error:
+        print(f"osh.library: {error}", file=sys.stderr)
+        return 1
+    print(" ".join(found))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,6 @@
+from osh import layer
+
+
+def main():
+    import osh.beta
+    return layer, osh.beta

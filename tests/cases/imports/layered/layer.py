@@ -1,0 +1,5 @@
+import math
+
+
+def root(value):
+    return math.sqrt(value)

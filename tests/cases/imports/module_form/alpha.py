@@ -1,0 +1,5 @@
+from osh.beta import main as other
+
+
+def main():
+    return other()

@@ -1,0 +1,5 @@
+from osh import layer, beta
+
+
+def main():
+    return layer, beta

@@ -1,0 +1,6 @@
+from . import layer
+from .beta import main as other
+
+
+def main():
+    return layer, other()

@@ -1,0 +1,5 @@
+import osh.beta
+
+
+def main():
+    return osh.beta

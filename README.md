@@ -9,7 +9,9 @@ The library is being built. The cells that are drawn and characterised today are
 | osh_ce2 | 2-input C-element | A, B, Y, VDD, VSS | 1.92 um by 3.78 um |
 | osh_tg | transmission gate, on while CLK = 1 | A, Y, CLK, CLKB, VDD, VSS | 2.40 um by 3.78 um |
 
-Each cell has a LEF view in `lef/`, Liberty at tt and ss in `lib/osh_tt.lib` and `lib/osh_ss.lib`, and a Verilog model with specify delays in `verilog/`. `doc/characterisation.rst` defines every figure of the Liberty.
+Each cell has a LEF view in `lef/`, Liberty at tt and ss in `lib/osh_typ_1p20V_25C.lib` and `lib/osh_slow_1p08V_125C.lib`, and a Verilog model with specify delays in `verilog/`. The Liberty files are named by process, supply and temperature, as the kit names `sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`. `doc/characterisation.rst` defines every figure of the Liberty.
+
+Each cell is described once, in `cells/NAME.toml` beside its schematic `cells/NAME.cdl`. The description gives the cell's title, its kind (a row cell or a block), its pins with their direction and role, its function or state table, the arcs that are characterised with the input vectors of each, the body of its Verilog model, the kit cell that stands in for it in the comparison block, and the paragraphs of its datasheet. The layout generator, the characteriser, the Verilog and datasheet writers, the row-cell block and the Makefile all take the list of cells from these files, through `python3 -m osh.library`, and refuse a cell that has none. A new row cell is its CDL, its description and a drawing function in `osh/leaf.py`.
 
 The hardened latch osh_qlat exists as a schematic, `cells/osh_qlat.cdl`, which holds the grouped latch core and every subcircuit under it. It is not drawn yet. `reports/switch_model.rst` gives its switch-level study, with the flips of up to four storage nodes, the smallest failing sets, the late-write study and the misses that the planted fault tlce_input_cut should cause.
 
@@ -44,7 +46,7 @@ make          # builds every view
 make check    # runs the tests and the sign-off
 ```
 
-`make layout` rebuilds the GDS and LEF of every leaf cell whose sources changed. `make extract` writes the netlists with parasitics through `signoff extract`, `make lib` characterises them at tt and ss, and `make verilog` writes the simulation models. `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` for committing. `make datasheets` writes the datasheets from the committed Liberty. `make block` places and routes the row-cell block, whose pin rules and netlist `doc/cell_template.rst` describes. `make rowblock-report` also routes the same netlist on the kit's nearest cells and writes the comparison to `reports/rowblock.rst`.
+`make help` lists the targets. `make layout` rebuilds the GDS and LEF of every row cell whose sources changed. `make extract` writes the netlists with parasitics through `signoff extract`, `make lib` characterises them at tt and ss, and `make verilog` writes the simulation models. `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` for committing. `make datasheets` writes the datasheets from the committed Liberty. `make block` places and routes the row-cell block, whose pin rules and netlist `doc/cell_template.rst` describes. `make rowblock-report` also routes the same netlist on the kit's nearest cells and writes the comparison to `reports/rowblock.rst`.
 
 `make switch` runs the switch-level study of osh_qlat, which takes about half an hour of one core, and writes `reports/switch_model.rst`. `make switch-ci` runs its sweep of up to four flipped nodes in unit delay and the interlock check of the local clocks. It fails if the committed report does not give the same counts, does not list a case that fails to recover, or if the chosen local clocks overlap at the close or a change of the interlock check is undecided.
 
@@ -74,7 +76,7 @@ The times were measured by `bash .ci/run` with CI=true and an empty HOME, on two
 
 | Path | Contents |
 |---|---|
-| cells/ | CDL schematics, written by hand, the source of connectivity |
+| cells/ | CDL schematics, written by hand, the source of connectivity, and the description of each cell |
 | benches/ | ngspice decks of the studies, which the osh package completes with netlist and stimulus |
 | osh/ | the generators, the characteriser, the switch-level model and the checks, in Python |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, each naming its generator in its first line |
