@@ -182,7 +182,7 @@ After the switch-level study found a clock overlap at the close, the plan gave e
      - LD drives only transmission-gate channels, so it was not a state net of the switch-level model, and its inverter switched with the channel-connected group of X6 in zero delay. Release and late-write steps were therefore one gate off.
      - low
      - LD1 to LD3 and the outputs of the local clock arrangement are state nets of the model.
-     - ``osh/switch.py`` takes driven nets, which step from their own driver while the transmission gates read them as sources, and ``osh/switch_study.py`` makes LD1 to LD3 driven nets and the local clocks state nets. ``tests/test_switch.py`` checks that a driven net steps one unit after its driver's input and that the gates read it as a source. The counts of the sweep of up to four flipped nodes did not change, and ``reports/switch_model.rst`` was made again with the change (``make switch``).
+     - ``osh/switch.py`` takes driven nets, which step from their own driver while the transmission gates read them as sources, and the latch model of ``osh/switch_latch.py`` makes LD1 to LD3 driven nets and the local clocks state nets. ``tests/test_switch.py`` checks that a driven net steps one unit after its driver's input and that the gates read it as a source. The counts of the sweep of up to four flipped nodes did not change, and ``reports/switch_model.rst`` was made again with the change (``make switch``).
 
 Review of the resolver stage
 ----------------------------

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -214,3 +216,29 @@ def test_fall_below_that_never_falls_fails():
     time, amperes = wave((0, 1), (1, 0.8), (2, 0.6))
     with pytest.raises(measure.MeasureError, match="never falls below 0.5"):
         measure.fall_below(time, amperes, 0, 0.5)
+
+
+def samples(values, step=1e-12):
+    """(time, values) arrays of values one step apart."""
+    return np.arange(len(values)) * step, np.array(values, float)
+
+
+def test_settle_time_just_inside_and_outside_the_band():
+    time, volts = samples([0.0, 1.2, 1.2, 0.6, 0.119, 0.1])
+    assert measure.settle_time(time, volts, 1.2) == (0, pytest.approx(4e-12))
+    time, volts = samples([0.0, 0.6, 0.121])
+    assert measure.settle_time(time, volts, 1.2) == (None, pytest.approx(math.nan, nan_ok=True))
+    time, volts = samples([0.0, 0.6, 1.081, 1.2])
+    assert measure.settle_time(time, volts, 1.2) == (1, pytest.approx(2e-12))
+
+
+def test_settle_time_refuses_an_empty_wave():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(np.array([0.0]), np.array([0.0]), 1.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_latest_crossing_takes_the_later_edge_in_either_direction(order):
+    time, volts = samples([0.0, 1.2, 1.2, 0.0][::order])
+    assert measure.latest_crossing(time, volts, 0.6) == pytest.approx(2.5e-12)
+    assert math.isnan(measure.latest_crossing(time, np.full(4, 0.59), 0.6))

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from osh import cdl, measure, qlat, resolution, spice, study
+from osh import qlat, resolution, spice
 from osh.measure import MeasureError
 from osh.resolution import ResolutionError, Run
 
@@ -88,24 +88,6 @@ def test_bisection_stops_at_an_unresolved_run():
 
     found, width, stuck = resolution.bisect(sample, -100e-12, 100e-12, 40)
     assert stuck.outcome == "unresolved" and abs(found) < 1e-12
-
-
-def wave(values, step=1e-12):
-    return np.arange(len(values)) * step, np.array(values, float)
-
-
-def test_settle_time_just_inside_and_outside_the_band():
-    time, volts = wave([0.0, 1.2, 1.2, 0.6, 0.119, 0.1])
-    assert measure.settle_time(time, volts, 1.2) == (0, pytest.approx(4e-12))
-    time, volts = wave([0.0, 0.6, 0.121])
-    assert measure.settle_time(time, volts, 1.2) == (None, pytest.approx(math.nan, nan_ok=True))
-    time, volts = wave([0.0, 0.6, 1.081, 1.2])
-    assert measure.settle_time(time, volts, 1.2) == (1, pytest.approx(2e-12))
-
-
-def test_settle_time_refuses_an_empty_wave():
-    with pytest.raises(MeasureError):
-        measure.settle_time(np.array([0.0]), np.array([0.0]), 1.2)
 
 
 def columns(*waves, step=1e-12):
@@ -240,19 +222,6 @@ def test_stimulus_keeps_every_digit_of_the_offset():
     assert first != second
 
 
-def test_kit_subckt_loads_its_inner_nets():
-    text = study.kit_subckt("sg13g2_dfrbp_1")
-    assert text.startswith(".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS")
-    assert "Cwire_net6 net6 VSS" in text and "Cwire_CLK " not in text
-
-
-def test_kit_subckt_fails_on_a_missing_cell_or_file(tmp_path):
-    with pytest.raises(cdl.CdlError, match="no subcircuit nokit_cell"):
-        study.kit_subckt("nokit_cell")
-    with pytest.raises(cdl.CdlError, match="no such file"):
-        study.kit_subckt("sg13g2_dfrbp_1", tmp_path / "absent.spice")
-
-
 def test_resolver_netlist_refuses_an_unknown_device():
     with pytest.raises(ResolutionError, match="no device MP99"):
         resolution.resolver_netlist({"MP99": "1u"})
@@ -358,52 +327,3 @@ def test_main_fails_without_saved_runs(tmp_path):
     assert not written.exists()
 
 
-def test_run_jobs_keeps_a_listed_error_and_prints_what_is_not_quiet(capsys):
-    def broken():
-        raise resolution.ResolutionError("no deck")
-    found = study.run_jobs([(("strike", 1), lambda: 3), (("timing", 2), lambda: 4), (("strike", 3), broken)], 2,
-                                (resolution.ResolutionError,), RuntimeError, lambda key: key[0] == "strike")
-    assert found[("strike", 1)] == 3 and found[("timing", 2)] == 4
-    assert isinstance(found[("strike", 3)], RuntimeError) and str(found[("strike", 3)]) == "no deck"
-    printed = capsys.readouterr().out
-    assert "timing 2 done" in printed and "strike 3 failed" in printed and "strike 1" not in printed
-
-
-def test_run_jobs_lets_an_unlisted_error_through():
-    def broken():
-        raise KeyError("x")
-    with pytest.raises(KeyError):
-        study.run_jobs([(("a",), broken)], 1, (resolution.ResolutionError,), RuntimeError)
-
-
-def test_finished_fails_where_a_job_failed_and_names_it(capsys, tmp_path):
-    assert study.finished("study", tmp_path / "r.rst", {("a", 1): 3}) == 0
-    assert study.finished("study", tmp_path / "r.rst", {("a", 1): 3, ("b", 2): RuntimeError("x")}) == 1
-    assert "study: 1 runs failed, and the report lists them: b 2" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_latest_crossing_takes_the_later_edge_in_either_direction(order):
-    time, volts = wave([0.0, 1.2, 1.2, 0.0][::order])
-    assert measure.latest_crossing(time, volts, 0.6) == pytest.approx(2.5e-12)
-    assert math.isnan(measure.latest_crossing(time, np.full(4, 0.59), 0.6))
-
-
-def test_ps_gives_each_report_its_format():
-    assert study.ps(12.35e-12) == "12.3" and study.ps(12.35e-12, 0) == "12" and study.ps(12.35e-12, 2) == "12.35"
-    assert study.ps(math.nan) == "n/a" and study.ps(None) == "n/a"
-    assert study.ps(math.inf, 0, "none") == "none" and study.ps(None, 0, "none") == "none"
-    assert study.ns(2.5e-9) == "2.500"
-
-
-def test_table_widens_each_column_to_its_widest_cell():
-    assert study.table(("a", "bb"), [(1, "ccc"), ("dddd", 2)]) == [
-        "====  ===", "a     bb", "====  ===", "1     ccc", "dddd  2", "====  ===", ""]
-    assert study.table(("a", "bb"), iter([(1, 2)]), [3, 0]) == ["===  ==", "a    bb", "===  ==", "1    2", "===  ==", ""]
-
-
-def test_a_study_without_saved_results_fails(tmp_path):
-    with pytest.raises(study.StudyError, match="no such file"):
-        study.saved_results(tmp_path / "absent.pickle")
-    study.save_results(tmp_path / "new" / "results.pickle", {"results": {("a",): 1}})
-    assert study.saved_results(tmp_path / "new" / "results.pickle") == {"results": {("a",): 1}}

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from osh import cdl, qlat, qlat_clock, sizing, spice, strike, study
+from osh import cdl, qlat, qlat_clock, sizing, spice, study
 from osh.qlat_clock import QlatClockError
 from osh.sizing import SizingError
 from osh.study import StudyError
