@@ -9,10 +9,12 @@ import numpy as np
 
 from osh import cdl, measure, spice, strike
 from osh.measure import latest_crossing
-from osh.qlat import ARRANGEMENTS, CELLS, CHOSEN, FIRST, LOCAL, QlatError, arrangement_cells, clocks, expected, storage, storage_names
+from osh.qlat import (ARRANGEMENTS, CELLS, CHOSEN, FIRST, LOCAL, QlatError, arrangement_cells, clocks, expected, storage,
+                      storage_names)
 from osh.qlat_clock import QlatClockError, clock_check, qlat_netlist
 from osh.strike import StrikeError
-from osh.study import RAMP, StudyError, commit, finished, ps, run_jobs, save_results, saved_results, study_parser, table, wire
+from osh.study import (RAMP, StudyError, commit, finished, ps, run_jobs, save_results, saved_results, study_parser, table,
+                       wire)
 
 BENCHES = Path("benches")
 WORK = Path("build/close_open")
