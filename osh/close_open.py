@@ -13,7 +13,7 @@ from osh.qlat import (ARRANGEMENTS, CELLS, CHOSEN, FIRST, LOCAL, QlatError, arra
                       storage_names)
 from osh.qlat_clock import QlatClockError, clock_check, qlat_netlist
 from osh.strike import StrikeError
-from osh.study import (RAMP, StudyError, commit, finished, ps, run_jobs, save_results, saved_results, study_parser, table,
+from osh.study import (RAMP, StudyError, commit, finished, ps, pwl, run_jobs, save_results, saved_results, study_parser, table,
                        wire)
 
 BENCHES = Path("benches")
@@ -123,10 +123,6 @@ def design(arrangement: str, load: str, cells_dir: Path = CELLS, local: Path = L
 
 
 # runs
-
-def pwl(points) -> str:
-    return " ".join(f"{float(t)!r} {float(v)!r}" for t, v in points)
-
 
 def level_points(vdd: float, start: int, changes) -> list:
     """A wave from start, ramping to the other level at each time in changes."""

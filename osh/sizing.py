@@ -11,8 +11,8 @@ from osh.measure import end_state, latest_crossing
 from osh.qlat import DFRBP_STORAGE, expected, qdff_storage, storage, storage_names
 from osh.qlat_clock import QlatClockError, clock_check, qlat_netlist
 from osh.strike import StrikeError
-from osh.study import (RAMP, StudyError, commit, finished, kit_devices, kit_subckt, ps, run_cells, run_jobs, save_results,
-                       saved_results, study_parser, table, wire)
+from osh.study import (RAMP, StudyError, commit, finished, kit_devices, kit_subckt, ps, pwl, run_cells, run_jobs,
+                       save_results, saved_results, study_parser, table, wire)
 from osh.switch import UNIT_DELAY, SwitchError
 from osh.switch_latch import Latch, Study, count_rows
 
@@ -156,10 +156,6 @@ def qdff_device(folder: Path) -> Device:
 
 def dfrbp_device() -> Device:
     return Device("sg13g2_dfrbp_1", "dfrbp.sp", kit_subckt("sg13g2_dfrbp_1"), DFRBP_STORAGE, False)
-
-
-def pwl(points) -> str:
-    return " ".join(f"{t!r} {v!r}" for t, v in points)
 
 
 def voltages(nets) -> tuple:

@@ -170,6 +170,11 @@ def run_cells(revision: str, folder: Path) -> Path:
     return Path(folder) / "cells"
 
 
+def pwl(points) -> str:
+    """The points of a PWL source, each time and level written in full."""
+    return " ".join(f"{float(t)!r} {float(v)!r}" for t, v in points)
+
+
 # reports
 
 def table(header, rows, widths=None) -> list:

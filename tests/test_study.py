@@ -86,3 +86,7 @@ def test_a_study_without_saved_results_fails(tmp_path):
         study.saved_results(tmp_path / "absent.pickle")
     study.save_results(tmp_path / "new" / "results.pickle", {"results": {("a",): 1}})
     assert study.saved_results(tmp_path / "new" / "results.pickle") == {"results": {("a",): 1}}
+
+
+def test_pwl_writes_every_digit_of_each_point():
+    assert study.pwl([(0, 0), (1.5e-10, 1.2), (2.000000001e-9, 0)]) == "0.0 0.0 1.5e-10 1.2 2.000000001e-09 0.0"
