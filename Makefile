@@ -4,13 +4,16 @@ CHARACTERISER := osh/kit.py osh/cdl.py osh/library.py osh/spice.py osh/measure.p
 STAGE := .ci/stage
 NUM_CORES ?= $(shell nproc)
 
-# the described cells and the Liberty name of each corner, from osh/library.py, which needs no packages
+# the described cells, those that are modelled, and the Liberty name of each corner, from osh/library.py, which
+# needs no packages
 listed = $(shell python3 -m osh.library $(1))$(if $(filter 0,$(.SHELLSTATUS)),,$(error python3 -m osh.library $(1) failed))
 CELLS := $(call listed,cells)
 ROW_CELLS := $(call listed,cells --kind row)
+MODELLED := $(call listed,cells --modelled)
 LIBRARIES := $(call listed,libraries)
 TYPICAL := $(call listed,library tt)
-DESCRIPTIONS := $(CELLS:%=cells/%.toml)
+DESCRIPTIONS := $(MODELLED:%=cells/%.toml)
+SCHEMATICS := $(wildcard cells/*.cdl)
 
 # the project runs from its tree, so only what it imports is installed
 define REQUIREMENTS
@@ -20,7 +23,7 @@ print("\n".join(project["dependencies"] + project["optional-dependencies"]["test
 endef
 export REQUIREMENTS
 
-.PHONY: help all venv layout block kitblock rowblock-report extract lib verilog views datasheets switch switch-ci resolution sizing resolver-strikes close-open test signoff check clean
+.PHONY: help all venv layout block kitblock rowblock-report flexcell-trial extract lib verilog views datasheets switch switch-ci resolution sizing resolver-strikes close-open test signoff check clean
 
 # the layout, the row-cell block and the views of every cell
 all: layout block lib verilog
@@ -41,31 +44,31 @@ build/venv/.installed: pyproject.toml
 # row cells
 layout: $(ROW_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/%.toml $(LAYOUT_SOURCES) | venv
+build/gds/%.gds build/lef/%.lef: $(SCHEMATICS) cells/%.toml $(LAYOUT_SOURCES) | venv
 	$(PYTHON) -m osh.layout $*
 
 # netlists with parasitics, as signoff simulates them
 extract: $(CELLS:%=build/extracted/%.spice)
 
-build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+build/extracted/%.spice: build/gds/%.gds $(SCHEMATICS)
 	signoff extract signoff/osh.toml $*
 
 # characterisation, one corner at a time on every core
 lib: $(LIBRARIES:%=build/lib/%.lib)
 
-build/lib/%.lib: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(DESCRIPTIONS) $(CHARACTERISER) signoff/osh.limits.toml | venv
+build/lib/%.lib: $(MODELLED:%=build/extracted/%.spice) $(MODELLED:%=build/lef/%.lef) $(DESCRIPTIONS) $(CHARACTERISER) signoff/osh.limits.toml | venv
 	$(PYTHON) -m osh.characterise $* --lef build/lef --workers $(NUM_CORES)
 
 # simulation models, with the delays of the tt corner
-verilog: $(CELLS:%=build/verilog/%.v)
+verilog: $(MODELLED:%=build/verilog/%.v)
 
-build/verilog/%.v: build/lib/$(TYPICAL).lib cells/%.cdl cells/%.toml osh/library.py osh/verilog.py osh/liberty.py | venv
+build/verilog/%.v: build/lib/$(TYPICAL).lib $(SCHEMATICS) cells/%.toml osh/library.py osh/verilog.py osh/liberty.py | venv
 	$(PYTHON) -m osh.verilog $*
 
 # datasheets, from the committed liberty
-datasheets: $(CELLS:%=doc/datasheets/%.rst)
+datasheets: $(MODELLED:%=doc/datasheets/%.rst)
 
-doc/datasheets/%.rst doc/datasheets/%.svg: $(LIBRARIES:%=lib/%.lib) build/gds/%.gds cells/%.cdl cells/%.toml osh/library.py osh/datasheet.py osh/liberty.py | venv
+doc/datasheets/%.rst doc/datasheets/%.svg: $(LIBRARIES:%=lib/%.lib) build/gds/%.gds $(SCHEMATICS) cells/%.toml osh/library.py osh/datasheet.py osh/liberty.py | venv
 	$(PYTHON) -m osh.datasheet $*
 
 # committed copies of the views that are built
@@ -73,7 +76,7 @@ views: layout lib verilog
 	cp $(ROW_CELLS:%=build/lef/%.lef) lef/
 	mkdir -p lib verilog
 	cp $(LIBRARIES:%=build/lib/%.lib) lib/
-	cp $(CELLS:%=build/verilog/%.v) verilog/
+	cp $(MODELLED:%=build/verilog/%.v) verilog/
 
 # row-cell block
 block: build/block/6_final.gds
@@ -90,6 +93,16 @@ build/kitblock/6_final.odb: $(wildcard flow/rowblock/*) | venv
 # the comparison of the two blocks in reports/rowblock.rst, which CI does not write
 rowblock-report: block kitblock
 	$(PYTHON) flow/rowblock/report.py --command "make rowblock-report NUM_CORES=$(NUM_CORES)"
+
+# c4m-flexcell's own cells on the rows of doc/fallback.rst and the kit's DRC of them, which CI does not run
+flexcell-trial: build/flexcell/venv/.installed
+	build/flexcell/venv/bin/python flow/flexcell/trial.py --cores $(NUM_CORES) --command "make flexcell-trial NUM_CORES=$(NUM_CORES)"
+
+build/flexcell/venv/.installed: pyproject.toml
+	python3 -m venv build/flexcell/venv
+	build/flexcell/venv/bin/python -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print("\n".join(project["optional-dependencies"]["flexcell"] + [name for name in project["dependencies"] if name.startswith("klayout==")]))' > build/flexcell/venv/requirements.txt
+	build/flexcell/venv/bin/pip install --quiet --disable-pip-version-check -r build/flexcell/venv/requirements.txt
+	touch $@
 
 # switch-level study of osh_qlat, about half an hour of one core
 switch: | venv

@@ -6,7 +6,7 @@ Every row cell of the library is drawn by ``osh/leaf.py`` on a common frame that
 The frame
 ---------
 
-The frame is the kit's row, as "Leaf cells drawn with klayout.db" gives it in its section "The kit's row". It has the CoreSite of 0.48 um by 3.78 um, Metal1 rails 0.44 um wide centred on the bottom and top edges, ties under both rails across the whole width, and NWell and pSD at the kit's heights. A cell's width is a whole number of sites. Every Metal1 shape of a cell belongs to a pin, and the LEF has no obstruction.
+The frame is the kit's row, as "Leaf cells drawn with klayout.db" gives it in its section "The kit's row". It has the CoreSite of 0.48 um by 3.78 um, Metal1 rails 0.44 um wide centred on the bottom and top edges, ties under both rails across the whole width, and NWell and pSD at the kit's heights. A cell's width is a whole number of sites. Every Metal1 shape of osh_ce2 and osh_tg belongs to a pin. osh_tlce also has Metal1 on its inner nets X1 to X5, which its LEF gives as obstructions on Metal1, and a Metal1 text label on each of them under its CDL name.
 
 Signal pins
 -----------
@@ -29,6 +29,29 @@ The edge lines are left out because a neighbouring cell's pin may use the same l
 
 The kit's LEF meets the landing rule on almost every pin. In a few of its cells two pins share their only line at different heights, which the own-line rule does not allow. The counts are in the report "Row-cell block against the kit's cells", section "Pin rules in the kit's cells".
 
+Composed cells
+--------------
+
+osh_tlce is drawn from parts, each a diffusion strip of rail, gate and drain columns whose device widths and lengths ``osh/leaf.py`` reads from ``cells/osh_tlce.cdl``. A new width in the CDL is therefore a rebuild. The two gates of a series stack stand 0.35 um apart, so that one gate pad fits between them. A series stack is drawn with one finger, and a device wider than its row is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feature
+     - osh_tlce
+   * - NMOS row
+     - from y = 0.48 um, 0.74 um at most
+   * - PMOS row
+     - up to y = 3.30 um, 1.12 um at most
+   * - Gate contacts in the gap
+     - two levels, at y = 1.38 um and 1.86 um
+   * - Metal1 track over the PMOS row
+     - y = 2.64 to 2.80 um, for X1 and X4
+   * - Drains of X3, X4, X6 and Y
+     - joined on a poly bridge in the break beside the strip, so that the gap above them is free
+
+The rows lie as near the rails as the pSD rules allow a gate, 0.3 um from the pSD of each rail's tie. The single cells keep the kit's rows at 0.59 um and 3.18 um. A rail column contacts its NMOS at the bottom and its PMOS at the top, and a drain column its PMOS at the bottom, so that no contact column crosses the track over the PMOS row.
+
 On the platform's tracks
 ------------------------
 
@@ -37,7 +60,7 @@ The platform's ``make_tracks.tcl``, which a user's ORFS flow applies, lays Metal
 The routed block
 ----------------
 
-``flow/rowblock`` places and routes a block as a user's flow would, and signoff's routed check judges its GDS. ``flow/rowblock/netlist.py`` writes a ring of 64 stages. Each stage gates the next flop's output with one of eight inputs in sg13g2_nand2_1, joins it with the previous flop's inverted output in osh_ce2, and passes the result through osh_tg to a sg13g2_dfrbp_1 that captures it as the gate closes.
+``flow/rowblock`` places and routes a block as a user's flow would, and signoff's routed check judges its GDS. ``flow/rowblock/netlist.py`` writes a ring of 64 stages. Each stage gates the next flop's output with one of eight inputs in sg13g2_nand2_1, joins it with the previous flop's inverted output in osh_ce2, and passes the result through osh_tg to a sg13g2_dfrbp_1 that captures it as the gate closes. In every even stage osh_tg writes X6 of an osh_tlce, as in the latch, whose inputs A to E are flops further round the ring, and the flop captures its Y.
 
 .. list-table::
    :header-rows: 1
@@ -45,9 +68,9 @@ The routed block
    * - Feature
      - Value
    * - Instances of each row cell
-     - 64
+     - 64 of osh_ce2 and osh_tg, 32 of osh_tlce
    * - Clock nets
-     - CLK drives 64 osh_tg. Its inverse drives 64 osh_tg and 64 flops.
+     - CLK drives 64 osh_tg and 32 osh_tlce. Its inverse drives as many, and 64 flops.
    * - Utilisation
      - 0.62 of a square core
    * - Tracks and routing layers
@@ -55,4 +78,4 @@ The routed block
    * - Detailed routing
      - at most 8 iterations. A violation left after them fails the block.
 
-``make kitblock`` routes the same netlist with sg13g2_nand2_1 in place of osh_ce2 and sg13g2_mux2_1 in place of osh_tg. ``make rowblock-report`` writes the report "Row-cell block against the kit's cells", which compares the two blocks. CI runs neither.
+``make kitblock`` routes the same netlist with sg13g2_nand2_1 in place of osh_ce2, sg13g2_mux2_1 in place of osh_tg and sg13g2_a221oi_1 in place of osh_tlce. The kit cell takes A to E and Y, and the clocks and X6 stay open at it. ``make rowblock-report`` writes the report "Row-cell block against the kit's cells", which compares the two blocks. CI runs neither.

@@ -39,7 +39,7 @@ Plan review
      - Under a layout fault a bench can probe only labelled top-cell nets, and no storage node is a port.
      - high
      - Every block labels each storage node and each clock and reset buffer output on metal under its flat CDL name.
-     - A unit test that reads the labels from the GDS. Not built yet.
+     - osh_tlce labels X1 to X5 on Metal1 under their CDL names, and X6 is its pin. ``tests/test_layout.py`` reads the labels from its GDS and checks that each lies on a piece of Metal1 of its own. The labels of osh_qlat's top cell are not built yet.
    * - R6
      - A marginal sample can leave the first stage in a state that is neither stored value, with an X6 node undriven.
      - high

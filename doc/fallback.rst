@@ -56,3 +56,6 @@ Cells drawn with klayout.db
    * - osh_tg
      - Not clean on any row that was tried.
      - One gate line cut in the gap. The CLK pad lies to the right and the CLKB pad to the left, outside the A and Y columns, so that each poly run passes under a source or drain column.
+   * - osh_tlce
+     - Not tried. Its parts, the C-element and the inverter, were clean only on a row that does not abut the kit's cells.
+     - Six diffusion strips of the C-elements, the clock-gated C-element and the inverter, with the widths of the CDL, on rows 0.11 um and 0.12 um nearer the rails than the single cells' rows. The gate pads lie on two levels of the gap, X1 and X4 run on a Metal1 track over the PMOS row, and four drain columns join their NMOS and PMOS on a poly bridge in the break beside them, so that the gap above them stays free.

@@ -320,7 +320,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        cells = [library.describe(name, args.cells_dir) for name in args.cells or library.names(args.cells_dir)]
+        cells = [library.modelled(name, args.cells_dir) for name in args.cells or library.names(args.cells_dir, modelled=True)]
     except library.LibraryError as error:
         print(f"osh.characterise: {error}", file=sys.stderr)
         return 2

@@ -603,7 +603,7 @@ def generate(names, libraries, gds, cells_dir):
     found = {}
     for name in names:
         try:
-            description = library.describe(name, cells_dir)
+            description = library.modelled(name, cells_dir)
             subckt = cdl.read(Path(cells_dir) / f"{name}.cdl").get(name)
         except (library.LibraryError, cdl.CdlError) as error:
             raise DatasheetError(str(error)) from None
@@ -625,9 +625,9 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        names = args.cells or library.names(args.cells_dir)
+        names = args.cells or library.names(args.cells_dir, modelled=True)
         for name in names:
-            library.describe(name, args.cells_dir)
+            library.modelled(name, args.cells_dir)
     except library.LibraryError as error:
         print(f"osh.datasheet: {error}", file=sys.stderr)
         return 2

@@ -21,7 +21,7 @@ def build(name: str, gds_dir: Path, lef_dir: Path, cells_dir: Path = library.CEL
 
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = leaf.draw(layout, description)
+    cell = leaf.draw(layout, description, cells_dir)
     differ = sorted(set(subckt.ports) ^ set(cell.pins))
     if differ:
         raise LayoutError(f"the pins of {name} differ from its CDL ports: {' '.join(differ)}")

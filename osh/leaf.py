@@ -1,8 +1,10 @@
 from dataclasses import dataclass, field
 
+from pathlib import Path
+
 import klayout.db as db
 
-from osh import kit
+from osh import cdl, kit, library
 
 CONTACT = 160
 
@@ -42,6 +44,8 @@ class LeafCell:
         self.name = description.name
         self.width = sites * kit.SITE_WIDTH
         self.pins: dict[str, Pin] = {}
+        self.inner: dict[str, list] = {}
+        self.labels: dict[str, tuple] = {}
         self._frame()
 
     def layer(self, spec):
@@ -61,11 +65,25 @@ class LeafCell:
             self.contact(x, y)
 
     def metal(self, net, x0, y0, x1, y1):
-        # the lef has no obstructions yet, so all metal1 belongs to a pin
+        # metal1 of an inner net goes through wire(), so that the lef covers it with an obstruction
         if net not in self.pins:
             raise ValueError(f"{self.name}: metal1 on {net}, which is no pin")
         self.rect(kit.METAL1, x0, y0, x1, y1)
         self.pins[net].rects.append((x0, y0, x1, y1))
+
+    def wire(self, net, x0, y0, x1, y1):
+        """Metal1 of a pin, or of an inner net, which the lef gives as an obstruction."""
+        if net in self.pins:
+            self.metal(net, x0, y0, x1, y1)
+            return
+        self.rect(kit.METAL1, x0, y0, x1, y1)
+        self.inner.setdefault(net, []).append((x0, y0, x1, y1))
+
+    def label(self, net, x, y):
+        """A Metal1 text on an inner net, under its name in the CDL."""
+        if net not in self.inner:
+            raise ValueError(f"{self.name}: a label on {net}, which has no metal1")
+        self.labels[net] = (x, y)
 
     def pin(self, name, label):
         """A pin at the label's place, with the direction and use that the cell's description gives it."""
@@ -101,6 +119,8 @@ class LeafCell:
                 self.cell.shapes(pin_layer).insert(db.Box(*box))
             x, y = pin.label
             self.cell.shapes(text_layer).insert(db.Text(pin.name, db.Trans(x, y)))
+        for net, (x, y) in sorted(self.labels.items()):
+            self.cell.shapes(text_layer).insert(db.Text(net, db.Trans(x, y)))
         return self
 
 
@@ -216,12 +236,310 @@ def tg(layout: db.Layout, description) -> LeafCell:
     return c.finish()
 
 
-def draw(layout: db.Layout, description) -> LeafCell:
+# composed cells
+# Their device rows lie as near the rails as the pSD rules let a gate stand, so that two rows of
+# gate pads fit between the NMOS and PMOS Activ.
+ROW_N = 480
+ROW_P = 3300
+MOST_N = 740
+MOST_P = 1120
+GATE_REACH = 180
+CONTACT_GATE = 110
+ACTIV_ENCLOSURE = 70
+ACTIV_SPACING = 210
+POLY_ACTIV = 70
+POLY_SPACING = 180
+PAD = 300
+PAD_ENCLOSURE = 70
+METAL_ENCLOSURE = 50
+
+# between the two gates of a stack, room for the pad of one
+WINDOW = 350
+
+# gate contacts in the gap by level, the metal1 track over the pmos row, and the contacts of the rows
+LEVELS = {1: 1380, 3: 1860}
+TRACK = (2640, 2800)
+N_RAIL_CONTACT = 550
+P_RAIL_CONTACT = 3070
+CONTACT_PITCH = CONTACT + 180
+
+# an output that a track crosses in the gap joins its NMOS and PMOS drains on a poly bridge in the
+# break beside it, which holds the bridge 70 nm clear of each Activ
+BRIDGE_BREAK = POLY_ACTIV + PAD + POLY_ACTIV
+
+
+def device(cells: dict, top: str, path: str) -> tuple:
+    """(width, length) in nm of the transistor at path below top, such as XC1.MP0."""
+    *instances, name = path.split(".")
+    cell = top
+    for step in instances:
+        found = [instance for instance in cells[cell].instances if instance.name == step]
+        if not found:
+            raise DrawingError(f"{top}: its CDL has no instance {path}")
+        cell = found[0].cell
+    for item in cells[cell].devices:
+        if item.name == name:
+            return round(cdl.microns(item.params["w"]) * 1000), round(cdl.microns(item.params["l"]) * 1000)
+    raise DrawingError(f"{top}: its CDL has no device {path}")
+
+
+@dataclass
+class Column:
+    kind: str
+    nmos: tuple = ()
+    pmos: tuple = ()
+    x: int = 0
+    split: bool = False
+    # an output column's lowest and highest NMOS contact edges, and its PMOS contact's
+    drains: tuple = ()
+
+    @property
+    def width(self) -> int:
+        return self.nmos[1] if self.kind == "gate" else CONTACT
+
+
+def strip(c: LeafCell, left: int, columns: list) -> int:
+    """One diffusion strip of 'rail', 'output' and 'gate' columns from left to right on the composed rows; its
+    right Activ edge.
+
+    A gate column carries the NMOS and PMOS (width, length) that the CDL gives, and the gates of one stack
+    stand a window apart. A series stack has one finger, so a device wider than its row is refused.
+    """
+    x = left + ACTIV_ENCLOSURE
+    for number, column in enumerate(columns):
+        if number:
+            x += WINDOW if column.kind == "gate" and columns[number - 1].kind == "gate" else CONTACT_GATE
+        column.x = x
+        x += column.width
+        if column.kind == "gate":
+            (wn, ln), (wp, lp) = column.nmos, column.pmos
+            if ln != lp:
+                raise DrawingError(f"{c.name}: a gate at {column.x} nm has NMOS and PMOS of unequal length")
+            if wn > MOST_N or wp > MOST_P:
+                raise DrawingError(f"{c.name}: a device {wn} or {wp} nm wide is wider than its row, and a series "
+                                   f"stack is drawn with one finger")
+    right = x + ACTIV_ENCLOSURE
+
+    def height(number, row):
+        near = [columns[k] for k in (number - 1, number, number + 1) if 0 <= k < len(columns)]
+        return max(getattr(column, row)[0] for column in near if column.kind == "gate")
+
+    edges = [left] + [(a.x + a.width + b.x) // 2 for a, b in zip(columns, columns[1:])] + [right]
+    for number, column in enumerate(columns):
+        nmos, pmos = height(number, "nmos"), height(number, "pmos")
+        c.rect(kit.ACTIV, edges[number], ROW_N, edges[number + 1], ROW_N + nmos)
+        c.rect(kit.ACTIV, edges[number], ROW_P - pmos, edges[number + 1], ROW_P)
+        if column.kind == "gate" and column.split:
+            split_gate(c, column)
+        elif column.kind == "gate":
+            c.rect(kit.GATPOLY, column.x, ROW_N - GATE_REACH, column.x + column.width, ROW_P + GATE_REACH)
+        elif column.kind == "rail":
+            c.contact(column.x, N_RAIL_CONTACT)
+            c.contact(column.x, P_RAIL_CONTACT)
+            c.metal("VSS", column.x, 0, column.x + CONTACT, N_RAIL_CONTACT + CONTACT + METAL_ENCLOSURE)
+            c.metal("VDD", column.x, P_RAIL_CONTACT - METAL_ENCLOSURE, column.x + CONTACT, kit.ROW_HEIGHT)
+        else:
+            y = ROW_N + nmos - ACTIV_ENCLOSURE - CONTACT
+            while y >= N_RAIL_CONTACT:
+                c.contact(column.x, y)
+                lowest = y
+                y -= CONTACT_PITCH
+            c.contact(column.x, ROW_P - pmos + ACTIV_ENCLOSURE)
+            column.drains = (lowest, ROW_N + nmos - ACTIV_ENCLOSURE, ROW_P - pmos + ACTIV_ENCLOSURE,
+                             ROW_P - pmos + ACTIV_ENCLOSURE + CONTACT)
+    return right
+
+
+def split_gate(c: LeafCell, column: Column) -> None:
+    """A gate column cut in the gap, the NMOS line up to the lower pads and the PMOS line down from the upper."""
+    x, length = column.x, column.width
+    c.rect(kit.GATPOLY, x, ROW_N - GATE_REACH, x + length, LEVELS[1] - PAD_ENCLOSURE + PAD)
+    c.rect(kit.GATPOLY, x, LEVELS[3] - PAD_ENCLOSURE, x + length, ROW_P + GATE_REACH)
+
+
+def pad(c: LeafCell, net: str, column: Column, side: str, level: int, across: bool = True) -> tuple:
+    """A poly pad on the left or right of a gate at a level of the gap, with its contact and the Metal1 over it,
+    which encloses the contact across or, beside a drain column, along the gate; the contact's corner."""
+    left = column.x + column.width - PAD if side == "left" else column.x
+    y = LEVELS[level]
+    c.rect(kit.GATPOLY, left, y - PAD_ENCLOSURE, left + PAD, y - PAD_ENCLOSURE + PAD)
+    x = left + PAD_ENCLOSURE
+    c.contact(x, y)
+    if across:
+        c.wire(net, x - METAL_ENCLOSURE, y, x + CONTACT + METAL_ENCLOSURE, y + CONTACT)
+    else:
+        c.wire(net, x, y - METAL_ENCLOSURE, x + CONTACT, y + CONTACT + METAL_ENCLOSURE)
+    return x, y
+
+
+def wall(c: LeafCell, net: str, column: Column, top: int = 0) -> None:
+    """Metal1 from the NMOS to the PMOS drains of an output column, straight across the gap."""
+    low, _, _, high = column.drains
+    c.wire(net, column.x, low - METAL_ENCLOSURE, column.x + CONTACT, max(top, high + METAL_ENCLOSURE))
+
+
+def bridged(c: LeafCell, net: str, column: Column, centre: int) -> int:
+    """The drains of an output column joined on a poly bridge centred at x = centre in the break, so that the
+    gap above the column is free; the x of the bridge's contacts."""
+    low, upper, top, high = column.drains
+    c.rect(kit.GATPOLY, centre - PAD // 2, low - PAD_ENCLOSURE, centre + PAD // 2, high + PAD_ENCLOSURE)
+    x = centre - CONTACT // 2
+    c.contact(x, low)
+    c.contact(x, top)
+    c.wire(net, column.x, low - METAL_ENCLOSURE, column.x + CONTACT, upper + METAL_ENCLOSURE)
+    c.wire(net, column.x, top - METAL_ENCLOSURE, column.x + CONTACT, high + METAL_ENCLOSURE)
+    reach = min(column.x, x), max(column.x, x) + CONTACT
+    c.wire(net, reach[0], low - METAL_ENCLOSURE, reach[1], low + CONTACT + METAL_ENCLOSURE)
+    c.wire(net, reach[0], top - METAL_ENCLOSURE, reach[1], high + METAL_ENCLOSURE)
+    return x
+
+
+def landing(line: int, bottom: int, height: int = LANDING_HEIGHT) -> tuple:
+    """A Via1 landing on the site line given, from bottom up."""
+    x = line * kit.SITE_WIDTH
+    return x - LANDING_WIDTH // 2, bottom, x + LANDING_WIDTH // 2, bottom + height
+
+
+def near_line(x: int) -> int:
+    return round(x / kit.SITE_WIDTH)
+
+
+def tlce(layout: db.Layout, description, cells: dict) -> LeafCell:
+    c = LeafCell(layout, description, SITES_TLCE)
+    name = description.name
+
+    def stack(instance, count):
+        return [Column("gate", device(cells, name, f"{instance}.MN{k}"), device(cells, name, f"{instance}.MP{k}"))
+                for k in range(count)]
+
+    # c1 mirrored beside c2 on one rail column, then c4, c3, c5, the inverter and c6 mirrored
+    a1, b1 = stack("XC1", 2)
+    b2, c2 = stack("XC2", 2)
+    x1, rail, x2 = Column("output"), Column("rail"), Column("output")
+    right = strip(c, 300, [x1, b1, a1, rail, b2, c2, x2])
+    x1g, x2g = stack("XC4", 2)
+    x4 = Column("output")
+    right = strip(c, right + ACTIV_SPACING, [Column("rail"), x1g, x2g, x4])
+    bridge4 = bridged(c, "X4", x4, right + BRIDGE_BREAK // 2)
+    d, e = stack("XC3", 2)
+    x3 = Column("output")
+    right = strip(c, right + BRIDGE_BREAK, [Column("rail"), d, e, x3])
+    bridge3 = bridged(c, "X3", x3, right + BRIDGE_BREAK // 2)
+    x2g5, x3g5 = stack("XC5", 2)
+    x5 = Column("output")
+    right = strip(c, right + BRIDGE_BREAK, [Column("rail"), x2g5, x3g5, x5])
+    inverter = stack("XI1", 1)[0]
+    y = Column("output")
+    right = strip(c, right + ACTIV_SPACING, [Column("rail"), inverter, y])
+    bridged(c, "Y", y, right + BRIDGE_BREAK // 2)
+    clk, x4g, x5g = stack("XC6", 3)
+    clk.split = True
+    x6 = Column("output")
+    left = right + 2 * BRIDGE_BREAK - 2 * POLY_ACTIV + POLY_SPACING
+    right = strip(c, left, [x6, x5g, x4g, clk, Column("rail")])
+    bridged(c, "X6", x6, left - BRIDGE_BREAK // 2)
+    if right + 200 > c.width:
+        raise DrawingError(f"{name}: the parts reach {right} nm, past the cell's {c.width} nm")
+    for net in description.ports:
+        if net not in c.pins:
+            c.pin(net, (0, 0))
+
+    def pin(net, line, rect, at):
+        c.wire(net, *rect)
+        c.pins[net].label = (line * kit.SITE_WIDTH, at)
+
+    # inputs of c1 and c2
+    bx, by = pad(c, "B", b1, "right", 3, across=False)
+    right_b, _ = pad(c, "B", b2, "left", 3)
+    c.wire("B", bx, by, right_b + CONTACT, by + CONTACT)
+    line = near_line(bx + CONTACT // 2)
+    pin("B", line, landing(line, by), by + LANDING_HEIGHT // 2)
+    ax, ay = pad(c, "A", a1, "right", 1)
+    line = near_line(ax + CONTACT // 2)
+    pin("A", line, (ax - METAL_ENCLOSURE, ay + CONTACT - LANDING_HEIGHT, landing(line, 0)[2], ay + CONTACT), ay)
+    cx, cy = pad(c, "C", c2, "left", 1, across=False)
+    line = near_line(cx + CONTACT // 2)
+    pin("C", line, (landing(line, 0)[0], cy + CONTACT - LANDING_HEIGHT, cx + CONTACT, cy + CONTACT), cy)
+
+    # x1 over the pmos row to c4
+    wall(c, "X1", x1, TRACK[1])
+    px, py = pad(c, "X1", x1g, "left", 3)
+    c.wire("X1", x1.x, TRACK[0], px + CONTACT, TRACK[1])
+    c.wire("X1", px, py, px + CONTACT, TRACK[1])
+    c.label("X1", x1.x + CONTACT // 2, TRACK[0] + CONTACT // 2)
+
+    # x2 along the lower pads to c4 and c5
+    wall(c, "X2", x2)
+    pad(c, "X2", x2g, "left", 1)
+    px, py = pad(c, "X2", x2g5, "left", 1)
+    c.wire("X2", x2.x, py, px + CONTACT, py + CONTACT)
+    c.label("X2", x2.x + CONTACT // 2, py + CONTACT // 2)
+
+    # x4 over the pmos row to c6
+    c.wire("X4", x4.x, x4.drains[2], x4.x + CONTACT, TRACK[1])
+    px, py = pad(c, "X4", x4g, "left", 3)
+    c.wire("X4", x4.x, TRACK[0], px + CONTACT, TRACK[1])
+    c.wire("X4", px, py, px + CONTACT, TRACK[1])
+    c.label("X4", bridge4 + CONTACT // 2, x4.drains[0] + CONTACT // 2)
+
+    # inputs of c3
+    for net, gate in (("D", d), ("E", e)):
+        px, py = pad(c, net, gate, "left", 3)
+        line = near_line(px + CONTACT // 2)
+        c.wire(net, px, py, px + CONTACT, py + CONTACT)
+        pin(net, line, (min(px, landing(line, 0)[0]), py, max(px + CONTACT, landing(line, 0)[2]),
+                        TRACK[0] - METAL1_SPACING), py + CONTACT)
+
+    # x3 along the upper pads to c5
+    px, py = pad(c, "X3", x3g5, "left", 3, across=False)
+    c.wire("X3", bridge3, py, px + CONTACT, py + CONTACT)
+    c.wire("X3", bridge3, py, bridge3 + CONTACT, x3.drains[2])
+    c.label("X3", bridge3 + CONTACT // 2, x3.drains[0] + CONTACT // 2)
+
+    # x5 along the lower pads, under the inverter and both bridges, to c6
+    wall(c, "X5", x5)
+    px, py = pad(c, "X5", x5g, "left", 1)
+    c.wire("X5", x5.x, py, px + CONTACT, py + CONTACT)
+    c.label("X5", x5.x + CONTACT // 2, py + CONTACT // 2)
+
+    # x6 along the upper pads to the inverter, and y
+    px, py = pad(c, "X6", inverter, "right", 3)
+    c.wire("X6", px, py, x6.x + CONTACT, py + CONTACT)
+    c.wire("X6", x6.x, py, x6.x + CONTACT, x6.drains[2])
+    line = (x6.x + CONTACT - LANDING_WIDTH // 2) // kit.SITE_WIDTH
+    pin("X6", line, landing(line, py + CONTACT - LANDING_HEIGHT), py)
+    line = -(-(y.x - 65) // kit.SITE_WIDTH)
+    low = y.drains[0] - METAL_ENCLOSURE
+    pin("Y", line, (min(y.x, landing(line, 0)[0]), low, max(y.x + CONTACT, landing(line, 0)[2]), low + LANDING_HEIGHT),
+        low + LANDING_HEIGHT // 2)
+
+    # clocks of c6
+    px, py = pad(c, "CLK", clk, "right", 3)
+    line = near_line(px + CONTACT // 2)
+    pin("CLK", line, (px, py, landing(line, 0)[2], py + LANDING_HEIGHT), py + CONTACT)
+    px, py = pad(c, "CLKB", clk, "right", 1)
+    line = near_line(px + CONTACT // 2) - 1
+    pin("CLKB", line, (landing(line, 0)[0], py + CONTACT - LANDING_HEIGHT, px + CONTACT, py + CONTACT), py)
+
+    return c.finish()
+
+
+SITES_TLCE = 24
+
+
+def draw(layout: db.Layout, description, folder: Path = library.CELLS) -> LeafCell:
     """The row cell of a description, drawn by the function that the description names."""
     drawing = DRAWINGS.get(description.drawing)
     if description.kind != "row" or drawing is None:
         raise DrawingError(f"{description.name}: the description names no drawing of a row cell in osh/leaf.py")
+    if drawing in COMPOSED:
+        try:
+            cells = cdl.read(Path(folder) / f"{description.name}.cdl")
+        except cdl.CdlError as error:
+            raise DrawingError(str(error)) from None
+        return drawing(layout, description, cells)
     return drawing(layout, description)
 
 
-DRAWINGS = {"ce2": ce2, "tg": tg}
+DRAWINGS = {"ce2": ce2, "tg": tg, "tlce": tlce}
+COMPOSED = (tlce,)

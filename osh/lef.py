@@ -34,5 +34,11 @@ def write(cell, ports: list, generator: str) -> str:
         for x0, y0, x1, y1 in pin.rects:
             lines.append(f"        RECT {um(x0)} {um(y0)} {um(x1)} {um(y1)} ;")
         lines += ["    END", f"  END {pin.name}"]
+    if cell.inner:
+        lines += ["  OBS", "    LAYER Metal1 ;"]
+        for net in sorted(cell.inner):
+            for x0, y0, x1, y1 in cell.inner[net]:
+                lines.append(f"      RECT {um(x0)} {um(y0)} {um(x1)} {um(y1)} ;")
+        lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

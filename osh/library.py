@@ -146,6 +146,11 @@ class Description:
     def complements(self) -> dict:
         return {pin.name: pin.complement for pin in self.pins if pin.complement}
 
+    @property
+    def modelled(self) -> bool:
+        """Whether the description gives the logic, arcs and Verilog body that the views are made from."""
+        return bool(self.function)
+
     def pin(self, name: str) -> Pin:
         for pin in self.pins:
             if pin.name == name:
@@ -153,12 +158,24 @@ class Description:
         raise LibraryError(f"{self.name} has no pin {name}")
 
 
-def names(folder: Path = CELLS, kind: str = None) -> list:
-    """The cells that have a description, of one kind or of every kind."""
+def names(folder: Path = CELLS, kind: str = None, modelled: bool = False) -> list:
+    """The cells that have a description, of one kind or of every kind, and with modelled only those whose
+    description gives their logic."""
     found = sorted(path.stem for path in Path(folder).glob("*.toml"))
-    if kind is None:
-        return found
-    return [name for name in found if describe(name, folder).kind == kind]
+    if kind is not None:
+        found = [name for name in found if describe(name, folder).kind == kind]
+    if modelled:
+        found = [name for name in found if describe(name, folder).modelled]
+    return found
+
+
+def modelled(name: str, folder: Path = CELLS) -> Description:
+    """The description of a cell whose Liberty and Verilog can be made, for it gives the cell's logic."""
+    description = describe(name, folder)
+    if not description.modelled:
+        raise LibraryError(f"{name} is drawn, but its description gives no logic to model it by "
+                           f"({Path(folder) / name}.toml)")
+    return description
 
 
 def describe(name: str, folder: Path = CELLS) -> Description:
@@ -205,6 +222,15 @@ def _description(name, entry, where, folder):
             raise LibraryError(f"{where}: the pin {pin.name} is the complement of {pin.complement}, which is no pin")
     inputs = [pin.name for pin in ordered if pin.direction == "input"]
     outputs = [pin.name for pin in ordered if pin.direction == "output"]
+
+    # a cell that is drawn before it is characterised has none of its model
+    model = ("logic", "arc", "characterisation", "verilog")
+    given = [key for key in model if key in entry]
+    if given and len(given) < len(model):
+        raise LibraryError(f"{where}: the description gives {' '.join(given)} without "
+                           f"{' '.join(key for key in model if key not in given)}")
+    if not given:
+        return _drawn(name, kind, entry, ordered, where)
 
     logic = entry["logic"]
     function = dict(logic["function"])
@@ -254,17 +280,33 @@ def _description(name, entry, where, folder):
         states[item["when"]] = (vectors(item["path"], f"state {item['when']}"), held)
 
     verilog = entry["verilog"]
-    stand_in = entry["stand_in"]
-    if sorted(stand_in["pins"]) != sorted(pin.name for pin in ordered if pin.role not in ("power", "ground")):
-        raise LibraryError(f"{where}: the stand-in {stand_in['cell']} does not map every signal pin")
     datasheet = entry.get("datasheet", {})
     return Description(
         name=name, title=entry["title"], kind=kind, pins=ordered, function=function, arcs=arcs,
         tour=vectors(measured["tour"], "the tour"), states=states, body=verilog["body"],
-        stand_in=(stand_in["cell"], dict(stand_in["pins"])), drawing=entry.get("drawing", ""), statetable=statetable,
+        stand_in=_stand_in(entry, ordered, where), drawing=entry.get("drawing", ""), statetable=statetable,
         three_state=three_state, off=vectors(measured.get("off", []), "the off states"),
         primitive=verilog.get("primitive", ""), structure=datasheet.get("structure", ""),
         paragraphs=list(datasheet.get("function", [])), notes=list(datasheet.get("figures", [])))
+
+
+def _drawn(name, kind, entry, pins, where):
+    if "datasheet" in entry:
+        raise LibraryError(f"{where}: the description gives a datasheet and no logic")
+    return Description(name=name, title=entry["title"], kind=kind, pins=pins, function={}, arcs=[], tour=[],
+                       states={}, body="", stand_in=_stand_in(entry, pins, where), drawing=entry.get("drawing", ""))
+
+
+def _stand_in(entry, pins, where):
+    """(kit cell, {pin: kit pin}), with the signal pins that the kit cell has no place for left open."""
+    stand_in = entry["stand_in"]
+    mapped, left = dict(stand_in["pins"]), list(stand_in.get("open", []))
+    signals = [pin.name for pin in pins if pin.role not in ("power", "ground")]
+    if sorted(list(mapped) + left) != sorted(signals):
+        raise LibraryError(f"{where}: the stand-in {stand_in['cell']} does not map or leave open each signal pin once")
+    if stray := sorted(set(stand_in) - {"cell", "pins", "open"}):
+        raise LibraryError(f"{where}: unknown key {' '.join(stray)} in the stand-in")
+    return stand_in["cell"], mapped
 
 
 def _choice(value, allowed, what, where):
@@ -278,11 +320,12 @@ def main(argv=None) -> int:
     parser.add_argument("list", choices=("cells", "libraries", "library"))
     parser.add_argument("corner", nargs="?", help="with library, the corner whose Liberty name is printed")
     parser.add_argument("--kind", choices=KINDS)
+    parser.add_argument("--modelled", action="store_true", help="with cells, only those whose logic is described")
     parser.add_argument("--cells-dir", type=Path, default=CELLS)
     args = parser.parse_args(argv)
     try:
         if args.list == "cells":
-            found = names(args.cells_dir, args.kind)
+            found = names(args.cells_dir, args.kind, args.modelled)
             for name in found:
                 describe(name, args.cells_dir)
         elif args.list == "libraries":

@@ -116,14 +116,32 @@ def sized(text: str, driver: float, inverter: float) -> str:
     return cdl.splice(text, edits)
 
 
-def candidate_folder(driver: float, inverter: float, cells_dir: Path = CELLS, work: Path = WORK) -> Path:
-    """A cells folder with osh_qlat.cdl at the candidate's widths beside the CDL it includes."""
-    folder = Path(work) / label(driver, inverter) / "cells"
+def tlce_source(cells_dir: Path = CELLS) -> Path:
+    """The CDL that holds the TLCE, its driver and its inverter.
+
+    That is osh_tlce.cdl, and osh_qlat.cdl in the commits before the TLCE had a file of its own, which the report
+    still reads for the runs made there.
+    """
+    for name in ("osh_tlce.cdl", "osh_qlat.cdl"):
+        path = Path(cells_dir) / name
+        if path.is_file() and TLCE in cdl.blocks(path.read_text()):
+            return path
+    raise SizingError(f"no CDL in {cells_dir} holds the subcircuit {TLCE}")
+
+
+def sized_cells(driver: float, inverter: float, cells_dir: Path, folder: Path) -> Path:
+    """folder with a copy of every CDL of cells_dir, the one that holds the TLCE at the candidate's widths."""
+    source = tlce_source(cells_dir)
     folder.mkdir(parents=True, exist_ok=True)
     for path in Path(cells_dir).glob("*.cdl"):
         shutil.copyfile(path, folder / path.name)
-    (folder / "osh_qlat.cdl").write_text(sized((Path(cells_dir) / "osh_qlat.cdl").read_text(), driver, inverter))
+    (folder / source.name).write_text(sized(source.read_text(), driver, inverter))
     return folder
+
+
+def candidate_folder(driver: float, inverter: float, cells_dir: Path = CELLS, work: Path = WORK) -> Path:
+    """A cells folder with osh_qlat.cdl at the candidate's widths beside the CDL it includes."""
+    return sized_cells(driver, inverter, cells_dir, Path(work) / label(driver, inverter) / "cells")
 
 
 def devices(cells: dict, top: str) -> list:
@@ -530,10 +548,11 @@ def short(node: str) -> str:
 
 def cdl_candidate(cells_dir: Path = CELLS):
     """The candidate whose widths cells/osh_qlat.cdl holds, or None."""
-    text = (Path(cells_dir) / "osh_qlat.cdl").read_text()
-    held = cdl.parse(text, "osh_qlat.cdl", Path(cells_dir))
+    source = tlce_source(cells_dir)
+    text = source.read_text()
+    held = cdl.parse(text, source.name, Path(cells_dir))
     for widths in CANDIDATES:
-        other = cdl.parse(sized(text, *widths), "osh_qlat.cdl", Path(cells_dir))
+        other = cdl.parse(sized(text, *widths), source.name, Path(cells_dir))
         if devices(held, TLCE) == devices(other, TLCE):
             return widths
     return None
@@ -569,9 +588,9 @@ def report(saved: dict) -> str:
 def _candidate_widths(cells_dir: Path) -> dict:
     found = {}
     for widths in CANDIDATES:
-        text = sized((cells_dir / "osh_qlat.cdl").read_text(), *widths)
-        cells = cdl.parse(text, "osh_qlat.cdl", cells_dir)
-        found[widths] = devices(cells, "osh_qlat")
+        with tempfile.TemporaryDirectory(prefix="osh-sizing-") as folder:
+            sized_folder = sized_cells(*widths, cells_dir, Path(folder))
+            found[widths] = devices(cdl.read(sized_folder / "osh_qlat.cdl"), "osh_qlat")
     return found
 
 

@@ -97,7 +97,8 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        descriptions = [library.describe(name, args.cells_dir) for name in args.cells or library.names(args.cells_dir)]
+        descriptions = [library.modelled(name, args.cells_dir)
+                        for name in args.cells or library.names(args.cells_dir, modelled=True)]
         path = args.lib or Path("build/lib") / f"{library.corner('tt').liberty}.lib"
         lib = liberty.read(path)
         texts = {description.name: write(lib, description) for description in descriptions}

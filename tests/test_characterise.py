@@ -8,7 +8,7 @@ from osh import characterise, library, spice
 
 ROOT = Path(__file__).parent.parent
 NETLISTS = ROOT / "build" / "extracted"
-CELLS = {name: library.describe(name, ROOT / "cells") for name in library.names(ROOT / "cells")}
+CELLS = {name: library.describe(name, ROOT / "cells") for name in library.names(ROOT / "cells", modelled=True)}
 
 
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
 PAGES = ROOT / "doc" / "datasheets"
 LIBRARIES = [ROOT / "lib" / "osh_typ_1p20V_25C.lib", ROOT / "lib" / "osh_slow_1p08V_125C.lib"]
-NAMES = library.names(ROOT / "cells")
+NAMES = library.names(ROOT / "cells", modelled=True)
 COMMIT_LINE = re.compile(r"^This page was made by ``make datasheets`` .* at commit ``[0-9a-f]{12}(-dirty)?``\.$")
 
 

@@ -38,14 +38,98 @@ def test_cell_on_the_row(built, name):
     assert boundary.width() % kit.SITE_WIDTH == 0
 
 
+# inner nets labelled under their CDL names, so that a block can label its storage nodes (rule R5)
+INNER_LABELS = {"osh_tlce": ["X1", "X2", "X3", "X4", "X5"]}
+
+
 @pytest.mark.parametrize("name", ROW_CELLS)
-def test_labels_are_the_cdl_ports(built, name):
+def test_labels_are_the_cdl_ports_and_inner_nets(built, name):
     ly = db.Layout()
     ly.read(str(built / "gds" / f"{name}.gds"))
     cell = ly.cell(name)
     texts = [s.text_string for s in cell.shapes(ly.layer(*kit.METAL1_TEXT)).each() if s.is_text()]
     ports = cdl.read(ROOT / "cells" / f"{name}.cdl")[name].ports
-    assert sorted(texts) == sorted(ports)
+    assert sorted(texts) == sorted(ports + INNER_LABELS.get(name, []))
+
+
+def test_inner_labels_sit_on_their_metal(built):
+    ly = db.Layout()
+    ly.read(str(built / "gds" / "osh_tlce.gds"))
+    cell = ly.cell("osh_tlce")
+    metal = db.Region(cell.begin_shapes_rec(ly.layer(*kit.METAL1))).merged()
+    pieces = {}
+    for shape in cell.shapes(ly.layer(*kit.METAL1_TEXT)).each():
+        point = shape.text.trans.disp
+        found = [piece for piece in metal.each() if piece.inside(point)]
+        assert len(found) == 1, shape.text_string
+        pieces[shape.text_string] = found[0]
+    # each labelled net is a piece of metal1 of its own
+    assert len({str(piece) for piece in pieces.values()}) == len(pieces)
+
+
+def test_lef_covers_the_inner_metal(built):
+    text = (built / "lef" / "osh_tlce.lef").read_text()
+    obstruction = text[text.index("  OBS"):text.index("END osh_tlce")]
+    assert "LAYER Metal1 ;" in obstruction and obstruction.count("RECT") >= 5
+    assert "  OBS" not in (built / "lef" / "osh_ce2.lef").read_text()
+
+
+def test_wire_and_label_of_an_inner_net():
+    cell = leaf.LeafCell(db.Layout(), probe("A"), 4)
+    cell.pin("A", (480, 1200))
+    with pytest.raises(ValueError, match="a label on inner, which has no metal1"):
+        cell.label("inner", 500, 1000)
+    cell.wire("inner", 0, 1000, 200, 1400)
+    cell.wire("A", *landing(1))
+    cell.label("inner", 100, 1200)
+    assert cell.inner == {"inner": [(0, 1000, 200, 1400)]} and cell.pins["A"].rects == [landing(1)]
+
+
+# widths from the CDL
+
+def tlce_cells(tmp_path, old, new):
+    """A cells folder whose osh_tlce.cdl has one device line changed."""
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for name in ("osh_ce2.cdl", "osh_tlce.toml"):
+        shutil.copy(ROOT / "cells" / name, folder)
+    text = (ROOT / "cells" / "osh_tlce.cdl").read_text()
+    assert old in text
+    (folder / "osh_tlce.cdl").write_text(text.replace(old, new))
+    return folder
+
+
+def test_a_new_width_in_the_cdl_is_drawn(tmp_path):
+    old = "MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u"
+    folder = tlce_cells(tmp_path, old, old.replace("1.12u", "840.00n"))
+    layout.build("osh_tlce", tmp_path / "gds", tmp_path / "lef", folder)
+    ly = db.Layout()
+    ly.read(str(tmp_path / "gds" / "osh_tlce.gds"))
+    cell = ly.cell("osh_tlce")
+    activ = db.Region(cell.begin_shapes_rec(ly.layer(*kit.ACTIV)))
+    poly = db.Region(cell.begin_shapes_rec(ly.layer(*kit.GATPOLY)))
+    gates = sorted((box.left, box.height()) for box in (piece.bbox() for piece in (activ & poly).merged().each())
+                   if box.bottom >= 1750)
+    # the inverter's pmos is the last gate but the clock-gated c-element's three
+    assert [height for _, height in gates].count(840) == 1 and gates[-4][1] == 840
+    assert all(height == 1120 for _, height in gates[:-4] + gates[-3:])
+
+
+def test_a_stack_device_wider_than_its_row_is_refused(tmp_path):
+    folder = tlce_cells(tmp_path, "MN1 net4 A net3 VSS sg13_lv_nmos m=1 w=740.00n",
+                        "MN1 net4 A net3 VSS sg13_lv_nmos m=1 w=760.00n")
+    with pytest.raises(leaf.DrawingError, match="osh_tlce: a device 760 or 1120 nm wide is wider than its row"):
+        layout.build("osh_tlce", tmp_path / "gds", tmp_path / "lef", folder)
+    assert not (tmp_path / "gds").exists()
+
+
+@pytest.mark.parametrize("path, message", [("XC9.MN0", "no instance XC9.MN0"), ("XC1.MN7", "no device XC1.MN7"),
+                                           ("XC1.XQ.MN0", "no instance XC1.XQ.MN0")])
+def test_a_device_that_the_cdl_lacks_is_refused(path, message):
+    cells = cdl.read(ROOT / "cells" / "osh_tlce.cdl")
+    assert leaf.device(cells, "osh_tlce", "XC1.MN0") == (740, 130)
+    with pytest.raises(leaf.DrawingError, match=message):
+        leaf.device(cells, "osh_tlce", path)
 
 
 @pytest.mark.parametrize("name", ROW_CELLS)

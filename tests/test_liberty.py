@@ -222,7 +222,7 @@ def test_committed_library(corner):
     library = liberty.read(ROOT / "lib" / f"{corner.liberty}.lib")
     assert library.args == [corner.liberty]
     assert (library["nom_voltage"], library["nom_temperature"]) == (corner.vdd, corner.temp)
-    for name in names(ROOT / "cells"):
+    for name in names(ROOT / "cells", modelled=True):
         group = cell(library, name)
         assert group["area"] == pytest.approx(liberty.lef_area(ROOT / "lef" / f"{name}.lef"))
         leakage = [entry["value"] for entry in group.get_groups("leakage_power")]

@@ -66,7 +66,8 @@ def test_corner_by_its_liberty_name():
 
 def test_every_committed_description_reads():
     names = library.names(ROOT / "cells")
-    assert names == ["osh_ce2", "osh_tg"]
+    assert names == ["osh_ce2", "osh_tg", "osh_tlce"]
+    assert library.names(ROOT / "cells", modelled=True) == ["osh_ce2", "osh_tg"]
     for name in names:
         description = library.describe(name, ROOT / "cells")
         assert description.ports == cdl.read(ROOT / "cells" / f"{name}.cdl")[name].ports
@@ -179,7 +180,10 @@ def test_block_netlist_refuses_a_cell_without_a_description():
     ('senses = { A = "positive_unate" }', 'senses = { A = "binate" }', "which are not unate senses"),
     ('kind = "combinational"', 'kind = "setup_rising"', "the timing type setup_rising is not one of"),
     ('function = { Y = "A" }', 'function = { Q = "A" }', "the function names Q, and the outputs are Y"),
-    ('pins = { A = "A", Y = "X" }', 'pins = { A = "A" }', "the stand-in sg13g2_buf_1 does not map every signal pin"),
+    ('pins = { A = "A", Y = "X" }', 'pins = { A = "A" }', "the stand-in sg13g2_buf_1 does not map or leave open each"),
+    ('pins = { A = "A", Y = "X" }', 'pins = { A = "A", Y = "X" }\nopen = ["Y"]', "does not map or leave open each signal"),
+    ('pins = { A = "A", Y = "X" }', 'pins = { A = "A", Y = "X" }\nspare = ["Y"]', "unknown key spare in the stand-in"),
+    ('[verilog]\nbody', '[spare]\nbody', "unknown key spare"),
     ('{ when = "A", path = ["A=1"] }', '{ when = "A", path = ["A=1"], held = { Y = 2 } }', "which is not outputs at 0 or 1"),
     ('role = "data"', 'role = "data"\ncomplement = "CLK"', "the complement of CLK, which is no pin"),
     ('[verilog]\nbody', '[verilog]\nmodel', "an entry is missing or of the wrong type"),
@@ -203,3 +207,59 @@ def test_list_command_fails_on_a_garbled_description(tmp_path):
                             capture_output=True, text=True)
     assert listed.returncode == 1 and listed.stdout == ""
     assert "the kind rows" in listed.stderr
+
+
+# a cell that is drawn before it is modelled
+
+def drawn_only(tmp_path):
+    """The test buffer's description with its pins and stand-in alone."""
+    text = (CASES / "osh_testbuf.toml").read_text()
+    pins = text[:text.index("[logic]")]
+    stand_in = text[text.index("[stand_in]"):]
+    stand_in = stand_in[:stand_in.index("[datasheet]")] if "[datasheet]" in stand_in else stand_in
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / "osh_testbuf.cdl", tmp_path)
+    (tmp_path / "osh_testbuf.toml").write_text(pins + stand_in)
+    return tmp_path
+
+
+def test_a_drawn_cell_is_listed_but_not_modelled(tmp_path, capsys):
+    folder = drawn_only(tmp_path / "cells")
+    description = library.describe("osh_testbuf", folder)
+    assert (description.modelled, description.arcs, description.stand_in[0]) == (False, [], "sg13g2_buf_1")
+    assert library.names(folder) == ["osh_testbuf"]
+    assert library.names(folder, "row") == ["osh_testbuf"]
+    assert library.names(folder, modelled=True) == []
+    assert library.names(CASES, modelled=True) == ["osh_testbuf"]
+    listed = subprocess.run([sys.executable, "-m", "osh.library", "cells", "--modelled", "--cells-dir", str(folder)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert (listed.returncode, listed.stdout) == (0, "\n")
+
+    with pytest.raises(library.LibraryError, match="osh_testbuf is drawn, but its description gives no logic"):
+        library.modelled("osh_testbuf", folder)
+    out = tmp_path / "out"
+    assert verilog.main(["osh_testbuf", "--lib", str(tmp_path / "none.lib"), "--cells-dir", str(folder),
+                         "--out", str(out)]) == 1
+    assert datasheet.main(["osh_testbuf", "--cells-dir", str(folder), "--out", str(out)]) == 2
+    assert characterise.main(["tt", "osh_testbuf", "--cells-dir", str(folder), "--out", str(out)]) == 2
+    errors = capsys.readouterr().err.splitlines()
+    assert len(errors) == 3 and all("osh_testbuf is drawn, but its description gives no logic" in line for line in errors)
+    assert not out.exists()
+
+
+def test_a_drawn_cell_with_part_of_a_model_is_refused(tmp_path):
+    folder = drawn_only(tmp_path)
+    text = (folder / "osh_testbuf.toml").read_text()
+    (folder / "osh_testbuf.toml").write_text(text + '\n[logic]\nfunction = { Y = "A" }\n')
+    with pytest.raises(library.LibraryError, match="gives logic without arc characterisation verilog"):
+        library.describe("osh_testbuf", folder)
+    (folder / "osh_testbuf.toml").write_text(text + '\n[datasheet]\nstructure = "a buffer"\n')
+    with pytest.raises(library.LibraryError, match="gives a datasheet and no logic"):
+        library.describe("osh_testbuf", folder)
+
+
+def test_a_stand_in_leaves_its_open_pins_out_of_the_kit_block(tmp_path):
+    netlist = flow_module("netlist")
+    folder = changed(tmp_path, 'pins = { A = "A", Y = "X" }', 'pins = { Y = "X" }\nopen = ["A"]')
+    assert netlist.instance("osh_testbuf", "u1", {"A": "a", "Y": "y"}, True, folder) == "  sg13g2_buf_1 u1 (.X(y));"
+    assert netlist.instance("osh_testbuf", "u1", {"A": "a", "Y": "y"}, False, folder) == "  osh_testbuf u1 (.A(a), .Y(y));"

@@ -11,11 +11,11 @@ from osh.study import StudyError
 from osh.strike import Outcome
 
 CELLS = Path("cells")
-TEXT = (CELLS / "osh_qlat.cdl").read_text()
+TEXT = (CELLS / "osh_tlce.cdl").read_text()
 
 
 def widths_of(text, cell):
-    return {device.name: device.params["w"] for device in cdl.parse(text, "osh_qlat.cdl", CELLS)[cell].devices}
+    return {device.name: device.params["w"] for device in cdl.parse(text, "osh_tlce.cdl", CELLS)[cell].devices}
 
 
 def test_the_kit_candidate_keeps_the_cdl():
@@ -23,12 +23,12 @@ def test_the_kit_candidate_keeps_the_cdl():
     assert set(widths_of(sizing.sized(TEXT, 1, 1), "osh_cgce2").values()) == {"1.12u", "740.00n"}
 
 
-def test_a_candidate_scales_the_driver_and_gives_the_inverter_its_own_cell():
+def test_a_candidate_scales_the_driver_and_gives_the_inverter_its_own_cell(tmp_path):
     text = sizing.sized(TEXT, 1.5, 2)
     assert set(widths_of(text, "osh_cgce2").values()) == {"1.68u", "1.11u"}
     assert widths_of(text, "osh_inv_2") == {"MP0": "2.24u", "MN0": "1.48u"}
     assert widths_of(text, "osh_inv") == {"MP0": "1.12u", "MN0": "740.00n"}
-    cells = cdl.parse(text, "osh_qlat.cdl", CELLS)
+    cells = cdl.read(sizing.sized_cells(1.5, 2, CELLS, tmp_path) / "osh_qlat.cdl")
     assert [i.cell for i in cells["osh_tlce"].instances if i.name == "XI1"] == ["osh_inv_2"]
     assert all(i.cell == "osh_inv" for i in cells["osh_qgroup"].instances if i.name.startswith("XI") and i.name != "XI4")
 
@@ -42,10 +42,26 @@ def test_a_cdl_without_the_driver_fails():
         sizing.sized(TEXT.replace("osh_cgce2", "osh_other"), 2, 1)
 
 
-def test_the_width_of_the_latch_counts_every_transistor():
-    cells = cdl.parse(TEXT, "osh_qlat.cdl", CELLS)
-    found = sizing.devices(cells, "osh_qlat")
-    wider = sizing.devices(cdl.parse(sizing.sized(TEXT, 2, 1), "osh_qlat.cdl", CELLS), "osh_qlat")
+def test_the_tlce_is_sized_where_its_cdl_holds_it(tmp_path):
+    assert sizing.tlce_source(CELLS) == CELLS / "osh_tlce.cdl"
+
+    # before the tlce had a file of its own, osh_qlat.cdl held it
+    older = tmp_path / "older"
+    older.mkdir()
+    (older / "osh_ce2.cdl").write_text((CELLS / "osh_ce2.cdl").read_text())
+    (older / "osh_qlat.cdl").write_text(TEXT)
+    assert sizing.tlce_source(older) == older / "osh_qlat.cdl"
+    sized = sizing.sized_cells(2, 1, older, tmp_path / "sized")
+    assert set(widths_of((sized / "osh_qlat.cdl").read_text(), "osh_cgce2").values()) == {"2.24u", "1.48u"}
+
+    (older / "osh_qlat.cdl").write_text(TEXT.replace("osh_tlce", "osh_other"))
+    with pytest.raises(SizingError, match="no CDL .* holds the subcircuit osh_tlce"):
+        sizing.tlce_source(older)
+
+
+def test_the_width_of_the_latch_counts_every_transistor(tmp_path):
+    found = sizing.devices(cdl.read(CELLS / "osh_qlat.cdl"), "osh_qlat")
+    wider = sizing.devices(cdl.read(sizing.sized_cells(2, 1, CELLS, tmp_path) / "osh_qlat.cdl"), "osh_qlat")
     assert len(found) == len(wider)
     # six clock-gated c-elements of six transistors each, at one more single width
     added = sum(w for _, w in wider) - sum(w for _, w in found)

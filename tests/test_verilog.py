@@ -136,7 +136,7 @@ def test_order_lacking_a_pin_fails():
 
 def test_main_writes_the_committed_models(tmp_path):
     assert verilog.main(["--lib", str(TYPICAL), "--cells-dir", str(ROOT / "cells"), "--out", str(tmp_path)]) == 0
-    for name in library.names(ROOT / "cells"):
+    for name in library.names(ROOT / "cells", modelled=True):
         assert (tmp_path / f"{name}.v").read_text() == (ROOT / "verilog" / f"{name}.v").read_text()
 
 

@@ -9,9 +9,10 @@ from osh import library  # noqa: E402
 
 def instance(cell, name, pins, kit, folder=ROOT / library.CELLS):
     if kit and cell.startswith("osh_"):
-        # the nearest kit cell, pin for pin, that the cell's description names
+        # the nearest kit cell, pin for pin, that the cell's description names, with the pins it has no place for
+        # left open
         cell, names = library.describe(cell, folder).stand_in
-        pins = {names[pin]: net for pin, net in pins.items()}
+        pins = {names[pin]: net for pin, net in pins.items() if pin in names}
     wiring = ", ".join(f".{pin}({net})" for pin, net in pins.items())
     return f"  {cell} {name} ({wiring});"
 
@@ -32,6 +33,7 @@ def write(bits: int, kit: bool) -> str:
     ]
     for name in ("gate_y", "ce2_y", "tg_y", "state", "state_b"):
         lines.append(f"  wire {', '.join(f'{name}{bit}' for bit in range(bits))};")
+    lines.append(f"  wire {', '.join(f'tlce_y{bit}' for bit in range(0, bits, 2))};")
     lines += [
         "",
         "  // inputs",
@@ -45,17 +47,27 @@ def write(bits: int, kit: bool) -> str:
     # one ring stage per bit
     # Each stage gates the next flop's output with an input, joins it with the previous flop's
     # inverted output in osh_ce2, and passes the result through osh_tg to a flop that captures
-    # it as the gate closes, so that CLK and its inverse reach every gate and flop.
+    # it as the gate closes, so that CLK and its inverse reach every gate and flop. In every
+    # even stage the gate writes X6 of an osh_tlce, as in the latch, whose other inputs are
+    # flops further round the ring, and the flop captures its Y.
     for bit in range(bits):
         after, before = (bit + 1) % bits, (bit - 1) % bits
+        captured = f"tlce_y{bit}" if bit % 2 == 0 else f"tg_y{bit}"
         lines += [
             "",
             instance("sg13g2_nand2_1", f"gate{bit}", {"A": f"state{after}", "B": f"d_buf{bit % inputs}", "Y": f"gate_y{bit}"}, kit),
             instance("osh_ce2", f"ce2_{bit}", {"A": f"state_b{before}", "B": f"gate_y{bit}", "Y": f"ce2_y{bit}"}, kit),
             instance("osh_tg", f"tg{bit}", {"A": f"ce2_y{bit}", "Y": f"tg_y{bit}", "CLK": "clk_buf", "CLKB": "clk_b"}, kit),
-            instance("sg13g2_dfrbp_1", f"flop{bit}",
-                     {"D": f"tg_y{bit}", "CLK": "clk_b", "RESET_B": "reset_b_buf", "Q": f"state{bit}", "Q_N": f"state_b{bit}"}, kit),
         ]
+        if bit % 2 == 0:
+            far = [(bit + step) % bits for step in (2, 3, 5)]
+            lines.append(instance("osh_tlce", f"tlce{bit}",
+                                  {"A": f"state{after}", "B": f"state_b{before}", "C": f"state{far[0]}",
+                                   "D": f"state_b{far[1]}", "E": f"state{far[2]}", "CLK": "clk_buf", "CLKB": "clk_b",
+                                   "X6": f"tg_y{bit}", "Y": captured}, kit))
+        lines.append(instance("sg13g2_dfrbp_1", f"flop{bit}",
+                              {"D": captured, "CLK": "clk_b", "RESET_B": "reset_b_buf", "Q": f"state{bit}",
+                               "Q_N": f"state_b{bit}"}, kit))
 
     lines += ["", "  // outputs"]
     for bit in range(inputs):
@@ -66,7 +78,7 @@ def write(bits: int, kit: bool) -> str:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="flow/rowblock/netlist.py")
-    parser.add_argument("--bits", type=int, default=64, help="ring stages, each with one of every row cell")
+    parser.add_argument("--bits", type=int, default=64, help="ring stages, each with osh_ce2 and osh_tg, and every other one with osh_tlce")
     parser.add_argument("--kit", action="store_true", help="the nearest kit cells in place of the row cells")
     args = parser.parse_args(argv)
     if args.bits < 8 or args.bits % 8:
