@@ -31,13 +31,184 @@ Every leaf cell must abut the kit's cells in every flip, so it keeps the row of 
 What c4m-flexcell did
 ---------------------
 
-A probe drew an inverter and a nand2 with c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3 and PDKMaster 0.12.1 at a cell height of 3.78 um on the 0.48 um grid, and ran the kit's KLayout deck (``run_drc.py`` with its extra rules) on each setting. The probe's scripts are not kept in the repository, so its results are given here by rule and not as figures.
+A first probe drew an inverter and a nand2 with c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3 and PDKMaster 0.12.1 at a cell height of 3.78 um on the 0.48 um grid, and ran the kit's KLayout deck (``run_drc.py`` with its extra rules) on each setting. Its scripts were not kept, so this section gives its results by rule. The trial below repeats it on c4m-flexcell's whole library and gives counts.
 
 c4m-flexcell draws each rail inside the cell from its edge inwards and puts the ties inside the cell as well. With rails 0.44 um wide, the source contacts of the devices land on or next to the ties. The deck then reports CntB.h1 and Cnt.d in its main rules, and Cnt.f, the ContBar rules, Gat.c, LU.a, M1.c1 and pSD.i in its extra rules. Wider rails move the failures to Cnt.g1, Gat.d, NW.d and the pSD rules. One setting was clean for both cells (VSS rail 1.12 um and VDD rail 1.00 um inside the cell, well edge at 1.95 um). On it the ties, the well edge and the PMOS width all differ from the kit's row, and a row of kit inverters with its inverter between them fails Act.b, NW.d, pSD.a and pSD.d at the junctions.
 
 On that setting c4m-flexcell drew a clean C-element. It did not draw a clean transmission gate, because the two gates share one active column and their two poly rows do not fit in the gap between the NMOS and PMOS Activ (Gat.d and M1.b), and because the CLKB pad was placed past the cell's edge.
 
 No setting that keeps the kit's row was found, so every leaf cell is drawn with klayout.db.
+
+The trial of c4m-flexcell
+-------------------------
+
+``make flexcell-trial`` draws the cells of c4m-flexcell's default library with the kit's PDKMaster technology on three settings of a StdCellCanvas, and runs the kit's KLayout DRC on each cell through signoff's drc check. It installs the optional dependency group ``flexcell`` of ``pyproject.toml`` (PDKMaster 0.12.1, c4m-flexcell 0.4.7 and c4m-pdk-ihpsg13g2 0.1.3) with klayout 0.30.12 into ``build/flexcell/venv``. The script is ``flow/flexcell/trial.py``, and it writes its tables to ``build/flexcell/results.rst``. CI does not run it.
+
+Every cell is 3.78 um high on the 0.48 um grid, with NMOS and PMOS at least 0.78 um wide as on the kit's own canvas in c4m-pdk-ihpsg13g2. The gallery cell is left out, since it only places the other cells side by side. c4m-flexcell writes no LEF here, so each cell is checked alone and not in a row. The rails are drawn inside the cell from its edges, and the NWell from its edge to the top of the cell. The first probe gave no figure for its wider rails, so the setting wide_rails takes the rails of clean_pair on the kit's NWell edge, and the two settings differ in the NWell edge alone.
+
+The results below were made by ``make flexcell-trial NUM_CORES=2`` at commit 32ff559. The trial took 77 s on two cores after the installation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - VSS rail
+     - VDD rail
+     - NWell edge
+     - Cells drawn
+     - Cells clean
+   * - kit_row
+     - 0.44 um
+     - 0.44 um
+     - 1.75 um
+     - 52 of 53
+     - 4
+   * - wide_rails
+     - 1.12 um
+     - 1.00 um
+     - 1.75 um
+     - 37 of 53
+     - 8
+   * - clean_pair
+     - 1.12 um
+     - 1.00 um
+     - 1.95 um
+     - 44 of 53
+     - 19
+
+Each entry of the next table gives the markers that the kit's deck reports for a rule, and in brackets the number of cells that have them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - kit_row
+     - wide_rails
+     - clean_pair
+   * - Act.c
+     - 4 (2)
+     - 15 (15)
+     - 2 (1)
+   * - Act.d
+     - 6 (3)
+     - 4 (2)
+     - 8 (3)
+   * - Cnt.b
+     - 44 (9)
+     - 0
+     - 0
+   * - Cnt.d
+     - 87 (23)
+     - 0
+     - 0
+   * - Cnt.e
+     - 0
+     - 49 (15)
+     - 1 (1)
+   * - Cnt.f
+     - 157 (35)
+     - 0
+     - 0
+   * - Cnt.g1
+     - 20 (4)
+     - 0
+     - 0
+   * - Cnt.j
+     - 233 (38)
+     - 0
+     - 4 (1)
+   * - CntB.a
+     - 210 (38)
+     - 0
+     - 0
+   * - CntB.a1
+     - 115 (38)
+     - 0
+     - 0
+   * - CntB.b2
+     - 307 (38)
+     - 0
+     - 0
+   * - CntB.d
+     - 40 (10)
+     - 0
+     - 0
+   * - CntB.f
+     - 79 (30)
+     - 0
+     - 0
+   * - CntB.h1
+     - 115 (38)
+     - 0
+     - 0
+   * - CntB.j
+     - 20 (10)
+     - 0
+     - 0
+   * - Gat.c
+     - 292 (40)
+     - 21 (15)
+     - 1 (1)
+   * - Gat.d
+     - 3 (2)
+     - 36 (17)
+     - 27 (11)
+   * - Gat.f
+     - 21 (4)
+     - 43 (15)
+     - 4 (1)
+   * - LU.a
+     - 48 (47)
+     - 0
+     - 0
+   * - M1.b
+     - 33 (4)
+     - 69 (26)
+     - 20 (6)
+   * - M1.c1
+     - 115 (38)
+     - 0
+     - 0
+   * - M1.d
+     - 0
+     - 0
+     - 14 (6)
+   * - M1.e
+     - 3 (2)
+     - 11 (11)
+     - 0
+   * - NW.d
+     - 0
+     - 111 (26)
+     - 60 (16)
+
+On kit_row only the fill and diffusion tie cells of two and four sites are clean. The contact-bar rules, Cnt.j, Gat.c, M1.c1 and pSD.i fail on nearly every logic cell, and LU.a fails on 47 of the 52 cells drawn. On wide_rails the contact-bar and latch-up failures are gone, and NW.d, Gat.d, M1.b and the pSD rules take their place. The first probe also saw Cnt.g1 on its wider rails, which this trial sees only on kit_row. On clean_pair the inverters of drive 1, 2 and 4, the nand and nor gates of two to four inputs at drive 1, and21nor_x1 and or21nand_x1 are clean. The fill cell of one site fails pSD.k on every setting.
+
+c4m-flexcell raised an error on the cells below, which were not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Cells
+     - Error
+   * - all three
+     - tie_diff
+     - NotEnoughRoom (maximum Tie with w == 1). The default library leaves this cell out where it does not fit.
+   * - wide_rails
+     - diode_w1
+     - ValueError (rows (0) and columns (1) need to be integers greater than zero)
+   * - wide_rails
+     - zero_x1, one_x1, zeroone_x1, decap_w0, buf_x1, buf_x2, buf_x4, mux2_x1, xor2_x0, nexor2_x0, nsnrlatch_x0, nsnrlatch_x1
+     - ValueError (Not enough height for fitting one row)
+   * - wide_rails
+     - dff_x1, dffnr_x1
+     - AssertionError in PDKMaster's geometry.py
+   * - clean_pair
+     - buf_x1, buf_x2, buf_x4, mux2_x1, xor2_x0, nexor2_x0, dff_x1, dffnr_x1
+     - ValueError (Not enough height for fitting one row)
+
+No setting keeps the kit's row and draws the library cleanly, which agrees with the first probe.
 
 Cells drawn with klayout.db
 ---------------------------

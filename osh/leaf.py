@@ -412,11 +412,13 @@ def tlce(layout: db.Layout, description, cells: dict) -> LeafCell:
         return [Column("gate", device(cells, name, f"{instance}.MN{k}"), device(cells, name, f"{instance}.MP{k}"))
                 for k in range(count)]
 
-    # c1 mirrored beside c2 on one rail column, then c4, c3, c5, the inverter and c6 mirrored
+    # c1 mirrored beside c2 on one rail column
     a1, b1 = stack("XC1", 2)
     b2, c2 = stack("XC2", 2)
     x1, rail, x2 = Column("output"), Column("rail"), Column("output")
     right = strip(c, 300, [x1, b1, a1, rail, b2, c2, x2])
+
+    # c4 and c3, each output on a bridge in the break after it
     x1g, x2g = stack("XC4", 2)
     x4 = Column("output")
     right = strip(c, right + ACTIV_SPACING, [Column("rail"), x1g, x2g, x4])
@@ -425,6 +427,8 @@ def tlce(layout: db.Layout, description, cells: dict) -> LeafCell:
     x3 = Column("output")
     right = strip(c, right + BRIDGE_BREAK, [Column("rail"), d, e, x3])
     bridge3 = bridged(c, "X3", x3, right + BRIDGE_BREAK // 2)
+
+    # c5, the inverter, and c6 mirrored, with the bridges of y and x6 in one break
     x2g5, x3g5 = stack("XC5", 2)
     x5 = Column("output")
     right = strip(c, right + BRIDGE_BREAK, [Column("rail"), x2g5, x3g5, x5])
@@ -438,12 +442,15 @@ def tlce(layout: db.Layout, description, cells: dict) -> LeafCell:
     left = right + 2 * BRIDGE_BREAK - 2 * POLY_ACTIV + POLY_SPACING
     right = strip(c, left, [x6, x5g, x4g, clk, Column("rail")])
     bridged(c, "X6", x6, left - BRIDGE_BREAK // 2)
+
+    # 0.2 um clear of the cell's edge, as the strip begins 0.3 um in
     if right + 200 > c.width:
         raise DrawingError(f"{name}: the parts reach {right} nm, past the cell's {c.width} nm")
     for net in description.ports:
         if net not in c.pins:
             c.pin(net, (0, 0))
 
+    # a pin's landing and its label
     def pin(net, line, rect, at):
         c.wire(net, *rect)
         c.pins[net].label = (line * kit.SITE_WIDTH, at)
