@@ -263,3 +263,9 @@ def test_a_stand_in_leaves_its_open_pins_out_of_the_kit_block(tmp_path):
     folder = changed(tmp_path, 'pins = { A = "A", Y = "X" }', 'pins = { Y = "X" }\nopen = ["A"]')
     assert netlist.instance("osh_testbuf", "u1", {"A": "a", "Y": "y"}, True, folder) == "  sg13g2_buf_1 u1 (.X(y));"
     assert netlist.instance("osh_testbuf", "u1", {"A": "a", "Y": "y"}, False, folder) == "  osh_testbuf u1 (.A(a), .Y(y));"
+    report = flow_module("report")
+    assert report.left_open(folder) == {"osh_testbuf": ["A"]}
+    assert report.left_open(CASES) == {}
+    assert report.kept({}) == "with every net kept"
+    assert report.kept({"osh_tlce": ["CLK", "CLKB", "X6"], "osh_testbuf": ["A"]}) == \
+        "with every net kept but at CLK, CLKB and X6 of osh_tlce and A of osh_testbuf, which its kit cell leaves open"
