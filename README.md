@@ -68,15 +68,15 @@ make check    # runs the tests and the sign-off
 
 | Stage | Budget on 2 cores | Time on 2 cores | Time on 8 cores |
 |---|---|---|---|
-| python environment | 2 min | 33 s | 34 s |
-| layout of every cell and the row-cell block | 8 min | 136 s | 78 s |
-| characterisation at tt and ss | 12 min | 91 s | 34 s |
-| signoff osh | 25 min | 62 s | 43 s |
+| python environment | 2 min | 39 s | 37 s |
+| layout of every cell and the row-cell block | 8 min | 273 s | 157 s |
+| characterisation at tt and ss | 12 min | 98 s | 35 s |
+| signoff osh | 25 min | 106 s | 53 s |
 | signoff syncdemo | 10 min | not built yet | not built yet |
-| unit tests and switch-level sweep | 3 min | 19 s | 22 s |
-| whole run | 60 min | 341 s | 211 s |
+| unit tests and switch-level sweep | 3 min | 34 s | 35 s |
+| whole run | 60 min | 551 s | 319 s |
 
-The times were measured by `bash .ci/run` with CI=true and an empty HOME, on two clean clones of commit 0dda8b5 on one machine with 8 cores, run at the same time, one on all cores and one under `taskset -c 0,1`. The switch-level sweep itself takes about 4 s of one core, and the interlock check of the local clocks less than 0.1 s.
+The times were measured by `bash .ci/run` with CI=true and an empty HOME, on two clean clones of commit 624e8d8 on one machine with 8 cores, one alone on all cores and one under `taskset -c 0,1` while other work ran on the other six. The detailed routing of the row-cell block took 264 s of the 273 s on 2 cores. The switch-level sweep itself takes about 4 s of one core, and the interlock check of the local clocks less than 0.1 s.
 
 ## Layout
 
