@@ -313,10 +313,6 @@ def microns(value, where):
         raise DatasheetError(f"{where}: {error}") from None
 
 
-def listing(names):
-    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
-
-
 def devices(subckt, where):
     """Sentences on the devices of a schematic and their sizes."""
     groups, lengths = {}, set()
@@ -334,8 +330,8 @@ def devices(subckt, where):
         if len(names) == 1:
             parts.append(f"the {kind} device {names[0]} is {width:g} um wide")
         else:
-            parts.append(f"the {kind} devices {listing(names)} are {width:g} um wide")
-    sentence = listing(parts)
+            parts.append(f"the {kind} devices {library.listing(names)} are {width:g} um wide")
+    sentence = library.listing(parts)
     sentence = sentence[0].upper() + sentence[1:] + "."
     if len(lengths) == 1:
         sentence += f" Every device is {lengths.pop():g} um long."
@@ -508,7 +504,7 @@ def pins_section(corners, cells, wheres, order):
         rows.append([pin, direction] + values)
     supplies = [port for port in order if port not in pins[0]]
     if supplies:
-        notes.append(f"The supply pins {listing(supplies)} lie on the rails and are not in the Liberty.")
+        notes.append(f"The supply pins {library.listing(supplies)} lie on the rails and are not in the Liberty.")
     return heading("Pins", "-") + list_table(header, rows) + [" ".join(notes), ""]
 
 
@@ -538,7 +534,8 @@ def figures_section(description, corners, cells, wheres):
         raise DatasheetError(f"{wheres[0]}: the corners use different thresholds")
     states = {len(cell.get_groups("leakage_power")) for cell in cells}
 
-    conditions = listing([f"{corner.name} ({corner.voltage:g} V, {corner.temperature:g} C)" for corner in corners])
+    conditions = library.listing([f"{corner.name} ({corner.voltage:g} V, {corner.temperature:g} C)"
+                                  for corner in corners])
     lines = heading("Figures", "-")
     lines += [f"The figures are read from the Liberty at {conditions}. Delays, transitions and energies are read at "
               f"an input transition of {slew:g} ns and a load of {load:g} pF, the {ORDINALS[POINT[0]]} input slew "
@@ -547,13 +544,15 @@ def figures_section(description, corners, cells, wheres):
               f"{thresholds['output_threshold_pct']:g}% crossing of the output, and transitions from "
               f"{thresholds['slew_lower_threshold_pct']:g}% to {thresholds['slew_upper_threshold_pct']:g}% of the "
               f"supply.", ""]
-    lines += [f"The leakage is the mean over the {listing(sorted(str(count) for count in states))} states that the "
+    counts = library.listing(sorted(str(count) for count in states))
+    lines += [f"The leakage is the mean over the {counts} states that the "
               f"Liberty lists, and its range runs from the least to the greatest of them. The internal energy adds "
               f"the rise and fall entries of the internal power tables, as defined in Characterisation, section "
               f"Energy.", ""]
     crossing = f"{thresholds['input_threshold_pct']:g}% crossing"
     for arc in found[0]:
-        edges = f"edge of {arc.pins[0]} that turns" if len(arc.pins) == 1 else f"edges of {listing(arc.pins)} that turn"
+        edges = (f"edge of {arc.pins[0]} that turns" if len(arc.pins) == 1
+                 else f"edges of {library.listing(arc.pins)} that turn")
         if arc.kind == "three_state_enable":
             lines += [f"An enable delay runs from the {crossing} of the {edges} the gate on to the crossing of "
                       f"{arc.output}, which starts from the opposite rail.", ""]
@@ -588,7 +587,7 @@ def page(description, corners, subckt, outline, revision):
     lines += pins_section(corners, cells, wheres, subckt.ports)
     lines += function_section(description, cells, wheres)
     lines += figures_section(description, corners, cells, wheres)
-    libraries = listing([f"``{corner.path}``" for corner in corners])
+    libraries = library.listing([f"``{corner.path}``" for corner in corners])
     lines += [f"This page was made by ``make datasheets`` from {libraries}, which ``make lib`` characterises and "
               f"``make views`` copies, at commit ``{revision}``.", ""]
     return "\n".join(lines)

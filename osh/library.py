@@ -309,6 +309,11 @@ def _stand_in(entry, pins, where):
     return stand_in["cell"], mapped
 
 
+def listing(words: list) -> str:
+    """Words joined in prose, as 'A, B and C'."""
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
 def _choice(value, allowed, what, where):
     if value not in allowed:
         raise LibraryError(f"{where}: the {what} {value} is not one of {', '.join(allowed)}")

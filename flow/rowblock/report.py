@@ -213,21 +213,17 @@ def left_open(folder: Path) -> dict:
     return found
 
 
-def listing(words: list) -> str:
-    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
-
-
 def kept(open_pins: dict) -> str:
     """How many of the block's nets the kit-cell block keeps."""
     if not open_pins:
         return "with every net kept"
-    parts = [f"{listing(pins)} of {cell}" for cell, pins in open_pins.items()]
-    return f"with every net kept but at {listing(parts)}, which its kit cell leaves open"
+    parts = [f"{library.listing(pins)} of {cell}" for cell, pins in open_pins.items()]
+    return f"with every net kept but at {library.listing(parts)}, which its kit cell leaves open"
 
 
 def places(stand_ins: dict) -> str:
     """'A in place of B and C in place of D' for {row cell: kit cell}."""
-    return listing([f"{kit} in place of {cell}" for cell, kit in stand_ins.items()])
+    return library.listing([f"{kit} in place of {cell}" for cell, kit in stand_ins.items()])
 
 
 def write(ours: dict, kit: dict, points: dict, rules: dict, stand_ins: dict, command: str, commit: str,
