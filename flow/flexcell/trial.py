@@ -15,6 +15,9 @@ from pdkmaster.io.klayout import export2db, merge
 
 from counts import CountError, by_rule, read_report
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+from osh.study import StudyError, commit  # noqa: E402
+
 BUILD = Path("build/flexcell")
 HEIGHT = 3.78
 GRID = 0.48
@@ -149,13 +152,6 @@ def run_drc(setting: Setting, config: Path, drawn: list, cores: int) -> dict:
     return read_report(report, drawn)
 
 
-def commit() -> str:
-    head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
-                             check=True).stdout.strip()
-    return head + (" with uncommitted changes" if changed else "")
-
-
 def table(header: list, rows: list) -> list:
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
@@ -223,7 +219,7 @@ def main(argv=None) -> int:
             print(f"trial.py: {setting.name}: checked at {time.monotonic() - start:.0f} s")
             (folder / "counts.json").write_text(json.dumps({"markers": found, "not_drawn": not_drawn}, indent=1) + "\n")
             results[setting] = (found, not_drawn)
-    except (CountError, subprocess.CalledProcessError) as error:
+    except (CountError, StudyError) as error:
         print(f"trial.py: {error}", file=sys.stderr)
         return 1
 
