@@ -23,7 +23,7 @@ print("\n".join(project["dependencies"] + project["optional-dependencies"]["test
 endef
 export REQUIREMENTS
 
-.PHONY: help all venv layout block kitblock rowblock-report flexcell-trial extract lib verilog views datasheets switch switch-ci resolution sizing resolver-strikes close-open test signoff check clean
+.PHONY: help all venv layout block kitblock rowblock-report flexcell-trial extract lib verilog logic views datasheets switch switch-ci resolution sizing resolver-strikes close-open test signoff check clean
 
 # the layout, the row-cell block and the views of every cell
 all: layout block lib verilog
@@ -64,6 +64,11 @@ verilog: $(MODELLED:%=build/verilog/%.v)
 
 build/verilog/%.v: build/lib/$(TYPICAL).lib $(SCHEMATICS) cells/%.toml osh/library.py osh/verilog.py osh/liberty.py | venv
 	$(PYTHON) -m osh.verilog $*
+
+# the own logic bench of every modelled cell at every corner, on its extracted netlist and its Verilog model
+logic: lib verilog
+	for corner in $(LIBRARIES); do for cell in $(MODELLED); do \
+		$(PYTHON) -m osh.logic $$cell $$corner || exit 1; done; done
 
 # datasheets, from the committed liberty
 datasheets: $(MODELLED:%=doc/datasheets/%.rst)
@@ -140,6 +145,7 @@ signoff: all
 check:
 	$(STAGE) "layout of every cell and the row-cell block" $(MAKE) layout block
 	$(STAGE) "characterisation at tt and ss" $(MAKE) lib verilog
+	$(STAGE) "own logic bench" $(MAKE) logic
 	$(STAGE) "signoff osh" signoff run signoff/osh.toml
 	$(STAGE) "unit tests and switch-level sweep" $(MAKE) test switch-ci
 

@@ -16,11 +16,15 @@ QUICK = 0.05
 MOST_STEP = 0.05
 OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17 trtol=1 klu"
 
-# each step of a walk waits this long before the next, so that the heaviest load settles
+# the steps of a walk are STEP_BASE apart, since the output does not move before the measured edge, and a run
+# ends STEP_BASE and STEP_PER_PF for each pF of its load after that edge
 STEP_BASE = 2.0
 STEP_PER_PF = 60.0
 SETTLE_TRIES = 3
 QUIET = 1e-3
+
+# a floating output is pulled to the other rail until this long before the middle of an enable edge
+PULL_RELEASE = 1.0
 
 # a conductance that holds the heaviest load to a rail within a few ns
 PULL_SIEMENS = 0.01
@@ -54,13 +58,17 @@ def pwl(start, events, vdd):
 
 
 def walk_sources(cell, path, step, slew):
-    """{input: pwl} for a walk whose last step is made at slew and the others at QUICK, and the time of the last."""
-    events = {pin: [] for pin in cell.inputs}
+    """{pin: edges} for a walk whose steps are step apart, with the last made at slew and the others at QUICK, and
+    the time of the last. The last step waits half its ramp more. A bidirectional pin has a source where the walk
+    sets it."""
+    events = {pin: [] for pin in cell.inputs + [pin for pin in cell.inouts if pin in path[0]]}
+    last = len(path) - 1
+    at = last * step + ramp(slew) / 2
     for k in range(1, len(path)):
-        for pin in cell.inputs:
+        for pin in events:
             if path[k][pin] != path[k - 1][pin]:
-                events[pin].append((k * step, slew if k == len(path) - 1 else QUICK, path[k][pin]))
-    return events, (len(path) - 1) * step
+                events[pin].append((at if k == last else k * step, slew if k == last else QUICK, path[k][pin]))
+    return events, at
 
 
 class Deck:
@@ -73,7 +81,7 @@ class Deck:
         self.control, self.saved = [], []
 
     def sources(self, start, events):
-        for pin in self.cell.inputs:
+        for pin in events:
             self.lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pwl(start[pin], events.get(pin, []), self.corner.vdd)})")
 
     def probes(self, nets, currents):
@@ -132,36 +140,39 @@ class Characteriser:
         arc = cell.arcs[job.arc]
         path = arc.rise if job.edge else arc.fall
         slew = SLEWS[job.slew]
-        step = STEP_BASE + STEP_PER_PF * max(LOADS)
+        factor = 1
         for _ in range(SETTLE_TRIES):
-            found = self._timing(cell, arc, path, job, slew, step)
+            found = self._timing(cell, arc, path, job, slew, factor)
             if found is not None:
                 return found
-            step *= 2
+            factor *= 2
         raise CharacteriseError(f"{cell.name} {job.folder}: the output did not settle in {SETTLE_TRIES} tries")
 
-    def _timing(self, cell, arc, path, job, slew, step):
+    def _timing(self, cell, arc, path, job, slew, factor):
+        """The rows of one arc edge, or None where a run did not settle with its waits multiplied by factor."""
         vdd, rising = self.corner.vdd, bool(job.edge)
         deck = self.deck(cell)
-        events, at = walk_sources(cell, path, step, slew)
+        gap = STEP_BASE * factor
+        events, at = walk_sources(cell, path, gap, slew)
         deck.sources(path[0], events)
         if arc.kind == "three_state_disable":
-            return self._disable(cell, arc, deck, job, at, slew, path)
+            return self._disable(cell, arc, deck, job, at, slew)
         pin = arc.pin.lower()
         deck.lines.append(f"cload {pin} 0 {LOADS[0]}p")
         if arc.kind == "three_state_enable":
-            # the floating output is pulled to the other rail just before the edge, as coupling moves it
+            # the floating output is pulled to the other rail before the edge, as coupling moves it
             rail = 0 if rising else self.corner.vdd
-            deck.lines += [f"vpull pull 0 pwl({pwl(0, [(at - 0.8 * step, QUICK, 1), (at - 0.05 * step, QUICK, 0)], 1)})",
+            pull = [(at - ramp(slew) / 2 - gap + 2 * QUICK, QUICK, 1), (at - PULL_RELEASE, QUICK, 0)]
+            deck.lines += [f"vpull pull 0 pwl({pwl(0, pull, 1)})",
                            f"bpull {pin} 0 i=v(pull)*{PULL_SIEMENS:g}*(v({pin})-{rail:g})"]
         deck.probes([arc.pin] + cell.inputs, ["vdd", "vss"])
-        end = at + ramp(slew) / 2 + step
-        for k, load in enumerate(LOADS):
+        ends = [at + ramp(slew) / 2 + (STEP_BASE + STEP_PER_PF * load) * factor for load in LOADS]
+        for k, (load, end) in enumerate(zip(LOADS, ends)):
             deck.control.append(f"alter cload = {load}p")
             deck.tran(end, f"out{k}.txt")
         rows = {"delay": [], "slew": [], "energy": []}
         start = at - ramp(slew) / 2
-        for load, data in zip(LOADS, self.run(job, deck, len(LOADS))):
+        for load, end, data in zip(LOADS, ends, self.run(job, deck, len(LOADS))):
             time, out = data[0] * 1e9, data[1]
             before = out[time <= start]
             # the energy takes the current at the end as standing, so the supplies must be quiet by then
@@ -173,19 +184,21 @@ class Characteriser:
             rows["slew"].append(slope)
             supply = measure.charge(time, -data[-2], start - 0.05, end) * 1e-9
             ground = measure.charge(time, data[-1], start - 0.05, end) * 1e-9
-            # an input charges the load of a pass gate, so only a driven output's load is taken off
-            driven = not cell.three_state
+            # an input charges the load of a pass gate, so only the load of an output driven from the supplies
+            # is taken off
+            driven = arc.pin not in cell.charged_by_input
             rows["energy"].append(vdd * (supply + ground) / 2 - driven * load * 1e-12 * vdd ** 2 / 2)
         return rows
 
-    def _disable(self, cell, arc, deck, job, at, slew, path):
+    def _disable(self, cell, arc, deck, job, at, slew):
         """Time from the enable's middle crossing until the pass conductance falls below DISABLE_SHARE of its value.
 
         The output is held DISABLE_OFFSET above and then below its input's level, and the difference of the two
         currents is the conductance alone, free of what the gates couple into the output. The slew is the time
         that the conductance takes to fall from the upper to the lower threshold's share.
         """
-        level = path[0][cell.function[arc.pin]] * self.corner.vdd
+        # a rising disable edge leaves the output low
+        level = (0 if job.edge else 1) * self.corner.vdd
         pin = arc.pin.lower()
         deck.lines.append(f"vhold {pin} 0 {level + DISABLE_OFFSET:.6g}")
         deck.probes([arc.pin] + cell.inputs, ["hold"])

@@ -26,18 +26,17 @@ UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW", 
 FF_PER_PF = 1000
 FJ_PER_PJ = 1000
 
-# figures of each timing type, as (table, row label)
-ROWS = {
-    "combinational": [("cell_rise", "delay, {} rising (ns)"), ("cell_fall", "delay, {} falling (ns)"),
-                      ("rise_transition", "transition, {} rising (ns)"),
-                      ("fall_transition", "transition, {} falling (ns)")],
-    "three_state_enable": [("cell_rise", "enable delay, {} rising (ns)"),
-                           ("cell_fall", "enable delay, {} falling (ns)"),
-                           ("rise_transition", "enable transition, {} rising (ns)"),
-                           ("fall_transition", "enable transition, {} falling (ns)")],
-    "three_state_disable": [("cell_rise", "disable delay, {} low (ns)"), ("cell_fall", "disable delay, {} high (ns)")],
+# the tables of each timing type, and the columns of the figures
+TABLES = {
+    "combinational": ["cell_rise", "cell_fall", "rise_transition", "fall_transition"],
+    "three_state_enable": ["cell_rise", "cell_fall", "rise_transition", "fall_transition"],
+    "three_state_disable": ["cell_rise", "cell_fall"],
 }
-ENERGY = "internal energy, rise plus fall (fJ)"
+ENERGY = "energy"
+COLUMNS = [("cell_rise", "Delay, rising (ns)"), ("cell_fall", "Delay, falling (ns)"),
+           ("rise_transition", "Transition, rising (ns)"), ("fall_transition", "Transition, falling (ns)"),
+           (ENERGY, "Energy, rise plus fall (fJ)")]
+KINDS = {"combinational": "", "three_state_enable": ", enable", "three_state_disable": ", disable"}
 
 # statetable levels as the truth table writes them
 LEVELS = {"L": "0", "H": "1", "N": "unchanged", "-": "any"}
@@ -210,14 +209,14 @@ def arcs(cell, where):
             related = text(attribute(group, "related_pin", f"{where} {output} timing"))
             kind = text(group.get("timing_type") or "combinational")
             place = f"{where} {output} {kind} arc from {related}"
-            if kind not in ROWS:
+            if kind not in TABLES:
                 raise DatasheetError(f"{place}: the datasheet has no rows for this timing type")
-            read = [read_table(group, table, place) for table, _ in ROWS[kind]]
+            read = [read_table(group, table, place) for table in TABLES[kind]]
             key = (output, kind) + tuple(values.tobytes() for values, _, _ in read)
             if key in tables:
                 tables[key].pins.append(related)
                 continue
-            figures = {label.format(output): at_point(table) for (_, label), table in zip(ROWS[kind], read)}
+            figures = {table: at_point(values) for table, values in zip(TABLES[kind], read)}
             tables[key] = Arc(output, [related], kind, figures)
             found.append(tables[key])
 
@@ -311,6 +310,42 @@ def microns(value, where):
         return cdl.microns(value)
     except cdl.CdlError as error:
         raise DatasheetError(f"{where}: {error}") from None
+
+
+def flattened(cells, subckt, where):
+    """(instance path, device) of every device under a subcircuit."""
+    found = [(device.name, device) for device in subckt.devices]
+    for instance in subckt.instances:
+        if instance.cell not in cells:
+            raise DatasheetError(f"{where}: {instance.name} is a {instance.cell}, which the CDL does not hold")
+        found += [(f"{instance.name}.{path}", device) for path, device in flattened(cells, cells[instance.cell], where)]
+    return found
+
+
+def composed(cells, subckt, where):
+    """Sentences on the parts and device sizes of a cell built from subcircuits."""
+    parts = {}
+    for instance in subckt.instances:
+        parts.setdefault(instance.cell, []).append(instance.name)
+    built = library.listing([f"{library.listing(names)} ({cell})" for cell, names in parts.items()])
+    groups, lengths = {}, set()
+    for _, device in flattened(cells, subckt, where):
+        kind = "PMOS" if "pmos" in device.model else "NMOS" if "nmos" in device.model else None
+        if kind is None or "w" not in device.params or "l" not in device.params:
+            raise DatasheetError(f"{where}: {device.name} is no MOS device with a width and a length")
+        groups.setdefault(kind, []).append(round(microns(device.params["w"], where), 4))
+        lengths.add(round(microns(device.params["l"], where), 4))
+    sizes = []
+    for kind, widths in groups.items():
+        if len(set(widths)) == 1:
+            sizes.append(f"its {len(widths)} {kind} devices are {widths[0]:g} um wide")
+        else:
+            sizes.append(f"its {len(widths)} {kind} devices are {min(widths):g} to {max(widths):g} um wide")
+    sizes = library.listing(sizes)
+    sentence = f"It is built from {built}. {sizes[0].upper()}{sizes[1:]}."
+    if len(lengths) == 1:
+        sentence += f" Every device is {lengths.pop():g} um long."
+    return sentence
 
 
 def devices(subckt, where):
@@ -462,7 +497,7 @@ def dirty(status):
     return False
 
 
-def design_section(description, subckt, outline):
+def design_section(description, schematic, subckt, outline):
     name = description.name
     sites, rest = divmod(outline.width(), kit.SITE_WIDTH)
     if rest or outline.height() != kit.ROW_HEIGHT:
@@ -471,7 +506,8 @@ def design_section(description, subckt, outline):
     size = (f"The cell takes {sites} sites of {kit.SITE_WIDTH / 1000:g} um on the {kit.ROW_HEIGHT / 1000:g} um row, "
             f"so its outline is {outline.width() / 1000:g} um by {outline.height() / 1000:g} um.")
     lines = heading(f"{name}, {description.title}", "=")
-    lines += [f"{description.structure} {devices(subckt, name)} {size}", ""]
+    parts = composed(schematic, subckt, name) if subckt.instances else devices(subckt, name)
+    lines += [f"{description.structure} {parts} {size}", ""]
     lines += heading("Layout", "-")
     lines += [f".. image:: {name}.svg", f"   :alt: layout of {name}", ""]
     lines += ["The picture is drawn from the GDS of the cell. It shows each drawing layer in its own colour, the "
@@ -479,7 +515,20 @@ def design_section(description, subckt, outline):
     return lines
 
 
-def pins_section(corners, cells, wheres, order):
+def off_levels(description, condition, where):
+    """'CLK = 1' for the pins of a three-state condition that hold one level in every state where the capacitance
+    of the pin is measured."""
+    if not description.off:
+        raise DatasheetError(f"{where}: the description gives no state in which the driver is off")
+    named = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", condition))
+    levels = [f"{pin} = {description.off[0][pin]}" for pin in description.inputs
+              if pin in named and len({vector[pin] for vector in description.off}) == 1]
+    if not levels:
+        raise DatasheetError(f"{where}: no pin of the condition {condition} holds one level while the driver is off")
+    return library.listing(levels)
+
+
+def pins_section(description, corners, cells, wheres, order):
     pins = [pins_of(cell, where) for cell, where in zip(cells, wheres)]
     if any(set(found) != set(pins[0]) for found in pins):
         raise DatasheetError(f"{wheres[0]}: the corners list different pins")
@@ -496,9 +545,9 @@ def pins_section(corners, cells, wheres, order):
             else:
                 values.append(figure(number(found[pin], "capacitance", f"{where} {pin}") * FF_PER_PF))
         if condition is not None:
-            control, off = literal(text(condition), f"{wheres[0]} {pin}")
-            direction = "three-state output"
-            notes.append(f"The capacitance of {pin} is that of the output while it is off, at {control} = {off}.")
+            direction = "bidirectional" if direction == "inout" else "three-state output"
+            notes.append(f"The capacitance of {pin} is that of the pin while its driver is off, at "
+                         f"{off_levels(description, text(condition), f'{wheres[0]} {pin}')}.")
         elif not any(values):
             notes.append(f"The Liberty gives no capacitance for the output {pin}.")
         rows.append([pin, direction] + values)
@@ -508,10 +557,42 @@ def pins_section(corners, cells, wheres, order):
     return heading("Pins", "-") + list_table(header, rows) + [" ".join(notes), ""]
 
 
+def node_tables(description, cell, where):
+    """(sentence, node rows, output rows) of a cell whose statetable holds more than one node."""
+    statetables = cell.get_groups("statetable")
+    if len(statetables) != 1 or len(statetables[0].args) != 2:
+        raise DatasheetError(f"{where}: the cell needs one statetable with its inputs and its nodes")
+    found = (text(statetables[0].args[0]), text(statetables[0].args[1]), text(attribute(statetables[0], "table", where)))
+    if found != description.statetable:
+        raise DatasheetError(f"{where}: the statetable differs from the one that the description gives")
+    inputs, nodes = found[0].split(), found[1].split()
+    sentence = (f"The Liberty holds a statetable of the internal nodes {library.listing(nodes)} over the inputs "
+                f"{library.listing(inputs)}. Each node goes high while its first condition holds, goes low while its "
+                f"second holds, and keeps its level otherwise. The statetable was compared with these rules when "
+                f"this page was made.")
+    node_rows = [[node.name, f"``{node.high}``", f"``{node.low}``"] for node in description.machine.nodes]
+    output_rows = []
+    for pin, group in pins_of(cell, where).items():
+        function = group.get("function")
+        if function is None:
+            continue
+        condition = group.get("three_state")
+        output_rows.append([pin, f"``{text(function)}``", f"``{text(condition)}``" if condition is not None else "never"])
+    return sentence, node_rows, output_rows
+
+
 def function_section(description, cells, wheres):
     lines = heading("Function", "-")
     for paragraph in description.paragraphs:
         lines += [paragraph, ""]
+    if description.machine and (len(description.machine.names) > 1 or description.inouts):
+        tables = [node_tables(description, cell, where) for cell, where in zip(cells, wheres)]
+        if any(found != tables[0] for found in tables):
+            raise DatasheetError(f"{wheres[0]}: the corners describe different functions")
+        sentence, node_rows, output_rows = tables[0]
+        lines += [sentence, ""] + list_table(["Node", "High while", "Low while"], node_rows)
+        lines += ["Each output is driven to its function and floats while its three-state condition holds.", ""]
+        return lines + list_table(["Output", "Function", "Floats while"], output_rows)
     tables = [truth_table(description, cell, where) for cell, where in zip(cells, wheres)]
     if any(found != tables[0] for found in tables):
         raise DatasheetError(f"{wheres[0]}: the corners describe different functions")
@@ -554,14 +635,15 @@ def figures_section(description, corners, cells, wheres):
         edges = (f"edge of {arc.pins[0]} that turns" if len(arc.pins) == 1
                  else f"edges of {library.listing(arc.pins)} that turn")
         if arc.kind == "three_state_enable":
-            lines += [f"An enable delay runs from the {crossing} of the {edges} the gate on to the crossing of "
-                      f"{arc.output}, which starts from the opposite rail.", ""]
+            lines += [f"An enable delay runs from the {crossing} of the {edges} the driver of {arc.output} on to the "
+                      f"crossing of {arc.output}, which starts from the opposite rail.", ""]
         if arc.kind == "three_state_disable":
             lines += [f"A disable delay, as defined in Characterisation, section Delay and slew, is the time from the "
-                      f"{crossing} of the {edges} the gate off until the conductance between the input and "
-                      f"{arc.output} falls to {DISABLE_SHARE * 100:g}% of its value. {arc.output} is held close to the "
-                      f"level of the input while it is measured, so the delay does not depend on the load. It is given "
-                      f"with {arc.output} low and with {arc.output} high before the edge.", ""]
+                      f"{crossing} of the {edges} the driver of {arc.output} off until the conductance that drives "
+                      f"{arc.output} falls to {DISABLE_SHARE * 100:g}% of its value. {arc.output} is held close to its "
+                      f"driven level while it is measured, so the delay does not depend on the load. The rising "
+                      f"column of a disable row gives it with {arc.output} low before the edge, and the falling "
+                      f"column with {arc.output} high.", ""]
     for paragraph in description.notes:
         lines += [paragraph, ""]
 
@@ -569,22 +651,24 @@ def figures_section(description, corners, cells, wheres):
     rows = [["Area (um2)"] + [f"{number(cell, 'area', where):g}" for cell, where in zip(cells, wheres)],
             ["Leakage, mean (pW)"] + [figure(mean) for mean, _, _ in leakages],
             ["Leakage, range (pW)"] + [f"{figure(least)} to {figure(greatest)}" for _, least, greatest in leakages]]
-    for number_of_arc, arc in enumerate(found[0]):
-        for label in arc.figures:
-            values = [figure(corner_arcs[number_of_arc].figures[label][0]) for corner_arcs in found]
-            rows.append([f"{arc.name} {label}"] + values)
     header = ["Figure"] + [corner.name for corner in corners]
-    return lines + list_table(header, rows, widths=[60] + [20] * len(corners))
+    lines += list_table(header, rows, widths=[60] + [20] * len(corners))
+    for corner, corner_arcs in zip(corners, found):
+        lines += heading(f"Arcs at {corner.name}", "~")
+        table = [[f"{arc.name}{KINDS[arc.kind]}"] + [figure(arc.figures[key][0]) if key in arc.figures else ""
+                                                      for key, _ in COLUMNS] for arc in corner_arcs]
+        lines += list_table(["Arc"] + [label for _, label in COLUMNS], table, widths=[30] + [14] * len(COLUMNS))
+    return lines
 
 
-def page(description, corners, subckt, outline, revision):
+def page(description, corners, schematic, subckt, outline, revision):
     """The reStructuredText of one cell's datasheet."""
     name = description.name
     cells = [cell_of(corner, name) for corner in corners]
     wheres = [f"{corner.path}: {name}" for corner in corners]
     lines = [RST_HEADER, ""]
-    lines += design_section(description, subckt, outline)
-    lines += pins_section(corners, cells, wheres, subckt.ports)
+    lines += design_section(description, schematic, subckt, outline)
+    lines += pins_section(description, corners, cells, wheres, subckt.ports)
     lines += function_section(description, cells, wheres)
     lines += figures_section(description, corners, cells, wheres)
     libraries = library.listing([f"``{corner.path}``" for corner in corners])
@@ -603,13 +687,14 @@ def generate(names, libraries, gds, cells_dir):
     for name in names:
         try:
             description = library.modelled(name, cells_dir)
-            subckt = cdl.read(Path(cells_dir) / f"{name}.cdl").get(name)
+            schematic = cdl.read(Path(cells_dir) / f"{name}.cdl")
+            subckt = schematic.get(name)
         except (library.LibraryError, cdl.CdlError) as error:
             raise DatasheetError(str(error)) from None
         if subckt is None:
             raise DatasheetError(f"{Path(cells_dir) / name}.cdl has no subcircuit {name}")
         svg, outline = picture(Path(gds) / f"{name}.gds", name)
-        found[f"{name}.rst"] = page(description, corners, subckt, outline, revision)
+        found[f"{name}.rst"] = page(description, corners, schematic, subckt, outline, revision)
         found[f"{name}.svg"] = svg
     return found
 

@@ -92,9 +92,10 @@ def cell_group(cell, figures, area, slews, loads):
         group.groups.append(Group("statetable", [quoted(inputs), quoted(nodes)], [Attribute("table", quoted(text))]))
 
     for pin in cell.outputs:
-        output = Group("pin", [pin], [Attribute("direction", quoted("output"))])
-        if cell.statetable:
-            output.attributes.append(Attribute("internal_node", quoted(cell.statetable[1])))
+        direction = "inout" if pin in cell.inouts else "output"
+        output = Group("pin", [pin], [Attribute("direction", quoted(direction))])
+        if cell.statetable and cell.function[pin] in cell.statetable[1].split():
+            output.attributes.append(Attribute("internal_node", quoted(cell.function[pin])))
         output.attributes.append(Attribute("function", quoted(cell.function[pin])))
         if pin in cell.three_state:
             output.attributes.append(Attribute("three_state", quoted(cell.three_state[pin])))

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from osh import cdl, kit
+from osh.statetable import Machine, Node, StatetableError
 
 CELLS = Path("cells")
 LIMITS = Path("signoff/osh.limits.toml")
@@ -123,7 +124,9 @@ class Description:
     stand_in: tuple
     drawing: str = ""
     statetable: tuple = ()
+    machine: object = None
     three_state: dict = field(default_factory=dict)
+    charged_by_input: list = field(default_factory=list)
     off: list = field(default_factory=list)
     primitive: str = ""
     structure: str = ""
@@ -136,7 +139,14 @@ class Description:
 
     @property
     def outputs(self) -> list:
-        return [pin.name for pin in self.pins if pin.direction == "output"]
+        """The pins that the cell drives, bidirectional ones whose role is output among them."""
+        return [pin.name for pin in self.pins
+                if pin.direction == "output" or pin.name in self.inouts and pin.role == "output"]
+
+    @property
+    def inouts(self) -> list:
+        """The bidirectional signal pins."""
+        return [pin.name for pin in self.pins if pin.direction == "inout" and pin.role not in ("power", "ground")]
 
     @property
     def ports(self) -> list:
@@ -221,7 +231,8 @@ def _description(name, entry, where, folder):
         if pin.complement and pin.complement not in pins:
             raise LibraryError(f"{where}: the pin {pin.name} is the complement of {pin.complement}, which is no pin")
     inputs = [pin.name for pin in ordered if pin.direction == "input"]
-    outputs = [pin.name for pin in ordered if pin.direction == "output"]
+    inouts = [pin.name for pin in ordered if pin.direction == "inout" and pin.role not in ("power", "ground")]
+    outputs = [pin.name for pin in ordered if pin.direction == "output" or pin.name in inouts and pin.role == "output"]
 
     # a cell that is drawn before it is characterised has none of its model
     model = ("logic", "arc", "characterisation", "verilog")
@@ -237,10 +248,14 @@ def _description(name, entry, where, folder):
     if sorted(function) != sorted(outputs):
         raise LibraryError(f"{where}: the function names {' '.join(sorted(function)) or 'no pin'}, and the outputs are "
                            f"{' '.join(outputs)}")
-    statetable = ()
-    if "statetable" in logic:
-        table = logic["statetable"]
-        statetable = (table["inputs"], table["node"], table["table"])
+    statetable, machine = (), None
+    if "nodes" in logic:
+        nodes = [Node(node, rule["high"], rule["low"]) for node, rule in logic["nodes"].items()]
+        try:
+            machine = Machine(inputs, nodes)
+            statetable = (" ".join(machine.read()), " ".join(machine.names), machine.table())
+        except StatetableError as error:
+            raise LibraryError(f"{where}: {error}") from None
     three_state = dict(logic.get("three_state", {}))
     if stray := sorted(set(three_state) - set(outputs)):
         raise LibraryError(f"{where}: the three-state condition of {' '.join(stray)}, which is no output")
@@ -251,13 +266,17 @@ def _description(name, entry, where, folder):
             vector = {}
             for word in row.split():
                 pin, equals, level = word.partition("=")
-                if not equals or pin not in inputs or level not in ("0", "1") or pin in vector:
+                if not equals or pin not in inputs + inouts or level not in ("0", "1") or pin in vector:
                     raise LibraryError(f"{where}: {what} has the vector '{row}', which does not set each input once to 0 "
                                        f"or 1")
                 vector[pin] = int(level)
-            if sorted(vector) != sorted(inputs):
+            if sorted(pin for pin in vector if pin in inputs) != sorted(inputs):
                 raise LibraryError(f"{where}: {what} has the vector '{row}', which does not set every input")
             found.append(vector)
+        # a source drives a bidirectional pin for a whole walk or not at all
+        for pin in inouts:
+            if len({pin in vector for vector in found}) > 1:
+                raise LibraryError(f"{where}: {what} drives {pin} in some vectors and not in others")
         return found
 
     arcs = []
@@ -266,7 +285,8 @@ def _description(name, entry, where, folder):
         if item["pin"] not in outputs:
             raise LibraryError(f"{where}: {what} ends on {item['pin']}, which is no output")
         senses = dict(item["senses"])
-        if not senses or any(pin not in inputs or sense not in SENSES for pin, sense in senses.items()):
+        if not senses or any(pin not in inputs + inouts or pin == item["pin"] or sense not in SENSES
+                             for pin, sense in senses.items()):
             raise LibraryError(f"{where}: {what} has the senses {senses}, which are not unate senses of inputs")
         arcs.append(Arc(item["pin"], senses, _choice(item["kind"], TIMING_TYPES, "timing type", where),
                         vectors(item["rise"], what), vectors(item["fall"], what)))
@@ -279,13 +299,18 @@ def _description(name, entry, where, folder):
             raise LibraryError(f"{where}: the state {item['when']} holds {held}, which is not outputs at 0 or 1")
         states[item["when"]] = (vectors(item["path"], f"state {item['when']}"), held)
 
+    charged = list(measured.get("charged_by_input", []))
+    if stray := sorted(set(charged) - set(outputs)):
+        raise LibraryError(f"{where}: {' '.join(stray)} is charged by an input, and is no output")
+
     verilog = entry["verilog"]
     datasheet = entry.get("datasheet", {})
     return Description(
         name=name, title=entry["title"], kind=kind, pins=ordered, function=function, arcs=arcs,
         tour=vectors(measured["tour"], "the tour"), states=states, body=verilog["body"],
         stand_in=_stand_in(entry, ordered, where), drawing=entry.get("drawing", ""), statetable=statetable,
-        three_state=three_state, off=vectors(measured.get("off", []), "the off states"),
+        machine=machine, three_state=three_state, charged_by_input=charged,
+        off=vectors(measured.get("off", []), "the off states"),
         primitive=verilog.get("primitive", ""), structure=datasheet.get("structure", ""),
         paragraphs=list(datasheet.get("function", [])), notes=list(datasheet.get("figures", [])))
 

@@ -1,10 +1,11 @@
+import re
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from osh import characterise, library, spice
+from osh import characterise, library, liberty, spice
 
 ROOT = Path(__file__).parent.parent
 NETLISTS = ROOT / "build" / "extracted"
@@ -30,15 +31,25 @@ def test_edges_just_apart_accepted():
 
 def test_walk_makes_the_last_step_at_the_slew():
     events, last = characterise.walk_sources(CELLS["osh_ce2"], [{"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 1}], 3.0, 0.2)
-    assert last == 6.0
-    assert events == {"A": [(6.0, 0.2, 1)], "B": [(3.0, characterise.QUICK, 1)]}
+    # the last step waits half of its own ramp more, so that it starts a whole step after the one before
+    assert last == pytest.approx(6.0 + 0.2 / 0.6 / 2)
+    assert events == {"A": [(last, 0.2, 1)], "B": [(3.0, characterise.QUICK, 1)]}
+
+
+def test_a_walk_that_sets_a_bidirectional_pin_drives_it():
+    cell = CELLS["osh_tlce"]
+    arc = next(arc for arc in cell.arcs if "X6" in arc.senses)
+    events, _ = characterise.walk_sources(cell, arc.rise, 3.0, 0.2)
+    assert events["X6"] == [(pytest.approx(3.0 + 0.2 / 0.6 / 2), 0.2, 0)]
+    other = next(arc for arc in cell.arcs if "A" in arc.senses)
+    assert "X6" not in characterise.walk_sources(cell, other.rise, 3.0, 0.2)[0]
 
 
 def test_every_arc_walk_ends_in_its_edge():
     for cell in CELLS.values():
         for arc in cell.arcs:
             for path in (arc.rise, arc.fall):
-                moved = [pin for pin in cell.inputs if path[-1][pin] != path[-2][pin]]
+                moved = [pin for pin in cell.inputs + cell.inouts if pin in path[-1] and path[-1][pin] != path[-2][pin]]
                 assert set(moved) == set(arc.senses), (cell.name, arc.kind)
 
 
@@ -68,10 +79,10 @@ def tt(tmp_path):
     return characterise.Characteriser(spice.corner("tt", ROOT / "signoff" / "osh.limits.toml"), NETLISTS, tmp_path, CELLS)
 
 
-@pytest.mark.parametrize("tries, settles", [(4, False), (5, True)])
+@pytest.mark.parametrize("tries, settles", [(5, False), (6, True)])
 def test_settling_search_stops_at_its_count(tt, monkeypatch, tries, settles):
     # a 0.5 ns wait, doubled after each try, lets 0.3 pF settle and the supplies fall quiet only on the
-    # fifth try at 8 ns, and the energy then lies near the table's, which waits 20 ns
+    # sixth try at 16 ns, and the energy then lies near the table's, which waits 20 ns
     monkeypatch.setattr(characterise, "LOADS", (0.3,))
     monkeypatch.setattr(characterise, "STEP_BASE", 0.5)
     monkeypatch.setattr(characterise, "STEP_PER_PF", 0.0)
@@ -82,45 +93,144 @@ def test_settling_search_stops_at_its_count(tt, monkeypatch, tries, settles):
         assert found["delay"][0] == pytest.approx(1.247, rel=0.01)
         assert found["energy"][0] == pytest.approx(2.79e-15, rel=0.05)
     else:
-        with pytest.raises(characterise.CharacteriseError, match="did not settle in 4 tries"):
+        with pytest.raises(characterise.CharacteriseError, match="did not settle in 5 tries"):
             characterise.do(tt, job)
 
 
-def conductance_threshold(tt, level):
-    """The gate voltage at which the pass conductance is a tenth of its value with the gate fully on, from a DC sweep."""
+def conductance_threshold(tt, name, inputs, level):
+    """The voltage of the control at which the conductance that drives the output is a tenth of its value with the
+    driver fully on, from a DC sweep with the control's complement following it."""
     vdd, offset = tt.corner.vdd, characterise.DISABLE_OFFSET
-    path, ports = tt.ports(CELLS["osh_tg"])
-    body = [f'.include "{path.resolve()}"', f"xdut {' '.join(port.lower() for port in ports)} osh_tg",
-            f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"va a 0 {level * vdd}", "vclk clk 0 0", "bclkb clkb 0 v=" + f"{vdd}-v(clk)",
-            f"vhold y 0 {level * vdd + offset}", ".control", "set wr_singlescale",
-            f"dc vclk 0 {vdd} 0.002", "wrdata above.txt i(vhold)", f"alter vhold = {level * vdd - offset}",
-            f"dc vclk 0 {vdd} 0.002", "wrdata below.txt i(vhold)", "quit", ".endc"]
+    path, ports = tt.ports(CELLS[name])
+    output = next(iter(CELLS[name].three_state)).lower()
+    body = [f'.include "{path.resolve()}"', f"xdut {' '.join(port.lower() for port in ports)} {name}",
+            f"vvdd vdd 0 {vdd}", "vvss vss 0 0", "vclk clk 0 0", "bclkb clkb 0 v=" + f"{vdd}-v(clk)"]
+    body += [f"v{pin.lower()} {pin.lower()} 0 {value * vdd}" for pin, value in inputs.items()]
+    body += [f"vhold {output} 0 {level * vdd + offset}", ".control", "set wr_singlescale",
+             f"dc vclk 0 {vdd} 0.002", "wrdata above.txt i(vhold)", f"alter vhold = {level * vdd - offset}",
+             f"dc vclk 0 {vdd} 0.002", "wrdata below.txt i(vhold)", "quit", ".endc"]
     spice.run(tt.work / "sweep", tt.corner, "\n".join(body), "sweep")
     above, below = (spice.read_columns(tt.work / "sweep" / name, 1) for name in ("above.txt", "below.txt"))
     gate, conductance = above[0], np.abs(above[1] - below[1])
-    return float(np.interp(0.1 * conductance[-1], conductance, gate))
+    on = max(conductance[0], conductance[-1])
+    order = np.argsort(conductance)
+    return float(np.interp(0.1 * on, conductance[order], gate[order]))
 
 
+def disable_arc(name):
+    return next(number for number, arc in enumerate(CELLS[name].arcs) if arc.kind == "three_state_disable")
+
+
+@pytest.mark.parametrize("name", ["osh_tg", "osh_tlce"])
 @pytest.mark.parametrize("edge", [0, 1])
-def test_disable_delay_against_a_dc_sweep(tt, edge):
-    # at the slowest slew the gates move so slowly that the conductance follows its DC curve, so the
-    # delay is the time the straight ramp takes from its middle to the DC threshold
-    job = characterise.Job("osh_tg", "tt", "timing", 2, edge, len(characterise.SLEWS) - 1)
+def test_disable_delay_against_a_dc_sweep(tt, name, edge):
+    # at the slowest slew the control moves so slowly that the conductance follows its DC curve, so the
+    # delay is the time the straight ramp takes from its middle to the DC threshold. osh_tg turns off as CLK
+    # falls and osh_tlce as CLK rises.
+    cell = CELLS[name]
+    job = characterise.Job(name, "tt", "timing", disable_arc(name), edge, len(characterise.SLEWS) - 1)
     delay = characterise.do(tt, job)["delay"][0]
     vdd, slew = tt.corner.vdd, characterise.SLEWS[-1]
-    hand = (vdd / 2 - conductance_threshold(tt, 1 - edge)) / vdd * characterise.ramp(slew)
+    arc = cell.arcs[job.arc]
+    before = (arc.rise if edge else arc.fall)[0]
+    inputs = {pin: level for pin, level in before.items() if pin not in ("CLK", "CLKB")}
+    threshold = conductance_threshold(tt, name, inputs, 1 - edge)
+    rising = before["CLK"] == 0
+    hand = ((threshold - vdd / 2) if rising else (vdd / 2 - threshold)) / vdd * characterise.ramp(slew)
     assert delay == pytest.approx(hand, rel=0.1, abs=0.002)
 
 
-def test_three_state_capacitance_against_ac(tt):
-    # small-signal capacitance of Y at mid-rail with the gate off, beside the charge over the full swing
-    found = characterise.do(tt, characterise.Job("osh_tg", "tt", "output"))["Y"]
+@pytest.mark.parametrize("name", ["osh_tg", "osh_tlce"])
+def test_three_state_capacitance_against_ac(tt, name):
+    # the charge over the full swing is the small-signal capacitance with the driver off, integrated over the
+    # pin's level. X6 of osh_tlce drives an inverter, whose gain multiplies its capacitance near the middle.
+    cell = CELLS[name]
+    pin = next(iter(cell.three_state))
+    found = characterise.do(tt, characterise.Job(name, "tt", "output"))[pin]
     vdd = tt.corner.vdd
-    path, ports = tt.ports(CELLS["osh_tg"])
-    body = [f'.include "{path.resolve()}"', f"xdut {' '.join(port.lower() for port in ports)} osh_tg",
-            f"vvdd vdd 0 {vdd}", "vvss vss 0 0", "va a 0 0", "vclk clk 0 0", f"vclkb clkb 0 {vdd}",
-            f"vy y 0 dc {vdd / 2} ac 1", ".control", "ac lin 1 1e6 1e6", "let farads = -imag(i(vy)) / (2 * 3.14159265 * 1e6)",
-            "print farads", "quit", ".endc"]
-    small = spice.values(spice.run(tt.work / "ac", tt.corner, "\n".join(body), "ac"))["farads"] * 1e12
+    levels = np.linspace(0, vdd, 25)
+    path, ports = tt.ports(cell)
+    body = [f'.include "{path.resolve()}"', f"xdut {' '.join(port.lower() for port in ports)} {name}",
+            f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    body += [f"v{input.lower()} {input.lower()} 0 {level * vdd}" for input, level in cell.off[0].items()]
+    body += [f"v{pin.lower()} {pin.lower()} 0 dc 0 ac 1", ".control"]
+    for k, level in enumerate(levels):
+        body += [f"alter v{pin.lower()} dc = {level:.6g}", "ac lin 1 1e6 1e6",
+                 f"let farads{k} = -imag(i(v{pin.lower()})) / (2 * 3.14159265 * 1e6)", f"print farads{k}"]
+    body += ["quit", ".endc"]
+    printed = spice.values(spice.run(tt.work / "ac", tt.corner, "\n".join(body), "ac"))
+    farads = np.array([printed[f"farads{k}"] for k in range(len(levels))]) * 1e12
+    small = float(np.sum((farads[1:] + farads[:-1]) / 2 * np.diff(levels)) / vdd)
     large = float(np.mean(found["rise"] + found["fall"]))
-    assert large == pytest.approx(small, rel=0.25)
+    assert large == pytest.approx(small, rel=0.15)
+
+
+# a second bench of osh_tlce at one grid point, with ngspice's own measurements, since signoff's arcs check
+# simulates none of its delays
+
+def table_entry(name, output, related, kind, table):
+    cell = next(group for group in liberty.read(ROOT / "lib" / "osh_typ_1p20V_25C.lib").get_groups("cell")
+                if group.args[0] == name)
+    pin = next(group for group in cell.get_groups("pin") if group.args[0] == output)
+    groups = [group for group in pin.get_groups("internal_power" if "power" in table else "timing")
+              if str(group["related_pin"]).strip('"') == related
+              and ("power" in table or str(group["timing_type"]) == kind)]
+    return float(groups[0].get_groups(table)[0].get_array("values")[1, 1])
+
+
+def measured(tt, sources, load_on, lines, stop):
+    """{name: value} of the .meas lines of a run of osh_tlce with its sources and a load on one pin."""
+    vdd = tt.corner.vdd
+    path, ports = tt.ports(CELLS["osh_tlce"])
+    body = [f'.include "{path.resolve()}"', f"xdut {' '.join(port.lower() for port in ports)} osh_tlce",
+            f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"cload {load_on} 0 {characterise.LOADS[1]}p"]
+    body += sources + [f".tran 1p {stop}n 0 20p", *lines, ".option method=gear reltol=1e-5 klu"]
+    text = spice.run(tt.work / "second", tt.corner, "\n".join(body), "second")
+    return {key: float(value) for key, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
+
+
+def ramp_source(pin, levels, times, slew, vdd):
+    """A PWL source that takes its levels at the middle of ramps of the given slew."""
+    points = [(0.0, levels[0])]
+    for time, level in zip(times, levels[1:]):
+        half = characterise.ramp(slew) / 2
+        points += [(time - half, points[-1][1]), (time + half, level)]
+    return f"v{pin} {pin} 0 pwl(" + " ".join(f"{t}n {v * vdd:g}" for t, v in points) + ")"
+
+
+def test_data_arc_of_tlce_against_a_second_bench(tt):
+    # A rises last into all ones, so that X6 falls through X1 and X4, at the second slew and load
+    vdd, slew = tt.corner.vdd, characterise.SLEWS[1]
+    sources = [ramp_source("a", [0, 1], [6.0], slew, vdd), "vclk clk 0 0", f"vclkb clkb 0 {vdd}"]
+    sources += [ramp_source(pin, [0, 1], [3.0], characterise.QUICK, vdd) for pin in "bcde"]
+    lines = [f".meas tran delay trig v(a) val={vdd / 2} rise=1 targ v(x6) val={vdd / 2} fall=1",
+             f".meas tran upper when v(x6)={0.8 * vdd} fall=1", f".meas tran lower when v(x6)={0.2 * vdd} fall=1",
+             ".meas tran supply integ i(vvdd) from=5.5n to=20n", ".meas tran ground integ i(vvss) from=5.5n to=20n"]
+    found = measured(tt, sources, "x6", lines, 20)
+    energy = vdd * (-found["supply"] + found["ground"]) / 2 - characterise.LOADS[1] * 1e-12 * vdd ** 2 / 2
+    assert found["delay"] * 1e9 == pytest.approx(table_entry("osh_tlce", "X6", "A", "combinational", "cell_fall"), rel=0.05, abs=0.002)
+    assert (found["lower"] - found["upper"]) * 1e9 == pytest.approx(
+        table_entry("osh_tlce", "X6", "A", "combinational", "fall_transition"), rel=0.05, abs=0.002)
+    assert energy * 1e12 == pytest.approx(table_entry("osh_tlce", "X6", "A", None, "fall_power"), rel=0.1)
+
+
+def test_enable_arc_of_tlce_against_a_second_bench(tt):
+    # X6 is held low by a switch that opens before CLK falls, and the clock-gated c-element then drives it high
+    vdd, slew = tt.corner.vdd, characterise.SLEWS[1]
+    sources = [f"v{pin} {pin} 0 0" for pin in "abcde"]
+    sources += [ramp_source("clk", [1, 0], [4.0], slew, vdd), ramp_source("clkb", [0, 1], [4.0], slew, vdd),
+                "vopen open 0 pwl(0 1 3.4n 1 3.45n 0)", "shold x6 0 open 0 hold", ".model hold sw(vt=0.5 vh=0.1 ron=10 roff=1e12)"]
+    lines = [f".meas tran delay trig v(clk) val={vdd / 2} fall=1 targ v(x6) val={vdd / 2} rise=1"]
+    found = measured(tt, sources, "x6", lines, 12)
+    assert found["delay"] * 1e9 == pytest.approx(table_entry("osh_tlce", "X6", "CLK", "three_state_enable", "cell_rise"),
+                                                 rel=0.05, abs=0.002)
+
+
+def test_x6_to_y_of_tlce_against_a_second_bench(tt):
+    vdd, slew = tt.corner.vdd, characterise.SLEWS[1]
+    sources = [f"v{pin} {pin} 0 0" for pin in "abcde"] + [f"vclk clk 0 {vdd}", "vclkb clkb 0 0"]
+    sources += [ramp_source("x6", [1, 0], [3.0], slew, vdd)]
+    lines = [f".meas tran delay trig v(x6) val={vdd / 2} fall=1 targ v(y) val={vdd / 2} rise=1"]
+    found = measured(tt, sources, "y", lines, 10)
+    assert found["delay"] * 1e9 == pytest.approx(table_entry("osh_tlce", "Y", "X6", "combinational", "cell_rise"),
+                                                 rel=0.05, abs=0.002)

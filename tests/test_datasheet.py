@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 from liberty.parser import parse_liberty
+from liberty.types import EscapedString
 
 from osh import datasheet, kit, layout, library, liberty
 
@@ -97,7 +98,7 @@ def test_figures_are_the_second_table_entries():
     expected = float(table.get_array("values")[1][1])
     point = (float(table.get_array("index_1").ravel()[1]), float(table.get_array("index_2").ravel()[1]))
     arc = next(arc for arc in datasheet.arcs(cell, "osh_ce2") if arc.pins == ["B"])
-    assert arc.figures["delay, Y falling (ns)"] == (expected, point)
+    assert arc.figures["cell_fall"] == (expected, point)
 
 
 def test_arcs_with_equal_tables_are_merged():
@@ -140,7 +141,7 @@ def test_truth_table_from_the_statetable():
     cell = cell_of(LIBRARIES[0], "osh_ce2")
     columns, rows, _ = datasheet.truth_table(library.describe("osh_ce2", ROOT / "cells"), cell, "osh_ce2")
     assert columns == ["A", "B", "Y"]
-    assert rows == [["0", "0", "1"], ["1", "1", "0"], ["0", "1", "unchanged"], ["1", "0", "unchanged"]]
+    assert rows == [["0", "0", "1"], ["0", "1", "unchanged"], ["1", "0", "unchanged"], ["1", "1", "0"]]
 
 
 def test_truth_table_of_the_three_state_output():
@@ -148,6 +149,31 @@ def test_truth_table_of_the_three_state_output():
     columns, rows, _ = datasheet.truth_table(library.describe("osh_tg", ROOT / "cells"), cell, "osh_tg")
     assert columns == ["A", "CLK", "CLKB", "Y"]
     assert rows == [["0", "1", "0", "0"], ["1", "1", "0", "1"], ["any", "0", "1", "floating"]]
+
+
+def test_nodes_of_a_cell_with_several_from_its_rules():
+    cell = cell_of(LIBRARIES[0], "osh_tlce")
+    description = library.describe("osh_tlce", ROOT / "cells")
+    sentence, nodes, outputs = datasheet.node_tables(description, cell, "osh_tlce")
+    assert [row[0] for row in nodes] == ["X1", "X2", "X3", "X4", "X5"]
+    assert nodes[3] == ["X4", "``!X1 & !X2``", "``X1 & X2``"]
+    assert ["X6", "``!X4``", "``CLK | (X4 ^ X5)``"] in outputs
+    assert ["Y", "``!X6``", "never"] in outputs
+
+
+def test_a_statetable_unlike_the_rules_is_refused():
+    cell = cell_of(LIBRARIES[0], "osh_tlce")
+    table = cell.get_groups("statetable")[0]
+    table.attributes[0].value = EscapedString(str(table.attributes[0].value).replace("H H H H H", "L H H H H", 1))
+    with pytest.raises(datasheet.DatasheetError, match="differs from the one that the description gives"):
+        datasheet.node_tables(library.describe("osh_tlce", ROOT / "cells"), cell, "osh_tlce")
+
+
+@pytest.mark.parametrize("name, levels", [("osh_tg", "CLK = 0"), ("osh_tlce", "CLK = 1")])
+def test_off_levels_of_the_three_state_condition(name, levels):
+    description = library.describe(name, ROOT / "cells")
+    condition = next(iter(description.three_state.values()))
+    assert datasheet.off_levels(description, condition, name) == levels
 
 
 # run

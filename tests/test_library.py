@@ -67,7 +67,7 @@ def test_corner_by_its_liberty_name():
 def test_every_committed_description_reads():
     names = library.names(ROOT / "cells")
     assert names == ["osh_ce2", "osh_tg", "osh_tlce"]
-    assert library.names(ROOT / "cells", modelled=True) == ["osh_ce2", "osh_tg"]
+    assert library.names(ROOT / "cells", modelled=True) == ["osh_ce2", "osh_tg", "osh_tlce"]
     for name in names:
         description = library.describe(name, ROOT / "cells")
         assert description.ports == cdl.read(ROOT / "cells" / f"{name}.cdl")[name].ports
@@ -188,6 +188,13 @@ def test_block_netlist_refuses_a_cell_without_a_description():
     ('role = "data"', 'role = "data"\ncomplement = "CLK"', "the complement of CLK, which is no pin"),
     ('[verilog]\nbody', '[verilog]\nmodel', "an entry is missing or of the wrong type"),
     ('title = "buffer for the tests"', 'title = "buffer for the tests', "osh_testbuf.toml: "),
+    ('function = { Y = "A" }', 'function = { Y = "IQ" }\n\n[logic.nodes]\nIQ = { high = "A & C", low = "!A" }',
+     "the node IQ depends on C, which is neither an input nor a node"),
+    ('function = { Y = "A" }', 'function = { Y = "IQ" }\n\n[logic.nodes]\nIQ = { high = "A &", low = "!A" }',
+     "the expression 'A &' ends too early"),
+    ('tour = ["A=0", "A=1", "A=0"]', 'tour = ["A=0", "A=1", "A=0"]\ncharged_by_input = ["A"]',
+     "A is charged by an input, and is no output"),
+    ('senses = { A = "positive_unate" }', 'senses = { Y = "positive_unate" }', "which are not unate senses"),
 ])
 def test_garbled_description_fails(tmp_path, old, new, message):
     folder = changed(tmp_path, old, new)
@@ -269,3 +276,22 @@ def test_a_stand_in_leaves_its_open_pins_out_of_the_kit_block(tmp_path):
     assert report.kept({}) == "with every net kept"
     assert report.kept({"osh_tlce": ["CLK", "CLKB", "X6"], "osh_testbuf": ["A"]}) == \
         "with every net kept but at CLK, CLKB and X6 of osh_tlce and A of osh_testbuf, which its kit cell leaves open"
+
+
+def test_a_bidirectional_pin_is_driven_for_a_whole_walk_or_not_at_all(tmp_path):
+    for name in ("osh_tlce.toml", "osh_tlce.cdl", "osh_ce2.cdl"):
+        shutil.copy(ROOT / "cells" / name, tmp_path)
+    path = tmp_path / "osh_tlce.toml"
+    text = path.read_text()
+    old = 'rise = ["A=0 B=0 C=0 D=0 E=0 CLK=1 CLKB=0 X6=1", "A=0 B=0 C=0 D=0 E=0 CLK=1 CLKB=0 X6=0"]'
+    assert old in text
+    path.write_text(text.replace(old, old.replace(" X6=1", "")))
+    with pytest.raises(library.LibraryError, match="drives X6 in some vectors and not in others"):
+        library.describe("osh_tlce", tmp_path)
+
+
+def test_a_bidirectional_pin_is_an_output_and_not_an_input():
+    cell = library.describe("osh_tlce", ROOT / "cells")
+    assert cell.inouts == ["X6"]
+    assert cell.outputs == ["X6", "Y"]
+    assert "X6" not in cell.inputs

@@ -18,4 +18,4 @@ def test_lists_come_from_the_descriptions():
     shown = subprocess.run(["make", "--no-print-directory", "-n", "views"], cwd=ROOT, capture_output=True, text=True,
                            check=True)
     assert "cp build/lib/osh_typ_1p20V_25C.lib build/lib/osh_slow_1p08V_125C.lib lib/" in shown.stdout
-    assert "cp build/verilog/osh_ce2.v build/verilog/osh_tg.v verilog/" in shown.stdout
+    assert "cp build/verilog/osh_ce2.v build/verilog/osh_tg.v build/verilog/osh_tlce.v verilog/" in shown.stdout

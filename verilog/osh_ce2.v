@@ -9,7 +9,7 @@ module osh_ce2 (A, B, Y);
   osh_ce2_state state (Y, A, B);
 
   specify
-    (A => Y) = (0.1949, 0.1530);
+    (A => Y) = (0.1951, 0.1531);
     (B => Y) = (0.2008, 0.1566);
   endspecify
 endmodule

@@ -2,7 +2,7 @@
 
 oshardsync is a library of radiation-hardened cells for the IHP SG13G2 process and an 8-bit clock-domain-crossing synchroniser bank built from them. Every storage node that holds a synchronised value sits in a quadruple-node-upset self-recoverable latch, and the stage that resolves metastability is triplicated and voted, so that a particle strike on a synchroniser or reset stage is recovered or outvoted instead of being passed on to the block. The cells are drawn on the kit's 3.78 um row (site CoreSite) and abut the kit's own cells.
 
-The library is being built. The cells that are drawn today are listed below, and every open item stands in `signoff/pending`. osh_ce2 and osh_tg are also characterised, each with a datasheet in `doc/datasheets/`. osh_tlce is drawn and signed off in DRC, LVS and abutment, and has no Liberty, Verilog or datasheet yet.
+The library is being built. The cells that are drawn today are listed below, and every open item stands in `signoff/pending`. osh_ce2, osh_tg and osh_tlce are also characterised, each with a datasheet in `doc/datasheets/`.
 
 | Cell | Function | Pins | Size | Area | Transistors | Area per transistor |
 |---|---|---|---|---|---|---|
@@ -11,11 +11,11 @@ The library is being built. The cells that are drawn today are listed below, and
 | osh_tlce | three-level C-element of the hardened latch, with X6 driven while CLK = 0 | A, B, C, D, E, CLK, CLKB, X6, Y, VDD, VSS | 11.52 um by 3.78 um | 43.55 um2 | 28 | 1.56 um2 |
 | sg13g2_dfrbp_1 (the kit's flop, for comparison) | | | 13.92 um by 3.78 um | 52.62 um2 | 34 | 1.55 um2 |
 
-osh_tlce holds the five C-elements X1 to X5, the clock-gated C-element that drives X6 and the inverter to Y of `cells/osh_tlce.cdl`, which `cells/osh_qlat.cdl` includes. It is narrower than its parts placed side by side. Five osh_ce2 take 9.60 um, and under the pin rules of `doc/cell_template.rst` a clock-gated C-element with five signal pins needs at least 2.88 um and an inverter 1.44 um, 13.92 um in all. Its inner nets X1 to X5 carry Metal1 text labels under their CDL names, so that a block that contains it can label its storage nodes at their flat names.
+osh_tlce holds the five C-elements X1 to X5, the clock-gated C-element that drives X6 and the inverter to Y of `cells/osh_tlce.cdl`, which `cells/osh_qlat.cdl` includes. It is narrower than its parts placed side by side. Five osh_ce2 take 9.60 um, and under the pin rules of `doc/cell_template.rst` a clock-gated C-element with five signal pins needs at least 2.88 um and an inverter 1.44 um, 13.92 um in all. Its inner nets X1 to X5 carry Metal1 text labels under their CDL names, so that a block that contains it can label its storage nodes at their flat names. X6 is bidirectional. The cell drives it while CLK = 0 and X4 and X5 agree, and it is an input while CLK = 1, which its Liberty states as the three-state condition CLK | (X4 ^ X5).
 
 Each cell has a LEF view in `lef/`, Liberty at tt and ss in `lib/osh_typ_1p20V_25C.lib` and `lib/osh_slow_1p08V_125C.lib`, and a Verilog model with specify delays in `verilog/`. The Liberty files are named by process, supply and temperature, as the kit names `sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`. `doc/characterisation.rst` defines every figure of the Liberty.
 
-Each cell is described once, in `cells/NAME.toml` beside its schematic `cells/NAME.cdl`. The description gives the cell's title, its kind (a row cell or a block), its pins with their direction and role, its function or state table, the arcs that are characterised with the input vectors of each, the body of its Verilog model, the kit cell that stands in for it in the comparison block, and the paragraphs of its datasheet. The layout generator, the characteriser, the Verilog and datasheet writers, the row-cell block and the Makefile all take the list of cells from these files, through `python3 -m osh.library`, and refuse a cell that has none. A new row cell is its CDL, its description and a drawing function in `osh/leaf.py`. A description that gives no logic, arcs or Verilog body, as osh_tlce's does today, describes a cell that is drawn but not modelled, and `make lib`, `make verilog` and `make datasheets` leave it out.
+Each cell is described once, in `cells/NAME.toml` beside its schematic `cells/NAME.cdl`. The description gives the cell's title, its kind (a row cell or a block), its pins with their direction and role, its function and the rules of its internal nodes, from which its Liberty statetable is written, the arcs that are characterised with the input vectors of each, the body of its Verilog model, the kit cell that stands in for it in the comparison block, and the paragraphs of its datasheet. The layout generator, the characteriser, the Verilog and datasheet writers, the row-cell block and the Makefile all take the list of cells from these files, through `python3 -m osh.library`, and refuse a cell that has none. A new row cell is its CDL, its description and a drawing function in `osh/leaf.py`. A description that gives no logic, arcs or Verilog body describes a cell that is drawn but not modelled, and `make lib`, `make verilog` and `make datasheets` leave it out.
 
 The hardened latch osh_qlat exists as a schematic, `cells/osh_qlat.cdl`, which holds the grouped latch core and every subcircuit under it. It is not drawn yet. `reports/switch_model.rst` gives its switch-level study, with the flips of up to four storage nodes, the smallest failing sets, the late-write study and the misses that the planted fault tlce_input_cut should cause.
 
@@ -50,7 +50,7 @@ make          # builds every view
 make check    # runs the tests and the sign-off
 ```
 
-`make help` lists the targets. `make layout` rebuilds the GDS and LEF of every row cell whose sources changed. `make extract` writes the netlists with parasitics through `signoff extract`, `make lib` characterises them at tt and ss, and `make verilog` writes the simulation models. `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` for committing. `make datasheets` writes the datasheets from the committed Liberty. `make block` places and routes the row-cell block, whose pin rules and netlist `doc/cell_template.rst` describes. `make rowblock-report` also routes the same netlist on the kit's nearest cells and writes the comparison to `reports/rowblock.rst`.
+`make help` lists the targets. `make layout` rebuilds the GDS and LEF of every row cell whose sources changed. `make extract` writes the netlists with parasitics through `signoff extract`, `make lib` characterises them at tt and ss, and `make verilog` writes the simulation models. `make logic` runs the own logic bench of `doc/characterisation.rst` on every modelled cell at tt and ss, which stands in where signoff's logic check cannot read a cell's Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/` for committing. `make datasheets` writes the datasheets from the committed Liberty. `make block` places and routes the row-cell block, whose pin rules and netlist `doc/cell_template.rst` describes. `make rowblock-report` also routes the same netlist on the kit's nearest cells and writes the comparison to `reports/rowblock.rst`.
 
 `make flexcell-trial` draws c4m-flexcell's own cells on the settings that `doc/fallback.rst` gives and runs the kit's DRC on them through `signoff`. It installs PDKMaster, c4m-flexcell and c4m-pdk-ihpsg13g2, the optional dependency group `flexcell` of `pyproject.toml`, into `build/flexcell/venv`, and CI does not run it.
 
