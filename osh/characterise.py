@@ -191,11 +191,12 @@ class Characteriser:
         return rows
 
     def _disable(self, cell, arc, deck, job, at, slew):
-        """Time from the enable's middle crossing until the pass conductance falls below DISABLE_SHARE of its value.
+        """Time from the control's middle crossing until the conductance that drives the output falls below
+        DISABLE_SHARE of its value.
 
-        The output is held DISABLE_OFFSET above and then below its input's level, and the difference of the two
-        currents is the conductance alone, free of what the gates couple into the output. The slew is the time
-        that the conductance takes to fall from the upper to the lower threshold's share.
+        The output is held DISABLE_OFFSET above and then below its driven level, and the difference of the two
+        currents is the conductance alone, free of what the control edges couple into the output. The slew is the
+        time that the conductance takes to fall from the upper to the lower threshold's share.
         """
         # a rising disable edge leaves the output low
         level = (0 if job.edge else 1) * self.corner.vdd

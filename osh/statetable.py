@@ -149,10 +149,10 @@ class Machine:
                 found[name] = None
         return found
 
-    def settle(self, inputs, present, steps=None):
+    def settle(self, inputs, present):
         """The nodes' levels once they stop moving, which a loop without end refuses."""
         state = {name: present.get(name) for name in self.names}
-        for _ in range(steps or 2 * len(self.names) + 2):
+        for _ in range(2 * len(self.names) + 2):
             following = self.next(inputs, state)
             if following == state:
                 return state

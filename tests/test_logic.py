@@ -127,3 +127,18 @@ def test_main_fails_on_a_missing_liberty(tmp_path, capsys):
                        "--cells-dir", str(ROOT / "cells")])
     assert code == 1
     assert "none.lib" in capsys.readouterr().err
+
+
+def test_the_bench_finds_a_liberty_that_drives_x6_while_x4_and_x5_differ(tmp_path):
+    # the extracted cell floats X6 there, so the pull moves it away from the level that this Liberty claims
+    netlist = ROOT / "build" / "extracted" / "osh_tlce.spice"
+    if not netlist.is_file():
+        pytest.fail("the extracted netlist of osh_tlce is missing; run make extract")
+    text = (ROOT / "lib" / "osh_typ_1p20V_25C.lib").read_text()
+    assert text.count('three_state : "CLK | (X4 ^ X5)";') == 1
+    wrong = tmp_path / "wrong.lib"
+    wrong.write_text(text.replace('three_state : "CLK | (X4 ^ X5)";', 'three_state : "CLK";'))
+    steps, found = logic.bench("osh_tlce", "tt", netlist.parent, wrong, ROOT / "verilog" / "osh_tlce.v", tmp_path,
+                               ROOT / "cells")
+    assert any("X6 is" in line and "in ngspice, and the Liberty says it is driven to" in line for line in found)
+    assert any("X6 is z in Verilog" in line for line in found)
