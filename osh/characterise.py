@@ -14,7 +14,10 @@ SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 QUICK = 0.05
 MOST_STEP = 0.05
-OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17 trtol=1 klu"
+OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 trtol=1 klu"
+# a data edge is as exact at ngspice's own trtol, which takes a third less time; three-state arcs keep trtol=1,
+# since a pass gate's conductance turns within a few picoseconds
+DATA_OPTIONS = OPTIONS.replace("trtol=1", "trtol=7")
 
 # the steps of a walk are STEP_BASE apart, since the output does not move before the measured edge, and a run
 # ends STEP_BASE and STEP_PER_PF for each pF of its load after that edge
@@ -79,6 +82,7 @@ class Deck:
         self.lines = [f'.include "{netlist.resolve()}"', f"xdut {' '.join(port.lower() for port in ports)} {cell.name}",
                       f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
         self.control, self.saved = [], []
+        self.options = OPTIONS
 
     def sources(self, start, events):
         for pin in events:
@@ -92,7 +96,7 @@ class Deck:
                          f"wrdata {out} {' '.join(self.saved)}", "destroy all"]
 
     def text(self):
-        return "\n".join(self.lines + [OPTIONS, ".control", "set wr_singlescale", f"save {' '.join(self.saved)}"]
+        return "\n".join(self.lines + [self.options, ".control", "set wr_singlescale", f"save {' '.join(self.saved)}"]
                          + self.control + ["quit", ".endc"])
 
 
@@ -157,6 +161,8 @@ class Characteriser:
         deck.sources(path[0], events)
         if arc.kind == "three_state_disable":
             return self._disable(cell, arc, deck, job, at, slew)
+        if arc.kind == "combinational":
+            deck.options = DATA_OPTIONS
         pin = arc.pin.lower()
         deck.lines.append(f"cload {pin} 0 {LOADS[0]}p")
         if arc.kind == "three_state_enable":

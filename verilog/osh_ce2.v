@@ -9,8 +9,8 @@ module osh_ce2 (A, B, Y);
   osh_ce2_state state (Y, A, B);
 
   specify
-    (A => Y) = (0.1951, 0.1531);
-    (B => Y) = (0.2008, 0.1566);
+    (A => Y) = (0.1958, 0.1536);
+    (B => Y) = (0.2011, 0.1564);
   endspecify
 endmodule
 `endcelldefine
