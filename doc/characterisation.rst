@@ -136,4 +136,4 @@ The pull shows that a floating output floats and that a driven one holds its lev
 Runs
 ----
 
-Every run is one ngspice process on one thread in a folder of its own under ``build/characterise/CORNER``. It integrates by Gear's method with a relative tolerance of 1e-4. The runs of three-state arcs, capacitance and leakage use a truncation error factor (``trtol``) of 1, since a pass gate's conductance turns within a few picoseconds. The runs of data arcs use ngspice's own factor of 7, which takes a fifth less time in all. A characterisation at tt and ss with the factor of 1 for every arc, which is this one with ``DATA_OPTIONS`` set to ``OPTIONS`` in ``osh/characterise.py``, differed from it by less than 3.1% or 2 ps in every delay and transition of a data arc and by less than 12% in every energy. The runs of a corner are shared among as many workers as ``NUM_CORES`` gives, and the corners are characterised one after the other. Each run's deck and log stay in its folder.
+Every run is one ngspice process on one thread in a folder of its own under ``build/characterise/CORNER``. It integrates by Gear's method with a relative tolerance of 1e-4. The runs of three-state arcs, capacitance and leakage use a truncation error factor (``trtol``) of 1, since a pass gate's conductance turns within a few picoseconds. The runs of data arcs use ngspice's own factor of 7, which takes a fifth less time in all. A characterisation by ``make lib`` at commit 0fbfe4f, at tt and ss with the factor of 1 for every arc, which is that commit with ``DATA_OPTIONS`` set to ``OPTIONS`` in ``osh/characterise.py``, differed from it by less than 3.1% or 2 ps in every delay and transition of a data arc and by less than 12% in every energy. The runs of a corner are shared among as many workers as ``NUM_CORES`` gives, and the corners are characterised one after the other. Each run's deck and log stay in its folder.
