@@ -313,12 +313,12 @@ def microns(value, where):
 
 
 def flattened(cells, subckt, where):
-    """(instance path, device) of every device under a subcircuit."""
-    found = [(device.name, device) for device in subckt.devices]
+    """Every device under a subcircuit."""
+    found = list(subckt.devices)
     for instance in subckt.instances:
         if instance.cell not in cells:
-            raise DatasheetError(f"{where}: {instance.name} is a {instance.cell}, which the CDL does not hold")
-        found += [(f"{instance.name}.{path}", device) for path, device in flattened(cells, cells[instance.cell], where)]
+            raise DatasheetError(f"{where}: {instance.name} is an instance of {instance.cell}, which the CDL does not hold")
+        found += flattened(cells, cells[instance.cell], where)
     return found
 
 
@@ -329,7 +329,7 @@ def composed(cells, subckt, where):
         parts.setdefault(instance.cell, []).append(instance.name)
     built = library.listing([f"{library.listing(names)} ({cell})" for cell, names in parts.items()])
     groups, lengths = {}, set()
-    for _, device in flattened(cells, subckt, where):
+    for device in flattened(cells, subckt, where):
         kind = "PMOS" if "pmos" in device.model else "NMOS" if "nmos" in device.model else None
         if kind is None or "w" not in device.params or "l" not in device.params:
             raise DatasheetError(f"{where}: {device.name} is no MOS device with a width and a length")

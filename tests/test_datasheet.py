@@ -7,7 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from osh import datasheet, kit, layout, library, liberty
+from osh import cdl, datasheet, kit, layout, library, liberty
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -174,6 +174,27 @@ def test_off_levels_of_the_three_state_condition(name, levels):
     description = library.describe(name, ROOT / "cells")
     condition = next(iter(description.three_state.values()))
     assert datasheet.off_levels(description, condition, name) == levels
+
+
+def test_a_composed_cell_names_its_parts_and_sizes():
+    cells = cdl.read(ROOT / "cells" / "osh_tlce.cdl")
+    sentence = datasheet.composed(cells, cells["osh_tlce"], "osh_tlce")
+    assert sentence.startswith("It is built from XC1, XC2, XC3, XC4 and XC5 (osh_ce2), XC6 (osh_cgce2) and XI1 (osh_inv). ")
+    assert "Its 14 PMOS devices are 1.12 um wide and its 14 NMOS devices are 0.74 um wide." in sentence
+
+
+def test_a_part_that_the_cdl_lacks_fails():
+    cells = cdl.read(ROOT / "cells" / "osh_tlce.cdl")
+    del cells["osh_inv"]
+    with pytest.raises(datasheet.DatasheetError, match="XI1 is an instance of osh_inv, which the CDL does not hold"):
+        datasheet.composed(cells, cells["osh_tlce"], "osh_tlce")
+
+
+def test_a_three_state_pin_without_off_states_fails():
+    description = library.describe("osh_tlce", ROOT / "cells")
+    description.off = []
+    with pytest.raises(datasheet.DatasheetError, match="gives no state in which the driver is off"):
+        datasheet.off_levels(description, "CLK", "osh_tlce")
 
 
 # run
