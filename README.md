@@ -66,17 +66,18 @@ make check    # runs the tests and the sign-off
 
 `.ci/run` installs what it uses, runs `make check` and prints the open items and the time of each stage. A whole run must end within 60 minutes on a machine with 2 cores, and each stage has its own budget within that. A stage that outgrows its budget is split, sped up or moved to a make target, and never dropped.
 
-| Stage | Budget on 2 cores | Time on 2 cores | Time on 8 cores |
-|---|---|---|---|
-| python environment | 2 min | 39 s | 37 s |
-| layout of every cell and the row-cell block | 8 min | 273 s | 157 s |
-| characterisation at tt and ss | 12 min | 98 s | 35 s |
-| signoff osh | 25 min | 106 s | 53 s |
-| signoff syncdemo | 10 min | not built yet | not built yet |
-| unit tests and switch-level sweep | 3 min | 34 s | 35 s |
-| whole run | 60 min | 551 s | 319 s |
+| Stage | Budget on 2 cores | Time on 2 cores |
+|---|---|---|
+| python environment | 2 min | 40 s |
+| layout of every cell and the row-cell block | 7 min | 297 s |
+| characterisation at tt and ss | 17 min | 909 s |
+| own logic bench | 2 min | 68 s |
+| signoff osh | 25 min | 164 s |
+| signoff syncdemo | 4 min | not built yet |
+| unit tests and switch-level sweep | 3 min | 103 s |
+| whole run | 60 min | 1583 s |
 
-The times were measured by `bash .ci/run` with CI=true and an empty HOME, on two clean clones of commit 624e8d8 on one machine with 8 cores, one alone on all cores and one under `taskset -c 0,1` while other work ran on the other six. The detailed routing of the row-cell block took 264 s of the 273 s on 2 cores. The switch-level sweep itself takes about 4 s of one core, and the interlock check of the local clocks less than 0.1 s.
+The times were measured by `bash .ci/run` with CI=true and an empty HOME, on a clean clone of commit c4aa1d6 under `taskset -c 0,1` on a machine with 8 cores. The characterisation of osh_tlce's 13 arcs takes most of its stage. A clean run at commit 8dc6ccc took 1317 s in it, before the data arcs were characterised at ngspice's own truncation factor (Characterisation, section Runs). Its budget was raised from 12 minutes to 17 when osh_tlce was characterised, and the layout's budget was lowered from 8 minutes to 7 and syncdemo's from 10 to 4. The detailed routing of the row-cell block takes most of the layout stage. The switch-level sweep itself takes about 4 s of one core, and the interlock check of the local clocks less than 0.1 s.
 
 ## Layout
 
