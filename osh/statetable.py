@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 LEVELS = {0: "L", 1: "H"}
+# binary operators, loosest first
+BINDING = ("|", "^", "&")
 
 
 class StatetableError(ValueError):
@@ -34,7 +36,7 @@ class Expression:
         if not self.tokens:
             raise StatetableError("an expression is empty")
         self.position = 0
-        self.tree = self._either()
+        self.tree = self._chain()
         if self.position != len(self.tokens):
             raise StatetableError(f"the expression '{text}' does not end where it should")
 
@@ -48,33 +50,22 @@ class Expression:
         self.position += 1
         return token
 
-    def _either(self):
-        terms = [self._differ()]
-        while self._peek() == "|":
+    def _chain(self, rank=0):
+        """Terms joined by the operator of this rank, whose terms bind tighter: | then ^ then &."""
+        if rank == len(BINDING):
+            return self._single()
+        terms = [self._chain(rank + 1)]
+        while self._peek() == BINDING[rank]:
             self._take()
-            terms.append(self._differ())
-        return ("|", terms) if len(terms) > 1 else terms[0]
-
-    def _differ(self):
-        terms = [self._both()]
-        while self._peek() == "^":
-            self._take()
-            terms.append(self._both())
-        return ("^", terms) if len(terms) > 1 else terms[0]
-
-    def _both(self):
-        terms = [self._single()]
-        while self._peek() == "&":
-            self._take()
-            terms.append(self._single())
-        return ("&", terms) if len(terms) > 1 else terms[0]
+            terms.append(self._chain(rank + 1))
+        return (BINDING[rank], terms) if len(terms) > 1 else terms[0]
 
     def _single(self):
         token = self._take()
         if token == "!":
             return ("!", [self._single()])
         if token == "(":
-            inner = self._either()
+            inner = self._chain()
             if self._take() != ")":
                 raise StatetableError(f"the expression '{self.text}' has an unclosed parenthesis")
             return inner
