@@ -105,7 +105,21 @@ class Expression:
         return walk(self.tree)
 
 
-class Machine:
+class Nodes:
+    """Internal nodes that step on from their present levels, as a Machine or a Table says."""
+
+    def settle(self, inputs, present):
+        """The nodes' levels once they stop moving, which a loop without end refuses."""
+        state = {name: present.get(name) for name in self.names}
+        for _ in range(2 * len(self.names) + 2):
+            following = self.next(inputs, state)
+            if following == state:
+                return state
+            state = following
+        raise StatetableError(f"the nodes do not settle under {inputs}")
+
+
+class Machine(Nodes):
     """Nodes that each follow their own high and low conditions on the inputs and the nodes' present levels."""
 
     def __init__(self, inputs, nodes):
@@ -140,15 +154,6 @@ class Machine:
                 found[name] = None
         return found
 
-    def settle(self, inputs, present):
-        """The nodes' levels once they stop moving, which a loop without end refuses."""
-        state = {name: present.get(name) for name in self.names}
-        for _ in range(2 * len(self.names) + 2):
-            following = self.next(inputs, state)
-            if following == state:
-                return state
-            state = following
-        raise StatetableError(f"the nodes do not settle under {inputs}")
 
     def support(self):
         """The inputs and the nodes whose present level some rule reads, in the order of inputs and then nodes."""
@@ -245,7 +250,7 @@ def walk(machine, functions, three_state, path):
     return [walker.step(vector) for vector in path]
 
 
-class Table:
+class Table(Nodes):
     """A Liberty statetable read back from its text, which steps as a Machine does."""
 
     def __init__(self, inputs, nodes, text):
@@ -285,12 +290,3 @@ class Table:
         if found is None:
             return {name: None for name in self.names}
         return found
-
-    def settle(self, inputs, present):
-        state = {name: present.get(name) for name in self.names}
-        for _ in range(2 * len(self.names) + 2):
-            following = self.next(inputs, state)
-            if following == state:
-                return state
-            state = following
-        raise StatetableError(f"the statetable does not settle under {inputs}")
