@@ -173,10 +173,10 @@ def corner(path):
 
 
 def cell_of(corner, name):
-    for group in corner.library.get_groups("cell"):
-        if group.args and text(group.args[0]) == name:
-            return group
-    raise DatasheetError(f"{corner.path} has no cell {name}")
+    try:
+        return liberty.cell_of(corner.library, name)
+    except liberty.LibertyError:
+        raise DatasheetError(f"{corner.path} has no cell {name}") from None
 
 
 def pins_of(cell, where):

@@ -172,6 +172,14 @@ def lef_area(path):
     raise LibertyError(f"{path} has no SIZE in a MACRO")
 
 
+def cell_of(library, name):
+    """The group of one cell in a library group."""
+    for group in library.get_groups("cell"):
+        if group.args and str(group.args[0]).strip('"') == name:
+            return group
+    raise LibertyError(f"the Liberty has no cell {name}")
+
+
 def read(path):
     """The library group of a Liberty file."""
     try:

@@ -41,10 +41,10 @@ def walk_of(description):
 
 def liberty_model(path, name):
     """(Table or None, {pin: function}, {pin: three_state}) of a cell in a Liberty file."""
-    found = [group for group in liberty.read(path).get_groups("cell") if str(group.args[0]).strip('"') == name]
-    if len(found) != 1:
-        raise LogicError(f"{path} holds {len(found)} cells named {name}")
-    cell = found[0]
+    try:
+        cell = liberty.cell_of(liberty.read(path), name)
+    except liberty.LibertyError as error:
+        raise LogicError(f"{path}: {error}") from None
     table = None
     for group in cell.get_groups("statetable"):
         inputs, nodes = (str(argument).strip('"') for argument in group.args)

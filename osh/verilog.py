@@ -11,13 +11,6 @@ class VerilogError(ValueError):
     pass
 
 
-def cell_of(library, name):
-    for group in library.get_groups("cell"):
-        if group.args and str(group.args[0]).strip('"') == name:
-            return group
-    raise VerilogError(f"the Liberty has no cell {name}")
-
-
 def entry(timing, kind):
     groups = timing.get_groups(kind)
     if len(groups) != 1:
@@ -74,7 +67,7 @@ def write(lib, description):
     name = description.name
     if not description.body.strip():
         raise VerilogError(f"the description of {name} has no model body")
-    cell = cell_of(lib, name)
+    cell = liberty.cell_of(lib, name)
     directions = dict(ports(cell))
     if unplaced := sorted(set(directions) - set(description.ports)):
         raise VerilogError(f"the Liberty pins {' '.join(unplaced)} of {name} are not ports of its schematic")

@@ -169,8 +169,7 @@ def test_three_state_capacitance_against_ac(tt, name):
 # simulates none of its delays
 
 def table_entry(name, output, related, kind, table):
-    cell = next(group for group in liberty.read(ROOT / "lib" / "osh_typ_1p20V_25C.lib").get_groups("cell")
-                if group.args[0] == name)
+    cell = liberty.cell_of(liberty.read(ROOT / "lib" / "osh_typ_1p20V_25C.lib"), name)
     pin = next(group for group in cell.get_groups("pin") if group.args[0] == output)
     groups = [group for group in pin.get_groups("internal_power" if "power" in table else "timing")
               if str(group["related_pin"]).strip('"') == related

@@ -96,7 +96,7 @@ def test_ends_reads_each_step_before_its_end():
 def test_a_liberty_without_the_cell_fails(tmp_path):
     path = tmp_path / "empty.lib"
     path.write_text("library (empty) {\n}\n")
-    with pytest.raises(logic.LogicError, match="holds 0 cells named osh_tlce"):
+    with pytest.raises(logic.LogicError, match="the Liberty has no cell osh_tlce"):
         logic.liberty_model(path, "osh_tlce")
 
 

@@ -35,7 +35,7 @@ def timing(related="A", kind="combinational", rise=("0, 0", "0, 0.5"), fall=("0,
 def ce2(*timings):
     text = ('library (small) { cell (osh_ce2) { pin (Y) { direction : "output"; ' + " ".join(timings) + " } "
             'pin (A) { direction : "input"; } pin (B) { direction : "input"; } } }')
-    return verilog.cell_of(parse_liberty(text), "osh_ce2")
+    return liberty.cell_of(parse_liberty(text), "osh_ce2")
 
 
 # entry
@@ -86,7 +86,7 @@ def test_timing_type_left_out_is_combinational():
 
 
 def test_three_state_path_in_specify_order():
-    cell = verilog.cell_of(liberty.read(CASES / "three_state.lib"), "osh_tg")
+    cell = liberty.cell_of(liberty.read(CASES / "three_state.lib"), "osh_tg")
     # 01 and z1 are the enable's rise, 10 and z0 its fall, 0z and 1z the disable's rise and fall
     assert verilog.paths(cell) == ["    (A => Y) = (0.5000, 0.6000);",
                                    "    (CLK => Y) = (0.1000, 0.2000, 0.3000, 0.1000, 0.4000, 0.2000);"]
@@ -123,7 +123,7 @@ def test_model_without_a_body_fails():
 
 
 def test_liberty_without_the_cell_fails():
-    with pytest.raises(verilog.VerilogError, match="has no cell osh_ce2"):
+    with pytest.raises(liberty.LibertyError, match="has no cell osh_ce2"):
         verilog.write(liberty.read(CASES / "three_state.lib"), described("osh_ce2"))
 
 
