@@ -247,6 +247,7 @@ GATE_REACH = 180
 CONTACT_GATE = 110
 ACTIV_ENCLOSURE = 70
 ACTIV_SPACING = 210
+DRAIN_EXTENSION = 230
 POLY_ACTIV = 70
 POLY_SPACING = 180
 PAD = 300
@@ -283,6 +284,10 @@ def device(cells: dict, top: str, path: str) -> tuple:
     raise DrawingError(f"{top}: its CDL has no device {path}")
 
 
+# the contacts of a column on its NMOS and PMOS rows, each to its rail, to a drain, or none
+ROWS = {"rail": ("rail", "rail"), "output": ("drain", "drain")}
+
+
 @dataclass
 class Column:
     kind: str
@@ -290,7 +295,11 @@ class Column:
     pmos: tuple = ()
     x: int = 0
     split: bool = False
-    # an output column's lowest and highest NMOS contact edges, and its PMOS contact's
+    # a column of kind "contacts" gives its rows as ROWS does
+    rows: tuple = ()
+    # an NMOS drain contacted at its foot only, so that a track may pass over the row above it
+    foot: bool = False
+    # a drain column's lowest and highest NMOS contact edges, and its PMOS contact's; None where a row has no drain
     drains: tuple = ()
 
     @property
@@ -303,7 +312,8 @@ def strip(c: LeafCell, left: int, columns: list) -> int:
     right Activ edge.
 
     A gate column carries the NMOS and PMOS (width, length) that the CDL gives, and the gates of one stack
-    stand a window apart. A series stack has one finger, so a device wider than its row is refused.
+    stand a window apart. A series stack has one finger, so a device wider than its row is refused. A column of
+    kind "contacts" contacts each row as its rows say, so that a parallel pair shares a drain on one row only.
     """
     x = left + ACTIV_ENCLOSURE
     for number, column in enumerate(columns):
@@ -327,27 +337,61 @@ def strip(c: LeafCell, left: int, columns: list) -> int:
     edges = [left] + [(a.x + a.width + b.x) // 2 for a, b in zip(columns, columns[1:])] + [right]
     for number, column in enumerate(columns):
         nmos, pmos = height(number, "nmos"), height(number, "pmos")
-        c.rect(kit.ACTIV, edges[number], ROW_N, edges[number + 1], ROW_N + nmos)
-        c.rect(kit.ACTIV, edges[number], ROW_P - pmos, edges[number + 1], ROW_P)
+        sides = [columns[k] for k in (number - 1, number + 1) if 0 <= k < len(columns) and columns[k].kind == "gate"]
+        widths = {(side.nmos[0], side.pmos[0]) for side in sides}
+        if column.kind != "gate" and len(sides) == 2 and len(widths) == 2:
+            stepped(c, edges[number], edges[number + 1], *sides)
+            nmos, pmos = min(side.nmos[0] for side in sides), min(side.pmos[0] for side in sides)
+        else:
+            c.rect(kit.ACTIV, edges[number], ROW_N, edges[number + 1], ROW_N + nmos)
+            c.rect(kit.ACTIV, edges[number], ROW_P - pmos, edges[number + 1], ROW_P)
         if column.kind == "gate" and column.split:
             split_gate(c, column)
         elif column.kind == "gate":
             c.rect(kit.GATPOLY, column.x, ROW_N - GATE_REACH, column.x + column.width, ROW_P + GATE_REACH)
-        elif column.kind == "rail":
-            c.contact(column.x, N_RAIL_CONTACT)
-            c.contact(column.x, P_RAIL_CONTACT)
-            c.metal("VSS", column.x, 0, column.x + CONTACT, N_RAIL_CONTACT + CONTACT + METAL_ENCLOSURE)
-            c.metal("VDD", column.x, P_RAIL_CONTACT - METAL_ENCLOSURE, column.x + CONTACT, kit.ROW_HEIGHT)
         else:
-            y = ROW_N + nmos - ACTIV_ENCLOSURE - CONTACT
-            while y >= N_RAIL_CONTACT:
-                c.contact(column.x, y)
-                lowest = y
-                y -= CONTACT_PITCH
-            c.contact(column.x, ROW_P - pmos + ACTIV_ENCLOSURE)
-            column.drains = (lowest, ROW_N + nmos - ACTIV_ENCLOSURE, ROW_P - pmos + ACTIV_ENCLOSURE,
-                             ROW_P - pmos + ACTIV_ENCLOSURE + CONTACT)
+            contact_column(c, column, nmos, pmos)
     return right
+
+
+def stepped(c: LeafCell, left: int, right: int, before: Column, after: Column) -> None:
+    """The rows of a contact column between gates of unequal widths, its contacts within the narrower.
+
+    A row steps 0.23 um from its wider gate, which keeps that gate's drain extension of Act.c, and so stands 0.15 um
+    from the narrower gate, past the 0.07 um of Gat.d. A step midway would break both.
+    """
+    for row, edge, sign in (("nmos", ROW_N, 1), ("pmos", ROW_P, -1)):
+        first, second = getattr(before, row)[0], getattr(after, row)[0]
+        step = before.x + before.width + DRAIN_EXTENSION if first > second else after.x - DRAIN_EXTENSION
+        for x0, x1, width in ((left, step, first), (step, right, second)):
+            c.rect(kit.ACTIV, x0, min(edge, edge + sign * width), x1, max(edge, edge + sign * width))
+
+
+def contact_column(c: LeafCell, column: Column, nmos: int, pmos: int) -> None:
+    """The contacts of a column on rows of the heights given, with the straps of its rails."""
+    below, above = column.rows or ROWS[column.kind]
+    x = column.x
+    drains = [None] * 4
+    if below == "rail":
+        c.contact(x, N_RAIL_CONTACT)
+        c.metal("VSS", x, 0, x + CONTACT, N_RAIL_CONTACT + CONTACT + METAL_ENCLOSURE)
+    elif below == "drain":
+        places = list(range(ROW_N + nmos - ACTIV_ENCLOSURE - CONTACT, N_RAIL_CONTACT - 1, -CONTACT_PITCH))
+        if not places:
+            raise DrawingError(f"{c.name}: an NMOS {nmos} nm wide has no room for a drain contact")
+        if column.foot:
+            places = places[-1:]
+        for y in places:
+            c.contact(x, y)
+        drains[:2] = places[-1], places[0] + CONTACT
+    if above == "rail":
+        c.contact(x, P_RAIL_CONTACT)
+        c.metal("VDD", x, P_RAIL_CONTACT - METAL_ENCLOSURE, x + CONTACT, kit.ROW_HEIGHT)
+    elif above == "drain":
+        y = ROW_P - pmos + ACTIV_ENCLOSURE
+        c.contact(x, y)
+        drains[2:] = y, y + CONTACT
+    column.drains = tuple(drains)
 
 
 def split_gate(c: LeafCell, column: Column) -> None:
@@ -404,6 +448,20 @@ def near_line(x: int) -> int:
     return round(x / kit.SITE_WIDTH)
 
 
+def signals(c: LeafCell) -> None:
+    """A pin for each port that the frame does not draw, placed later by its landing."""
+    for net in c.description.ports:
+        if net not in c.pins:
+            c.pin(net, (0, 0))
+
+
+def land(c: LeafCell, net: str, line: int, rect: tuple, at: int) -> None:
+    """Metal1 of a pin that holds its landing on the site line given, and its label on that line at the height
+    given."""
+    c.wire(net, *rect)
+    c.pins[net].label = (line * kit.SITE_WIDTH, at)
+
+
 def tlce(layout: db.Layout, description, cells: dict) -> LeafCell:
     c = LeafCell(layout, description, SITES_TLCE)
     name = description.name
@@ -446,27 +504,20 @@ def tlce(layout: db.Layout, description, cells: dict) -> LeafCell:
     # 0.2 um clear of the cell's edge, as the strip begins 0.3 um in
     if right + 200 > c.width:
         raise DrawingError(f"{name}: the parts reach {right} nm, past the cell's {c.width} nm")
-    for net in description.ports:
-        if net not in c.pins:
-            c.pin(net, (0, 0))
-
-    # a pin's landing and its label
-    def pin(net, line, rect, at):
-        c.wire(net, *rect)
-        c.pins[net].label = (line * kit.SITE_WIDTH, at)
+    signals(c)
 
     # inputs of c1 and c2
     bx, by = pad(c, "B", b1, "right", 3, across=False)
     right_b, _ = pad(c, "B", b2, "left", 3)
     c.wire("B", bx, by, right_b + CONTACT, by + CONTACT)
     line = near_line(bx + CONTACT // 2)
-    pin("B", line, landing(line, by), by + LANDING_HEIGHT // 2)
+    land(c, "B", line, landing(line, by), by + LANDING_HEIGHT // 2)
     ax, ay = pad(c, "A", a1, "right", 1)
     line = near_line(ax + CONTACT // 2)
-    pin("A", line, (ax - METAL_ENCLOSURE, ay + CONTACT - LANDING_HEIGHT, landing(line, 0)[2], ay + CONTACT), ay)
+    land(c, "A", line, (ax - METAL_ENCLOSURE, ay + CONTACT - LANDING_HEIGHT, landing(line, 0)[2], ay + CONTACT), ay)
     cx, cy = pad(c, "C", c2, "left", 1, across=False)
     line = near_line(cx + CONTACT // 2)
-    pin("C", line, (landing(line, 0)[0], cy + CONTACT - LANDING_HEIGHT, cx + CONTACT, cy + CONTACT), cy)
+    land(c, "C", line, (landing(line, 0)[0], cy + CONTACT - LANDING_HEIGHT, cx + CONTACT, cy + CONTACT), cy)
 
     # x1 over the pmos row to c4
     wall(c, "X1", x1, TRACK[1])
@@ -494,8 +545,8 @@ def tlce(layout: db.Layout, description, cells: dict) -> LeafCell:
         px, py = pad(c, net, gate, "left", 3)
         line = near_line(px + CONTACT // 2)
         c.wire(net, px, py, px + CONTACT, py + CONTACT)
-        pin(net, line, (min(px, landing(line, 0)[0]), py, max(px + CONTACT, landing(line, 0)[2]),
-                        TRACK[0] - METAL1_SPACING), py + CONTACT)
+        land(c, net, line, (min(px, landing(line, 0)[0]), py, max(px + CONTACT, landing(line, 0)[2]),
+                            TRACK[0] - METAL1_SPACING), py + CONTACT)
 
     # x3 along the upper pads to c5
     px, py = pad(c, "X3", x3g5, "left", 3, across=False)
@@ -514,19 +565,20 @@ def tlce(layout: db.Layout, description, cells: dict) -> LeafCell:
     c.wire("X6", px, py, x6.x + CONTACT, py + CONTACT)
     c.wire("X6", x6.x, py, x6.x + CONTACT, x6.drains[2])
     line = (x6.x + CONTACT - LANDING_WIDTH // 2) // kit.SITE_WIDTH
-    pin("X6", line, landing(line, py + CONTACT - LANDING_HEIGHT), py)
+    land(c, "X6", line, landing(line, py + CONTACT - LANDING_HEIGHT), py)
     line = -(-(y.x - 65) // kit.SITE_WIDTH)
     low = y.drains[0] - METAL_ENCLOSURE
-    pin("Y", line, (min(y.x, landing(line, 0)[0]), low, max(y.x + CONTACT, landing(line, 0)[2]), low + LANDING_HEIGHT),
-        low + LANDING_HEIGHT // 2)
+    land(c, "Y", line,
+         (min(y.x, landing(line, 0)[0]), low, max(y.x + CONTACT, landing(line, 0)[2]), low + LANDING_HEIGHT),
+         low + LANDING_HEIGHT // 2)
 
     # clocks of c6
     px, py = pad(c, "CLK", clk, "right", 3)
     line = near_line(px + CONTACT // 2)
-    pin("CLK", line, (px, py, landing(line, 0)[2], py + LANDING_HEIGHT), py + CONTACT)
+    land(c, "CLK", line, (px, py, landing(line, 0)[2], py + LANDING_HEIGHT), py + CONTACT)
     px, py = pad(c, "CLKB", clk, "right", 1)
     line = near_line(px + CONTACT // 2) - 1
-    pin("CLKB", line, (landing(line, 0)[0], py + CONTACT - LANDING_HEIGHT, px + CONTACT, py + CONTACT), py)
+    land(c, "CLKB", line, (landing(line, 0)[0], py + CONTACT - LANDING_HEIGHT, px + CONTACT, py + CONTACT), py)
 
     return c.finish()
 
@@ -550,3 +602,217 @@ def draw(layout: db.Layout, description, folder: Path = library.CELLS) -> LeafCe
 
 DRAWINGS = {"ce2": ce2, "tg": tg, "tlce": tlce}
 COMPOSED = (tlce,)
+
+
+# parts of the hardened latch
+# They have no description file. Each is drawn from its subcircuit in cells/osh_qlat.cdl on the composed rows.
+
+ROLES = {"Y": ("output", "output"), "VDD": ("inout", "power"), "VSS": ("inout", "ground")}
+
+# a pin that holds one landing and little else is drawn this tall, for the least Metal1 area of 0.09 um2
+PIN_HEIGHT = 430
+
+# the least room between a part's Activ and its cell's edge, as the kit's cells keep it
+EDGE = 110
+
+
+@dataclass
+class Part:
+    name: str
+    pins: list
+
+    @property
+    def ports(self) -> list:
+        return [pin.name for pin in self.pins]
+
+    def pin(self, name: str) -> library.Pin:
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise DrawingError(f"{self.name} has no port {name}")
+
+
+def described(subckt: cdl.Subckt) -> Part:
+    """A part's description from its subcircuit: Y an output, the rails, and every other port an input."""
+    return Part(subckt.name, [library.Pin(port, *ROLES.get(port, ("input", "data"))) for port in subckt.ports])
+
+
+def gate(c: LeafCell, cells: dict, number: int) -> Column:
+    """The gate column of the devices MN and MP of one number."""
+    return Column("gate", device(cells, c.name, f"MN{number}"), device(cells, c.name, f"MP{number}"))
+
+
+def inside(c: LeafCell, right: int) -> None:
+    if right + EDGE > c.width:
+        raise DrawingError(f"{c.name}: the devices reach {right} nm, past the {c.width - EDGE} nm that the cell allows")
+
+
+def inverter(layout: db.Layout, description, cells: dict) -> LeafCell:
+    c = LeafCell(layout, description, 3)
+    signals(c)
+
+    # the strip begins where the pad of a reaches the landing on the first line
+    a, y = gate(c, cells, 0), Column("output")
+    inside(c, strip(c, 185, [Column("rail"), a, y]))
+    wall(c, "Y", y)
+    _, ay = pad(c, "A", a, "left", 1, across=False)
+    land(c, "A", 1, landing(1, ay + CONTACT + METAL_ENCLOSURE - PIN_HEIGHT, PIN_HEIGHT), ay)
+    land(c, "Y", 2, landing(2, LEVELS[3]), LEVELS[3] + CONTACT // 2)
+    return c.finish()
+
+
+def nand2(layout: db.Layout, description, cells: dict) -> LeafCell:
+    c = LeafCell(layout, description, 4)
+    signals(c)
+
+    # the pmos pair shares its drain in the middle, and the end column joins the nmos drain to the pmos rail
+    b, a = gate(c, cells, 1), gate(c, cells, 0)
+    shared, end = Column("contacts", rows=("", "drain")), Column("contacts", rows=("drain", "rail"))
+    inside(c, strip(c, 160, [Column("rail"), b, shared, a, end]))
+
+    # y along the upper pads, over a
+    top = LEVELS[3] + CONTACT
+    c.wire("Y", shared.x, LEVELS[3], shared.x + CONTACT, shared.drains[3] + METAL_ENCLOSURE)
+    c.wire("Y", shared.x, LEVELS[3], end.x + CONTACT, top)
+    c.wire("Y", end.x, end.drains[0] - METAL_ENCLOSURE, end.x + CONTACT, top)
+    land(c, "Y", 3, landing(3, LEVELS[3]), LEVELS[3] + CONTACT // 2)
+
+    for net, column, line in (("B", b, 1), ("A", a, 2)):
+        _, py = pad(c, net, column, "left", 1, across=False)
+        land(c, net, line, landing(line, py + CONTACT + METAL_ENCLOSURE - PIN_HEIGHT, PIN_HEIGHT), py)
+    return c.finish()
+
+
+def nand3(layout: db.Layout, description, cells: dict) -> LeafCell:
+    c = LeafCell(layout, description, 5)
+    signals(c)
+
+    # the pmos share a drain and a rail between the gates, over the nmos stack
+    gc, gb, ga = gate(c, cells, 2), gate(c, cells, 1), gate(c, cells, 0)
+    shared, rail, y = Column("contacts", rows=("", "drain")), Column("contacts", rows=("", "rail")), Column("output")
+    inside(c, strip(c, 160, [Column("rail"), gc, shared, gb, rail, ga, y]))
+
+    # y along the upper pads, over b and a
+    wall(c, "Y", y)
+    c.wire("Y", shared.x, LEVELS[3], shared.x + CONTACT, shared.drains[3] + METAL_ENCLOSURE)
+    c.wire("Y", shared.x, LEVELS[3], y.x + CONTACT, LEVELS[3] + CONTACT)
+    land(c, "Y", 4, landing(4, LEVELS[3]), LEVELS[3] + CONTACT // 2)
+
+    for net, column, line in (("C", gc, 1), ("B", gb, 2), ("A", ga, 3)):
+        _, py = pad(c, net, column, "left", 1, across=False)
+        land(c, net, line, landing(line, py + CONTACT + METAL_ENCLOSURE - PIN_HEIGHT, PIN_HEIGHT), py)
+    return c.finish()
+
+
+def delay(layout: db.Layout, description, cells: dict) -> LeafCell:
+    c = LeafCell(layout, description, 8)
+    signals(c)
+
+    # two pairs of stages, each pair on one rail column
+    first, second, third, fourth = (gate(c, cells, number) for number in range(4))
+    net1, net2, net3, y = (Column("output") for _ in range(4))
+    right = strip(c, 125, [net1, first, Column("rail"), second, net2])
+    inside(c, strip(c, right + ACTIV_SPACING, [net3, third, Column("rail"), fourth, y]))
+
+    # a along the upper pads to the second line
+    ax, ay = pad(c, "A", first, "right", 3, across=False)
+    bottom = ay - METAL_ENCLOSURE
+    land(c, "A", 2, (ax, bottom, landing(2, 0)[2], bottom + LANDING_HEIGHT), ay + CONTACT // 2)
+
+    # net1 and net3 along the lower pads
+    wall(c, "net1", net1)
+    px, py = pad(c, "net1", second, "right", 1)
+    c.wire("net1", net1.x, py, px + CONTACT + METAL_ENCLOSURE, py + CONTACT)
+    wall(c, "net3", net3)
+    px, py = pad(c, "net3", fourth, "left", 1, across=False)
+    c.wire("net3", net3.x, py, px + CONTACT, py + CONTACT)
+
+    # net2 over the pmos row of net3, which stands higher than TRACK as the inner stages' pmos are narrower, and
+    # down over the long gate of the third stage to its pad
+    bottom = max(net2.drains[3], net3.drains[3]) + METAL_ENCLOSURE + METAL1_SPACING
+    wall(c, "net2", net2, bottom + CONTACT)
+    px, py = pad(c, "net2", third, "right", 3, across=False)
+    c.wire("net2", net2.x, bottom, px + CONTACT, bottom + CONTACT)
+    c.wire("net2", px, py, px + CONTACT, bottom + CONTACT)
+
+    # y on the last line, beside the wall
+    wall(c, "Y", y)
+    line = c.width // kit.SITE_WIDTH - 1
+    bottom = LEVELS[3] - METAL_ENCLOSURE
+    land(c, "Y", line, (landing(line, 0)[0], bottom, y.x + CONTACT, bottom + LANDING_HEIGHT), LEVELS[3])
+    return c.finish()
+
+
+def minority(layout: db.Layout, description, cells: dict) -> LeafCell:
+    c = LeafCell(layout, description, 8)
+    signals(c)
+
+    # c with its pmos and nmos stack nodes on the left, and the two stacks of a and b on the right, the parallel
+    # pair of a and b on the far side of their shared rail
+    ga, gb, gc, ga2, gb2 = (gate(c, cells, number) for number in (0, 1, 4, 2, 3))
+    node, y = Column("output"), Column("output", foot=True)
+    right = strip(c, 140, [node, gc, y])
+    y2, rail, node2 = Column("output", foot=True), Column("rail"), Column("output")
+    inside(c, strip(c, right + BRIDGE_BREAK, [y2, gb, ga, rail, ga2, node2, gb2, Column("rail")]))
+
+    # y on one bridge between the strips
+    bridge = bridged(c, "Y", y, right + BRIDGE_BREAK // 2)
+    low, upper, top, high = y2.drains
+    c.wire("Y", bridge, low - METAL_ENCLOSURE, y2.x + CONTACT, upper + METAL_ENCLOSURE)
+    c.wire("Y", bridge, top - METAL_ENCLOSURE, y2.x + CONTACT, high + METAL_ENCLOSURE)
+    land(c, "Y", 2, landing(2, high + METAL_ENCLOSURE - LANDING_HEIGHT), top)
+
+    # the stack nodes, net4 over the nmos row, which the drains of y leave free as they are contacted at the foot,
+    # and net2 over the pmos row
+    nmos = node.drains[1] + METAL_ENCLOSURE
+    for column in (node, node2):
+        c.wire("net4", column.x, column.drains[0] - METAL_ENCLOSURE, column.x + CONTACT, nmos)
+        c.wire("net2", column.x, column.drains[2] - METAL_ENCLOSURE, column.x + CONTACT, TRACK[1])
+    c.wire("net4", node.x, nmos - CONTACT, node2.x + CONTACT, nmos)
+    c.wire("net2", node.x, TRACK[0], node2.x + CONTACT, TRACK[1])
+
+    # c on the first line
+    _, py = pad(c, "C", gc, "left", 1)
+    land(c, "C", 1, landing(1, py, PIN_HEIGHT), py + CONTACT // 2)
+
+    # b along the upper pads
+    bx, by = pad(c, "B", gb, "left", 3)
+    ex, _ = pad(c, "B", gb2, "left", 3)
+    c.wire("B", bx - METAL_ENCLOSURE, by, ex + CONTACT + METAL_ENCLOSURE, by + CONTACT)
+    land(c, "B", 4, landing(4, by + CONTACT - LANDING_HEIGHT), by + CONTACT // 2)
+
+    # a on a poly bar across the shared rail, under b
+    y0 = LEVELS[1] - PAD_ENCLOSURE
+    c.rect(kit.GATPOLY, ga.x, y0, ga2.x + ga2.width, y0 + PAD)
+    c.contact(rail.x, LEVELS[1])
+    line = near_line(rail.x + CONTACT // 2)
+    c.wire("A", landing(line, 0)[0], LEVELS[1], node2.x - METAL1_SPACING, LEVELS[1] + CONTACT)
+    land(c, "A", line, landing(line, LEVELS[1]), LEVELS[1] + CONTACT // 2)
+    return c.finish()
+
+
+PARTS = {"osh_inv": inverter, "osh_inv_small": inverter, "osh_nand2": nand2, "osh_nand3": nand3, "osh_delay": delay,
+         "osh_minority": minority}
+
+
+# fillers of a block's free sites, the frame alone with its ties
+FILLERS = {f"osh_filler_{sites}": sites for sites in (1, 2, 4, 8)}
+
+
+def filler(layout: db.Layout, name: str) -> LeafCell:
+    if name not in FILLERS:
+        raise DrawingError(f"{name}: osh/leaf.py has no filler of this name")
+    rails = [library.Pin(port, *ROLES[port]) for port in cdl.RAILS]
+    return LeafCell(layout, Part(name, rails), FILLERS[name]).finish()
+
+
+def part(layout: db.Layout, name: str, cells: dict) -> LeafCell:
+    """A part of the hardened latch, drawn from its subcircuit in the cells that cdl.read() gives."""
+    if name in FILLERS:
+        return filler(layout, name)
+    drawing = PARTS.get(name)
+    if drawing is None:
+        raise DrawingError(f"{name}: osh/leaf.py has no drawing of this part")
+    if name not in cells:
+        raise DrawingError(f"{name}: the CDL has no subcircuit {name}")
+    return drawing(layout, described(cells[name]), cells)
