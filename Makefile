@@ -1,5 +1,8 @@
 PYTHON := build/venv/bin/python
 LAYOUT_SOURCES := osh/kit.py osh/cdl.py osh/library.py osh/leaf.py osh/lef.py osh/layout.py
+BLOCK_SOURCES := osh/placer.py osh/block.py osh/qlat.py flow/qlat/route.tcl
+QLAT_LEAVES := build/lef/osh_tlce.lef build/lef/osh_tg.lef
+ROUTE_ITERATIONS := 10
 CHARACTERISER := osh/kit.py osh/cdl.py osh/library.py osh/spice.py osh/measure.py osh/characterise.py osh/liberty.py
 STAGE := .ci/stage
 NUM_CORES ?= $(shell nproc)
@@ -23,7 +26,7 @@ print("\n".join(project["dependencies"] + project["optional-dependencies"]["test
 endef
 export REQUIREMENTS
 
-.PHONY: help all venv layout block kitblock rowblock-report flexcell-trial extract lib verilog logic views datasheets switch switch-ci resolution sizing resolver-strikes close-open test signoff check clean
+.PHONY: help all venv layout parts block kitblock rowblock-report flexcell-trial extract lib verilog logic views datasheets switch switch-ci resolution sizing resolver-strikes close-open test signoff check clean
 
 # the layout, the row-cell block and the views of every cell
 all: layout block lib verilog
@@ -41,11 +44,32 @@ build/venv/.installed: pyproject.toml
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r build/venv/requirements.txt
 	touch $@
 
-# row cells
-layout: $(ROW_CELLS:%=build/gds/%.gds)
+# row cells and osh_qlat
+layout: $(ROW_CELLS:%=build/gds/%.gds) build/gds/osh_qlat.gds
 
 build/gds/%.gds build/lef/%.lef: $(SCHEMATICS) cells/%.toml $(LAYOUT_SOURCES) | venv
 	$(PYTHON) -m osh.layout $*
+
+# leaf parts of osh_qlat, which are checked inside it
+parts: build/parts/.built
+
+build/parts/.built: $(SCHEMATICS) $(LAYOUT_SOURCES) | venv
+	$(PYTHON) -m osh.layout --parts
+	touch $@
+
+# osh_qlat, placed by osh/placer.py, routed by OpenROAD and streamed with its labels by osh/block.py
+build/qlat/placed.def: build/parts/.built $(QLAT_LEAVES) osh/placer.py | venv
+	$(PYTHON) -m osh.placer --lef build/parts/lef/*.lef $(QLAT_LEAVES) --out $@
+
+build/qlat/routed.def build/qlat/osh_qlat.lef &: build/qlat/placed.def flow/qlat/route.tcl
+	BLOCK_DEF=build/qlat/placed.def BLOCK_OUT=build/qlat BLOCK_NAME=osh_qlat NUM_CORES=$(NUM_CORES) \
+	ROUTE_ITERATIONS=$(ROUTE_ITERATIONS) BLOCK_LEFS="$$(echo build/parts/lef/*.lef) $(QLAT_LEAVES)" \
+	openroad -exit -no_init -log build/qlat/route.log flow/qlat/route.tcl > /dev/null || { tail -n 40 build/qlat/route.log; exit 1; }
+	grep -h "osh_qlat: " build/qlat/route.log
+
+build/gds/osh_qlat.gds build/lef/osh_qlat.lef &: build/qlat/routed.def build/qlat/osh_qlat.lef $(BLOCK_SOURCES) $(QLAT_LEAVES:build/lef/%.lef=build/gds/%.gds) | venv
+	$(PYTHON) -m osh.block build/qlat/routed.def --abstract build/qlat/osh_qlat.lef \
+		--lef build/parts/lef/*.lef $(QLAT_LEAVES) --gds build/parts/gds/*.gds $(QLAT_LEAVES:build/lef/%.lef=build/gds/%.gds)
 
 # netlists with parasitics, as signoff simulates them
 extract: $(CELLS:%=build/extracted/%.spice)
@@ -78,7 +102,7 @@ doc/datasheets/%.rst doc/datasheets/%.svg: $(LIBRARIES:%=lib/%.lib) build/gds/%.
 
 # committed copies of the views that are built
 views: layout lib verilog
-	cp $(ROW_CELLS:%=build/lef/%.lef) lef/
+	cp $(ROW_CELLS:%=build/lef/%.lef) build/lef/osh_qlat.lef lef/
 	mkdir -p lib verilog
 	cp $(LIBRARIES:%=build/lib/%.lib) lib/
 	cp $(MODELLED:%=build/verilog/%.v) verilog/
@@ -151,4 +175,4 @@ check:
 
 # everything that is built, apart from the python environment
 clean:
-	rm -rf build/gds build/lef build/block build/kitblock build/extracted build/characterise build/lib build/verilog build/signoff
+	rm -rf build/gds build/lef build/parts build/qlat build/block build/kitblock build/extracted build/characterise build/lib build/verilog build/signoff

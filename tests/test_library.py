@@ -66,7 +66,7 @@ def test_corner_by_its_liberty_name():
 
 def test_every_committed_description_reads():
     names = library.names(ROOT / "cells")
-    assert names == ["osh_ce2", "osh_tg", "osh_tlce"]
+    assert names == ["osh_ce2", "osh_qlat", "osh_tg", "osh_tlce"]
     assert library.names(ROOT / "cells", modelled=True) == ["osh_ce2", "osh_tg", "osh_tlce"]
     for name in names:
         description = library.describe(name, ROOT / "cells")
