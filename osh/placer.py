@@ -152,10 +152,15 @@ def flatten(cells: dict, top: str, leaves=LEAVES) -> tuple:
 
 
 def nets(leaves: list) -> dict:
-    """Each signal net and its (instance, pin) connections, the rails left to the router's global connection."""
+    """Each signal net and its (instance, pin) connections, the rails left to the router's global connection.
+
+    A signal pin tied to a rail is refused, since the block has no tie cell and the router would leave it open.
+    """
     found = {}
     for leaf in leaves:
         for pin, net in leaf.nets.items():
+            if net in cdl.RAILS and pin != net:
+                raise PlacerError(f"{leaf.name} ties its pin {pin} to {net}, and the block has no tie cell")
             if net not in cdl.RAILS:
                 found.setdefault(net, []).append((leaf.name, pin))
     return found
@@ -340,8 +345,7 @@ def qlat_rows(macros: dict, leaves: list) -> tuple:
 
     Sets 1 and 2 stand at the two ends of the bottom row and set 3 in the middle of the top row, four rows above
     them. T1 and T3 hold the ends of row 1, T4 and T2 stand left and right of the middle in rows 2 and 3, and T5
-    and T6 hold the ends of the top row. Each TLCE has its gate beside the end that holds X6, and turns X6 away from
-    the TLCEs of the rows next to it.
+    and T6 hold the ends of the top row. Each TLCE has its gate beside the end that holds X6.
     """
     masters = {leaf.name: leaf.master for leaf in leaves}
 

@@ -142,3 +142,18 @@ def test_pins_labelled_on_metal2_and_supplies_on_metal4(streamed):
                               if shape.is_text())
     assert texts[10] == ["CLK", "D", "Q", "RESET_B"]
     assert set(texts[50]) == {"VDD", "VSS"}
+
+
+def group_nets(group: int) -> list:
+    """The nets of one group's buffer set and output-stage inverter, in the same order for every group."""
+    inner = [f"XCORE/XB{group}/{name}" for name in ("CLKN", "RD", "DN", "QN")]
+    shared = [f"XCORE/{name}{group}" for name in ("GCLK", "GCLKB", "CCLK", "CCLKB", "LD")]
+    return inner + shared + [f"Q{group}", f"XVOTE/{'ABC'[group - 1]}N"]
+
+
+def test_same_role_nets_of_different_groups_ten_um_apart(latch):
+    cells, ports, leaves, placement, texts = latch
+    points = block.places(block.label_names(ports, leaves), placement, leaves, texts, cells)
+    for role in zip(*(group_nets(group) for group in placer.GROUPS)):
+        distance, pair = block.least_distance(points, list(role))
+        assert distance >= placer.SPACING, pair

@@ -68,6 +68,14 @@ def test_cell_past_the_block_and_cell_left_out_refused():
         pair(rows=[[("left", [("XI1", False)])]])
 
 
+def test_signal_pin_tied_to_a_rail_refused():
+    cells = cdl.read(CASES / "pair.cdl")
+    cells["osh_pair"].instances[1].nets[1] = "VSS"
+    _, leaves = placer.flatten(cells, "osh_pair")
+    with pytest.raises(placer.PlacerError, match="XN1 ties its pin B to VSS, and the block has no tie cell"):
+        placer.nets(leaves)
+
+
 def test_pin_off_the_metal2_tracks_refused():
     placement, leaves = pair()
     placement.pins[0] = placer.BlockPin("A", "input", 480, "bottom")
