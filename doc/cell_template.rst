@@ -52,10 +52,84 @@ osh_tlce is drawn from parts, each a diffusion strip of rail, gate and drain col
 
 The rows lie as near the rails as the pSD rules allow a gate, 0.3 um from the pSD of each rail's tie. The single cells keep the kit's rows at 0.59 um and 3.18 um. A rail column contacts its NMOS at the bottom and its PMOS at the top, and a drain column its PMOS at the bottom, so that no contact column crosses the track over the PMOS row.
 
+Parts of the hardened latch
+---------------------------
+
+The leaf parts of osh_qlat are drawn by ``osh/leaf.py`` on the same frame and under the same pin rules, from their subcircuits in ``cells/osh_qlat.cdl``. They have no description of their own and are checked inside osh_qlat, so ``signoff/osh.toml`` does not list them. ``make parts`` writes their GDS and LEF to ``build/parts``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Sites
+     - Transistors
+     - Site lines of A, B, C and Y
+   * - osh_inv, osh_inv_small
+     - 3
+     - 2
+     - 1, 2
+   * - osh_nand2
+     - 4
+     - 4
+     - 2, 1, 3
+   * - osh_nand3
+     - 5
+     - 6
+     - 3, 2, 1, 4
+   * - osh_delay
+     - 8
+     - 8
+     - 2, 7
+   * - osh_minority
+     - 8
+     - 10
+     - 5, 4, 1, 2
+   * - osh_filler_1, _2, _4 and _8
+     - 1, 2, 4 and 8
+     - 0
+     - no signal pin
+
+The NAND gates share a PMOS drain between gates whose NMOS do not share one, so a strip may hold a contact column that contacts each row on its own, to a rail, to a drain or not at all. Where such a column stands between gates of unequal width, its Activ steps 0.23 um from the wider gate, which keeps that gate's drain extension (Act.c) and stays 0.15 um from the narrower gate (Gat.d). The fillers are the frame alone, with its ties under both rails, and fill the free sites of a block's rows.
+
+Blocks
+------
+
+A block is placed by ``osh/placer.py``, which writes a DEF with the fixed place of every leaf cell in rows of the kit's site, in the manner of DFFRAM's placer. OpenROAD routes the placed cells on the platform's tracks (``flow/qlat/route.tcl``), and ``osh/block.py`` streams the routed DEF to GDS with the leaf cells' layouts and writes the labels of the top cell. osh_qlat is the first block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feature
+     - osh_qlat
+   * - Rows
+     - 5 rows of 103 sites, 49.44 um by 18.90 um, VSS on the bottom rail and VDD on the top, inner rows mirrored
+   * - Leaf cells
+     - 46, and 35 fillers in the free sites
+   * - Pins
+     - D, CLK and RESET_B on Metal2 at the middle of the bottom edge, and Q on Metal2 at the top, each 0.20 um wide on a Metal2 track
+   * - Supplies
+     - the Metal1 rails of the rows, joined by Metal4 straps 0.84 um wide at a pitch of 12.6 um, which are the block's VDD and VSS pins
+   * - Routing
+     - Metal2 to Metal4 on the platform's ``make_tracks.tcl``, at most 10 iterations of detailed routing. A violation left after them fails the block.
+   * - LEF
+     - OpenROAD's abstract writer, CLASS BLOCK, with Metal1 to Metal4 obstructed over the whole block
+   * - Labels
+     - Metal1 text on the 42 storage nodes and on the output of each of the 33 buffers, gates and inverters, under the flat CDL name
+
+The placer holds this rule, and ``tests/test_placer.py`` checks it on the placement that the build writes. The buffer set of each group stands in one row, with the input inverter of the output stage beside its Qg buffer, and at least 10 um from the sets of the other groups. Two TLCEs share a row only at its two ends, and the two TLCEs of a group are never neighbours, which would mean that they abut or stand in adjacent rows over a common span of x.
+
+Sets 1 and 2 stand at the two ends of the bottom row and set 3 in the middle of the top row. T1 and T3 hold the ends of row 1, T4 and T2 stand left and right of the middle in rows 2 and 3, and T5 and T6 hold the ends of the top row. Each TLCE has its transmission gate beside the end that holds X6. The sets fix the width, since sets 1 and 2 of 41 sites each need 21 sites between them, and rows 2 and 3 hold little more than a TLCE each. The leaf cells fill 0.59 of the block.
+
+Each label is placed on the Metal1 of a leaf cell's own label of the net, the X6 pin of a TLCE first, then the output that drives the net, then a TLCE's inner label. ``osh/block.py`` refuses a label whose net the CDL lacks and a storage node left without one.
+
+The results below were made by ``make layout`` at commit bf96304 with four threads. Detailed routing took three iterations, with 18, 3 and 0 violations, and 15 s. It laid 1475 um of wire, 475 um on Metal2, 991 um on Metal3 and 9 um on Metal4, with 315 vias. The nearest X6 nodes of two TLCEs are those of T1 and T4, whose labels stand 9.85 um apart.
+
 On the platform's tracks
 ------------------------
 
 The platform's ``make_tracks.tcl``, which a user's ORFS flow applies, lays Metal2 tracks at a pitch of 0.42 um and Metal1 tracks at 0.48 um in y. A site line therefore meets a Metal2 track only once in seven sites, and the router reaches most landings off its tracks, as it does with the kit's pins. The access points that OpenROAD's pin access finds for each pin, at each of the seven offsets and in both mirrorings, are given in the same report, section "Pin access", beside those of the kit's nearest cells.
+
+That report places each cell unmirrored and mirrored about its vertical axis, but not flipped about its horizontal axis, as a cell stands in every other row. Flipped, osh_tlce has no valid pattern of access points at offset 6, and flipped and mirrored at offset 5, where OpenROAD stops with DRT-0085. osh_nand2 has none at offset 1, and mirrored at offset 2. A user's flow may place osh_tlce there, so the pin rules above do not yet make a cell as easy to reach as the kit's. ``tests/test_access.py`` keeps the four cases as listed misses. In osh_qlat the placer leaves a free site before a cell that would stand at such an offset.
 
 The routed block
 ----------------

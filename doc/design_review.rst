@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the library was reviewed before design work started, read a second time with the specification, and reviewed again after each of three changes to it, the grouped latch, the local clocks and the resolver stage. The findings were fixed in the plan. Each finding is kept with the case that would have failed, its severity, the fix, and the test or run that covers it in the project, and the cases of the second reading are kept as rules for the parts that they concern. Where the covering part is not built yet, the entry says so, and the part stands in ``signoff/pending`` or in a later step of the order of work.
+The plan of the library was reviewed before design work started, read a second time with the specification, and reviewed again after each of three changes to it, the grouped latch, the local clocks and the resolver stage. It was read once more when the drawing of the flop was planned. The findings were fixed in the plan. Each finding is kept with the case that would have failed, its severity, the fix, and the test or run that covers it in the project, and the cases of the second reading are kept as rules for the parts that they concern. Where the covering part is not built yet, the entry says so, and the part stands in ``signoff/pending`` or in a later step of the order of work.
 
 Plan review
 -----------
@@ -39,7 +39,7 @@ Plan review
      - Under a layout fault a bench can probe only labelled top-cell nets, and no storage node is a port.
      - high
      - Every block labels each storage node and each clock and reset buffer output on metal under its flat CDL name.
-     - osh_tlce labels X1 to X5 on Metal1 under their CDL names, and X6 is its pin. ``tests/test_layout.py`` reads the labels from its GDS and checks that each lies on a piece of Metal1 of its own. The labels of osh_qlat's top cell are not built yet.
+     - osh_tlce labels X1 to X5 on Metal1 under their CDL names, and X6 is its pin. ``tests/test_layout.py`` reads the labels from its GDS and checks that each lies on a piece of Metal1 of its own. The top cell of osh_qlat carries a Metal1 label on each of its 42 storage nodes and on the output of each of its 33 buffers, gates and inverters, under the flat CDL name, such as XCORE/XT1/X1. ``osh/block.py`` writes them and refuses a label whose net the CDL lacks and a storage node left without one. ``tests/test_block.py`` tests both refusals, and checks on the built block that each label lies on Metal1 at the leaf cell's own label of its net. The other storage cells are not drawn yet.
    * - R6
      - A marginal sample can leave the first stage in a state that is neither stored value, with an X6 node undriven.
      - high
@@ -167,7 +167,7 @@ After the switch-level study found a clock overlap at the close, the plan gave e
      - In the generator as described, the inverter after TB turned the gates' NMOS off while the NAND gate fed by TB turned the C-elements' clock PMOS on, so only the difference between an inverter delay and a NAND delay kept them apart. With 15 fF on the gates' clock nets and 5 fF on the C-elements', the close overlapped by 24 ps at tt and 21 ps at ff. The switch-level model in unit delay does not see this, because both nets switch in one step.
      - high
      - Each cross-coupled gate is fed from a node that switches after both devices of the other pair. The generator is benched beside a close-ordered pair and the one pair of today, and the interlock is checked in every order in the switch-level model and on the extracted wiring.
-     - The close-ordered pair is in ``osh_qgroup`` of ``cells/osh_qlat.cdl``, and the one pair and the generator are bench netlists in ``benches/local_clocks/``. The close and open study (``make close-open``, ``reports/close_open.rst``) ran all three at tt, ss and ff, with 10 fF on every local clock net and with 15 fF on the gates' nets and 5 fF on the c-elements' nets, and with each group clock 20 and 50 ps early or late. The one pair overlapped at every close, by 73 to 282 ps. The gates of the close-ordered pair were off 50 to 138 ps before its c-elements drove, and those of the generator 71 to 211 ps. The one pair's overlap did not widen the data window that ends unresolved, which was at most 22.5 ps for it, 29.9 ps for the close-ordered pair and 35.9 ps for the generator, all with one group clock skewed at ss. The section "Interlock of the local clocks" of ``reports/switch_model.rst`` (``make switch``) fires each arrangement's buffer set in every order. The close-ordered pair holds at the close and overlaps at the open, as drawn, and the generator holds at both. The skew study of that report finds no case in which a storage node becomes unknown, against 16,142 with the first schematic. ``make switch-ci`` runs the interlock check in CI. The extracted wiring is not checked, since osh_qlat is not drawn yet (osh:pex:osh_qlat*).
+     - The close-ordered pair is in ``osh_qgroup`` of ``cells/osh_qlat.cdl``, and the one pair and the generator are bench netlists in ``benches/local_clocks/``. The close and open study (``make close-open``, ``reports/close_open.rst``) ran all three at tt, ss and ff, with 10 fF on every local clock net and with 15 fF on the gates' nets and 5 fF on the c-elements' nets, and with each group clock 20 and 50 ps early or late. The one pair overlapped at every close, by 73 to 282 ps. The gates of the close-ordered pair were off 50 to 138 ps before its c-elements drove, and those of the generator 71 to 211 ps. The one pair's overlap did not widen the data window that ends unresolved, which was at most 22.5 ps for it, 29.9 ps for the close-ordered pair and 35.9 ps for the generator, all with one group clock skewed at ss. The section "Interlock of the local clocks" of ``reports/switch_model.rst`` (``make switch``) fires each arrangement's buffer set in every order. The close-ordered pair holds at the close and overlaps at the open, as drawn, and the generator holds at both. The skew study of that report finds no case in which a storage node becomes unknown, against 16,142 with the first schematic. ``make switch-ci`` runs the interlock check in CI. The extracted wiring is not checked. osh_qlat is drawn, and ``signoff extract`` writes its netlist, but no bench runs the close on it yet.
    * - R18
      - With CLK = 0 and D = 1, the three RESET_B wires rising together let the gated data LD rise two gate delays later. The transmission gates close in the same two gate delays with one pair and in three with the generator, so 1 reached all six X6 nodes at once. With one pair, 20 fF on each local clock net and 2 fF on each X6 node, every X6 node rose to 0.79 to 0.94 V and Q1 to Q3 pulsed to the rail at tt and ss before the latch recovered to 0. The same release meets the master of osh_qdff while CLK = 1 and the first stage of osh_rstsync on every release.
      - high
@@ -218,3 +218,28 @@ The grouped latch does not settle exponentially near its balance point, so the p
      - medium
      - The bank's figure is given at ss with 24 resolvers and the hardened stage's measured setup time, and the resolver is sized for a tau well below the kit flop's.
      - The section "Mean time between failures" of ``reports/resolution.rst`` (``make resolution``) counts 3 sites for each bit and 24 for the bank, and takes the resolution time as the period less the measured setup of osh_qdff, on the schematic. The bank at ss, 400 MHz and 100 MHz of data comes to 0.00188 years. The section "Choice of the resolver's loop" gives the chosen resolver a tau of 28.0 ps at tt and 49.8 ps at ss, against 75.4 and 137.4 ps for sg13g2_dfrbp_1. ``test_mtbf_of_a_known_case`` in ``tests/test_resolution.py`` holds the count of sites. Tau on the extracted cells and the bank's datasheet are not built yet (study:tau, datasheet:osh_syncbank8).
+
+Review of the flop's drawing
+----------------------------
+
+While the drawing of osh_qdff was planned, the plan was read again for what one particle can reach across the two latches of a flop. The placement rules that followed apply to every block that holds a grouped latch, and osh_qlat is the first that is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - The output vote reads Q1 to Q3 of its last latch, so one particle on two of those buffers changes two of its three inputs and puts a pulse on Q. In the same way, one particle on two of the master's link drivers puts two wrong wires into the open slave, which R21 showed to pass a pulse to Q.
+     - medium
+     - The three link drivers of each latch and the three Qg buffers that an output vote reads stand at least 10 um apart.
+     - The Qg buffers of osh_qlat belong to the buffer sets of their groups, which ``osh/placer.py`` keeps at least 10 um apart. ``tests/test_placer.py`` checks this on the placement that the build writes. osh_qdff and its link drivers are not drawn yet (osh:drc:osh_qdff*), and the strikes of ``make seu`` are not built (study:seu_full_sweep).
+   * - R30
+     - With CLK = 1, the master holding 0, the slave open and D at 1, a strike of 100 fC on the slave's gated data LD1 and LD2 together put Q above VDD/2 at tt and ss, while the same strike on LD1 alone lifted Q by 24 mV. A strike on two input inverters of the output stage drove Q to 1.30 V at tt.
+     - medium
+     - Each group's buffer set is placed together, and the sets of different groups stand at least 10 um apart. Each input inverter of an output stage stands beside its own Qg buffer. The placer's test checks every pair of same-role nets in different groups by their labels, and ``make seu`` strikes the closest such pair.
+     - ``osh/placer.py`` places each buffer set of osh_qlat in one row, with the input inverter of the output stage beside its Qg buffer, and refuses a placement that breaks this or puts two sets less than 10 um apart. ``tests/test_placer.py`` checks the rule on the written placement and on placements moved one site past each limit. ``test_same_role_nets_of_different_groups_ten_um_apart`` in ``tests/test_block.py`` checks the labels of the 11 nets of each set in the built block. The pair strikes of ``make seu`` are not built (study:seu_full_sweep).

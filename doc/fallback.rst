@@ -230,3 +230,15 @@ Cells drawn with klayout.db
    * - osh_tlce
      - Not tried. Its parts, the C-element and the inverter, were clean only on a row that does not abut the kit's cells.
      - Six diffusion strips of the C-elements, the clock-gated C-element and the inverter, with the widths of the CDL, on rows 0.11 um and 0.12 um nearer the rails than the single cells' rows. The gate pads lie on two levels of the gap, X1 and X4 run on a Metal1 track over the PMOS row, and four drain columns join their NMOS and PMOS on a poly bridge in the break beside them, so that the gap above them stays free.
+   * - osh_inv, osh_inv_small
+     - The inverters of drive 1, 2 and 4 were clean only on a row that does not abut the kit's cells.
+     - One strip on the composed rows, a rail column, the gate and the drain column, in three sites.
+   * - osh_nand2, osh_nand3
+     - The nand gates of two to four inputs at drive 1 were clean only on a row that does not abut the kit's cells.
+     - One strip on the composed rows, whose PMOS share drains between gates where the NMOS stack has none, so that the columns between the gates contact each row on its own.
+   * - osh_delay, osh_minority
+     - Not tried, since c4m-flexcell has no such cell.
+     - osh_delay is two strips of two stages each, with the 0.5 um gates of the CDL. osh_minority is a strip for C beside a strip for the stacks of A and B, with Y joined on one poly bridge between them.
+   * - osh_filler_1 to osh_filler_8
+     - The fill cell of one site failed pSD.k on every setting.
+     - The frame alone, with its ties under both rails.
