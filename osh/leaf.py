@@ -677,9 +677,14 @@ def nand2(layout: db.Layout, description, cells: dict) -> LeafCell:
     c.wire("Y", end.x, end.drains[0] - METAL_ENCLOSURE, end.x + CONTACT, top)
     land(c, "Y", 3, landing(3, LEVELS[3]), LEVELS[3] + CONTACT // 2)
 
-    for net, column, line in (("B", b, 1), ("A", a, 2)):
-        _, py = pad(c, net, column, "left", 1, across=False)
-        land(c, net, line, landing(line, py + CONTACT + METAL_ENCLOSURE - PIN_HEIGHT, PIN_HEIGHT), py)
+    # b on its pad, a down the nmos stack to the foot of the band
+    # The pin of a reaches so far that the router can set its via below b's. Level with b's on the next line, the
+    # two vias left OpenROAD no valid access pattern at some offsets.
+    _, py = pad(c, "B", b, "left", 1, across=False)
+    land(c, "B", 1, landing(1, py + CONTACT + METAL_ENCLOSURE - PIN_HEIGHT, PIN_HEIGHT), py)
+    _, py = pad(c, "A", a, "left", 1, across=False)
+    foot = kit.RAIL_HALF + METAL1_SPACING
+    land(c, "A", 2, landing(2, foot, py + CONTACT + METAL_ENCLOSURE - foot), py)
     return c.finish()
 
 
