@@ -9,7 +9,7 @@ import klayout.db as db
 
 from osh import cdl, kit, library, placer, qlat
 
-GENERATOR = "make layout, through OpenROAD's write_abstract_lef in flow/qlat/route.tcl and python -m osh.block"
+GENERATOR = "OpenROAD's write_abstract_lef in flow/qlat/route.tcl, through make layout; edit the generators, not this file"
 
 # labels of the top cell, as the leaf cells write theirs
 TEXT = kit.METAL1_TEXT
@@ -152,7 +152,7 @@ def stream(def_file: Path, lef_files: list, gds_files: dict, labels: dict, out: 
     # files are kept apart.
     for index in top.called_cells():
         cell = layout.cell(index)
-        if cell.name.startswith("VIA") or cell.name.startswith("via"):
+        if cell.name.startswith("VIA_"):
             continue
         if cell.name not in gds_files:
             raise BlockError(f"no GDS for the cell {cell.name}")

@@ -19,7 +19,7 @@ FILLERS = {8: "osh_filler_8", 4: "osh_filler_4", 2: "osh_filler_2", 1: "osh_fill
 # OpenROAD's pin access finds no pattern for the cell in that orientation (flow/rowblock/access.py), so a run
 # leaves a site free before such a cell.
 PERIOD = 7
-NO_ACCESS = {("osh_tlce", "FS"): {6}, ("osh_tlce", "S"): {5}, ("osh_nand2", "N"): {1}, ("osh_nand2", "FN"): {2}}
+NO_ACCESS = {("osh_tlce", "FS"): {6}, ("osh_tlce", "S"): {5}}
 
 # block pins on Metal2 at the edges, 0.20 um wide as rule M2.a allows and 0.50 um deep
 PIN_WIDTH = 200

@@ -30,11 +30,12 @@ def access(folder, cell, orient, offset, lef_dir):
 
 
 def test_placer_leaves_a_site_before_a_cell_without_access():
-    nand = placer.Macro("osh_nand2", 1920, 3780)
-    assert placer.pack(1, [("XN1", nand, "N")]) == [2]
-    assert placer.pack(0, [("XN1", nand, "N"), ("XN2", nand, "N")]) == [0, 4]
-    assert placer.pack(2, [("XN1", nand, "FN")]) == [3]
-    assert placer.pack(2, [("XN1", nand, "N")]) == [2]
+    tlce = placer.Macro("osh_tlce", 11520, 3780)
+    assert placer.pack(5, [("XT1", tlce, "S")]) == [6]
+    assert placer.pack(6, [("XT1", tlce, "FS")]) == [7]
+    assert placer.pack(6, [("XT1", tlce, "S")]) == [6]
+    assert placer.pack(5, [("XT1", tlce, "FN"), ("XT2", tlce, "S")]) == [5, 29]
+    assert placer.pack(4, [("XT1", tlce, "N"), ("XT2", tlce, "S")]) == [4, 28]
 
 
 # A user's flow places a row cell at any offset and in every flip, and there OpenROAD stops with DRT-0085.
@@ -45,8 +46,7 @@ def test_tlce_has_access_in_every_flip(tmp_path, orient, offset):
     assert min(access(tmp_path, "osh_tlce", orient, offset, BUILT / "lef").values()) > 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: osh_nand2 has no access pattern at offset 1, or mirrored at "
-                                       "offset 2")
+# a nand gate whose pins A and B held their landings side by side had no pattern at offset 1, or mirrored at 2
 @pytest.mark.parametrize("orient, offset", [("N", 1), ("FN", 2)])
-def test_nand2_has_access_at_every_offset(tmp_path, orient, offset):
+def test_nand2_has_access_where_its_landings_once_clashed(tmp_path, orient, offset):
     assert min(access(tmp_path, "osh_nand2", orient, offset, BUILT / "parts" / "lef").values()) > 0
