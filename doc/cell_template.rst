@@ -118,7 +118,7 @@ A block is placed by ``osh/placer.py``, which writes a DEF with the fixed place 
 
 The placer holds this rule, and ``tests/test_placer.py`` checks it on the placement that the build writes. The buffer set of each group stands in one row, with the input inverter of the output stage beside its Qg buffer, and at least 10 um from the sets of the other groups. Two TLCEs share a row only at its two ends, and the two TLCEs of a group are never neighbours, which would mean that they abut or stand in adjacent rows over a common span of x.
 
-Sets 1 and 2 stand at the two ends of the bottom row and set 3 in the middle of the top row. T1 and T3 hold the ends of row 1, T4 and T2 stand left and right of the middle in rows 2 and 3, and T5 and T6 hold the ends of the top row. Each TLCE has its transmission gate beside the end that holds X6. The sets fix the width, since sets 1 and 2 of 41 sites each need 21 sites between them, and rows 2 and 3 hold little more than a TLCE each. The leaf cells fill 0.59 of the block.
+Sets 1 and 2 stand at the two ends of the bottom row and set 3 in the middle of the top row. T1 and T3 hold the ends of row 1. T4 ends at the middle of row 2 and T2 begins there in row 3, and T5 and T6 hold the ends of the top row. Each TLCE has its transmission gate beside the end that holds X6. The sets fix the width, since sets 1 and 2 of 41 sites each need 21 sites between them, and rows 2 and 3 hold little more than a TLCE each. The leaf cells fill 0.59 of the block.
 
 Each label is placed on the Metal1 of a leaf cell's own label of the net, the X6 pin of a TLCE first, then the output that drives the net, then a TLCE's inner label. ``osh/block.py`` refuses a label whose net the CDL lacks and a storage node left without one.
 

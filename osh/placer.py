@@ -344,8 +344,8 @@ def qlat_rows(macros: dict, leaves: list) -> tuple:
     """The sites and rows of osh_qlat's floorplan.
 
     Sets 1 and 2 stand at the two ends of the bottom row and set 3 in the middle of the top row, four rows above
-    them. T1 and T3 hold the ends of row 1, T4 and T2 stand left and right of the middle in rows 2 and 3, and T5
-    and T6 hold the ends of the top row. Each TLCE has its gate beside the end that holds X6.
+    them. T1 and T3 hold the ends of row 1, T4 and T2 end and begin at the middle of rows 2 and 3, and T5 and T6
+    hold the ends of the top row. Each TLCE has its gate beside the end that holds X6.
     """
     masters = {leaf.name: leaf.master for leaf in leaves}
 
@@ -370,8 +370,8 @@ def qlat_rows(macros: dict, leaves: list) -> tuple:
     rows = [
         [("left", run(buffer_set(1))), ("right", run(buffer_set(2)))],
         [("left", [(gate(1), False), (tlce(1), True)]), ("right", [(tlce(3), False), (gate(3), False)])],
-        [(middle - pair - 2, [(gate(4), False), (tlce(4), True)]), (middle + 2, run(["XVOTE/XM1"]))],
-        [(middle + 2, [(tlce(2), False), (gate(2), False)])],
+        [(middle - pair, [(tlce(4), False), (gate(4), False)]), (middle + 2, run(["XVOTE/XM1"]))],
+        [(middle, [(tlce(2), False), (gate(2), False)])],
         [("left", [(gate(5), False), (tlce(5), True)]), ("centre", run(buffer_set(3))),
          ("right", [(tlce(6), False), (gate(6), False)])],
     ]
