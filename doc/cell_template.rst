@@ -104,7 +104,7 @@ A block is placed by ``osh/placer.py``, which writes a DEF with the fixed place 
    * - Rows
      - 5 rows of 103 sites, 49.44 um by 18.90 um, VSS on the bottom rail and VDD on the top, inner rows mirrored
    * - Leaf cells
-     - 46, and 35 fillers in the free sites
+     - 46, and 37 fillers in the free sites
    * - Pins
      - D, CLK and RESET_B on Metal2 at the middle of the bottom edge, and Q on Metal2 at the top, each 0.20 um wide on a Metal2 track
    * - Supplies
@@ -118,11 +118,13 @@ A block is placed by ``osh/placer.py``, which writes a DEF with the fixed place 
 
 The placer holds this rule, and ``tests/test_placer.py`` checks it on the placement that the build writes. The buffer set of each group stands in one row, with the input inverter of the output stage beside its Qg buffer, and at least 10 um from the sets of the other groups. Two TLCEs share a row only at its two ends, and the two TLCEs of a group are never neighbours, which would mean that they abut or stand in adjacent rows over a common span of x.
 
+The smallest sets of nodes that fail together in the switch-level study (``reports/switch_model.rst``, section "Smallest failing sets") are all six X6 nodes and all six primary nodes in unit delay, which the six TLCEs hold and drive, so the rule keeps every pair of TLCEs apart and not only the pairs of a group.
+
 Sets 1 and 2 stand at the two ends of the bottom row and set 3 in the middle of the top row. T1 and T3 hold the ends of row 1. T4 ends at the middle of row 2 and T2 begins there in row 3, and T5 and T6 hold the ends of the top row. Each TLCE has its transmission gate beside the end that holds X6. The sets fix the width, since sets 1 and 2 of 41 sites each need 21 sites between them, and rows 2 and 3 hold little more than a TLCE each. The leaf cells fill 0.59 of the block.
 
 Each label is placed on the Metal1 of a leaf cell's own label of the net, the X6 pin of a TLCE first, then the output that drives the net, then a TLCE's inner label. ``osh/block.py`` refuses a label whose net the CDL lacks and a storage node left without one.
 
-The results below were made by ``make layout`` at commit bf96304 with four threads. Detailed routing took three iterations, with 18, 3 and 0 violations, and 15 s. It laid 1475 um of wire, 475 um on Metal2, 991 um on Metal3 and 9 um on Metal4, with 315 vias. The nearest X6 nodes of two TLCEs are those of T1 and T4, whose labels stand 9.85 um apart.
+The figures below were made by ``bash .ci/run`` on a clean clone of commit 5b6e705 with two cores. Detailed routing took four iterations, with 11, 3, 3 and 0 violations left, and 17.2 s on two threads. It laid 1374 um of wire, 454 um on Metal2 and 919 um on Metal3, with 294 vias. The nearest X6 nodes of two TLCEs are those of T3 and T6, whose labels stand 11.28 um apart.
 
 On the platform's tracks
 ------------------------
