@@ -168,3 +168,33 @@ def test_tlces_away_from_the_row_ends_refused(written):
 def test_vote_inverter_away_from_its_qg_buffer_refused(written):
     away = moved(written, ["XVOTE/XI2"], -kit.SITE_WIDTH)
     assert "XVOTE/XI2 does not stand beside the Qg buffer of group 2" in placer.spread(away)
+
+
+# fillers
+
+def fillers():
+    return {name: placer.Macro(name, sites * kit.SITE_WIDTH, kit.ROW_HEIGHT) for sites, name in placer.FILLERS.items()}
+
+
+def test_free_sites_filled_widest_first():
+    placement, _ = pair()
+    placer.fill(placement, fillers())
+    added = [(cell.name, cell.master, cell.x) for cell in placement.cells if cell.name.startswith("FILLER")]
+    assert added == [("FILLER_0_0", "osh_filler_1", 1440)]
+    placement, _ = pair(rows=[[("left", [("XI1", False)])], [("right", [("XN1", False)])]])
+    placement.sites = 18
+    placer.fill(placement, fillers())
+    added = [(cell.name, cell.master, cell.x, cell.orient) for cell in placement.cells if cell.name.startswith("FILL")]
+    assert added[:3] == [("FILLER_0_0", "osh_filler_8", 1440, "N"), ("FILLER_0_1", "osh_filler_4", 5280, "N"),
+                         ("FILLER_0_2", "osh_filler_2", 7200, "N")]
+    assert sum(cell.width for cell in placement.cells if cell.row == 0) == placement.width
+    assert sum(cell.width for cell in placement.cells if cell.row == 1) == placement.width
+    assert {cell.orient for cell in placement.cells if cell.row == 1} == {"FS"}
+
+
+def test_filler_missing_from_the_lef_refused():
+    placement, _ = pair()
+    macros = fillers()
+    del macros["osh_filler_1"]
+    with pytest.raises(placer.PlacerError, match="no LEF macro osh_filler_1 for the fillers"):
+        placer.fill(placement, macros)
