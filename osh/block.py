@@ -131,7 +131,9 @@ def least_distance(points: dict, names: list) -> tuple:
 
 def stream(def_file: Path, lef_files: list, gds_files: dict, labels: dict, out: Path) -> None:
     """The routed block in GDS, with the leaf cells' layouts and a Metal1 text label on each labelled net."""
-    platform = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2"
+    platform = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / "ihp-sg13g2"
+    if not (platform / "sg13g2.map").is_file():
+        raise BlockError(f"FLOW_HOME holds no platform ihp-sg13g2 with its layer map ({platform})")
 
     # def with the platform's layer map
     # The map writes each DEF pin on drawing and pin purposes and its name as a text on purpose 25, where the

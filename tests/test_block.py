@@ -157,3 +157,9 @@ def test_same_role_nets_of_different_groups_ten_um_apart(latch):
     for role in zip(*(group_nets(group) for group in placer.GROUPS)):
         distance, pair = block.least_distance(points, list(role))
         assert distance >= placer.SPACING, pair
+
+
+def test_stream_without_the_platform_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(block.BlockError, match="FLOW_HOME holds no platform ihp-sg13g2"):
+        block.stream(tmp_path / "routed.def", [], {}, {}, tmp_path / "out.gds")
