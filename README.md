@@ -76,16 +76,16 @@ make check    # runs the tests and the sign-off
 
 | Stage | Budget on 2 cores | Time on 2 cores |
 |---|---|---|
-| python environment | 2 min | 40 s |
-| layout of every cell and the row-cell block | 7 min | 297 s |
-| characterisation at tt and ss | 17 min | 909 s |
-| own logic bench | 2 min | 68 s |
-| signoff osh | 25 min | 164 s |
+| python environment | 2 min | 32 s |
+| layout of every cell and the row-cell block | 7 min | 246 s |
+| characterisation at tt and ss | 17 min | 603 s |
+| own logic bench | 2 min | 52 s |
+| signoff osh | 25 min | 95 s |
 | signoff syncdemo | 4 min | not built yet |
-| unit tests and switch-level sweep | 3 min | 103 s |
-| whole run | 60 min | 1583 s |
+| unit tests and switch-level sweep | 3 min | 78 s |
+| whole run | 60 min | 1109 s |
 
-The times were measured by `bash .ci/run` with CI=true and an empty HOME, on a clean clone of commit c4aa1d6 under `taskset -c 0,1` on a machine with 8 cores. The characterisation of osh_tlce's 13 arcs takes most of its stage. A clean run at commit 8dc6ccc took 1317 s in it, before the data arcs were characterised at ngspice's own truncation factor (Characterisation, section Runs). Its budget was raised from 12 minutes to 17 when osh_tlce was characterised, and the layout's budget was lowered from 8 minutes to 7 and syncdemo's from 10 to 4. The detailed routing of the row-cell block takes most of the layout stage. The switch-level sweep itself takes about 4 s of one core, and the interlock check of the local clocks less than 0.1 s.
+The times were measured by `bash .ci/run` with CI=true and an empty HOME, on a clean clone of commit 530d4a3 under `taskset -c 0,1` on a machine with 8 cores. The characterisation of osh_tlce's 13 arcs takes most of its stage. A clean run at commit 8dc6ccc took 1317 s in it, before the data arcs were characterised at ngspice's own truncation factor (Characterisation, section Runs). Its budget was raised from 12 minutes to 17 when osh_tlce was characterised, and the layout's budget was lowered from 8 minutes to 7 and syncdemo's from 10 to 4. Within the layout stage, drawing the parts of osh_qlat, placing, routing and streaming it took 25 s in a run of `make build/gds/osh_qlat.gds NUM_CORES=2` on two cores at commit 5b6e705, of which detailed routing took 17 s. The detailed routing of the row-cell block takes most of the layout stage. The switch-level sweep itself takes about 4 s of one core, and the interlock check of the local clocks less than 0.1 s.
 
 ## Layout
 
