@@ -13,7 +13,7 @@ The library is being built. The cells that are drawn today are listed below, and
 | sg13g2_dlhrq_1 (the kit's latch with reset, for comparison) | | | 7.20 um by 3.78 um | 27.22 um2 | 20 | 1.36 um2 |
 | sg13g2_dfrbp_1 (the kit's flop, for comparison) | | | 13.92 um by 3.78 um | 52.62 um2 | 34 | 1.55 um2 |
 
-The sizes are those of the LEF views, the kit's from its own LEF, and the transistors are counted in the CDL. The size of osh_qlat was made by `make layout` at commit bf96304.
+The sizes are those of the LEF views, the kit's from its own LEF, and the transistors are counted in the CDL. The size of osh_qlat is that of the clean CI run at commit 530d4a3 that the section CI gives.
 
 osh_tlce holds the five C-elements X1 to X5, the clock-gated C-element that drives X6 and the inverter to Y of `cells/osh_tlce.cdl`, which `cells/osh_qlat.cdl` includes. It is narrower than its parts placed side by side. Five osh_ce2 take 9.60 um, and under the pin rules of `doc/cell_template.rst` a clock-gated C-element with five signal pins needs at least 2.88 um and an inverter 1.44 um, 13.92 um in all. Its inner nets X1 to X5 carry Metal1 text labels under their CDL names, so that a block that contains it can label its storage nodes at their flat names. X6 is bidirectional. The cell drives it while CLK = 0 and X4 and X5 agree, and it is an input while CLK = 1, which its Liberty states as the three-state condition CLK | (X4 ^ X5).
 
