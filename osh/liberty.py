@@ -173,11 +173,13 @@ def lef_area(path):
 
 
 def cell_of(library, name):
-    """The group of one cell in a library group."""
-    for group in library.get_groups("cell"):
-        if group.args and str(group.args[0]).strip('"') == name:
-            return group
-    raise LibertyError(f"the Liberty has no cell {name}")
+    """The group of one cell in a library group, which must hold it once."""
+    found = [group for group in library.get_groups("cell") if group.args and str(group.args[0]).strip('"') == name]
+    if not found:
+        raise LibertyError(f"the Liberty has no cell {name}")
+    if len(found) > 1:
+        raise LibertyError(f"the Liberty holds the cell {name} {len(found)} times")
+    return found[0]
 
 
 def read(path):

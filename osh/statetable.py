@@ -154,7 +154,6 @@ class Machine(Nodes):
                 found[name] = None
         return found
 
-
     def support(self):
         """The inputs and the nodes whose present level some rule reads, in the order of inputs and then nodes."""
         read = set()

@@ -234,3 +234,17 @@ def test_committed_library(corner):
                 assert table.get_array("index_2")[0] == pytest.approx(characterise.LOADS)
                 if table.group_name.endswith("transition"):
                     assert (table.get_array("values") > 0).all()
+
+
+# one cell by name
+
+def test_cell_found_once_and_refused_when_absent_or_twice():
+    from liberty.parser import parse_liberty
+
+    one = parse_liberty('library (small) { cell (osh_ce2) { area : 1; } cell (osh_tg) { area : 2; } }')
+    assert str(liberty.cell_of(one, "osh_tg")["area"]) == "2"
+    with pytest.raises(liberty.LibertyError, match="the Liberty has no cell osh_tlce"):
+        liberty.cell_of(one, "osh_tlce")
+    twice = parse_liberty('library (small) { cell (osh_tg) { area : 1; } cell (osh_tg) { area : 2; } }')
+    with pytest.raises(liberty.LibertyError, match="holds the cell osh_tg 2 times"):
+        liberty.cell_of(twice, "osh_tg")
