@@ -129,11 +129,17 @@ def least_distance(points: dict, names: list) -> tuple:
     return best
 
 
-def stream(def_file: Path, lef_files: list, gds_files: dict, labels: dict, out: Path) -> None:
-    """The routed block in GDS, with the leaf cells' layouts and a Metal1 text label on each labelled net."""
+def stream(def_file: Path, lef_files: list, gds_files: dict, labels: dict, out: Path, library: Path = None) -> None:
+    """A routed block in GDS, with the leaf cells' layouts and a Metal1 text label on each labelled net.
+
+    A cell that gds_files does not name is taken from library, a GDS of many cells such as the kit's.
+    """
     platform = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / "ihp-sg13g2"
     if not (platform / "sg13g2.map").is_file():
         raise BlockError(f"FLOW_HOME holds no platform ihp-sg13g2 with its layer map ({platform})")
+    design = re.search(r"^DESIGN\s+(\S+)\s*;", Path(def_file).read_text(), re.M) if Path(def_file).is_file() else None
+    if design is None:
+        raise BlockError(f"{def_file}: no DEF with a design")
 
     # def with the platform's layer map
     # The map writes each DEF pin on drawing and pin purposes and its name as a text on purpose 25, where the
@@ -147,26 +153,35 @@ def stream(def_file: Path, lef_files: list, gds_files: dict, labels: dict, out: 
     config.lef_files = [str(platform / "lef" / "sg13g2_tech.lef")] + [str(Path(path).resolve()) for path in lef_files]
     layout = db.Layout()
     layout.read(str(def_file), options)
-    top = layout.top_cell()
+    top = layout.cell(design.group(1))
 
     # leaf layouts
     # Each GDS is read into a layout of its own and copied cell by cell, so that subcells of the same name in two
     # files are kept apart.
+    shared = None
     for index in top.called_cells():
         cell = layout.cell(index)
         if cell.name.startswith("VIA_"):
             continue
-        if cell.name not in gds_files:
+        if cell.name in gds_files:
+            source = db.Layout()
+            source.read(str(gds_files[cell.name]))
+            where = gds_files[cell.name]
+        elif library is not None:
+            if shared is None:
+                shared = db.Layout()
+                shared.read(str(library))
+            source, where = shared, library
+        else:
             raise BlockError(f"no GDS for the cell {cell.name}")
-        source = db.Layout()
-        source.read(str(gds_files[cell.name]))
         drawn = source.cell(cell.name)
         if drawn is None:
-            raise BlockError(f"{gds_files[cell.name]} has no cell {cell.name}")
+            raise BlockError(f"{where} has no cell {cell.name}")
         cell.clear()
         cell.copy_tree(drawn)
 
     # top cell alone, with its labels
+    # The LEF views that nothing places are left behind.
     result = db.Layout()
     result.dbu = layout.dbu
     block = result.create_cell(top.name)

@@ -34,8 +34,8 @@ $(results) &: $(OUT)/rowblock.v flow.tcl $(wildcard $(ROOT)/build/lef/osh_*.lef)
 	cd $(ROOT) && openroad -exit -no_init -log $(OUT)/flow.log flow/rowblock/flow.tcl > /dev/null || { tail -n 40 $(OUT)/flow.log; exit 1; }
 
 # stream-out
-$(OUT)/6_final.gds: $(OUT)/6_final.def stream.py $(wildcard $(ROOT)/build/gds/osh_*.gds)
-	cd $(ROOT) && klayout -zz -r flow/rowblock/stream.py > $(OUT)/stream.log 2>&1 || { cat $(OUT)/stream.log; exit 1; }
+$(OUT)/6_final.gds: $(OUT)/6_final.def stream.py $(ROOT)/osh/block.py $(wildcard $(ROOT)/build/gds/osh_*.gds)
+	cd $(ROOT) && $(PYTHON) flow/rowblock/stream.py > $(OUT)/stream.log 2>&1 || { cat $(OUT)/stream.log; exit 1; }
 
 clean:
 	rm -rf $(OUT)
