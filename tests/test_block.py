@@ -163,3 +163,13 @@ def test_stream_without_the_platform_refused(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(block.BlockError, match="FLOW_HOME holds no platform ihp-sg13g2"):
         block.stream(tmp_path / "routed.def", [], {}, {}, tmp_path / "out.gds")
+
+
+def test_stream_without_a_leaf_gds_refused(tmp_path):
+    gds = {path.stem: path for path in (BUILT / "parts" / "gds").glob("*.gds") if path.stem != "osh_inv"}
+    gds.update({name: BUILT / "gds" / f"{name}.gds" for name in ("osh_tlce", "osh_tg")})
+    lefs = sorted((BUILT / "parts" / "lef").glob("*.lef")) + [BUILT / "lef" / "osh_tlce.lef", BUILT / "lef" / "osh_tg.lef"]
+    with pytest.raises(block.BlockError, match="no GDS for the cell osh_inv"):
+        block.stream(BUILT / "qlat" / "routed.def", lefs, gds, {}, tmp_path / "out.gds")
+    with pytest.raises(block.BlockError, match="has no cell osh_inv"):
+        block.stream(BUILT / "qlat" / "routed.def", lefs, gds, {}, tmp_path / "out.gds", BUILT / "gds" / "osh_tg.gds")
