@@ -541,11 +541,13 @@ def tlce(layout: db.Layout, description, cells: dict) -> LeafCell:
     c.label("X4", bridge4 + CONTACT // 2, x4.drains[0] + CONTACT // 2)
 
     # inputs of c3
-    for net, gate in (("D", d), ("E", e)):
+    # The pin of d reaches down as far as the x2 wire allows, so that the router can set its via below e's. Level
+    # with e's on the next line, the two vias left OpenROAD no valid access pattern at some offsets.
+    for net, gate, bottom in (("D", d, LEVELS[1] + CONTACT + METAL1_SPACING), ("E", e, LEVELS[3])):
         px, py = pad(c, net, gate, "left", 3)
         line = near_line(px + CONTACT // 2)
         c.wire(net, px, py, px + CONTACT, py + CONTACT)
-        land(c, net, line, (min(px, landing(line, 0)[0]), py, max(px + CONTACT, landing(line, 0)[2]),
+        land(c, net, line, (min(px, landing(line, 0)[0]), bottom, max(px + CONTACT, landing(line, 0)[2]),
                             TRACK[0] - METAL1_SPACING), py + CONTACT)
 
     # x3 along the upper pads to c5

@@ -15,12 +15,6 @@ LEAVES = ("osh_tlce", "osh_tg", "osh_inv", "osh_inv_small", "osh_nand2", "osh_na
 # fillers of the gaps in a row, widest first, as the frame drawn alone
 FILLERS = {8: "osh_filler_8", 4: "osh_filler_4", 2: "osh_filler_2", 1: "osh_filler_1"}
 
-# The site grid meets the platform's 0.42 um Metal2 tracks in the same way every seven sites. At these offsets
-# OpenROAD's pin access finds no pattern for the cell in that orientation (flow/rowblock/access.py), so a run
-# leaves a site free before such a cell.
-PERIOD = 7
-NO_ACCESS = {("osh_tlce", "FS"): {6}, ("osh_tlce", "S"): {5}}
-
 # block pins on Metal2 at the edges, 0.20 um wide as rule M2.a allows and 0.50 um deep
 PIN_WIDTH = 200
 PIN_DEPTH = 500
@@ -196,28 +190,13 @@ def place(design: str, sites: int, rows: list, macros: dict, leaves: list, pins:
             start = {"left": 0, "right": sites - total, "centre": (sites - total) // 2}.get(at, at)
             if not isinstance(start, int):
                 raise PlacerError(f"{design}: row {number} has a run at {at}, which is no place")
-            placed = pack(start, cells)
-            if at in ("right", "centre"):
-                # a run that grew by a free site keeps its right edge, or its middle
-                grown = placed[-1] + cells[-1][1].width // kit.SITE_WIDTH - start - total
-                placed = pack(start - (grown if at == "right" else grown // 2), cells)
-            for (x, (name, macro, orient)) in zip(placed, cells):
+            x = start
+            for name, macro, orient in cells:
                 placement.cells.append(Placed(name, macro.name, x * kit.SITE_WIDTH, y, orient, macro.width,
                                               kit.ROW_HEIGHT))
+                x += macro.width // kit.SITE_WIDTH
     check(placement, leaves)
     return placement
-
-
-def pack(start: int, cells: list) -> list:
-    """The sites of a run's cells packed from start, with a site left free before a cell that has no pin access
-    there."""
-    sites, x = [], start
-    for _, macro, orient in cells:
-        while x % PERIOD in NO_ACCESS.get((macro.name, orient), ()):
-            x += 1
-        sites.append(x)
-        x += macro.width // kit.SITE_WIDTH
-    return sites
 
 
 def fill(placement: Placement, macros: dict) -> None:
@@ -261,9 +240,6 @@ def check(placement: Placement, leaves: list) -> None:
         for left, right in zip(placed, placed[1:]):
             if right.x < left.x + left.width:
                 raise PlacerError(f"{placement.design}: {left.name} and {right.name} overlap in row {row}")
-    for placed in placement.cells:
-        if (placed.x // kit.SITE_WIDTH) % PERIOD in NO_ACCESS.get((placed.master, placed.orient), ()):
-            raise PlacerError(f"{placement.design}: {placed.name} stands where its pins have no access")
     if missing := sorted({leaf.name for leaf in leaves} - seen):
         raise PlacerError(f"{placement.design}: {' '.join(missing)} not placed")
     for pin in placement.pins:
