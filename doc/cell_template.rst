@@ -124,7 +124,7 @@ Sets 1 and 2 stand at the two ends of the bottom row and set 3 in the middle of 
 
 Each label is placed on the Metal1 of a leaf cell's own label of the net, the X6 pin of a TLCE first, then the output that drives the net, then a TLCE's inner label. ``osh/block.py`` refuses a label whose net the CDL lacks and a storage node left without one.
 
-The figures below were made by ``bash .ci/run`` on a clean clone of commit 5b6e705 with two cores. Detailed routing took four iterations, with 11, 3, 3 and 0 violations left, and 17.2 s on two threads. It laid 1374 um of wire, 454 um on Metal2 and 919 um on Metal3, with 294 vias. The nearest X6 nodes of two TLCEs are those of T3 and T6, whose labels stand 11.28 um apart.
+The figures below were made by ``bash .ci/run`` on a clean clone of commit d335829 with two cores. Detailed routing took two iterations, with 12 and 0 violations left, and 11.9 s on two threads. It laid 1377 um of wire, 446 um on Metal2 and 931 um on Metal3, with 291 vias. The nearest X6 nodes of two TLCEs are those of T1 and T5, and of T3 and T6, whose labels stand 11.28 um apart.
 
 On the platform's tracks
 ------------------------

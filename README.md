@@ -13,7 +13,7 @@ The library is being built. The cells that are drawn today are listed below, and
 | sg13g2_dlhrq_1 (the kit's latch with reset, for comparison) | | | 7.20 um by 3.78 um | 27.22 um2 | 20 | 1.36 um2 |
 | sg13g2_dfrbp_1 (the kit's flop, for comparison) | | | 13.92 um by 3.78 um | 52.62 um2 | 34 | 1.55 um2 |
 
-The sizes are those of the LEF views, the kit's from its own LEF, and the transistors are counted in the CDL. The size of osh_qlat is that of the clean CI run at commit 530d4a3 that the section CI gives.
+The sizes are those of the LEF views, the kit's from its own LEF, and the transistors are counted in the CDL. The size of osh_qlat is that of the clean CI run at commit d335829 that the section CI gives.
 
 osh_tlce holds the five C-elements X1 to X5, the clock-gated C-element that drives X6 and the inverter to Y of `cells/osh_tlce.cdl`, which `cells/osh_qlat.cdl` includes. It is narrower than its parts placed side by side. Five osh_ce2 take 9.60 um, and under the pin rules of `doc/cell_template.rst` a clock-gated C-element with five signal pins needs at least 2.88 um and an inverter 1.44 um, 13.92 um in all. Its inner nets X1 to X5 carry Metal1 text labels under their CDL names, so that a block that contains it can label its storage nodes at their flat names. X6 is bidirectional. The cell drives it while CLK = 0 and X4 and X5 agree, and it is an input while CLK = 1, which its Liberty states as the three-state condition CLK | (X4 ^ X5).
 
@@ -76,16 +76,16 @@ make check    # runs the tests and the sign-off
 
 | Stage | Budget on 2 cores | Time on 2 cores |
 |---|---|---|
-| python environment | 2 min | 32 s |
-| layout of every cell and the row-cell block | 7 min | 246 s |
-| characterisation at tt and ss | 17 min | 603 s |
-| own logic bench | 2 min | 52 s |
-| signoff osh | 25 min | 95 s |
+| python environment | 2 min | 27 s |
+| layout of every cell and the row-cell block | 7 min | 190 s |
+| characterisation at tt and ss | 17 min | 606 s |
+| own logic bench | 2 min | 53 s |
+| signoff osh | 25 min | 109 s |
 | signoff syncdemo | 4 min | not built yet |
-| unit tests and switch-level sweep | 3 min | 78 s |
-| whole run | 60 min | 1109 s |
+| unit tests and switch-level sweep | 3 min | 72 s |
+| whole run | 60 min | 1058 s |
 
-The times were measured by `bash .ci/run` with CI=true and an empty HOME, on a clean clone of commit 530d4a3 under `taskset -c 0,1` on a machine with 8 cores. The characterisation of osh_tlce's 13 arcs takes most of its stage. A clean run at commit 8dc6ccc took 1317 s in it, before the data arcs were characterised at ngspice's own truncation factor (Characterisation, section Runs). Its budget was raised from 12 minutes to 17 when osh_tlce was characterised, and the layout's budget was lowered from 8 minutes to 7 and syncdemo's from 10 to 4. Within the layout stage, drawing the parts of osh_qlat, placing, routing and streaming it took 25 s in a run of `make build/gds/osh_qlat.gds NUM_CORES=2` on two cores at commit 5b6e705, of which detailed routing took 17 s. The detailed routing of the row-cell block takes most of the layout stage. The switch-level sweep itself takes about 4 s of one core, and the interlock check of the local clocks less than 0.1 s.
+The times were measured by `bash .ci/run` with CI=true and an empty HOME, on a clean clone of commit d335829 under `taskset -c 0,1` on a machine with 8 cores. The characterisation of osh_tlce's 13 arcs takes most of its stage. A clean run at commit 8dc6ccc took 1317 s in it, before the data arcs were characterised at ngspice's own truncation factor (Characterisation, section Runs). Its budget was raised from 12 minutes to 17 when osh_tlce was characterised, and the layout's budget was lowered from 8 minutes to 7 and syncdemo's from 10 to 4. Within the layout stage, drawing the parts of osh_qlat, placing, routing and streaming it took 25 s in a run of `make build/gds/osh_qlat.gds NUM_CORES=2` on two cores at commit 5b6e705, of which detailed routing took 17 s, and detailed routing took 12 s in the CI run. The detailed routing of the row-cell block takes most of the layout stage. The switch-level sweep itself takes about 4 s of one core, and the interlock check of the local clocks less than 0.1 s.
 
 ## Layout
 
