@@ -5,15 +5,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from osh import cdl, kit, library
+from osh import cdl, kit, leaf, library
 
 GENERATOR = "python -m osh.placer from osh/placer.py; edit the generator, not this file"
 
 # the leaf cells of a block, each drawn and given a LEF of its own
 LEAVES = ("osh_tlce", "osh_tg", "osh_inv", "osh_inv_small", "osh_nand2", "osh_nand3", "osh_delay", "osh_minority")
-
-# fillers of the gaps in a row, widest first, as the frame drawn alone
-FILLERS = {8: "osh_filler_8", 4: "osh_filler_4", 2: "osh_filler_2", 1: "osh_filler_1"}
 
 # block pins on Metal2 at the edges, 0.20 um wide as rule M2.a allows and 0.50 um deep
 PIN_WIDTH = 200
@@ -212,10 +209,11 @@ def fill(placement: Placement, macros: dict) -> None:
         for left, right in free:
             x = left
             while x < right:
-                width = max(sites for sites in FILLERS if sites * kit.SITE_WIDTH <= right - x)
-                macro = macros.get(FILLERS[width])
+                name = max((name for name, sites in leaf.FILLERS.items() if sites * kit.SITE_WIDTH <= right - x),
+                           key=leaf.FILLERS.get)
+                macro = macros.get(name)
                 if macro is None:
-                    raise PlacerError(f"{placement.design}: no LEF macro {FILLERS[width]} for the fillers")
+                    raise PlacerError(f"{placement.design}: no LEF macro {name} for the fillers")
                 placement.cells.append(Placed(f"FILLER_{row}_{number}", macro.name, x, row * kit.ROW_HEIGHT,
                                               "FS" if row % 2 else "N", macro.width, kit.ROW_HEIGHT))
                 number += 1

@@ -118,13 +118,6 @@ def test_filler_is_the_frame_alone(tmp_path, name, sites):
     assert cell.bbox_per_layer(ly.layer(*kit.GATPOLY)).empty()
 
 
-def test_fillers_are_the_placers():
-    from osh import placer
-
-    assert sorted(placer.FILLERS.values()) == sorted(leaf.FILLERS)
-    assert all(leaf.FILLERS[name] == sites for sites, name in placer.FILLERS.items())
-
-
 def test_unknown_filler_refused():
     with pytest.raises(leaf.DrawingError, match="no filler of this name"):
         leaf.filler(db.Layout(), "osh_filler_3")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from osh import block, cdl, kit, placer
+from osh import block, cdl, kit, leaf, placer
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "placer"
@@ -173,7 +173,7 @@ def test_vote_inverter_away_from_its_qg_buffer_refused(written):
 # fillers
 
 def fillers():
-    return {name: placer.Macro(name, sites * kit.SITE_WIDTH, kit.ROW_HEIGHT) for sites, name in placer.FILLERS.items()}
+    return {name: placer.Macro(name, sites * kit.SITE_WIDTH, kit.ROW_HEIGHT) for name, sites in leaf.FILLERS.items()}
 
 
 def test_free_sites_filled_widest_first():
