@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 from osh import kit as process, leaf, library  # noqa: E402
 
 OFFSETS = range(7)
-ORIENTATIONS = ("R0", "MY")
+# unmirrored, flipped as in every other row, mirrored, and both
+ORIENTATIONS = ("R0", "MX", "MY", "R180")
 # kit cells of the block that stand in for no row cell
 KIT_CELLS = ("sg13g2_dfrbp_1",)
 
@@ -180,20 +181,23 @@ def spread(runs: list) -> dict:
     return {pin: (min(run[pin] for run in runs), max(run[pin] for run in runs)) for pin in sorted(pins, key=lambda pin: list(runs[0]).index(pin))}
 
 
+def probe(cells: list, orientation: str, offset: int, root: Path, lef: Path = None) -> dict:
+    """The access points of each pin of one instance of each cell at one placement, from access.py."""
+    with tempfile.TemporaryDirectory() as folder:
+        environment = dict(os.environ, ACCESS_CELLS=" ".join(cells), ACCESS_OFFSET=str(offset),
+                           ACCESS_ORIENTATION=orientation, ACCESS_FOLDER=folder)
+        if lef is not None:
+            environment["ACCESS_LEF"] = str(lef)
+        run = subprocess.run(["openroad", "-python", "-exit", "-no_init", "flow/rowblock/access.py"],
+                             cwd=root, env=environment, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise ReportError(f"access.py failed at offset {offset}, {orientation}: {run.stderr[-400:]}")
+    return read_access(run.stdout)
+
+
 def access(cells: list, root: Path) -> dict:
     """Least and most access points of each pin over every placement on the platform's tracks."""
-    runs = []
-    for orientation in ORIENTATIONS:
-        for offset in OFFSETS:
-            with tempfile.TemporaryDirectory() as folder:
-                environment = dict(os.environ, ACCESS_CELLS=" ".join(cells), ACCESS_OFFSET=str(offset),
-                                   ACCESS_ORIENTATION=orientation, ACCESS_FOLDER=folder)
-                run = subprocess.run(["openroad", "-python", "-exit", "-no_init", "flow/rowblock/access.py"],
-                                     cwd=root, env=environment, capture_output=True, text=True)
-            if run.returncode != 0:
-                raise ReportError(f"access.py failed at offset {offset}, {orientation}: {run.stderr[-400:]}")
-            runs.append(read_access(run.stdout))
-    return spread(runs)
+    return spread([probe(cells, orientation, offset, root) for orientation in ORIENTATIONS for offset in OFFSETS])
 
 
 def row_cells(folder: Path) -> dict:
@@ -269,8 +273,10 @@ def write(ours: dict, kit: dict, points: dict, rules: dict, stand_ins: dict, com
         "----------",
         "",
         "Each cell was placed alone at the seven offsets of the site grid against the platform's "
-        "0.42 um Metal2 tracks, unmirrored and mirrored, and OpenROAD's pin_access counted the access "
-        "points of each signal pin. The table gives the least and the most count over the fourteen placements.",
+        "0.42 um Metal2 tracks, unmirrored, flipped as in every other row, mirrored and both, and OpenROAD's "
+        "pin_access counted the access points of each signal pin. The table gives the least and the most count over "
+        "the 28 placements. A placement at which OpenROAD finds no valid pattern of access points counts 0 on "
+        "every pin of the cell.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
