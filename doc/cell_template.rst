@@ -129,9 +129,9 @@ The figures below were made by ``bash .ci/run`` on a clean clone of commit d3358
 On the platform's tracks
 ------------------------
 
-The platform's ``make_tracks.tcl``, which a user's ORFS flow applies, lays Metal2 tracks at a pitch of 0.42 um and Metal1 tracks at 0.48 um in y. A site line therefore meets a Metal2 track only once in seven sites, and the router reaches most landings off its tracks, as it does with the kit's pins. The access points that OpenROAD's pin access finds for each pin, at each of the seven offsets and in both mirrorings, are given in the same report, section "Pin access", beside those of the kit's nearest cells.
+The platform's ``make_tracks.tcl``, which a user's ORFS flow applies, lays Metal2 tracks at a pitch of 0.42 um and Metal1 tracks at 0.48 um in y. A site line therefore meets a Metal2 track only once in seven sites, and the router reaches most landings off its tracks, as it does with the kit's pins. The access points that OpenROAD's pin access finds for each pin, at each of the seven offsets and in each of the four orientations, are given in the same report, section "Pin access", beside those of the kit's nearest cells.
 
-That report places each cell unmirrored and mirrored about its vertical axis, but not flipped about its horizontal axis, as a cell stands in every other row. Flipped, osh_tlce had no valid pattern of access points at offset 6, and flipped and mirrored at offset 5, where OpenROAD stops with DRT-0085. osh_nand2 had none at offset 1, and mirrored at offset 2. In each cell two landings on neighbouring site lines stood at one height, D and E of osh_tlce and A and B of osh_nand2. OpenROAD puts a Via1 on a Metal2 track or half-track rather than at the middle of a landing, and there the two Metal2 pads came less than the spacing of 0.21 um apart. Pin D of osh_tlce now reaches down to the X2 wire, and pin A of osh_nand2 down over its NMOS stack to the foot of the band, so that the router can stagger the two vias. Both cells have access points on every pin at all 28 placements of the probe's row, and osh_tlce also at all 224 placements of eight rows, after which the Metal1 tracks meet a row in the same way again. ``tests/test_access.py`` holds the four placements that failed. The pin rules above do not refuse two landings level on neighbouring lines, so the probe is the check for it.
+The report first placed each cell unmirrored and mirrored about its vertical axis only, and not flipped about its horizontal axis, as a cell stands in every other row. Flipped, osh_tlce had no valid pattern of access points at offset 6, and flipped and mirrored at offset 5, where OpenROAD stops with DRT-0085. osh_nand2 had none at offset 1, and mirrored at offset 2. In each cell two landings on neighbouring site lines stood at one height, D and E of osh_tlce and A and B of osh_nand2. OpenROAD puts a Via1 on a Metal2 track or half-track rather than at the middle of a landing, and there the two Metal2 pads came less than the spacing of 0.21 um apart. Pin D of osh_tlce now reaches down to the X2 wire, and pin A of osh_nand2 down over its NMOS stack to the foot of the band, so that the router can stagger the two vias. Both cells have access points on every pin at all 28 placements of the probe's row, and osh_tlce also at all 224 placements of eight rows, after which the Metal1 tracks meet a row in the same way again. ``tests/test_access.py`` holds the four placements that failed. The pin rules above do not refuse two landings level on neighbouring lines, so the probe is the check for it.
 
 The routed block
 ----------------
