@@ -102,7 +102,9 @@ def read_lef(paths) -> dict:
         if not path.is_file():
             raise PlacerError(f"{path}: there is no such file")
         text = path.read_text()
-        for match in re.finditer(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+        # a macro opens and ends at the start of a line, so that a property definition of MACRO or the end of a pin
+        # named like a prefix of the macro is not taken for one
+        for match in re.finditer(r"^MACRO[ \t]+(\S+)[ \t]*$(.*?)^END[ \t]+\1[ \t]*$", text, re.M | re.S):
             size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match.group(2), re.M)
             if size is None:
                 raise PlacerError(f"{path}: the macro {match.group(1)} has no SIZE")

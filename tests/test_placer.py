@@ -83,6 +83,12 @@ def test_pin_off_the_metal2_tracks_refused():
         placer.check(placement, leaves)
 
 
+def test_lef_property_of_macros_and_pin_ends_are_no_macros():
+    # the kit's LEF defines a MACRO property, and a pin named like the start of that property ends with END C
+    macros = placer.read_lef([CASES / "properties.lef"])
+    assert macros == {"osh_inv": placer.Macro("osh_inv", 1440, 3780), "osh_nand2": placer.Macro("osh_nand2", 1920, 3780)}
+
+
 def test_missing_and_garbled_lef_refused(tmp_path):
     with pytest.raises(placer.PlacerError, match="there is no such file"):
         placer.read_lef([tmp_path / "none.lef"])

@@ -7,7 +7,7 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
-from osh import kit as process, leaf, library  # noqa: E402
+from osh import kit as process, leaf, library, placer  # noqa: E402
 
 OFFSETS = range(7)
 # unmirrored, flipped as in every other row, mirrored, and both
@@ -99,11 +99,6 @@ def def_utilisation(text: str, sizes: dict, fills: tuple = ("sg13g2_fill_1", "sg
             raise ReportError(f"no LEF size of {master}")
         used += sizes[master][0] * sizes[master][1]
     return used / core
-
-
-def lef_sizes(text: str) -> dict:
-    return {name: (round(float(width) * 1000), round(float(height) * 1000))
-            for name, width, height in re.findall(r"^MACRO (\S+)$.*?^\s*SIZE (\S+) BY (\S+) ;", text, re.M | re.S)}
 
 
 def cross_check(run: dict, definition: Path, sizes: dict) -> None:
@@ -315,16 +310,15 @@ def main(argv=None) -> int:
         open_pins = left_open(root / library.CELLS)
         cells = args.cells or list(stand_ins)
         ours, kit = read_log(args.ours), read_log(args.kit)
-        sizes = lef_sizes(process.stdcell_lef().read_text())
-        for lef in sorted(Path("build/lef").glob("osh_*.lef")):
-            sizes |= lef_sizes(lef.read_text())
+        macros = placer.read_lef([process.stdcell_lef()] + sorted(Path("build/lef").glob("osh_*.lef")))
+        sizes = {name: (macro.width, macro.height) for name, macro in macros.items()}
         for run, log in ((ours, args.ours), (kit, args.kit)):
             cross_check(run, log.parent / "6_final.def", sizes)
         points = access(cells + list(dict.fromkeys(list(stand_ins.values()) + list(KIT_CELLS))), root)
         rules = kit_rules(read_lef(process.stdcell_lef().read_text()))
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
-    except (ReportError, library.LibraryError, subprocess.CalledProcessError) as error:
+    except (ReportError, library.LibraryError, placer.PlacerError, subprocess.CalledProcessError) as error:
         print(f"report.py: {error}", file=sys.stderr)
         return 1
     args.output.parent.mkdir(parents=True, exist_ok=True)
