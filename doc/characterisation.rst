@@ -51,7 +51,7 @@ Each arc is measured from the state in which it occurs. The inputs walk through 
 
 A bidirectional pin is driven by a source only in the walks that set it, and then for the whole walk. The arc from X6 to Y of ``osh_tlce`` is measured so, with CLK high and the cell's own driver of X6 off. Its other arcs leave X6 to the cell.
 
-The output of a three-state enable arc floats before the edge. It is pulled to the other rail through 10 mS until just before the edge and then released, so that each entry starts at a rail.
+The output of a three-state enable arc floats before the edge. It is pulled to the other rail through 10 mS from the operating point and released 0.1 ns before the input ramp begins, at every slew. Each entry thus starts at a rail, with the nodes inside the cell where a driven output leaves them, as in ``osh_qlat``, where X6 stands at a rail for the whole phase before CLK falls.
 
 The disable delay of a three-state output is the time from the 50% crossing of its control until the conductance that drives the output falls to a tenth of its value with the driver on. The output is held by a source 20 mV above and then 20 mV below the level that it is driven to, and the difference of the two currents is the conductance, free of the current that the control edges couple into the output. The disable transition is the time in which the conductance falls from 80% to 20% of that value. Neither depends on the load. The conductance is that of the pass gate between A and Y in ``osh_tg``, and that of the clock-gated C-element between X6 and a rail in ``osh_tlce``.
 
@@ -84,7 +84,7 @@ Each model's specify block takes its delays from the tt tables at the second sle
 Checks
 ------
 
-signoff's arcs check simulates again one grid point of every delay and slew table, the pin capacitances, the energy of each pin and three leakage states, and holds them to its limits. It does so for ``osh_ce2`` and ``osh_tg``. For ``osh_tlce`` it simulates the capacitance of the inputs and two leakage states, and no delay, slew or energy, since it finds the input sequences of an arc from the Liberty function and cannot follow a statetable of five nodes. The figures that it does not simulate are compared with a second calculation in ``tests/test_characterise.py``.
+signoff's arcs check simulates again one grid point of every delay and slew table, the pin capacitances, the energy of each pin and three leakage states, and holds them to its limits. It does so for ``osh_ce2`` and ``osh_tg``. For ``osh_tlce`` it simulates the capacitance of the inputs and two leakage states, and no delay, slew or energy, since it finds the input sequences of an arc from the Liberty function and cannot follow a statetable of five nodes. The figures that it does not simulate are compared with a second calculation in ``tests/test_characterise.py`` and ``tests/test_enable_arcs.py``.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +106,9 @@ signoff's arcs check simulates again one grid point of every delay and slew tabl
      - 5% or 2 ps
    * - Delay of Y rising as X6 falls, of ``osh_tlce``
      - The same deck, with X6 driven by a source
+     - 5% or 2 ps
+   * - Enable delay and transition of both edges of ``osh_tg`` and ``osh_tlce`` at tt and ss, at the fastest and the slowest slew and 0.001 pF
+     - A deck of its own for each edge with ``.meas`` statements, on the walk of the description, with the output held at the other rail through a 100 ohm switch from the operating point until 0.2 ns before the input ramp begins
      - 5% or 2 ps
 
 signoff's liberty check leaves out the senses and the missing arcs of ``osh_tlce`` for the same reason. ``tests/test_statetable.py`` stands in for them. It moves each input, and X6 while its driver is off, in every state of the nodes, the inputs and the charge of a floating X6, and requires a combinational arc of the right sense for every input that moves a driven output.

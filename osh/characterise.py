@@ -26,8 +26,9 @@ STEP_PER_PF = 60.0
 SETTLE_TRIES = 3
 QUIET = 1e-3
 
-# a floating output is pulled to the other rail until this long before the middle of an enable edge
-PULL_RELEASE = 1.0
+# the floating output of an enable arc is pulled to the other rail from the operating point, and released this
+# long before the input ramp begins. The cell's inner nodes then start from where a driven output leaves them.
+PULL_RELEASE = 0.1
 
 # a conductance that holds the heaviest load to a rail within a few ns
 PULL_SIEMENS = 0.01
@@ -166,10 +167,9 @@ class Characteriser:
         pin = arc.pin.lower()
         deck.lines.append(f"cload {pin} 0 {LOADS[0]}p")
         if arc.kind == "three_state_enable":
-            # the floating output is pulled to the other rail before the edge, as coupling moves it
             rail = 0 if rising else self.corner.vdd
-            pull = [(at - ramp(slew) / 2 - gap + 2 * QUICK, QUICK, 1), (at - PULL_RELEASE, QUICK, 0)]
-            deck.lines += [f"vpull pull 0 pwl({pwl(0, pull, 1)})",
+            release = at - ramp(slew) / 2 - PULL_RELEASE - ramp(QUICK) / 2
+            deck.lines += [f"vpull pull 0 pwl({pwl(1, [(release, QUICK, 0)], 1)})",
                            f"bpull {pin} 0 i=v(pull)*{PULL_SIEMENS:g}*(v({pin})-{rail:g})"]
         deck.probes([arc.pin] + cell.inputs, ["vdd", "vss"])
         ends = [at + ramp(slew) / 2 + (STEP_BASE + STEP_PER_PF * load) * factor for load in LOADS]

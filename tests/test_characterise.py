@@ -97,6 +97,42 @@ def test_settling_search_stops_at_its_count(tt, monkeypatch, tries, settles):
             characterise.do(tt, job)
 
 
+class Captured(Exception):
+    pass
+
+
+def deck_of(tt, monkeypatch, job):
+    """The text of the deck that a job would run."""
+    seen = []
+
+    def capture(self, job, deck, count):
+        seen.append(deck.text())
+        raise Captured
+
+    monkeypatch.setattr(characterise.Characteriser, "run", capture)
+    with pytest.raises(Captured):
+        characterise.do(tt, job)
+    return seen[0]
+
+
+def pwl_points(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    values = [float(word) for word in line[line.index("pwl(") + 4:-1].split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+@pytest.mark.parametrize("name", ["osh_tg", "osh_tlce"])
+@pytest.mark.parametrize("slew", [0, len(characterise.SLEWS) - 1])
+def test_enable_output_pulled_from_the_operating_point_until_the_ramp(tt, monkeypatch, name, slew):
+    arc = next(number for number, arc in enumerate(CELLS[name].arcs) if arc.kind == "three_state_enable")
+    text = deck_of(tt, monkeypatch, characterise.Job(name, "tt", "timing", arc, 1, slew))
+    pull, clock = pwl_points(text, "vpull"), pwl_points(text, "vclk")
+    assert pull[0] == (0.0, 1.0)
+    assert [level for _, level in pull] == [1, 1, 0]
+    # the measured edge is the clock's last ramp
+    assert clock[-2][0] - pull[-1][0] == pytest.approx(characterise.PULL_RELEASE * 1e-9, abs=1e-15)
+
+
 def conductance_threshold(tt, name, inputs, level):
     """The voltage of the control at which the conductance that drives the output is a tenth of its value with the
     driver fully on, from a DC sweep with the control's complement following it."""

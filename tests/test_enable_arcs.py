@@ -104,12 +104,6 @@ def table(corner, cell, rising, which, slew, load):
     return float(found[0].get_array("values")[slews.index(slew), loads.index(load)])
 
 
-# the entries that the Liberty misses while the characteriser releases the pull late
-OPEN = {("osh_tg", "tt", 2.5074, True), ("osh_tg", "ss", 2.5074, False), ("osh_tg", "ss", 2.5074, True),
-        ("osh_tlce", "tt", 0.0186, False), ("osh_tlce", "tt", 0.0186, True), ("osh_tlce", "tt", 2.5074, False),
-        ("osh_tlce", "tt", 2.5074, True), ("osh_tlce", "ss", 2.5074, True)}
-
-
 @pytest.fixture(scope="module")
 def netlists():
     # these cases simulate the extracted cells, which make check builds before the tests
@@ -123,9 +117,7 @@ def netlists():
 @pytest.mark.parametrize("slew", [0.0186, 2.5074])
 @pytest.mark.parametrize("corner_name", ["tt", "ss"])
 @pytest.mark.parametrize("name", ["osh_tg", "osh_tlce"])
-def test_enable_edge_against_the_liberty(netlists, tmp_path, request, name, corner_name, slew, rising):
-    if (name, corner_name, slew, rising) in OPEN:
-        request.applymarker(pytest.mark.xfail(strict=True, reason="open in signoff/pending as study:liberty_enable"))
+def test_enable_edge_against_the_liberty(netlists, tmp_path, name, corner_name, slew, rising):
     # the smallest load, where the charge of the cell's own nodes counts the most
     cell, corner, load = CELLS[name], spice.corner(corner_name, ROOT / "signoff" / "osh.limits.toml"), 0.001
     text = spice.run(tmp_path, corner, deck(cell, corner, rising, slew, load, netlists / f"{name}.spice"), "enable")
