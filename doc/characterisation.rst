@@ -84,7 +84,7 @@ Each model's specify block takes its delays from the tt tables at the second sle
 Checks
 ------
 
-signoff's arcs check simulates again one grid point of every delay and slew table, the pin capacitances, the energy of each pin and three leakage states, and holds them to its limits. It does so for ``osh_ce2`` and ``osh_tg``. For ``osh_tlce`` it simulates the capacitance of the inputs and two leakage states, and no delay, slew or energy, since it finds the input sequences of an arc from the Liberty function and cannot follow a statetable of five nodes. The figures that it does not simulate are compared with a second calculation in ``tests/test_characterise.py`` and ``tests/test_enable_arcs.py``.
+signoff's arcs check simulates again one grid point of every delay and slew table, the pin capacitances, the energy of each pin and three leakage states, and holds them to its limits. It does so for ``osh_ce2`` and ``osh_tg``. For ``osh_tlce`` it simulates the capacitance of the inputs and two leakage states, and no delay, slew or energy, since it finds the input sequences of an arc from the Liberty function and cannot follow a statetable of five nodes. The figures that it does not simulate are compared with a second calculation in ``tests/test_characterise.py``.
 
 .. list-table::
    :header-rows: 1

@@ -70,13 +70,17 @@ def test_unknown_cell_refused():
     assert characterise.main(["tt", "osh_nokit"]) == 2
 
 
-@pytest.fixture
-def tt(tmp_path):
+def characteriser(corner, work):
     # these cases simulate the extracted cells, which make check builds before the tests
     missing = [name for name in CELLS if not (NETLISTS / f"{name}.spice").is_file()]
     if missing or shutil.which("ngspice") is None:
         pytest.fail(f"the extracted netlists of {' '.join(missing)} or ngspice are missing; run make extract")
-    return characterise.Characteriser(spice.corner("tt", ROOT / "signoff" / "osh.limits.toml"), NETLISTS, tmp_path, CELLS)
+    return characterise.Characteriser(spice.corner(corner, ROOT / "signoff" / "osh.limits.toml"), NETLISTS, work, CELLS)
+
+
+@pytest.fixture
+def tt(tmp_path):
+    return characteriser("tt", tmp_path)
 
 
 @pytest.mark.parametrize("tries, settles", [(5, False), (6, True)])
@@ -201,26 +205,27 @@ def test_three_state_capacitance_against_ac(tt, name):
     assert large == pytest.approx(small, rel=0.15)
 
 
-# a second bench of osh_tlce at one grid point, with ngspice's own measurements, since signoff's arcs check
-# simulates none of its delays
+# second benches with ngspice's own measurements, of osh_tlce at one grid point, since signoff's arcs check
+# simulates none of its delays, and of the enable arcs at the smallest load
 
-def table_entry(name, output, related, kind, table):
-    cell = liberty.cell_of(liberty.read(ROOT / "lib" / "osh_typ_1p20V_25C.lib"), name)
+def table_entry(name, output, related, kind, table, corner="tt", slew=1, load=1):
+    library_name = spice.corner(corner, ROOT / "signoff" / "osh.limits.toml").liberty
+    cell = liberty.cell_of(liberty.read(ROOT / "lib" / f"{library_name}.lib"), name)
     pin = next(group for group in cell.get_groups("pin") if group.args[0] == output)
     groups = [group for group in pin.get_groups("internal_power" if "power" in table else "timing")
               if str(group["related_pin"]).strip('"') == related
               and ("power" in table or str(group["timing_type"]) == kind)]
-    return float(groups[0].get_groups(table)[0].get_array("values")[1, 1])
+    return float(groups[0].get_groups(table)[0].get_array("values")[slew, load])
 
 
-def measured(tt, sources, load_on, lines, stop):
-    """{name: value} of the .meas lines of a run of osh_tlce with its sources and a load on one pin."""
-    vdd = tt.corner.vdd
-    path, ports = tt.ports(CELLS["osh_tlce"])
-    body = [f'.include "{path.resolve()}"', f"xdut {' '.join(port.lower() for port in ports)} osh_tlce",
-            f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"cload {load_on} 0 {characterise.LOADS[1]}p"]
-    body += sources + [f".tran 1p {stop}n 0 20p", *lines, ".option method=gear reltol=1e-5 klu"]
-    text = spice.run(tt.work / "second", tt.corner, "\n".join(body), "second")
+def measured(bench, sources, load_on, lines, stop, name="osh_tlce", load=characterise.LOADS[1], most=20):
+    """{name: value} of the .meas lines of a run of a cell with its sources and a load on one pin."""
+    vdd = bench.corner.vdd
+    path, ports = bench.ports(CELLS[name])
+    body = [f'.include "{path.resolve()}"', f"xdut {' '.join(port.lower() for port in ports)} {name}",
+            f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"cload {load_on} 0 {load}p"]
+    body += sources + [f".tran 1p {stop}n 0 {most}p", *lines, ".option method=gear reltol=1e-5 klu"]
+    text = spice.run(bench.work / "second", bench.corner, "\n".join(body), "second")
     return {key: float(value) for key, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
 
 
@@ -269,3 +274,32 @@ def test_x6_to_y_of_tlce_against_a_second_bench(tt):
     found = measured(tt, sources, "y", lines, 10)
     assert found["delay"] * 1e9 == pytest.approx(table_entry("osh_tlce", "Y", "X6", "combinational", "cell_rise"),
                                                  rel=0.05, abs=0.002)
+
+
+@pytest.mark.parametrize("edge", [0, 1], ids=["fall", "rise"])
+@pytest.mark.parametrize("slew", [0, len(characterise.SLEWS) - 1], ids=["fastest", "slowest"])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("name", ["osh_tg", "osh_tlce"])
+def test_enable_arc_from_a_held_output_against_a_second_bench(tmp_path, name, corner, slew, edge):
+    # the output is held at the other rail by a 100 ohm switch from the operating point until 0.2 ns before the
+    # ramp begins, along the walk of the description
+    bench = characteriser(corner, tmp_path)
+    vdd, arc = bench.corner.vdd, next(arc for arc in CELLS[name].arcs if arc.kind == "three_state_enable")
+    path, output, sense = (arc.rise, arc.pin.lower(), "rise") if edge else (arc.fall, arc.pin.lower(), "fall")
+    events, at = characterise.walk_sources(CELLS[name], path, 2.0, characterise.SLEWS[slew])
+    begin = at - characterise.ramp(characterise.SLEWS[slew]) / 2
+    sources = [f"v{pin.lower()} {pin.lower()} 0 pwl({characterise.pwl(path[0][pin], moves, vdd)})" for pin, moves in events.items()]
+    sources += [f"vrail rail 0 {(1 - edge) * vdd}", f"vhold hold 0 pwl(0 1 {begin - 0.25}n 1 {begin - 0.2}n 0)",
+                f"shold {output} rail hold 0 switch", ".model switch sw(vt=0.5 vh=0.1 ron=100 roff=1e15)"]
+    clock = "rise" if path[-1]["CLK"] else "fall"
+    first, second = (0.2, 0.8) if edge else (0.8, 0.2)
+    lines = [f".meas tran delay trig v(clk) val={vdd / 2} {clock}=last targ v({output}) val={vdd / 2} {sense}=1 td={begin}n",
+             f".meas tran first when v({output})={first * vdd} {sense}=1 td={begin}n",
+             f".meas tran second when v({output})={second * vdd} {sense}=1 td={begin}n"]
+    found = measured(bench, sources, output, lines, at + 4, name, characterise.LOADS[0], 5)
+    misses = []
+    for figure, value in (("cell_" + sense, found["delay"]), (sense + "_transition", found["second"] - found["first"])):
+        expected = table_entry(name, arc.pin, "CLK", "three_state_enable", figure, corner, slew, 0)
+        if value * 1e9 != pytest.approx(expected, rel=0.05, abs=0.002):
+            misses.append(f"{figure} {value * 1e12:.1f} ps against {expected * 1e3:.1f} ps in the Liberty")
+    assert not misses, "; ".join(misses)
